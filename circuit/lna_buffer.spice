@@ -1,0 +1,8 @@
+* LNA output buffer
+
+.subckt lna_buffer drain g3 rf_out vdd vss
+XCC drain g3 cap_cmim w=58u l=58u                         ; 5 pF, about 15 times the gate capacitance
+XM3 out g3 vss vss sg13_lv_nmos w=210u l=0.13u ng=35      ; 3.5 mA, gm near 40 mS for a gain of 1.2
+XRO vdd out vss rppd w=10u l=3.58u b=0                    ; 100 ohm, sets S22 with M3's output resistance
+XCOUT out rf_out cap_cmim w=100u l=100u                   ; 15 pF, 12 ohm at 0.9 GHz
+.ends lna_buffer

@@ -1,0 +1,151 @@
+Design review
+=============
+
+The plan of homing-band was reviewed before any design work, by reading and by
+idealised models of the input network, and again later by reading the plan
+against the specification. Each finding below held for the plan. The table
+gives the failing case, its severity, the fix (or the reason for none) and the
+test or run that covers it. "Now" means the check runs in every ``signoff run``
+or ``make pytest`` today. A later part means the covering check is not built
+yet, and the item stands on ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Gain scales with both rppd loads, but the first corners paired low rppd
+       with fast transistors and high rppd with slow ones, so the lowest gain
+       and the highest gain (Rollett K) were never simulated, and the fast,
+       hot, low-supply crossing was missing.
+     - high
+     - Passives paired the harsh way (ss_hot with rppd bcs and cmim wcs,
+       ff_cold with rppd wcs and cmim bcs) and a fifth corner, ff_hot_low.
+     - Now: every row at the five corners. The crossing runs outside CI come
+       with the corner closure.
+   * - 2
+     - With Cgs plus C_ex at 2 pF, fT_eff is near 6 GHz and NF at 1.88 GHz,
+       ss_hot reaches 5.7 to 6.1 dB against 5.5 dB.
+     - high
+     - M1 700 um for gm near 78 mS, C_ex 0.87 pF for about 1.4 pF in all,
+       and the input network refitted on the transistors.
+     - Now: ``nf_second`` at five corners; the schematic NF at ss_hot is
+       recorded in the design notes.
+   * - 3
+     - Referring NF to 290 K makes device noise grow with temperature, about
+       0.5 dB at 85 C, so a budget set at typical left nothing for
+       extraction.
+     - high
+     - NF budgeted at ss_hot on the schematic, 4.0 and 5.0 dB.
+     - Now: ``nf_fixed`` and ``nf_second`` at ss_hot; the attenuator test of
+       the noise script at 16.85, 27 and 85 C.
+   * - 4
+     - With M2's gate on vdd, M2's margin does not depend on the supply and
+       goes negative at ff, 85 C, 1.08 V.
+     - medium
+     - M2's gate comes from a replica that holds M1's Vds near 0.3 V.
+     - Now: the power bench prints Vds minus Vdsat of M1, M2 and M3 at every
+       corner, and ff_hot_low is in every row.
+   * - 5
+     - Judging both second-band tones over the whole concurrent run fails a
+       good design, and judging one tone passes a design whose band never
+       moves. A swapped tap moves S11 in the second band only to about
+       -4 to -7.5 dB.
+     - medium
+     - Three tones, each judged on gain and return loss only in its own pin
+       setting. The tones script fails when a tone is missing.
+     - Now: ``function_typical``, ``function_corners``, tests of the tones
+       script with a missing tone and with the halves swapped, and the
+       ``tap_swap`` fault, which fails ``s11_second`` at ff_cold and
+       ff_hot_low (about -4.6 dB).
+   * - 6
+     - C_in on the gate bias node made the start-up slower than the run.
+     - medium
+     - C_in moved between Lg and the gate. Second review case 1 below shows
+       that this alone was not enough.
+     - Now: the concurrent bench prints the gate bias at the first window
+       against its final value.
+   * - 7
+     - With only the source noiseless, the load resistor's noise is counted,
+       so a 3 dB pad reads 6 dB.
+     - medium
+     - Both terminations noiseless, added noise referred to 4 k 290 K Rs
+       times the gain.
+     - Now: the attenuator test reads NF equal to the loss within 0.1 dB at
+       27 C and within 0.01 dB at 290 K.
+   * - 8
+     - The model agreement row, a maximum of 1 dB, passes a signed error of
+       -2.5 dB.
+     - medium
+     - The figure is the largest absolute difference over both pin settings.
+     - Later part: the model and its error function with a test of unequal
+       values in both orders.
+   * - 9
+     - With Lpk at 1 nH, S21 at 1.88 GHz fell to 9.0 dB at ss_hot, under the
+       10 dB schematic budget.
+     - medium
+     - Lpk of 2 nH, peaking the load near 1.9 GHz.
+     - Now: ``s21_second`` at ss_hot, recorded in the design notes.
+   * - 10
+     - Mirror ratios of 1:50 and 1:40 disagreed with the 5.5 and 4.5 mA
+       budget, and DIBL at L 0.13 um could push power to 14.8 mW.
+     - medium
+     - Ratios 1:55 and 1:35 with the mirrored Vds replicated, and a budget
+       carrying a 10% mirror error.
+     - Now: the power row at tt and the branch currents printed at every
+       corner.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The far side of C_in reaches ground at DC through Lg, the primary and
+       the 50 ohm source, so the bias node still carries about 21.4 pF. With
+       R_b at 5 kohm the time constant is 107 ns, and a power average or a
+       tone window that starts near 200 ns sees the gate about 20% low. The
+       transistor LNA confirmed it: the gate was 19% low at 200 ns and within
+       0.3% from 750 ns on.
+     - medium
+     - The start-up is budgeted as 7 R_b (C_in + C_ex + Cgs), about 0.75 us.
+       The first tone window starts at 0.9 us and the power average at
+       1.5 us, and the power script fails unless the averaged supply current
+       agrees with the operating point within 1%.
+     - Now: the power bench and its script, a test of the script with a
+       current still 1.5% off, and the gate-bias print of the concurrent
+       bench.
+   * - R2
+     - Once lna_core is extracted, its inner blocks no longer exist as
+       separate circuits, and the stage output is not a port, so a model
+       fitted on the schematic blocks would be compared with transistors it
+       was not fitted on.
+     - medium
+     - The model is to be fitted on the extracted lna_core: the tank at p1,
+       p2 and sec, and the active path from the gate to rf_out, with the M2
+       drain net labelled in the layout so that the stage gain can be probed.
+     - Later part: the model (``model_agreement`` pending).
+
+Changes since the plan
+----------------------
+
+The M3 mirror holds its reference device at M3's Vds with a small loop (a
+PMOS common-gate pair on a replica of R_O). That makes a feedback loop that the
+plan did not have. Its loop gain was run open at the five corners: about
+31 dB, crossing unity between 2.8 and 8 MHz with at least 100 degrees of phase
+margin. The run is recorded in the design notes and is not part of CI.

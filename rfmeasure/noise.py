@@ -1,0 +1,48 @@
+# Noise figure referred to a 290 K source
+
+import math
+
+import numpy as np
+
+from rfmeasure import (FIXED_HZ, SECOND_HZ, band_setting, grid_index, parser, report, run,
+                       run_folder, same_grid)
+from rfmeasure import wrdata
+
+BOLTZMANN = 1.380649e-23
+REFERENCE_KELVIN = 290.0
+
+
+def noise_factor(density, transfer, resistance):
+    # Refer the added noise to the thermal noise of the source at 290 K
+    source = 4 * BOLTZMANN * REFERENCE_KELVIN * resistance * np.abs(transfer) ** 2
+    with np.errstate(divide="ignore", invalid="ignore"):
+        return 1 + density ** 2 / source
+
+
+def measure():
+    options = parser("Noise figure from nf_noise.txt and nf_gain.txt")
+    options.add_argument("--band", help="second band setting, 0 or 1 (default: $SIGNOFF_BAND)")
+    options.add_argument("--rs", type=float, default=50.0, help="source resistance, ohm")
+    args = options.parse_args()
+    folder = run_folder(args.dir)
+    band = band_setting(args.band)
+
+    # Read added output noise and voltage gain
+    noise = wrdata.read(folder / "nf_noise.txt")
+    gain = wrdata.read(folder / "nf_gain.txt")
+    frequency = noise.real("frequency")
+    same_grid(frequency, gain.real("frequency"), noise.path, gain.path)
+    density = noise.real("onoise_spectrum")
+    transfer = gain.complex("v(rf_out)")
+
+    factor = noise_factor(density, transfer, args.rs)
+
+    figures = {}
+    for name, hertz in (("nf_fixed_db", FIXED_HZ), ("nf_second_db", SECOND_HZ[band])):
+        index = grid_index(frequency, hertz, noise.path)
+        figures[name] = 10 * math.log10(factor[index]) if factor[index] > 0 else math.nan
+    report(figures)
+
+
+if __name__ == "__main__":
+    run(measure)

@@ -1,0 +1,93 @@
+# Two-port S-parameters and stability
+
+import numpy as np
+
+from rfmeasure import (FIXED_HZ, SECOND_HZ, MeasureError, band_setting, decibels, grid_index,
+                       parser, report, run, run_folder, same_grid)
+from rfmeasure import wrdata
+
+SWEEP_START_HZ = 0.1e9
+SWEEP_STOP_HZ = 10e9
+
+
+def rollett_k(s11, s12, s21, s22):
+    delta = s11 * s22 - s12 * s21
+    with np.errstate(divide="ignore", invalid="ignore"):
+        return (1 - abs(s11) ** 2 - abs(s22) ** 2 + abs(delta) ** 2) / (2 * abs(s12 * s21))
+
+
+def edwards_mu(s11, s12, s21, s22):
+    delta = s11 * s22 - s12 * s21
+    with np.errstate(divide="ignore", invalid="ignore"):
+        return (1 - abs(s11) ** 2) / (abs(s22 - delta * np.conj(s11)) + abs(s12 * s21))
+
+
+def least(values, frequency, name):
+    finite = np.where(np.isnan(values), np.inf, values)
+    index = int(np.argmin(finite))
+    if not np.isfinite(finite[index]):
+        raise MeasureError(f"{name} is not finite anywhere on the grid (S12 S21 is zero)")
+    return float(finite[index]), float(frequency[index])
+
+
+def write_touchstone(folder, frequency, s11, s12, s21, s22, resistance):
+    # Import scikit-rf here, because it is slow to load and only needed once the data is good
+    import skrf
+
+    matrix = np.empty((len(frequency), 2, 2), dtype=complex)
+    matrix[:, 0, 0], matrix[:, 0, 1], matrix[:, 1, 0], matrix[:, 1, 1] = s11, s12, s21, s22
+    network = skrf.Network(frequency=skrf.Frequency.from_f(frequency, unit="Hz"), s=matrix,
+                           z0=resistance, name="sp")
+    network.write_touchstone(filename="sp", dir=str(folder))
+
+
+def measure():
+    options = parser("S-parameters, Rollett K and mu from sp_fwd.txt and sp_rev.txt")
+    options.add_argument("--band", help="second band setting, 0 or 1 (default: $SIGNOFF_BAND)")
+    options.add_argument("--rs", type=float, default=50.0, help="port resistance, ohm")
+    args = options.parse_args()
+    folder = run_folder(args.dir)
+    band = band_setting(args.band)
+
+    # Read both drive directions
+    forward = wrdata.read(folder / "sp_fwd.txt")
+    reverse = wrdata.read(folder / "sp_rev.txt")
+    frequency = forward.real("frequency")
+    same_grid(frequency, reverse.real("frequency"), forward.path, reverse.path)
+
+    # Convert node voltages to S-parameters for a 1 V source EMF
+    s11 = 2 * forward.complex("v(rf_in)") - 1
+    s21 = 2 * forward.complex("v(rf_out)")
+    s22 = 2 * reverse.complex("v(rf_out)") - 1
+    s12 = 2 * reverse.complex("v(rf_in)")
+
+    # Pick the band points and the stability sweep
+    fixed = grid_index(frequency, FIXED_HZ, forward.path)
+    second = grid_index(frequency, SECOND_HZ[band], forward.path)
+    first = grid_index(frequency, SWEEP_START_HZ, forward.path)
+    last = grid_index(frequency, SWEEP_STOP_HZ, forward.path)
+    sweep = slice(first, last + 1)
+    k_min, k_hz = least(rollett_k(s11[sweep], s12[sweep], s21[sweep], s22[sweep]),
+                        frequency[sweep], "Rollett K")
+    mu_min, _ = least(edwards_mu(s11[sweep], s12[sweep], s21[sweep], s22[sweep]),
+                      frequency[sweep], "mu")
+
+    figures = {
+        "s21_fixed_db": decibels(abs(s21[fixed])),
+        "s21_second_db": decibels(abs(s21[second])),
+        "s11_fixed_db": decibels(abs(s11[fixed])),
+        "s11_second_db": decibels(abs(s11[second])),
+        "s22_fixed_db": decibels(abs(s22[fixed])),
+        "s22_second_db": decibels(abs(s22[second])),
+        "s12_fixed_db": decibels(abs(s12[fixed])),
+        "s12_second_db": decibels(abs(s12[second])),
+        "k_min": k_min,
+        "k_min_ghz": k_hz / 1e9,
+        "mu_min": mu_min,
+    }
+    write_touchstone(folder, frequency, s11, s12, s21, s22, args.rs)
+    report(figures)
+
+
+if __name__ == "__main__":
+    run(measure)
