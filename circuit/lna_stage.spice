@@ -11,5 +11,5 @@ XCEX g1 src cap_cmim w=24u l=24u                          ; 0.87 pF, brings Cgs 
 XM2 drain vcas m1d vss sg13_lv_nmos w=350u l=0.13u ng=70  ; half of M1, less capacitance on m1d at 1.88 GHz for 60 mV more Vgs
 
 * Load
-XRL pk drain vss rppd w=10u l=2.2u b=0                    ; 60 ohm, 0.33 V drop at 5.5 mA, wide for current density and low noise
+XRL pk drain vss rppd w=10u l=2.0u b=0                    ; 59 ohm, its 0.32 V drop leaves M2 0.15 V above Vdsat at ff_hot_low
 .ends lna_stage

@@ -57,6 +57,25 @@ def number_setting(value, variable, option):
     return number
 
 
+def band_run(description, resistance_help):
+    options = parser(description)
+    options.add_argument("--band", help="second band setting, 0 or 1 (default: $SIGNOFF_BAND)")
+    options.add_argument("--rs", type=float, default=50.0, help=resistance_help)
+    args = options.parse_args()
+    return args, run_folder(args.dir), band_setting(args.band)
+
+
+def read_sweeps(folder, first_name, second_name):
+    # Import the reader here, because it imports this package
+    from rfmeasure import wrdata
+
+    first = wrdata.read(folder / first_name)
+    second = wrdata.read(folder / second_name)
+    frequency = first.real("frequency")
+    same_grid(frequency, second.real("frequency"), first.path, second.path)
+    return first, second, frequency
+
+
 def grid_index(frequency, target, source):
     index = int(np.argmin(np.abs(frequency - target)))
     if abs(frequency[index] - target) > GRID_TOLERANCE_HZ:

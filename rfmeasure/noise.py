@@ -4,9 +4,7 @@ import math
 
 import numpy as np
 
-from rfmeasure import (FIXED_HZ, SECOND_HZ, band_setting, grid_index, parser, report, run,
-                       run_folder, same_grid)
-from rfmeasure import wrdata
+from rfmeasure import FIXED_HZ, SECOND_HZ, band_run, grid_index, read_sweeps, report, run
 
 BOLTZMANN = 1.380649e-23
 REFERENCE_KELVIN = 290.0
@@ -20,18 +18,11 @@ def noise_factor(density, transfer, resistance):
 
 
 def measure():
-    options = parser("Noise figure from nf_noise.txt and nf_gain.txt")
-    options.add_argument("--band", help="second band setting, 0 or 1 (default: $SIGNOFF_BAND)")
-    options.add_argument("--rs", type=float, default=50.0, help="source resistance, ohm")
-    args = options.parse_args()
-    folder = run_folder(args.dir)
-    band = band_setting(args.band)
+    args, folder, band = band_run("Noise figure from nf_noise.txt and nf_gain.txt",
+                                  "source resistance, ohm")
 
     # Read added output noise and voltage gain
-    noise = wrdata.read(folder / "nf_noise.txt")
-    gain = wrdata.read(folder / "nf_gain.txt")
-    frequency = noise.real("frequency")
-    same_grid(frequency, gain.real("frequency"), noise.path, gain.path)
+    noise, gain, frequency = read_sweeps(folder, "nf_noise.txt", "nf_gain.txt")
     density = noise.real("onoise_spectrum")
     transfer = gain.complex("v(rf_out)")
 

@@ -2,9 +2,8 @@
 
 import numpy as np
 
-from rfmeasure import (FIXED_HZ, SECOND_HZ, MeasureError, band_setting, decibels, grid_index,
-                       parser, report, run, run_folder, same_grid)
-from rfmeasure import wrdata
+from rfmeasure import (FIXED_HZ, SECOND_HZ, MeasureError, band_run, decibels, grid_index,
+                       read_sweeps, report, run)
 
 SWEEP_START_HZ = 0.1e9
 SWEEP_STOP_HZ = 10e9
@@ -42,18 +41,11 @@ def write_touchstone(folder, frequency, s11, s12, s21, s22, resistance):
 
 
 def measure():
-    options = parser("S-parameters, Rollett K and mu from sp_fwd.txt and sp_rev.txt")
-    options.add_argument("--band", help="second band setting, 0 or 1 (default: $SIGNOFF_BAND)")
-    options.add_argument("--rs", type=float, default=50.0, help="port resistance, ohm")
-    args = options.parse_args()
-    folder = run_folder(args.dir)
-    band = band_setting(args.band)
+    args, folder, band = band_run("S-parameters, Rollett K and mu from sp_fwd.txt and sp_rev.txt",
+                                  "port resistance, ohm")
 
     # Read both drive directions
-    forward = wrdata.read(folder / "sp_fwd.txt")
-    reverse = wrdata.read(folder / "sp_rev.txt")
-    frequency = forward.real("frequency")
-    same_grid(frequency, reverse.real("frequency"), forward.path, reverse.path)
+    forward, reverse, frequency = read_sweeps(folder, "sp_fwd.txt", "sp_rev.txt")
 
     # Convert node voltages to S-parameters for a 1 V source EMF
     s11 = 2 * forward.complex("v(rf_in)") - 1

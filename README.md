@@ -23,20 +23,20 @@ Every figure below comes from `signoff run signoff/homing_band.toml` on the sche
 
 | Row | Limit | tt, pin low / high | Worst (where) | Status |
 |---|---|---|---|---|
-| S21 at 0.9 GHz | at least 10 dB | 19.1 / 19.3 dB | 16.7 dB (ss_hot, pin low) | met on the schematic |
-| S21 in the second band (1.575 / 1.88 GHz) | at least 7 dB | 14.8 / 13.9 dB | 12.0 dB (ss_hot, pin high) | met on the schematic |
-| S11 at 0.9 GHz | at most -6 dB | -15.3 / -17.4 dB | -11.4 dB (ss_cold, pin low) | met on the schematic |
-| S11 at the second band centre | at most -6 dB | -16.3 / -16.1 dB | -11.7 dB (ff_hot_low, pin low) | met on the schematic |
-| NF at 0.9 GHz | at most 4.5 dB | 2.12 / 2.01 dB | 2.85 dB (ss_hot, pin low) | met on the schematic |
-| NF in the second band | at most 5.5 dB | 3.23 / 3.34 dB | 4.17 dB (ss_hot, pin high) | met on the schematic |
-| Least Rollett K, 0.1 to 10 GHz | above 1 | 93.5 / 94.0 | 73.4 (ff_hot_low, pin low) | met on the schematic |
-| Power, reference included | at most 14 mW at tt | 11.48 mW | | met on the schematic |
-| Three concurrent tones, least margin | at least 0 dB at tt | 6.85 dB | | met on the schematic |
-| The same at every corner | at least 0 dB | | 4.93 dB (ss_hot) | met on the schematic |
-| S21 in the second band over mismatch (10 samples) | at least 7 dB | | 12.9 dB (tt, pin high) | met on the schematic |
+| S21 at 0.9 GHz | at least 10 dB | 18.5 / 18.7 dB | 16.1 dB (ss_hot, pin low) | met on the schematic |
+| S21 in the second band (1.575 / 1.88 GHz) | at least 7 dB | 14.3 / 13.5 dB | 11.6 dB (ss_hot, pin high) | met on the schematic |
+| S11 at 0.9 GHz | at most -6 dB | -15.4 / -17.6 dB | -11.5 dB (ss_cold, pin low) | met on the schematic |
+| S11 at the second band centre | at most -6 dB | -16.2 / -16.2 dB | -11.6 dB (ff_hot_low, pin low) | met on the schematic |
+| NF at 0.9 GHz | at most 4.5 dB | 2.15 / 2.04 dB | 2.90 dB (ss_hot, pin low) | met on the schematic |
+| NF in the second band | at most 5.5 dB | 3.29 / 3.40 dB | 4.25 dB (ss_hot, pin high) | met on the schematic |
+| Least Rollett K, 0.1 to 10 GHz | above 1 | 92.4 / 92.7 | 74.2 (ff_hot_low, pin low) | met on the schematic |
+| Power, reference included | at most 14 mW at tt | 11.49 mW | | met on the schematic |
+| Three concurrent tones, least margin | at least 0 dB at tt | 6.44 dB | | met on the schematic |
+| The same at every corner | at least 0 dB | | 4.52 dB (ss_hot) | met on the schematic |
+| S21 in the second band over mismatch (10 samples) | at least 7 dB | | 12.5 dB (tt, pin high) | met on the schematic |
 | Model S21 against the extracted transistors | within 1 dB at tt | | | not built |
 | IIP3 at 0.9 GHz on the model (stretch) | at least -10 dBm | | | not built |
-| NF at 0.9 GHz at tt (stretch) | at most 3.5 dB | 2.12 / 2.01 dB | | met on the schematic |
+| NF at 0.9 GHz at tt (stretch) | at most 3.5 dB | 2.15 / 2.04 dB | | met on the schematic |
 
 The plots below were made by `make plots` (generator `doc/plots.py`) from `signoff sim` runs of the sp and nf benches at tt on the schematic.
 
@@ -55,7 +55,7 @@ Two commands do all the set-up on a fresh machine. Each installs the Python pack
 | `make sim` | The main job: the concurrent three-tone bench at tt (`BENCH=` and `CORNER=` pick another) |
 | `make test` | The tests of the measurement scripts (pytest), then `signoff run signoff/homing_band.toml` |
 
-A whole `signoff run` takes about ten minutes on 8 cores. Its reports are left in `build/signoff/homing_band/`, and `spec/table.md` there holds the table above.
+A whole `signoff run` takes about five minutes on 8 cores. Its reports are left in `build/signoff/homing_band/`, and `spec/table.md` there holds the table above.
 
 ## Ports
 
@@ -81,6 +81,8 @@ lna_core, the cell to be drawn, has the ports p1 and p2 (the primary, with C1 be
 | `circuit/lna_core.spice` | The five blocks and the estimated wire loads of the main nets |
 | `circuit/coils.spice` | Lossy coil and transformer models |
 | `circuit/homing_band.spice` | lna_core with its coils, the level that every bench includes |
+
+Junction areas and perimeters are left at zero in the circuit files, so the kit's model computes them from w and ng. The simulated netlist carries them (M1 has 134.5 um2 of source area at the operating point).
 
 ## Benches and measurement
 

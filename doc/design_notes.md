@@ -26,6 +26,8 @@ Each entry is a failure met while designing homing-band, with its cause and its 
 
 **The Vds window of M1 is narrow.** M1 needs at least 0.283 V at ss_cold and M2 allows at most 0.355 V at ff_hot_low, while the replica current spreads about 25% between those corners. XRC was trimmed to 4.56 kohm, which leaves M1 0.153 V and M2 0.150 V above Vdsat against the 0.15 V budget (bias test deck with a stage copy, five corners). A wider margin needs a vcas source with more headroom, which is left for the corner closure.
 
+**M2 had only 0.128 V above Vdsat at ff_hot_low in the whole LNA.** R_L at 2.2 um (64 ohm) dropped more than the stage copy of the bias deck had assumed. R_L is now 2.0 um (59 ohm), which gives M2 0.158 V there and M1 0.152 V at ss_cold (sp bench, `signoff sim` at those corners), for about 0.4 dB less S21 in the second band. M1 has only 0.12 V at ss_hot, a corner that has no headroom budget.
+
 **The M3 bias loop needs a stability run.** The loop was broken at XMR3's gate with a 1 kH feed and a 1 F injection, and its gain was run at the five corners (own sweep): about 31 dB at DC, unity between 2.8 and 8 MHz, and 101 to 107 degrees of phase margin.
 
 ## Buffer
