@@ -7,6 +7,7 @@ from rfmeasure import (FIXED_HZ, SECOND_HZ, MeasureError, band_run, decibels, gr
 
 SWEEP_START_HZ = 0.1e9
 SWEEP_STOP_HZ = 10e9
+MATCH_SEARCH_HZ = (1.2e9, 2.4e9)
 
 
 def rollett_k(s11, s12, s21, s22):
@@ -64,6 +65,11 @@ def measure():
     mu_min, _ = least(edwards_mu(s11[sweep], s12[sweep], s21[sweep], s22[sweep]),
                       frequency[sweep], "mu")
 
+    # Find the second-band match, searched well clear of the fixed band
+    search = slice(grid_index(frequency, MATCH_SEARCH_HZ[0], forward.path),
+                   grid_index(frequency, MATCH_SEARCH_HZ[1], forward.path) + 1)
+    _, match_hz = least(np.abs(s11[search]), frequency[search], "S11")
+
     figures = {
         "s21_fixed_db": decibels(abs(s21[fixed])),
         "s21_second_db": decibels(abs(s21[second])),
@@ -76,6 +82,8 @@ def measure():
         "k_min": k_min,
         "k_min_ghz": k_hz / 1e9,
         "mu_min": mu_min,
+        "s11_second_min_ghz": match_hz / 1e9,
+        "s11_second_min_offset_pct": 100 * (match_hz - SECOND_HZ[band]) / SECOND_HZ[band],
     }
     write_touchstone(folder, frequency, s11, s12, s21, s22, args.rs)
     report(figures)

@@ -105,3 +105,23 @@ def test_least_k(order, tmp_path, wrdata_file, measure, figures, progress):
     assert np.allclose(network.s[:, 1, 0], s21, atol=1e-7)
     assert np.allclose(network.s[:, 1, 1], s22, atol=1e-7)
     assert np.allclose(network.f, GRID_HZ, atol=1e3)
+
+
+@pytest.mark.parametrize("deeper", ["1.62 GHz", "1.86 GHz"])
+def test_second_match(deeper, tmp_path, wrdata_file, measure, figures, progress):
+    # Cut S11 to 0.05 at 0.9 GHz, and to 0.1 and 0.2 at two second-band points
+    s11 = np.full(len(GRID_HZ), 0.8 + 0j)
+    s11[np.argmin(np.abs(GRID_HZ - 0.9e9))] = 0.05
+    first = np.argmin(np.abs(GRID_HZ - 1.62e9))
+    second = np.argmin(np.abs(GRID_HZ - 1.86e9))
+    s11[first], s11[second] = (0.1, 0.2) if deeper == "1.62 GHz" else (0.2, 0.1)
+    flat = np.full(len(GRID_HZ), 0.1 + 0j)
+    write_sparams(wrdata_file, tmp_path, s11, flat, flat * 20, flat)
+
+    result = figures(measure("sparams", tmp_path, "--band", "1"))
+    progress(f"deeper dip at {deeper}: s11_second_min_ghz {result['s11_second_min_ghz']:g}, "
+             f"offset {result['s11_second_min_offset_pct']:.4f} %")
+    expected = 1.62 if deeper == "1.62 GHz" else 1.86
+    assert result["s11_second_min_ghz"] == pytest.approx(expected, abs=1e-6)
+    assert result["s11_second_min_offset_pct"] == pytest.approx(
+        100 * (expected - 1.88) / 1.88, abs=1e-4)
