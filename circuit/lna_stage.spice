@@ -4,11 +4,53 @@
 
 * Input device
 XCIN gate g1 cap_cmim w=115u l=115u                       ; 20 pF DC block, 9 ohm at 0.9 GHz, small beside the 50 ohm match
-XM1 m1d g1 src vss sg13_lv_nmos w=700u l=0.13u ng=140     ; 5.5 mA at 7.9 uA/um gives gm 78 mS, 5 um fingers keep Rg near 20 ohm
+* One instance for each drawn finger, so that the RF model's gate resistance offset
+* is divided as in the extracted device. 28 fingers of 25 um keep Rg near 3 ohm.
+XM1_01 m1d g1 src vss sg13_lv_nmos w=25u l=0.13u ng=1 rfmode=1   ; 700 um in all, 5.5 mA at 7.9 uA/um gives gm 78 mS
+XM1_02 m1d g1 src vss sg13_lv_nmos w=25u l=0.13u ng=1 rfmode=1
+XM1_03 m1d g1 src vss sg13_lv_nmos w=25u l=0.13u ng=1 rfmode=1
+XM1_04 m1d g1 src vss sg13_lv_nmos w=25u l=0.13u ng=1 rfmode=1
+XM1_05 m1d g1 src vss sg13_lv_nmos w=25u l=0.13u ng=1 rfmode=1
+XM1_06 m1d g1 src vss sg13_lv_nmos w=25u l=0.13u ng=1 rfmode=1
+XM1_07 m1d g1 src vss sg13_lv_nmos w=25u l=0.13u ng=1 rfmode=1
+XM1_08 m1d g1 src vss sg13_lv_nmos w=25u l=0.13u ng=1 rfmode=1
+XM1_09 m1d g1 src vss sg13_lv_nmos w=25u l=0.13u ng=1 rfmode=1
+XM1_10 m1d g1 src vss sg13_lv_nmos w=25u l=0.13u ng=1 rfmode=1
+XM1_11 m1d g1 src vss sg13_lv_nmos w=25u l=0.13u ng=1 rfmode=1
+XM1_12 m1d g1 src vss sg13_lv_nmos w=25u l=0.13u ng=1 rfmode=1
+XM1_13 m1d g1 src vss sg13_lv_nmos w=25u l=0.13u ng=1 rfmode=1
+XM1_14 m1d g1 src vss sg13_lv_nmos w=25u l=0.13u ng=1 rfmode=1
+XM1_15 m1d g1 src vss sg13_lv_nmos w=25u l=0.13u ng=1 rfmode=1
+XM1_16 m1d g1 src vss sg13_lv_nmos w=25u l=0.13u ng=1 rfmode=1
+XM1_17 m1d g1 src vss sg13_lv_nmos w=25u l=0.13u ng=1 rfmode=1
+XM1_18 m1d g1 src vss sg13_lv_nmos w=25u l=0.13u ng=1 rfmode=1
+XM1_19 m1d g1 src vss sg13_lv_nmos w=25u l=0.13u ng=1 rfmode=1
+XM1_20 m1d g1 src vss sg13_lv_nmos w=25u l=0.13u ng=1 rfmode=1
+XM1_21 m1d g1 src vss sg13_lv_nmos w=25u l=0.13u ng=1 rfmode=1
+XM1_22 m1d g1 src vss sg13_lv_nmos w=25u l=0.13u ng=1 rfmode=1
+XM1_23 m1d g1 src vss sg13_lv_nmos w=25u l=0.13u ng=1 rfmode=1
+XM1_24 m1d g1 src vss sg13_lv_nmos w=25u l=0.13u ng=1 rfmode=1
+XM1_25 m1d g1 src vss sg13_lv_nmos w=25u l=0.13u ng=1 rfmode=1
+XM1_26 m1d g1 src vss sg13_lv_nmos w=25u l=0.13u ng=1 rfmode=1
+XM1_27 m1d g1 src vss sg13_lv_nmos w=25u l=0.13u ng=1 rfmode=1
+XM1_28 m1d g1 src vss sg13_lv_nmos w=25u l=0.13u ng=1 rfmode=1
 XCEX g1 src cap_cmim w=24u l=24u                          ; 0.87 pF, brings Cgs plus C_ex to about 1.4 pF for the match
 
 * Cascode
-XM2 drain vcas m1d vss sg13_lv_nmos w=350u l=0.13u ng=70  ; half of M1, less capacitance on m1d at 1.88 GHz for 60 mV more Vgs
+XM2_01 drain vcas m1d vss sg13_lv_nmos w=25u l=0.13u ng=1 rfmode=1   ; half of M1, less capacitance on m1d at 1.88 GHz
+XM2_02 drain vcas m1d vss sg13_lv_nmos w=25u l=0.13u ng=1 rfmode=1
+XM2_03 drain vcas m1d vss sg13_lv_nmos w=25u l=0.13u ng=1 rfmode=1
+XM2_04 drain vcas m1d vss sg13_lv_nmos w=25u l=0.13u ng=1 rfmode=1
+XM2_05 drain vcas m1d vss sg13_lv_nmos w=25u l=0.13u ng=1 rfmode=1
+XM2_06 drain vcas m1d vss sg13_lv_nmos w=25u l=0.13u ng=1 rfmode=1
+XM2_07 drain vcas m1d vss sg13_lv_nmos w=25u l=0.13u ng=1 rfmode=1
+XM2_08 drain vcas m1d vss sg13_lv_nmos w=25u l=0.13u ng=1 rfmode=1
+XM2_09 drain vcas m1d vss sg13_lv_nmos w=25u l=0.13u ng=1 rfmode=1
+XM2_10 drain vcas m1d vss sg13_lv_nmos w=25u l=0.13u ng=1 rfmode=1
+XM2_11 drain vcas m1d vss sg13_lv_nmos w=25u l=0.13u ng=1 rfmode=1
+XM2_12 drain vcas m1d vss sg13_lv_nmos w=25u l=0.13u ng=1 rfmode=1
+XM2_13 drain vcas m1d vss sg13_lv_nmos w=25u l=0.13u ng=1 rfmode=1
+XM2_14 drain vcas m1d vss sg13_lv_nmos w=25u l=0.13u ng=1 rfmode=1
 
 * Load
 XRL pk drain vss rppd w=10u l=2.0u b=0                    ; 59 ohm, its 0.32 V drop leaves M2 0.15 V above Vdsat at ff_hot_low
