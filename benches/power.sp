@@ -15,9 +15,6 @@ rband band_drive band 1k
 rport1 rf_in 0 50
 rport2 rf_out 0 50
 
-* Branch currents and headroom
-.include operating_point.inc
-
 .control
 set num_threads=1
 set wr_singlescale

@@ -15,9 +15,6 @@ rport1 port1 rf_in 50
 vport2 port2 0 dc 0 ac 0
 rport2 port2 rf_out 50
 
-* Branch currents and headroom at every corner
-.include operating_point.inc
-
 .control
 set num_threads=1
 set wr_singlescale
