@@ -5,7 +5,7 @@ BENCH ?= concurrent
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all deps pytest signoff test sim plots clean
+.PHONY: all deps pytest signoff test sim plots crossings clean
 
 all: test
 
@@ -36,6 +36,18 @@ plots: deps
 	signoff sim $(CONFIG) sp --corner tt
 	signoff sim $(CONFIG) nf --corner tt
 	$(PYTHON) doc/plots.py build/signoff/homing_band.sim.sp/spec/sp build/signoff/homing_band.sim.nf/spec/nf doc
+
+# Short benches at the crossings of the specification's ranges, outside CI
+CROSSINGS := $(shell sed -n 's/^name = "\(.*_.*\)"$$/\1/p' crossings/crossings.toml)
+CROSSING_BENCHES ?= sp nf
+
+crossings: $(CROSSINGS:%=build/crossings/%.log)
+	@grep -H -E '^(row |[a-z_]+ [a-z0-9_]+( band=[01])?: )' $^ > build/crossings/summary.txt
+	@echo "summary in build/crossings/summary.txt"
+
+build/crossings/%.log: | deps
+	@mkdir -p build/crossings
+	signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $* --samples 0 -j 1 --out build/crossings/$* > $@ 2>&1
 
 clean:
 	rm -rf build spec

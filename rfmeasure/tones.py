@@ -10,6 +10,11 @@ from rfmeasure import wrdata
 TONES = (("fixed", 0.9e9), ("second_low", 1.575e9), ("second_high", 1.88e9))
 GAIN_LIMIT_DB = {"fixed": 10.0, "second": 7.0}
 S11_LIMIT_DB = -6.0
+
+# A working pin must improve each second-band tone's return loss by at least half the
+# specified 6 dB when it selects that tone's band. A dead pin improves it by 0 dB, and the
+# mismatch spread of S11 at a band centre is about 0.2 dB, so 3 dB cannot pass by chance.
+PIN_CONTRAST_DB = 3.0
 MISSING_FRACTION = 0.01
 RESAMPLE_STEP = 1e-12
 SIGNALS = ("v(source)", "v(rf_in)", "v(rf_out)", "v(band)")
@@ -102,6 +107,14 @@ def measure():
             figures[f"gain_{band}_{level}_db"] = gain
             figures[f"s11_{band}_{level}_db"] = s11
             margins += [gain - GAIN_LIMIT_DB[band], S11_LIMIT_DB - s11]
+
+    # Judge that the pin moves the second match onto each tone's own band
+    for level, other in (("low", "high"), ("high", "low")):
+        _, own = response(levels[level], f"second_{level}")
+        _, away = response(levels[other], f"second_{level}")
+        figures[f"s11_second_{level}_away_db"] = away
+        figures[f"pin_contrast_{level}_db"] = away - own
+        margins.append(away - own - PIN_CONTRAST_DB)
     figures["tone_margin_db"] = min(margins)
 
     # Compare the gate bias at the first window with its final value

@@ -19,14 +19,18 @@ SECOND = 225e-9
 END = 430e-9
 
 # Gain and s11 (dB) of each tone with the pin low and high
-PIN_LOW = {"fixed": (15.0, -12.0), "second_low": (12.0, -10.0), "second_high": (-3.0, -2.0)}
-PIN_HIGH = {"fixed": (14.5, -11.0), "second_low": (-4.0, -1.5), "second_high": (11.0, -9.0)}
+# A tone out of its own setting keeps most of its gain and a fair match, as on the
+# transistors, so only the change of S11 across the pin shows that the band moved.
+PIN_LOW = {"fixed": (15.0, -12.0), "second_low": (12.0, -16.0), "second_high": (9.4, -8.8)}
+PIN_HIGH = {"fixed": (14.5, -11.0), "second_low": (9.0, -9.0), "second_high": (11.0, -15.0)}
 EXPECTED = {
     "gain_fixed_low_db": 15.0, "s11_fixed_low_db": -12.0,
     "gain_fixed_high_db": 14.5, "s11_fixed_high_db": -11.0,
-    "gain_second_low_db": 12.0, "s11_second_low_db": -10.0,
-    "gain_second_high_db": 11.0, "s11_second_high_db": -9.0,
-    "tone_margin_db": 3.0,
+    "gain_second_low_db": 12.0, "s11_second_low_db": -16.0,
+    "gain_second_high_db": 11.0, "s11_second_high_db": -15.0,
+    "s11_second_low_away_db": -9.0, "s11_second_high_away_db": -8.8,
+    "pin_contrast_low_db": 7.0, "pin_contrast_high_db": 6.2,
+    "tone_margin_db": 3.2,
 }
 
 
@@ -107,7 +111,7 @@ def test_least_margin(least_in, tmp_path, wrdata_file, measure, figures, progres
     # the other way round
     tight, loose = (0.5, 1.2) if least_in == "first" else (1.2, 0.5)
     low = dict(PIN_LOW, second_low=(12.0, -6.0 - tight))
-    high = dict(PIN_HIGH, fixed=(10.0 + loose, -11.0))
+    high = dict(PIN_HIGH, fixed=(10.0 + loose, -11.0), second_low=(9.0, -1.0))
     write_tones(tmp_path / "tones.txt", wrdata_file, low, high)
     result = figures(run_tones(measure, tmp_path))
     progress(f"least margin in the {least_in} window: tone_margin_db "
@@ -117,13 +121,45 @@ def test_least_margin(least_in, tmp_path, wrdata_file, measure, figures, progres
     assert result["gain_fixed_high_db"] == pytest.approx(10.0 + loose, abs=0.05)
 
 
+@pytest.mark.parametrize("weak", ["low", "high"])
+def test_pin_contrast(weak, tmp_path, wrdata_file, measure, figures, progress):
+    # Leave one second-band tone 1.5 dB better matched in its own setting, the other 5 dB
+    low, high = dict(PIN_LOW), dict(PIN_HIGH)
+    if weak == "low":
+        high["second_low"] = (11.5, -14.5)
+        low["second_high"] = (10.0, -10.0)
+    else:
+        low["second_high"] = (10.5, -13.5)
+        high["second_low"] = (10.0, -11.0)
+    write_tones(tmp_path / "tones.txt", wrdata_file, low, high)
+    result = figures(run_tones(measure, tmp_path))
+    progress(f"weak contrast with the pin {weak}: tone_margin_db {result['tone_margin_db']:.4f}")
+    assert result[f"pin_contrast_{weak}_db"] == pytest.approx(1.5, abs=0.05)
+    assert result["tone_margin_db"] == pytest.approx(1.5 - 3.0, abs=0.05)
+    other = "high" if weak == "low" else "low"
+    assert result[f"pin_contrast_{other}_db"] == pytest.approx(5.0, abs=0.05)
+
+
+def test_dead_pin(tmp_path, wrdata_file, measure, figures, progress):
+    # Give both halves the same response, as with the band input tied off
+    same = {"fixed": (15.0, -12.0), "second_low": (11.0, -11.5), "second_high": (10.5, -10.0)}
+    write_tones(tmp_path / "tones.txt", wrdata_file, same, same)
+    result = figures(run_tones(measure, tmp_path))
+    progress(f"dead pin: tone_margin_db {result['tone_margin_db']:.4f}")
+    assert result["pin_contrast_low_db"] == pytest.approx(0.0, abs=0.05)
+    assert result["pin_contrast_high_db"] == pytest.approx(0.0, abs=0.05)
+    assert result["tone_margin_db"] == pytest.approx(-3.0, abs=0.05)
+
+
 def test_responses_against_pin(tmp_path, wrdata_file, measure, figures, progress):
     write_tones(tmp_path / "tones.txt", wrdata_file, PIN_HIGH, PIN_LOW)
     result = figures(run_tones(measure, tmp_path))
     progress(f"responses against the pin: tone_margin_db {result['tone_margin_db']:.4f}")
-    assert result["gain_second_low_db"] == pytest.approx(-4.0, abs=0.05)
-    assert result["gain_second_high_db"] == pytest.approx(-3.0, abs=0.05)
-    assert result["tone_margin_db"] < 0
+    assert result["gain_second_low_db"] == pytest.approx(9.0, abs=0.05)
+    assert result["gain_second_high_db"] == pytest.approx(9.4, abs=0.05)
+    assert result["pin_contrast_low_db"] == pytest.approx(-7.0, abs=0.05)
+    assert result["pin_contrast_high_db"] == pytest.approx(-6.2, abs=0.05)
+    assert result["tone_margin_db"] == pytest.approx(-10.0, abs=0.05)
 
 
 @pytest.mark.parametrize("tone", list(TONES_HZ))
