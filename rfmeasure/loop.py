@@ -1,0 +1,173 @@
+# Open-loop gain of the M3 replica loop
+
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+from rfmeasure import MeasureError, report, run
+from rfmeasure import corebench, wrdata
+from rfmeasure import netlist as spice
+
+PREFIX = "xdut.xcore"
+BREAK_NODE = "loop_break"
+FEED_HENRY = 1e3
+INJECT_FARAD = 1.0
+SWEEP = "ac dec 50 1e3 1e11"
+
+
+@dataclass
+class Break:
+    devices: list
+    gate: str
+    drain: str
+    subcircuit: str
+    sensing: list
+
+
+def find_break(netlist, cell="lna_core"):
+    # The reference sits in a loop with a PMOS whose source is the reference's drain and whose
+    # drain is the reference's gate, so the loop is found by its shape, not by instance names.
+    devices = netlist.flatten(cell)
+    pmos = [device for device in devices if device.model == "sg13_lv_pmos"]
+    loops = {}
+    for device in spice.mos(devices, "sg13_lv_nmos", source="vss"):
+        gate, drain = device.terminal("g"), device.terminal("d")
+        if gate == drain:
+            continue
+        sensing = [p for p in pmos if p.terminal("s") == drain and p.terminal("d") == gate]
+        if sensing:
+            loops.setdefault((gate, drain), ([], sensing))[0].append(device)
+    if not loops:
+        raise spice.NetlistError(
+            f"{netlist.path}: no replica loop in {cell} (an NMOS reference whose drain feeds "
+            "the source of a PMOS that drives its gate), so there is no break point")
+    if len(loops) > 1:
+        names = ", ".join(f"gate {gate}, drain {drain}" for gate, drain in loops)
+        raise spice.NetlistError(f"{netlist.path}: more than one replica loop ({names})")
+    (gate, drain), (references, sensing) = next(iter(loops.items()))
+    homes = {(device.subcircuit, tuple(device.path)) for device in references}
+    if len({home[0] for home in homes}) != 1 or len(homes) != 1:
+        raise spice.NetlistError(
+            f"{netlist.path}: the loop's reference devices are spread over "
+            f"{len(homes)} instances, so one break cannot cut them all")
+    return Break(references, gate, drain, references[0].subcircuit, sensing)
+
+
+def write_broken(netlist, loop):
+    # Move every reference gate onto the break node, which keeps its DC point through a large
+    # inductor and takes the AC drive through a large capacitor
+    lines = list(netlist.lines)
+    local_gate = None
+    for device in loop.devices:
+        index = device.line - 1
+        words = lines[index].split()
+        if len(words) < 5 or words[0].lower() != device.name:
+            raise spice.NetlistError(
+                f"{netlist.path}: line {device.line} does not start with {device.name} and its "
+                "nodes, so its gate cannot be moved")
+        local_gate = words[2].lower()
+        words[2] = BREAK_NODE
+        lines[index] = " ".join(words)
+    end = _subcircuit_end(lines, loop.subcircuit, netlist.path)
+    lines[end:end] = [
+        f"lloop_feed {local_gate} {BREAK_NODE} {FEED_HENRY:g}",
+        f"cloop_inject {BREAK_NODE} loop_drive {INJECT_FARAD:g}",
+        "vloop_drive loop_drive 0 dc 0 ac 1",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def _subcircuit_end(lines, name, source):
+    inside = False
+    for index, line in enumerate(lines):
+        words = line.split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1 and words[1].lower() == name:
+            inside = True
+        elif keyword == ".ends" and inside:
+            return index
+    raise spice.NetlistError(f"{source}: no .ends for subcircuit {name}")
+
+
+def margins(frequency, gain):
+    frequency = np.asarray(frequency, dtype=float)
+    gain = np.asarray(gain, dtype=complex)
+    if len(frequency) < 3 or len(frequency) != len(gain):
+        raise MeasureError("the loop sweep has too few points")
+    if np.any(np.diff(frequency) <= 0):
+        raise MeasureError("the loop sweep frequencies do not rise")
+    if not np.all(np.isfinite(gain)) or np.any(gain == 0):
+        raise MeasureError("the loop gain is not finite and non-zero everywhere")
+
+    # Start from the low-frequency gain, which a negative feedback loop has positive
+    magnitude = np.abs(gain)
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    if abs(phase[0]) > 90:
+        raise MeasureError(
+            f"the loop gain starts at {phase[0]:.1f} degrees, so the loop feeds back positively")
+    phase -= 360 * round(phase[0] / 360)
+    if magnitude[0] <= 1:
+        raise MeasureError(f"the loop gain is {magnitude[0]:.3g} at {frequency[0]:g} Hz, "
+                           "below 1 from the start")
+
+    # Unity-gain crossing, interpolated on log frequency and dB
+    below = np.nonzero(magnitude <= 1)[0]
+    if len(below) == 0:
+        raise MeasureError(f"the loop gain never falls to 1 up to {frequency[-1]:g} Hz")
+    unity_hz, unity_phase = _crossing(frequency, 20 * np.log10(magnitude), phase, below[0], 0.0)
+    result = {"phase_margin_deg": 180 + unity_phase, "unity_gain_hz": unity_hz,
+              "dc_gain_db": 20 * math.log10(magnitude[0])}
+
+    # Gain margin where the phase first reaches -180 degrees
+    past = np.nonzero(phase <= -180)[0]
+    if len(past):
+        hz, level = _crossing(frequency, phase, 20 * np.log10(magnitude), past[0], -180.0)
+        result["gain_margin_db"] = -level
+        result["phase_crossover_hz"] = hz
+        result["phase_crossover_found"] = 1
+    else:
+        # Report the margin at the top of the sweep, a lower bound, and say so
+        result["gain_margin_db"] = -20 * math.log10(magnitude[-1])
+        result["phase_crossover_hz"] = frequency[-1]
+        result["phase_crossover_found"] = 0
+    return result
+
+
+def _crossing(frequency, curve, other, index, level):
+    if index == 0:
+        return float(frequency[0]), float(other[0])
+    logs = np.log10(frequency[index - 1:index + 1])
+    share = (level - curve[index - 1]) / (curve[index] - curve[index - 1])
+    return (float(10 ** (logs[0] + share * (logs[1] - logs[0]))),
+            float(other[index - 1] + share * (other[index] - other[index - 1])))
+
+
+def measure():
+    header, netlist_path, folder = corebench.inputs()
+    netlist = spice.parse(netlist_path)
+    loop = find_break(netlist)
+
+    # Write the broken copy and sweep its loop gain
+    broken = folder / "cells_loop_broken.spice"
+    broken.write_text(write_broken(netlist, loop))
+    path = loop.devices[0].path
+    gate = ".".join([PREFIX] + loop.devices[0].nodes[1:2])
+    drive = ".".join([PREFIX] + path + [BREAK_NODE])
+    control = (f"set wr_singlescale\nset wr_vecnames\nsave v({gate}) v({drive})\n{SWEEP}\n"
+               f"wrdata loop_gain.txt v({gate}) v({drive})")
+    corebench.simulate(folder, "loop", corebench.deck(
+        "open loop of the M3 replica loop", header, broken, corebench.TESTBENCH, control))
+
+    # Loop gain, with the sign of negative feedback
+    table = wrdata.read(folder / "loop_gain.txt")
+    gain = -table.complex(f"v({gate})") / table.complex(f"v({drive})")
+    result = margins(table.real("frequency"), gain)
+    result["reference_fingers"] = len(loop.devices)
+    report(result)
+
+
+if __name__ == "__main__":
+    run(measure)

@@ -1,0 +1,226 @@
+# SPICE netlist reader for the simulated core
+
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from rfmeasure import MeasureError
+
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+
+
+class NetlistError(MeasureError):
+    pass
+
+
+@dataclass
+class Element:
+    name: str
+    nodes: list
+    model: str
+    params: dict
+    line: int
+
+
+@dataclass
+class Subcircuit:
+    name: str
+    ports: list
+    elements: list = field(default_factory=list)
+
+
+@dataclass
+class Device:
+    path: list
+    name: str
+    model: str
+    nets: list
+    nodes: list
+    params: dict
+    subcircuit: str
+    line: int
+
+    @property
+    def instance(self):
+        # Dotted path below the core instance, as the simulator names it
+        return ".".join(self.path + [self.name])
+
+    def terminal(self, role):
+        index = "dgsb".index(role)
+        if index >= len(self.nets):
+            raise NetlistError(f"device {self.instance} has no terminal {role}")
+        return self.nets[index]
+
+
+@dataclass
+class Netlist:
+    path: Path
+    lines: list
+    subcircuits: dict
+
+    def flatten(self, top):
+        if top not in self.subcircuits:
+            raise NetlistError(f"{self.path}: no subcircuit {top}")
+        devices = []
+        self._expand(top, [], {port: port for port in self.subcircuits[top].ports},
+                     {port: port for port in self.subcircuits[top].ports}, devices, [top])
+        return devices
+
+    def _expand(self, name, path, nets, nodes, devices, stack):
+        cell = self.subcircuits[name]
+        for element in cell.elements:
+            local = [(nets.get(node) or flat_net(path, node)) for node in element.nodes]
+            dotted = [(nodes.get(node) or ".".join(path + [node])) for node in element.nodes]
+            child = element.model
+            if element.name[0] == "x" and child in self.subcircuits:
+                if child in stack:
+                    raise NetlistError(f"{self.path}: subcircuit {child} instantiates itself")
+                ports = self.subcircuits[child].ports
+                if len(ports) != len(element.nodes):
+                    raise NetlistError(
+                        f"{self.path}: line {element.line}: {element.name} gives "
+                        f"{len(element.nodes)} nodes to {child}, which has {len(ports)} ports")
+                self._expand(child, path + [element.name], dict(zip(ports, local)),
+                             dict(zip(ports, dotted)), devices, stack + [child])
+            else:
+                devices.append(Device(path, element.name, child, local, dotted,
+                                      element.params, name, element.line))
+
+
+def flat_net(path, node):
+    # A net inside an instance reads as the extractor writes it, x1/n as x1_n
+    if node in ("0", "gnd"):
+        return "0"
+    return "_".join(path + [node])
+
+
+def _logical_lines(text):
+    lines = []
+    for number, raw in enumerate(text.splitlines(), start=1):
+        line = raw.split(";", 1)[0].split(" $ ", 1)[0].rstrip()
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+"):
+            if not lines:
+                raise NetlistError(f"line {number} continues nothing")
+            lines[-1] = (lines[-1][0], lines[-1][1] + " " + stripped[1:])
+        else:
+            lines.append((number, stripped))
+    return lines
+
+
+def _tokens(text):
+    # Keep {..} and '..' expressions whole, and join "name = value" into one token
+    text = re.sub(r"\s*=\s*", "=", text)
+    return re.findall(r"(?:[^\s{']+|\{[^}]*\}|'[^']*')+", text)
+
+
+def _element(number, tokens):
+    name = tokens[0].lower()
+    words = [token for token in tokens[1:] if "=" not in token and token.lower() != "params:"]
+    params = {}
+    for token in tokens[1:]:
+        if "=" in token:
+            key, value = token.split("=", 1)
+            params[key.lower()] = value
+    kind = name[0]
+    if kind == "x":
+        if len(words) < 2:
+            raise NetlistError(f"line {number}: instance {name} has no nodes")
+        return Element(name, [word.lower() for word in words[:-1]], words[-1].lower(), params,
+                       number)
+    counts = {"m": 4, "r": 2, "c": 2, "l": 2, "d": 2, "v": 2, "i": 2, "e": 4, "g": 4, "n": 4,
+              "q": 3}
+    if kind not in counts:
+        return Element(name, [], "", params, number)
+    count = min(counts[kind], len(words))
+    model = words[count].lower() if len(words) > count else ""
+    return Element(name, [word.lower() for word in words[:count]], model, params, number)
+
+
+def parse(path):
+    path = Path(path)
+    if not path.is_file():
+        raise NetlistError(f"{path}: netlist is missing")
+    text = path.read_text(errors="replace")
+    subcircuits = {}
+    current = None
+    for number, line in _logical_lines(text):
+        tokens = _tokens(line)
+        keyword = tokens[0].lower()
+        if keyword == ".subckt":
+            if current is not None:
+                raise NetlistError(f"{path}: line {number}: .subckt inside {current.name}")
+            if len(tokens) < 2:
+                raise NetlistError(f"{path}: line {number}: .subckt without a name")
+            ports = [token.lower() for token in tokens[2:]
+                     if "=" not in token and token.lower() != "params:"]
+            current = Subcircuit(tokens[1].lower(), ports)
+        elif keyword == ".ends":
+            if current is None:
+                raise NetlistError(f"{path}: line {number}: .ends without .subckt")
+            subcircuits[current.name] = current
+            current = None
+        elif keyword.startswith("."):
+            continue
+        elif current is not None:
+            current.elements.append(_element(number, tokens))
+    if current is not None:
+        raise NetlistError(f"{path}: subcircuit {current.name} has no .ends")
+    return Netlist(path, text.splitlines(), subcircuits)
+
+
+def mos(devices, model, gate=None, source=None, drain=None):
+    found = []
+    for device in devices:
+        if device.model != model or len(device.nets) != 4:
+            continue
+        if gate is not None and device.terminal("g") != gate:
+            continue
+        if source is not None and device.terminal("s") != source:
+            continue
+        if drain is not None and device.terminal("d") != drain:
+            continue
+        found.append(device)
+    return found
+
+
+def require(devices, what, **terminals):
+    found = mos(devices, **terminals)
+    if not found:
+        wanted = ", ".join(f"{role} on {net}" for role, net in terminals.items()
+                           if role != "model")
+        raise NetlistError(f"no device for {what} ({wanted})")
+    return found
+
+
+def core_devices(netlist, cell="lna_core"):
+    # Find M1, M2 and M3 by model and terminal nets, finger by finger
+    devices = netlist.flatten(cell)
+    nets = {net for device in devices for net in device.nets}
+    for net in ("g1", "src", "xstage_m1d", "drain", "vcas", "g3", "xbuffer_out", "vss"):
+        if net not in nets:
+            raise NetlistError(f"{netlist.path}: net {net} is on no device of {cell}")
+    return {
+        "m1": require(devices, "M1", model="sg13_lv_nmos", gate="g1", source="src",
+                      drain="xstage_m1d"),
+        "m2": require(devices, "M2", model="sg13_lv_nmos", gate="vcas", source="xstage_m1d",
+                      drain="drain"),
+        "m3": require(devices, "M3", model="sg13_lv_nmos", gate="g3", source="vss",
+                      drain="xbuffer_out"),
+    }
+
+
+def operating_vector(device, prefix, quantity):
+    # The kit wraps each MOS in a subcircuit whose OSDI instance is N<model>
+    if device.name[0] == "x" and device.model in MOS_MODELS:
+        return f"@n.{prefix}.{device.instance}.n{device.model}[{quantity}]"
+    if device.name[0] == "m":
+        return f"@m.{prefix}.{device.instance}[{quantity}]"
+    raise NetlistError(f"device {device.instance} ({device.model}) has no operating point vector")
+
+
+def node_vector(device, role, prefix):
+    node = device.nodes["dgsb".index(role)]
+    return "0" if node == "0" else f"{prefix}.{node}"

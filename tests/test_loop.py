@@ -1,0 +1,109 @@
+# Replica loop break and phase margin
+
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from rfmeasure import MeasureError
+from rfmeasure import loop
+from rfmeasure import netlist as spice
+
+CASES = Path(__file__).parent / "cases"
+
+
+@pytest.mark.parametrize("case, fingers, subcircuit", [
+    ("core_hierarchy.spice", 1, "bias"),
+    ("core_extracted.spice", 2, "lna_core"),
+])
+def test_finds_break_point(case, fingers, subcircuit, tmp_path, progress):
+    netlist = spice.parse(CASES / case)
+    found = loop.find_break(netlist)
+    progress(f"{case}: {len(found.devices)} reference fingers, gate {found.gate}, "
+             f"drain {found.drain}, in {found.subcircuit}")
+    assert (found.gate, found.drain) == ("xbias_mirror3", "xbias_zrep")
+    assert len(found.devices) == fingers
+    assert found.subcircuit == subcircuit
+
+    # Read the broken copy back: the reference gates moved and nothing else did
+    path = tmp_path / "broken.spice"
+    path.write_text(loop.write_broken(netlist, found))
+    devices = spice.parse(path).flatten("lna_core")
+    moved = [device for device in devices if device.terminal("g") == found.gate and
+             device.model == "sg13_lv_nmos" and device.terminal("d") == found.drain]
+    references = [device for device in devices if device.model == "sg13_lv_nmos" and
+                  device.terminal("d") == found.drain]
+    feed = [device for device in devices if device.name == "lloop_feed"]
+    assert not moved
+    assert len(references) == fingers
+    assert {device.terminal("g") for device in references} == {
+        spice.flat_net(references[0].path, loop.BREAK_NODE)}
+    assert len(feed) == 1 and feed[0].nets[0] == found.gate
+    assert len(devices) == len(netlist.flatten("lna_core")) + 3
+
+
+def test_missing_break_point_fails(progress):
+    with pytest.raises(spice.NetlistError) as error:
+        loop.find_break(spice.parse(CASES / "core_no_loop.spice"))
+    progress(f"no loop: {error.value}")
+    assert "no replica loop" in str(error.value)
+
+
+def two_pole(frequency, dc_gain, first_hz, second_hz):
+    s = 1j * frequency
+    return dc_gain / ((1 + s / first_hz) * (1 + s / second_hz))
+
+
+def test_two_pole_margin(progress):
+    # Closed form: the unity frequency solves a quadratic in f squared
+    dc_gain, first, second = 1000.0, 1e3, 1e6
+    frequency = np.logspace(1, 9, 801)
+    result = loop.margins(frequency, two_pole(frequency, dc_gain, first, second))
+    total = first ** 2 + second ** 2
+    square = (-total + math.sqrt(total ** 2 - 4 * (1 - dc_gain ** 2) * first ** 2 * second ** 2)) / 2
+    unity = math.sqrt(square)
+    margin = 180 - math.degrees(math.atan(unity / first) + math.atan(unity / second))
+    progress(f"two poles: {result['phase_margin_deg']:.3f} deg at "
+             f"{result['unity_gain_hz']:.4g} Hz, expected {margin:.3f} deg at {unity:.4g} Hz")
+    assert result["phase_margin_deg"] == pytest.approx(margin, abs=0.3)
+    assert result["unity_gain_hz"] == pytest.approx(unity, rel=0.01)
+    assert result["dc_gain_db"] == pytest.approx(60, abs=0.01)
+    assert result["phase_crossover_found"] == 0
+
+
+@pytest.mark.parametrize("dc_gain", [4.0, 2.0])
+def test_three_pole_margins(dc_gain, progress):
+    # Three equal poles: the phase reaches -180 degrees at sqrt(3) times the pole
+    pole = 1e6
+    frequency = np.logspace(3, 9, 1201)
+    gain = dc_gain / (1 + 1j * frequency / pole) ** 3
+    result = loop.margins(frequency, gain)
+    unity = pole * math.sqrt(dc_gain ** (2 / 3) - 1)
+    margin = 180 - 3 * math.degrees(math.atan(unity / pole))
+    gain_margin = 20 * math.log10(8 / dc_gain)
+    progress(f"three poles, gain {dc_gain:g}: {result['phase_margin_deg']:.3f} deg "
+             f"(expected {margin:.3f}), {result['gain_margin_db']:.3f} dB "
+             f"(expected {gain_margin:.3f}) at {result['phase_crossover_hz']:.4g} Hz")
+    assert result["phase_margin_deg"] == pytest.approx(margin, abs=0.3)
+    assert result["unity_gain_hz"] == pytest.approx(unity, rel=0.01)
+    assert result["gain_margin_db"] == pytest.approx(gain_margin, abs=0.05)
+    assert result["phase_crossover_hz"] == pytest.approx(math.sqrt(3) * pole, rel=0.01)
+    assert result["phase_crossover_found"] == 1
+
+
+def test_positive_feedback_fails(progress):
+    frequency = np.logspace(1, 9, 801)
+    with pytest.raises(MeasureError) as error:
+        loop.margins(frequency, -two_pole(frequency, 1000.0, 1e3, 1e6))
+    progress(f"inverted loop: {error.value}")
+    assert "positively" in str(error.value)
+
+
+@pytest.mark.parametrize("dc_gain, message", [(0.5, "below 1"), (1e9, "never falls")])
+def test_unmeasurable_loop_fails(dc_gain, message, progress):
+    frequency = np.logspace(1, 6, 201)
+    with pytest.raises(MeasureError) as error:
+        loop.margins(frequency, two_pole(frequency, dc_gain, 1e3, 1e6))
+    progress(f"gain {dc_gain:g}: {error.value}")
+    assert message in str(error.value)
