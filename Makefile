@@ -39,7 +39,7 @@ plots: deps
 
 # Short benches at the crossings of the specification's ranges, outside CI
 CROSSINGS := $(shell sed -n 's/^name = "\(.*_.*\)"$$/\1/p' crossings/crossings.toml)
-CROSSING_BENCHES ?= sp nf
+CROSSING_BENCHES ?= sp nf loop
 
 crossings: $(CROSSINGS:%=build/crossings/%.log)
 	@grep -H -E '^(row |[a-z_]+ [a-z0-9_]+( band=[01])?: )' $^ > build/crossings/summary.txt

@@ -34,8 +34,7 @@ def figures(devices, printed):
     return result
 
 
-def measure():
-    header, netlist_path, folder = corebench.inputs()
+def operating(header, netlist_path, folder):
     devices = spice.core_devices(spice.parse(netlist_path))
 
     # Run the operating point and print every probe
@@ -49,7 +48,11 @@ def measure():
     result = figures(devices, printed)
     ordered = ["m1_headroom_v", "m2_headroom_v", "m3_headroom_v", "m1_ids_ma", "m2_ids_ma",
                "m3_ids_ma", "idd_total_ma", "m1_fingers", "m2_fingers", "m3_fingers"]
-    report({name: result[name] for name in ordered})
+    return {name: result[name] for name in ordered}
+
+
+def measure():
+    report(operating(*corebench.inputs()))
 
 
 if __name__ == "__main__":

@@ -1,4 +1,4 @@
-# Open-loop gain of the M3 replica loop
+# Bias point and open-loop gain of the M3 replica loop
 
 import math
 from dataclasses import dataclass
@@ -6,7 +6,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from rfmeasure import MeasureError, report, run
-from rfmeasure import corebench, wrdata
+from rfmeasure import bias_point, corebench, wrdata
 from rfmeasure import netlist as spice
 
 PREFIX = "xdut.xcore"
@@ -166,6 +166,9 @@ def measure():
     gain = -table.complex(f"v({gate})") / table.complex(f"v({drive})")
     result = margins(table.real("frequency"), gain)
     result["reference_fingers"] = len(loop.devices)
+
+    # Add the headroom and branch currents, because this bench runs at every corner
+    result.update(bias_point.operating(header, netlist_path, folder))
     report(result)
 
 
