@@ -5,11 +5,11 @@
 .subckt homing_band rf_in rf_out band iref vdd vss
 
 * Double-tuned transformer, primary in series with the input
-xtransformer rf_in p2 sec vss transformer l1=5.2n l2=6.6n k=0.5
+xtransformer rf_in p2 sec vss transformer l1=5.83n l2=11.3n k=0.618
 
 * Gate, degeneration and peaking coils
-xlg p2 gate coil l=8.3n
-xls src vss coil l=0.9n
+xlg p2 gate coil l=10.4n
+xls src vss coil l=0.57n
 xlpk vdd pk coil l=2n
 
 xcore rf_in p2 sec gate src pk rf_out band iref vdd vss lna_core

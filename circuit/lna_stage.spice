@@ -3,7 +3,7 @@
 .subckt lna_stage gate g1 src drain vcas pk vss
 
 * Input device
-XCIN gate g1 cap_cmim w=115u l=115u                       ; 20 pF DC block, 9 ohm at 0.9 GHz, small beside the 50 ohm match
+XCIN g1 gate cap_cmim w=81.4u l=81.4u                     ; 9.95 pF DC block, bottom plate on gate so that g1 carries only the top plate
 * One instance for each drawn finger, so that the RF model's gate resistance offset
 * is divided as in the extracted device. 28 fingers of 25 um keep Rg near 3 ohm.
 XM1_01 m1d g1 src vss sg13_lv_nmos w=25u l=0.13u ng=1 rfmode=1   ; 700 um in all, 5.5 mA at 7.9 uA/um gives gm 78 mS
@@ -34,7 +34,7 @@ XM1_25 m1d g1 src vss sg13_lv_nmos w=25u l=0.13u ng=1 rfmode=1
 XM1_26 m1d g1 src vss sg13_lv_nmos w=25u l=0.13u ng=1 rfmode=1
 XM1_27 m1d g1 src vss sg13_lv_nmos w=25u l=0.13u ng=1 rfmode=1
 XM1_28 m1d g1 src vss sg13_lv_nmos w=25u l=0.13u ng=1 rfmode=1
-XCEX g1 src cap_cmim w=24u l=24u                          ; 0.87 pF, brings Cgs plus C_ex to about 1.4 pF for the match
+XCEX g1 src cap_cmim w=10.3u l=10.3u                      ; 0.16 pF, trims the gate loop for the match, bottom plate on src
 
 * Cascode
 XM2_01 drain vcas m1d vss sg13_lv_nmos w=25u l=0.13u ng=1 rfmode=1   ; half of M1, less capacitance on m1d at 1.88 GHz
@@ -53,5 +53,5 @@ XM2_13 drain vcas m1d vss sg13_lv_nmos w=25u l=0.13u ng=1 rfmode=1
 XM2_14 drain vcas m1d vss sg13_lv_nmos w=25u l=0.13u ng=1 rfmode=1
 
 * Load
-XRL pk drain vss rppd w=10u l=2.0u b=0                    ; 59 ohm, its 0.32 V drop leaves M2 0.15 V above Vdsat at ff_hot_low
+XRL pk drain vss rppd w=10u l=1.71u b=0                   ; 51 ohm, leaves M2 0.15 V above Vdsat at ff_hot_low with M1 at 5.5 mA
 .ends lna_stage

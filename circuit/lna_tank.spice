@@ -3,33 +3,33 @@
 .subckt lna_tank p1 p2 sec vctl vss
 
 * Tune the fixed band
-XC1 p1 p2 cap_cmim w=41.5u l=41.5u        ; 2.59 pF, centres the fixed-band match between the cmim extremes
+XC1 p2 p1 cap_cmim w=34.5u l=34.5u        ; 1.79 pF, bottom plate on p1, where the 50 ohm port swamps it
 
 * Tune the second band
-* The varactor is split into 16 identical cells rather than one wide device or m=16.
-* The kit's RF model adds its well and bulk resistance once per instance, so Q falls
-* roughly as 1/ng, and ngspice can drop m on a subcircuit.
-XVAR01 vctl sec vctl vctl sg13_lv_pmos w=16u l=0.28u ng=4 rfmode=1  ; 0.28 um gives Cmin/Cmax of 0.41, four 4 um fingers keep Q near 35
-XVAR02 vctl sec vctl vctl sg13_lv_pmos w=16u l=0.28u ng=4 rfmode=1
-XVAR03 vctl sec vctl vctl sg13_lv_pmos w=16u l=0.28u ng=4 rfmode=1
-XVAR04 vctl sec vctl vctl sg13_lv_pmos w=16u l=0.28u ng=4 rfmode=1
-XVAR05 vctl sec vctl vctl sg13_lv_pmos w=16u l=0.28u ng=4 rfmode=1
-XVAR06 vctl sec vctl vctl sg13_lv_pmos w=16u l=0.28u ng=4 rfmode=1
-XVAR07 vctl sec vctl vctl sg13_lv_pmos w=16u l=0.28u ng=4 rfmode=1
-XVAR08 vctl sec vctl vctl sg13_lv_pmos w=16u l=0.28u ng=4 rfmode=1
-XVAR09 vctl sec vctl vctl sg13_lv_pmos w=16u l=0.28u ng=4 rfmode=1
-XVAR10 vctl sec vctl vctl sg13_lv_pmos w=16u l=0.28u ng=4 rfmode=1
-XVAR11 vctl sec vctl vctl sg13_lv_pmos w=16u l=0.28u ng=4 rfmode=1
-XVAR12 vctl sec vctl vctl sg13_lv_pmos w=16u l=0.28u ng=4 rfmode=1
-XVAR13 vctl sec vctl vctl sg13_lv_pmos w=16u l=0.28u ng=4 rfmode=1
-XVAR14 vctl sec vctl vctl sg13_lv_pmos w=16u l=0.28u ng=4 rfmode=1
-XVAR15 vctl sec vctl vctl sg13_lv_pmos w=16u l=0.28u ng=4 rfmode=1
-XVAR16 vctl sec vctl vctl sg13_lv_pmos w=16u l=0.28u ng=4 rfmode=1
-
-* Set the fixed part of C2
-XCPAD sec vss cap_cmim w=21u l=21u        ; 0.66 pF brings C2 to about 1.52 pF low and 1.03 pF high
+* The varactor carries all of C2, so that the pin moves the second match by the
+* whole 0.9 to 0.1 vdd swing. Each drawn finger is its own instance because the
+* RF model adds its gate and well resistance once per instance. 18 fingers of
+* 16 um give Q near 14 at the 0.9 vdd tap within the RF instance budget.
+XVAR01 vctl sec vctl vctl sg13_lv_pmos w=16u l=0.28u ng=1 rfmode=1  ; 1.2 pF at 0.9 vdd, 0.52 pF at 0.1 vdd, L 0.28 um for Q
+XVAR02 vctl sec vctl vctl sg13_lv_pmos w=16u l=0.28u ng=1 rfmode=1
+XVAR03 vctl sec vctl vctl sg13_lv_pmos w=16u l=0.28u ng=1 rfmode=1
+XVAR04 vctl sec vctl vctl sg13_lv_pmos w=16u l=0.28u ng=1 rfmode=1
+XVAR05 vctl sec vctl vctl sg13_lv_pmos w=16u l=0.28u ng=1 rfmode=1
+XVAR06 vctl sec vctl vctl sg13_lv_pmos w=16u l=0.28u ng=1 rfmode=1
+XVAR07 vctl sec vctl vctl sg13_lv_pmos w=16u l=0.28u ng=1 rfmode=1
+XVAR08 vctl sec vctl vctl sg13_lv_pmos w=16u l=0.28u ng=1 rfmode=1
+XVAR09 vctl sec vctl vctl sg13_lv_pmos w=16u l=0.28u ng=1 rfmode=1
+XVAR10 vctl sec vctl vctl sg13_lv_pmos w=16u l=0.28u ng=1 rfmode=1
+XVAR11 vctl sec vctl vctl sg13_lv_pmos w=16u l=0.28u ng=1 rfmode=1
+XVAR12 vctl sec vctl vctl sg13_lv_pmos w=16u l=0.28u ng=1 rfmode=1
+XVAR13 vctl sec vctl vctl sg13_lv_pmos w=16u l=0.28u ng=1 rfmode=1
+XVAR14 vctl sec vctl vctl sg13_lv_pmos w=16u l=0.28u ng=1 rfmode=1
+XVAR15 vctl sec vctl vctl sg13_lv_pmos w=16u l=0.28u ng=1 rfmode=1
+XVAR16 vctl sec vctl vctl sg13_lv_pmos w=16u l=0.28u ng=1 rfmode=1
+XVAR17 vctl sec vctl vctl sg13_lv_pmos w=16u l=0.28u ng=1 rfmode=1
+XVAR18 vctl sec vctl vctl sg13_lv_pmos w=16u l=0.28u ng=1 rfmode=1
 
 * Hold vctl at AC ground
-XCBYP vctl vss cap_cmim w=77u l=77u       ; 8.9 pF, at least 8.1 times the varactor Cmax at every corner
+XCBYP vctl vss cap_cmim w=90u l=90u       ; 12.2 pF, 8.8 times the varactor's 1.24 pF (ff_cold) at cmim bcs
 
 .ends lna_tank
