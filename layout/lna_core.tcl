@@ -1,0 +1,540 @@
+# lna_core layout
+
+# Device sizes
+# w is the width of one finger and nf the finger count, so w times nf is the schematic's
+# total width. MIM w and l are the schematic's; a MIM above the deck's 5625 um2 limit is
+# drawn as ny equal parts of w by l/ny. rppd w and l are the schematic's, except the
+# supply string, which is drawn as equal units of l_unit.
+array set size {
+    XCIN      {w 115 l 115}
+    XM1       {w 25 l 0.13 nf 28}
+    XCEX      {w 24 l 24}
+    XM2       {w 25 l 0.13 nf 14}
+    XRL       {w 10 l 2.0}
+
+    XC1       {w 41.5 l 41.5}
+    XVAR      {w 4 l 0.28 nf 4 cells 16}
+    XCPAD     {w 21 l 21}
+    XCBYP     {w 77 l 77}
+
+    XRSTRING  {w 1 l_unit 7.14 top 1 mid 8 bottom 1}
+    XMINVN    {w 1 l 0.13 nf 1}
+    XMINVP    {w 2 l 0.13 nf 1}
+    XMHIGHN   {w 2.5 l 0.13 nf 8}
+    XMHIGHP   {w 2.5 l 0.13 nf 16}
+    XMLOWN    {w 2.5 l 0.13 nf 8}
+    XMLOWP    {w 2.5 l 0.13 nf 16}
+
+    XMB1      {w 6 l 0.13 nf 2}
+    XMB2      {w 6.04 l 0.13 nf 1}
+    XCREF     {w 36 l 36}
+    XRB       {w 1 l 19.19}
+    XMCOPY    {w 6 l 0.13 nf 1}
+    XMPD      {w 10 l 1 nf 40}
+    XMPV      {w 10 l 1 nf 40}
+    XMC2      {w 4.2 l 0.13 nf 1}
+    XRC       {w 1 l 17.47}
+    XCCAS     {w 80 l 80}
+    XMW1      {w 6 l 0.13 nf 2}
+    XMW2      {w 6.04 l 0.13 nf 1}
+    XRW       {w 1 l 12.7}
+    XMT1      {w 0.6 l 0.13 nf 1}
+    XMPB      {w 10 l 0.5 nf 10}
+    XRREP     {w 1 l 12.7}
+    XMR3      {w 6 l 0.13 nf 1}
+    XMPA      {w 10 l 0.5 nf 10}
+    XMT2      {w 0.6 l 0.13 nf 1}
+    XCM3      {w 58 l 58}
+    XRG3      {w 1 l 19.19}
+
+    XCC       {w 58 l 58}
+    XM3       {w 30 l 0.13 nf 7}
+    XRO       {w 10 l 3.58}
+    XCOUT     {w 100 l 100}
+}
+
+# Floorplan and wiring constants (um)
+set gap 2.0
+set mim_gap 3.0
+set bus 0.6
+set strap 3.0
+set mim_area_max 5600.0
+
+# Geometry helpers
+
+proc snap {value} {
+    return [expr {round($value * 200.0) / 200.0}]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
+    if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
+    box values [snap $x1] [snap $y1] [snap $x2] [snap $y2]
+    paint $layer
+}
+
+proc grown {r d} {
+    lassign $r x1 y1 x2 y2
+    return [list [expr {$x1 - $d}] [expr {$y1 - $d}] [expr {$x2 + $d}] [expr {$y2 + $d}]]
+}
+
+proc width {r} {return [expr {[lindex $r 2] - [lindex $r 0]}]}
+proc height {r} {return [expr {[lindex $r 3] - [lindex $r 1]}]}
+proc xmid {r} {return [expr {([lindex $r 0] + [lindex $r 2]) / 2.0}]}
+proc ymid {r} {return [expr {([lindex $r 1] + [lindex $r 3]) / 2.0}]}
+
+# Paint a via stack from metal low to metal high over the box, every metal grown for its endcaps
+# TopVia1 needs 0.42 um of TopMetal1 around its cut and TopVia2 1.9 um of contact box.
+# With bare set, the lowest metal is left as drawn, as on a guard ring, where a wider
+# piece would leave notches.
+proc stack {r low high {bare 0}} {
+    lassign $r x1 y1 x2 y2
+    set least {0 0.2 0.2 0.2 0.2 0.62 1.9}
+    for {set i $low} {$i < $high} {incr i} {
+        set need [lindex $least $i]
+        if {[width $r] < $need - 0.001 || [height $r] < $need - 0.001} {
+            error "via$i box $r is under $need um"
+        }
+    }
+    for {set i [expr {$bare ? $low + 1 : $low}]} {$i <= $high} {incr i} {
+        set margin [expr {$i == 6 ? 0.4 : ($i == 7 ? 0.1 : 0.06)}]
+        rect m$i {*}[grown $r $margin]
+    }
+    for {set i $low} {$i < $high} {incr i} {
+        rect via$i {*}$r
+    }
+}
+
+# Label a port on a metal rectangle painted in this cell
+proc port_label {name layer r index} {
+    rect $layer {*}$r
+    box values [snap [xmid $r]] [snap [ymid $r]] [snap [xmid $r]] [snap [ymid $r]]
+    label $name c $layer
+    select area label
+    port make $index
+    select clear
+}
+
+# Label an inner net so that it keeps its name after extraction
+proc net_label {name layer r} {
+    rect $layer {*}$r
+    box values [snap [xmid $r]] [snap [ymid $r]] [snap [xmid $r]] [snap [ymid $r]]
+    label $name c $layer
+    select clear
+}
+
+# Device placement
+
+# Place one generator device with its bounding box at x y, and keep where its labels are
+proc place {name device x y params} {
+    global placed
+    set here [cellname list window]
+    box values 0 0 0 0
+    magic::gencell sg13g2::$device $name {*}$params
+    select cell $name
+    move to [snap $x] [snap $y]
+    select cell $name
+    set bb [box values]
+    set def [instance list celldef $name]
+    select clear
+    load $def
+    select top cell
+    set cb [box values]
+    set labels [dict create]
+    foreach text {D S G B R1 R2 C1 C2 D0 S1 G0} {
+        box values 12345 12345 12345 12345
+        findlabel $text
+        set found [box values]
+        if {[lindex $found 0] != 12345} {
+            dict set labels $text [lrange $found 0 1]
+        }
+    }
+    load $here
+    set dx [expr {[lindex $bb 0] - [lindex $cb 0]}]
+    set dy [expr {[lindex $bb 1] - [lindex $cb 1]}]
+    set placed($name) [dict create bb $bb dx $dx dy $dy labels $labels]
+    return $bb
+}
+
+proc bb {name} {
+    global placed
+    return [dict get $placed($name) bb]
+}
+
+# A child label's position in this cell
+proc at {name text} {
+    global placed
+    set info $placed($name)
+    lassign [dict get $info labels $text] x y
+    return [list [expr {$x + [dict get $info dx]}] [expr {$y + [dict get $info dy]}]]
+}
+
+# The centre line of a device's guard ring, 0.46 um inside its bounding box
+proc ring {name} {
+    return [grown [bb $name] -0.46]
+}
+
+# Draw a MOS device and its own wiring
+# Drains rise on Metal3 to a bus above the device and sources fall to a bus below it.
+# The gate is contacted at both ends, and both gate rows are joined on Metal2 outside the
+# guard ring on the left. At L 0.13 um the generator's gate pads break M1.b and M2.d,
+# so Metal1 and Metal2 bars join every pad of a row.
+proc mos {name device x y sizes {busw 0.6}} {
+    global term
+    set w [dict get $sizes w]
+    set l [dict get $sizes l]
+    set nf [dict get $sizes nf]
+    set params [list w $w l $l nf $nf topc 1 botc 1 guard 1]
+
+    # Shorten the source and drain vias of long devices to clear the gate pads on Metal2
+    set cover 100
+    if {$l >= 0.42} {
+        set cover [expr {int(floor(100.0 * ($w - 0.36) / ($w - 0.15)))}]
+        lappend params viasrc $cover viadrn $cover
+    }
+    set box [place $name $device $x $y $params]
+    lassign $box bx1 by1 bx2 by2
+
+    # Find the contact columns and gate rows
+    if {$nf == 1} {
+        lassign [at $name D] xd cy
+        set pitch [expr {[lindex [at $name S] 0] - $xd}]
+        set yg [expr {[lindex [at $name G] 1] - $cy}]
+    } else {
+        lassign [at $name D0] xd cy
+        set pitch [expr {[lindex [at $name S1] 0] - $xd}]
+        set yg [expr {[lindex [at $name G0] 1] - $cy}]
+    }
+    set cvw [expr {$w - 0.14 - (($l < 0.42 && $w >= 0.58) ? 0.22 : 0.01)}]
+    set cvw [expr {$cvw * $cover / 100.0}]
+    if {$cvw < 0.2} {set cvw 0.2}
+    set hm2 [expr {$cvw / 2.0 + 0.045}]
+    set hv2 [expr {$hm2 - 0.05 < 0.1 ? 0.1 : $hm2 - 0.05}]
+    set xfirst [expr {$xd + $pitch / 2.0 - 0.145}]
+    set xlast [expr {$xd + ($nf - 0.5) * $pitch + 0.145}]
+
+    # Join the gate pads, then both rows on the left
+    set xg [expr {$bx1 - 0.2}]
+    foreach side {1 -1} {
+        set yrow [expr {$cy + $side * $yg}]
+        rect m1 $xfirst [expr {$yrow - 0.105}] $xlast [expr {$yrow + 0.105}]
+        rect m2 [expr {$xg - 0.4}] [expr {$yrow - 0.145}] $xlast [expr {$yrow + 0.145}]
+    }
+    set gate [list [expr {$xg - 0.4}] [expr {$cy - $yg - 0.145}] $xg [expr {$cy + $yg + 0.145}]]
+    rect m2 {*}$gate
+
+    # Drains up and sources down on Metal3
+    set top [list [expr {$xd - 0.1}] $by2 [expr {$xd + $nf * $pitch + 0.1}] [expr {$by2 + $busw}]]
+    set bottom [list [expr {$xd + $pitch - 0.1}] [expr {$by1 - $busw}] \
+        [expr {$xd + $nf * $pitch + 0.1}] $by1]
+    if {$nf == 1} {
+        set bottom [list [expr {$xd + $pitch - 0.1}] [expr {$by1 - $busw}] \
+            [expr {$xd + $pitch + 0.1}] $by1]
+    }
+    for {set k 0} {$k <= $nf} {incr k} {
+        set xk [expr {$xd + $k * $pitch}]
+        rect via2 [expr {$xk - 0.1}] [expr {$cy - $hv2}] [expr {$xk + 0.1}] [expr {$cy + $hv2}]
+        if {$k % 2 == 0} {
+            rect m3 [expr {$xk - 0.1}] [expr {$cy - $hv2 - 0.05}] [expr {$xk + 0.1}] $by2
+        } else {
+            rect m3 [expr {$xk - 0.1}] $by1 [expr {$xk + 0.1}] [expr {$cy + $hv2 + 0.05}]
+        }
+    }
+    if {$nf % 2 == 1} {
+        set top [lreplace $top 2 2 [expr {$xd + ($nf - 1) * $pitch + 0.1}]]
+    } else {
+        set bottom [lreplace $bottom 2 2 [expr {$xd + ($nf - 1) * $pitch + 0.1}]]
+    }
+    rect m3 {*}$top
+    rect m3 {*}$bottom
+
+    set term($name,D) $top
+    set term($name,S) $bottom
+    set term($name,G) $gate
+    set ring [ring $name]
+    set term($name,B) [list [expr {[lindex $ring 2] - 0.1}] [expr {[lindex $ring 1] + 0.3}] \
+        [expr {[lindex $ring 2] + 0.1}] [expr {[lindex $ring 3] - 0.3}]]
+    return $box
+}
+
+# Tie a guard ring to Metal3 along its right side
+# The ring's Metal1 is only 0.16 um wide, so its whole right side is widened for Via1;
+# a shorter piece would leave notches at the corners.
+proc tie_ring {name {high 3}} {
+    global term
+    set ring [ring $name]
+    set rx [lindex $ring 2]
+    rect m1 [expr {$rx - 0.15}] [expr {[lindex $ring 1] - 0.08}] [expr {$rx + 0.15}] [expr {[lindex $ring 3] + 0.08}]
+    stack $term($name,B) 1 $high 1
+    return $term($name,B)
+}
+
+# Draw an rppd with a Metal3 pad on each head
+proc rppd {name x y w l} {
+    global term
+    set box [place $name rppd $x $y [list w $w l $l bar 0]]
+    set hx [expr {$w / 2.0 - 0.2 < 0.1 ? 0.1 : $w / 2.0 - 0.2}]
+    lassign [at $name R1] x1 y1
+    lassign [at $name R2] x2 y2
+    set term($name,1) [list [expr {$x1 - $hx}] [expr {$y1 - 0.17}] [expr {$x1 + $hx}] [expr {$y1 + 0.09}]]
+    set term($name,2) [list [expr {$x2 - $hx}] [expr {$y2 - 0.09}] [expr {$x2 + $hx}] [expr {$y2 + 0.17}]]
+    rect via2 {*}$term($name,1)
+    rect via2 {*}$term($name,2)
+    rect m3 {*}[grown $term($name,1) 0.06]
+    rect m3 {*}[grown $term($name,2) 0.06]
+    set ring [ring $name]
+    set term($name,B) [list [expr {[lindex $ring 2] - 0.1}] [expr {[lindex $ring 1] + 0.3}] \
+        [expr {[lindex $ring 2] + 0.1}] [expr {[lindex $ring 3] - 0.3}]]
+    return $box
+}
+
+# Draw a MIM, split into ny equal parts along l when it is over the deck's area limit
+# The top plate is TopMetal1 and the bottom plate Metal5.
+proc mim {name x y w l} {
+    global term mim_area_max
+    set ny [expr {int(ceil($w * $l / $mim_area_max))}]
+    set part [expr {$l / $ny}]
+    set box [place $name cap_cmim $x $y [list w $w l $part ny $ny wmax 200 lmax 200]]
+    set term($name,bottom) $box
+    set term($name,top) [grown $box -0.8]
+    return $box
+}
+
+# Channel wiring
+# A channel holds one horizontal Metal4 track for each net. Terminals reach it on Metal3
+# risers, so risers cross the other tracks without touching them.
+
+proc track {net y {w 0.5}} {
+    global tracks
+    set tracks($net) [dict create y $y w $w x1 1e9 x2 -1e9]
+}
+
+proc reach {net x} {
+    global tracks
+    dict with tracks($net) {
+        if {$x < $x1} {set x1 $x}
+        if {$x > $x2} {set x2 $x}
+    }
+}
+
+# Run a Metal3 riser of width rw from y0 to the net's track and drop a via onto it
+proc riser {net x y0 {rw 0.4}} {
+    global tracks
+    set ty [dict get $tracks($net) y]
+    set h [expr {$rw / 2.0}]
+    rect m3 [expr {$x - $h}] $y0 [expr {$x + $h}] [expr {$ty + ($ty > $y0 ? 0.25 : -0.25)}]
+    stack [list [expr {$x - $h}] [expr {$ty - 0.15}] [expr {$x + $h}] [expr {$ty + 0.15}]] 3 4
+    reach $net $x
+}
+
+# Bring a Metal2 gate strip up to Metal3 at its top end and on to the net's track
+proc gate_riser {net name} {
+    global term
+    lassign $term($name,G) x1 y1 x2 y2
+    stack [list $x1 [expr {$y2 - 0.3}] $x2 $y2] 2 3
+    riser $net [expr {($x1 + $x2) / 2.0}] [expr {$y2 - 0.3}]
+}
+
+# Tie a guard ring and bring it to the net's track
+# The riser sits 0.1 um outside the ring's centre to keep 0.24 um (M3.e) from the last
+# source or drain riser.
+proc bulk_riser {net name} {
+    global term
+    tie_ring $name
+    riser $net [expr {[xmid $term($name,B)] + 0.1}] [lindex $term($name,B) 1]
+}
+
+proc finish_tracks {} {
+    global tracks
+    foreach net [array names tracks] {
+        dict with tracks($net) {
+            if {$x1 > $x2} {continue}
+            set h [expr {$w / 2.0}]
+            rect m4 [expr {$x1 - 0.3}] [expr {$y - $h}] [expr {$x2 + 0.3}] [expr {$y + $h}]
+        }
+    }
+}
+
+# Join two tracks of one net with a Metal3 riser at x
+proc join_tracks {low high x} {
+    global tracks
+    set y0 [dict get $tracks($low) y]
+    stack [list [expr {$x - 0.2}] [expr {$y0 - 0.15}] [expr {$x + 0.2}] [expr {$y0 + 0.15}]] 3 4
+    reach $low $x
+    riser $high $x [expr {$y0 - 0.2}]
+}
+
+# Block helpers
+
+# Start a block cell with no tracks
+proc block {name} {
+    global tracks
+    array unset tracks
+    load $name
+    box values 0 0 0 0
+}
+
+# Label a block port on its track, at the track's left end
+proc block_port {net track index} {
+    global tracks blockpin
+    set cell [cellname list window]
+    dict with tracks($track) {
+        set r [list [expr {$x1 - 0.3}] [expr {$y - $w / 2.0}] [expr {$x1 + 0.7}] [expr {$y + $w / 2.0}]]
+    }
+    port_label $net m4 $r $index
+    set blockpin($cell,$net) [dict get $tracks($track) y]
+}
+
+proc top_of {names} {
+    global term
+    set y -1e9
+    foreach name $names {
+        set y [expr {max($y, [lindex [bb $name] 3])}]
+        if {[info exists term($name,D)]} {set y [expr {max($y, [lindex $term($name,D) 3])}]}
+    }
+    return $y
+}
+
+proc bottom_of {names} {
+    global term
+    set y 1e9
+    foreach name $names {
+        set y [expr {min($y, [lindex [bb $name] 1])}]
+        if {[info exists term($name,S)]} {set y [expr {min($y, [lindex $term($name,S) 1])}]}
+    }
+    return $y
+}
+
+# Place devices in a row from x, each a gap apart, and return the row's right edge
+proc row {x y items} {
+    global gap
+    foreach {name kind sizes} $items {
+        if {$kind eq "rppd"} {
+            set box [rppd $name [expr {$x + 0.6}] $y [dict get $sizes w] [dict get $sizes l]]
+        } else {
+            set box [mos $name $kind [expr {$x + 0.6}] $y $sizes]
+        }
+        set x [expr {[lindex $box 2] + $gap}]
+    }
+    return $x
+}
+
+# Varactor bias selector
+proc draw_control {} {
+    global size term gap tracks
+    block lna_control
+    set string $size(XRSTRING)
+    set unit [dict get $string l_unit]
+    set rw [dict get $string w]
+    set count [expr {[dict get $string top] + [dict get $string mid] + [dict get $string bottom]}]
+    set tap_high [dict get $string top]
+    set tap_low [expr {$tap_high + [dict get $string mid]}]
+
+    # Place the string with a dummy unit at each end
+    set x 0
+    for {set k 0} {$k <= $count + 1} {incr k} {
+        set box [rppd XRU$k $x 0 $rw $unit]
+        set x [expr {[lindex $box 2] + 1.0}]
+    }
+    set string_right $x
+
+    # Place the inverter and the switches
+    set devices {
+        XMINVN sg13_lv_nmos XMINVN XMINVP sg13_lv_pmos XMINVP
+        XMHIGHN sg13_lv_nmos XMHIGHN XMHIGHP sg13_lv_pmos XMHIGHP
+        XMLOWN sg13_lv_nmos XMLOWN XMLOWP sg13_lv_pmos XMLOWP
+    }
+    set items {}
+    set names {}
+    foreach {name kind key} $devices {
+        lappend items $name $kind $size($key)
+        lappend names $name
+    }
+    set right [row [expr {$string_right + 1.0}] 0 $items]
+
+    # Open the channels above and below
+    set units {}
+    for {set k 0} {$k <= $count + 1} {incr k} {lappend units XRU$k}
+    set ytop [expr {[top_of [concat $names $units]] + 1.5}]
+    set ybottom [expr {[bottom_of [concat $names $units]] - 2.5}]
+    set nets {vss vdd band band_n tap_high tap_low}
+    for {set i 0} {$i < [llength $nets]} {incr i} {
+        track [lindex $nets $i]@top [expr {$ytop + $i * 1.0}]
+    }
+    set nets {vss vdd vctl}
+    for {set i 0} {$i < [llength $nets]} {incr i} {
+        track [lindex $nets $i]@bottom [expr {$ybottom - $i * 1.0}]
+    }
+
+    # Chain the string, top to bottom head or bottom to top by turns
+    for {set k 1} {$k <= $count} {incr k} {
+        set from [expr {$k % 2 == 1 ? 1 : 2}]
+        set next [expr {$k + 1}]
+        if {$k < $count} {
+            set pad $term(XRU$k,$from)
+            set end [expr {$from == 1 ? 2 : 1}]
+            set a $term(XRU$k,$end)
+            set b $term(XRU$next,$end)
+            rect m3 [lindex $a 0] [lindex $a 1] [lindex $b 2] [lindex $a 3]
+            set link($k) [list [expr {[lindex $a 2] + 0.6}] [lindex $a 1]]
+        }
+    }
+    riser vdd@top [xmid $term(XRU1,1)] [lindex $term(XRU1,1) 1]
+    set end_top [expr {$count % 2 == 0 ? 1 : 2}]
+    riser vss@top [xmid $term(XRU$count,$end_top)] [lindex $term(XRU$count,$end_top) 1]
+    riser tap_high@top [lindex $link($tap_high) 0] [lindex $link($tap_high) 1]
+    riser tap_low@top [lindex $link($tap_low) 0] [lindex $link($tap_low) 1]
+
+    # Short the dummies to vss
+    foreach k [list 0 [expr {$count + 1}]] {
+        set a $term(XRU$k,1)
+        set b $term(XRU$k,2)
+        rect m3 [lindex $a 0] [lindex $b 1] [lindex $a 2] [lindex $a 3]
+        riser vss@top [xmid $a] [lindex $a 1]
+    }
+
+    # Tie every ring to a Metal2 rail below the string
+    set rail_y [expr {[bottom_of $units] - 1.0}]
+    foreach name $units {
+        tie_ring $name 2
+        set b $term($name,B)
+        rect m2 [lindex $b 0] $rail_y [lindex $b 2] [lindex $b 3]
+    }
+    rect m2 [lindex [bb XRU0] 0] [expr {$rail_y - 0.6}] [lindex $term(XRU[expr {$count + 1}],B) 2] $rail_y
+    set xr [expr {[lindex [bb XRU0] 0] - 1.0}]
+    rect m2 $xr [expr {$rail_y - 0.6}] [lindex [bb XRU0] 0] $rail_y
+    stack [list $xr [expr {$rail_y - 0.6}] [expr {$xr + 0.4}] $rail_y] 2 3
+    riser vss@top [expr {$xr + 0.2}] [expr {$rail_y - 0.6}]
+
+    # Wire the inverter and the switches
+    set wiring {
+        XMINVN band_n vss band vss
+        XMINVP band_n vdd band vdd
+        XMHIGHN tap_high vctl band_n vss
+        XMHIGHP tap_high vctl band vdd
+        XMLOWN tap_low vctl band vss
+        XMLOWP tap_low vctl band_n vdd
+    }
+    foreach {name drain source gate bulk} $wiring {
+        riser $drain@top [xmid $term($name,D)] [lindex $term($name,D) 1]
+        riser $source@bottom [xmid $term($name,S)] [lindex $term($name,S) 3]
+        gate_riser $gate@top $name
+        bulk_riser $bulk@top $name
+    }
+
+    # Join the supply tracks beyond the last device
+    join_tracks vss@bottom vss@top [expr {$right + 0.5}]
+    join_tracks vdd@bottom vdd@top [expr {$right + 1.5}]
+    reach vctl@bottom [expr {$right + 1.5}]
+    reach band@top -2
+    reach vctl@bottom -2
+    reach vdd@top -2
+    reach vss@top -2
+    finish_tracks
+
+    # Label the ports in the order of the schematic
+    block_port band band@top 1
+    block_port vctl vctl@bottom 2
+    block_port vdd vdd@top 3
+    block_port vss vss@top 4
+}
