@@ -288,16 +288,36 @@ proc rppd {name x y w l} {
     return $box
 }
 
-# Draw a MIM, split into ny equal parts along l when it is over the deck's area limit
-# The top plate is TopMetal1 and the bottom plate Metal5.
+# Draw a MIM, split into equal parts along l when it is over the deck's area limit
+# The top plate is TopMetal1 and the bottom plate Metal5. The parts are separate generator
+# devices stacked upwards, because the generator's own arrays extract 1 um short in w.
 proc mim {name x y w l} {
-    global term mim_area_max
-    set ny [expr {int(ceil($w * $l / $mim_area_max))}]
-    set part [expr {$l / $ny}]
-    set box [place $name cap_cmim $x $y [list w $w l $part ny $ny wmax 200 lmax 200]]
-    set term($name,bottom) $box
-    set term($name,top) [grown $box -0.8]
-    return $box
+    global term placed mim_area_max mim_gap
+    set parts [expr {int(ceil($w * $l / $mim_area_max))}]
+    set part [expr {double($l) / $parts}]
+    set yk $y
+    for {set k 0} {$k < $parts} {incr k} {
+        set unit [expr {$parts == 1 ? $name : "${name}_$k"}]
+        set box [place $unit cap_cmim $x $yk [list w $w l $part wmax 200 lmax 200]]
+        lappend boxes $box
+        set yk [expr {[lindex $box 3] + $mim_gap}]
+    }
+    set first [lindex $boxes 0]
+    set last [lindex $boxes end]
+    set all [list [lindex $first 0] [lindex $first 1] [lindex $last 2] [lindex $last 3]]
+    for {set k 1} {$k < $parts} {incr k} {
+        set below [lindex $boxes [expr {$k - 1}]]
+        set above [lindex $boxes $k]
+        set xm [xmid $below]
+        rect m6 [expr {$xm - 2.0}] [expr {[lindex $below 3] - 1.0}] [expr {$xm + 2.0}] [expr {[lindex $above 1] + 1.0}]
+        rect m5 [lindex $below 0] [lindex $below 3] [expr {[lindex $below 0] + 2.0}] [lindex $above 1]
+    }
+    if {$parts > 1} {
+        set placed($name) [dict create bb $all dx 0 dy 0 labels {}]
+    }
+    set term($name,bottom) $first
+    set term($name,top) [grown $first -0.8]
+    return $all
 }
 
 # Channel wiring
@@ -537,4 +557,92 @@ proc draw_control {} {
     block_port vctl vctl@bottom 2
     block_port vdd vdd@top 3
     block_port vss vss@top 4
+}
+
+# Run a plate out of a MIM on the south side, at x, ending on a track
+# The top plate leaves on TopMetal1 and the bottom plate on Metal5, so neither crosses
+# the other's metal inside the capacitor.
+proc mim_tab {name plate x tw y} {
+    global term
+    set r $term($name,$plate)
+    set h [expr {$tw / 2.0}]
+    if {$plate eq "top"} {
+        rect m6 [expr {$x - $h}] $y [expr {$x + $h}] [expr {[lindex $r 1] + 2.0}]
+    } else {
+        rect m5 [expr {$x - $h}] $y [expr {$x + $h}] [expr {[lindex $r 1] + 1.0}]
+    }
+}
+
+# Drop a plate tab onto a Metal4 track
+proc mim_to_track {name plate x track {tw 2.0}} {
+    global tracks
+    set ty [dict get $tracks($track) y]
+    mim_tab $name $plate $x $tw [expr {$ty - 0.6}]
+    set high [expr {$plate eq "top" ? 6 : 5}]
+    stack [list [expr {$x - 0.5}] [expr {$ty - 0.45}] [expr {$x + 0.5}] [expr {$ty + 0.45}]] 4 $high
+    reach $track $x
+}
+
+# Transformer tank
+proc draw_tank {} {
+    global size term gap tracks mim_gap
+    block lna_tank
+    set var $size(XVAR)
+    set cells [dict get $var cells]
+
+    # Place the varactor cells in one row
+    set items {}
+    set names {}
+    for {set k 1} {$k <= $cells} {incr k} {
+        set name [format XVAR%02d $k]
+        lappend items $name sg13_lv_pmos $var
+        lappend names $name
+    }
+    set right [row 0 0 $items]
+
+    # Open the channels
+    set ytop [expr {[top_of $names] + 1.5}]
+    track vctl@top $ytop
+    track sec@top [expr {$ytop + 1.3}] 1.0
+    track vss@top [expr {$ytop + 2.6}]
+    track vctl@bottom [expr {[bottom_of $names] - 1.5}]
+
+    # Gate on sec, source, drain and well on vctl
+    foreach name $names {
+        riser vctl@top [xmid $term($name,D)] [lindex $term($name,D) 1]
+        riser vctl@bottom [xmid $term($name,S)] [lindex $term($name,S) 3]
+        gate_riser sec@top $name
+        bulk_riser vctl@top $name
+    }
+    join_tracks vctl@bottom vctl@top [expr {$right + 0.5}]
+
+    # Place C_pad, C_byp and C1 above the channel
+    set ymim [expr {$ytop + 6.0}]
+    set box [mim XCPAD 0 $ymim [dict get $size(XCPAD) w] [dict get $size(XCPAD) l]]
+    set box [mim XCBYP [expr {[lindex $box 2] + $mim_gap}] $ymim [dict get $size(XCBYP) w] [dict get $size(XCBYP) l]]
+    set box [mim XC1 [expr {[lindex $box 2] + $mim_gap}] $ymim [dict get $size(XC1) w] [dict get $size(XC1) l]]
+
+    # Connect C_pad and C_byp to the channel
+    set pad [bb XCPAD]
+    mim_to_track XCPAD top [expr {[lindex $pad 0] + 4.0}] sec@top
+    mim_to_track XCPAD bottom [expr {[lindex $pad 2] - 3.0}] vss@top
+    set byp [bb XCBYP]
+    mim_to_track XCBYP top [expr {[lindex $byp 0] + 4.0}] vctl@top
+    mim_to_track XCBYP bottom [expr {[lindex $byp 2] - 3.0}] vss@top
+    reach sec@top -2
+    reach vctl@top -2
+    reach vss@top -2
+    finish_tracks
+
+    # Label the ports in the order of the schematic
+    set c1 [bb XC1]
+    set x [xmid $c1]
+    mim_tab XC1 top [expr {$x - 6.0}] 2.0 [expr {[lindex $c1 1] - 3.0}]
+    mim_tab XC1 bottom [expr {$x + 6.0}] 2.0 [expr {[lindex $c1 1] - 3.0}]
+    set y [expr {[lindex $c1 1] - 3.0}]
+    port_label p1 m6 [list [expr {$x - 7.0}] $y [expr {$x - 5.0}] [expr {$y + 2.0}]] 1
+    port_label p2 m5 [list [expr {$x + 5.0}] $y [expr {$x + 7.0}] [expr {$y + 2.0}]] 2
+    block_port sec sec@top 3
+    block_port vctl vctl@top 4
+    block_port vss vss@top 5
 }
