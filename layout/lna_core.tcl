@@ -646,3 +646,57 @@ proc draw_tank {} {
     block_port vctl vctl@top 4
     block_port vss vss@top 5
 }
+
+# Label a port on a plate tab that hangs below a MIM
+proc mim_port {name plate x net index} {
+    set y [expr {[lindex [bb $name] 1] - 3.0}]
+    set layer [expr {$plate eq "top" ? "m6" : "m5"}]
+    mim_tab $name $plate $x 2.0 $y
+    port_label $net $layer [list [expr {$x - 1.0}] $y [expr {$x + 1.0}] [expr {$y + 2.0}]] $index
+}
+
+# Output buffer
+proc draw_buffer {} {
+    global size term gap tracks mim_gap
+    block lna_buffer
+
+    # Place M3 and R_O
+    set right [row 0 0 [list XM3 sg13_lv_nmos $size(XM3) XRO rppd $size(XRO)]]
+    set names {XM3 XRO}
+    set ytop [expr {[top_of $names] + 2.0}]
+    track out@top $ytop 2.0
+    track g3@top [expr {$ytop + 2.0}] 1.0
+    track vss@top [expr {$ytop + 3.5}]
+    set ybottom [expr {[bottom_of $names] - 1.5}]
+    track vss@bottom $ybottom
+    track vdd@bottom [expr {$ybottom - 1.5}] 1.0
+
+    # M3 drives out, R_O pulls out to vdd
+    riser out@top [xmid $term(XM3,D)] [lindex $term(XM3,D) 1] 1.0
+    riser vss@bottom [xmid $term(XM3,S)] [lindex $term(XM3,S) 3] 1.0
+    gate_riser g3@top XM3
+    bulk_riser vss@top XM3
+    riser out@top [xmid $term(XRO,1)] [lindex $term(XRO,1) 1] 1.0
+    riser vdd@bottom [xmid $term(XRO,2)] [lindex $term(XRO,2) 3] 1.0
+    bulk_riser vss@top XRO
+    join_tracks vss@bottom vss@top [expr {$right + 0.5}]
+
+    # Place C_c and C_out above the channel
+    set ymim [expr {$ytop + 8.0}]
+    set box [mim XCC 0 $ymim [dict get $size(XCC) w] [dict get $size(XCC) l]]
+    set box [mim XCOUT [expr {[lindex $box 2] + $mim_gap}] $ymim [dict get $size(XCOUT) w] [dict get $size(XCOUT) l]]
+    set cc [bb XCC]
+    set cout [bb XCOUT]
+    mim_to_track XCC bottom [expr {[lindex $cc 2] - 3.0}] g3@top
+    mim_to_track XCOUT top [expr {[lindex $cout 0] + 4.0}] out@top
+    reach vss@top -2
+    reach vdd@bottom -2
+    finish_tracks
+
+    # Label the ports in the order of the schematic
+    mim_port XCC top [expr {[lindex $cc 0] + 4.0}] drain 1
+    block_port g3 g3@top 2
+    mim_port XCOUT bottom [expr {[lindex $cout 2] - 4.0}] rf_out 3
+    block_port vdd vdd@bottom 4
+    block_port vss vss@top 5
+}
