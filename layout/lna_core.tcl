@@ -179,7 +179,7 @@ proc ring {name} {
 # The gate is contacted at both ends, and both gate rows are joined on Metal2 outside the
 # guard ring on the left. At L 0.13 um the generator's gate pads break M1.b and M2.d,
 # so Metal1 and Metal2 bars join every pad of a row.
-proc mos {name device x y sizes {busw 0.6}} {
+proc mos {name device x y sizes {busw 0.6} {flip 0}} {
     global term
     set w [dict get $sizes w]
     set l [dict get $sizes l]
@@ -224,32 +224,27 @@ proc mos {name device x y sizes {busw 0.6}} {
     rect m2 {*}$gate
 
     # Drains up and sources down on Metal3
-    set top [list [expr {$xd - 0.1}] $by2 [expr {$xd + $nf * $pitch + 0.1}] [expr {$by2 + $busw}]]
-    set bottom [list [expr {$xd + $pitch - 0.1}] [expr {$by1 - $busw}] \
-        [expr {$xd + $nf * $pitch + 0.1}] $by1]
-    if {$nf == 1} {
-        set bottom [list [expr {$xd + $pitch - 0.1}] [expr {$by1 - $busw}] \
-            [expr {$xd + $pitch + 0.1}] $by1]
-    }
+    set even [list [expr {$xd - 0.1}] [expr {$xd + $nf * $pitch + 0.1}]]
+    if {$nf % 2 == 1} {lset even 1 [expr {$xd + ($nf - 1) * $pitch + 0.1}]}
+    set odd [list [expr {$xd + $pitch - 0.1}] [expr {$xd + $nf * $pitch + 0.1}]]
+    if {$nf % 2 == 0} {lset odd 1 [expr {$xd + ($nf - 1) * $pitch + 0.1}]}
+    if {$flip} {lassign [list $odd $even] even odd}
+    set top [list [lindex $even 0] $by2 [lindex $even 1] [expr {$by2 + $busw}]]
+    set bottom [list [lindex $odd 0] [expr {$by1 - $busw}] [lindex $odd 1] $by1]
     for {set k 0} {$k <= $nf} {incr k} {
         set xk [expr {$xd + $k * $pitch}]
         rect via2 [expr {$xk - 0.1}] [expr {$cy - $hv2}] [expr {$xk + 0.1}] [expr {$cy + $hv2}]
-        if {$k % 2 == 0} {
+        if {($k + $flip) % 2 == 0} {
             rect m3 [expr {$xk - 0.1}] [expr {$cy - $hv2 - 0.05}] [expr {$xk + 0.1}] $by2
         } else {
             rect m3 [expr {$xk - 0.1}] $by1 [expr {$xk + 0.1}] [expr {$cy + $hv2 + 0.05}]
         }
     }
-    if {$nf % 2 == 1} {
-        set top [lreplace $top 2 2 [expr {$xd + ($nf - 1) * $pitch + 0.1}]]
-    } else {
-        set bottom [lreplace $bottom 2 2 [expr {$xd + ($nf - 1) * $pitch + 0.1}]]
-    }
     rect m3 {*}$top
     rect m3 {*}$bottom
 
-    set term($name,D) $top
-    set term($name,S) $bottom
+    set term($name,D) [expr {$flip ? $bottom : $top}]
+    set term($name,S) [expr {$flip ? $top : $bottom}]
     set term($name,G) $gate
     set ring [ring $name]
     set term($name,B) [list [expr {[lindex $ring 2] - 0.1}] [expr {[lindex $ring 1] + 0.3}] \
@@ -347,6 +342,15 @@ proc riser {net x y0 {rw 0.4}} {
     reach $net $x
 }
 
+# Run a riser from a device bus towards the net's track, from the bus's far side
+proc bus_riser {net name terminal {rw 0.4}} {
+    global term tracks
+    set r $term($name,$terminal)
+    set ty [dict get $tracks($net) y]
+    set y0 [expr {$ty > [lindex $r 3] ? [lindex $r 1] : [lindex $r 3]}]
+    riser $net [xmid $r] $y0 $rw
+}
+
 # Bring a Metal2 gate strip up to Metal3 at its top end and on to the net's track
 proc gate_riser {net name} {
     global term
@@ -432,7 +436,9 @@ proc row {x y items} {
         if {$kind eq "rppd"} {
             set box [rppd $name [expr {$x + 0.6}] $y [dict get $sizes w] [dict get $sizes l]]
         } else {
-            set box [mos $name $kind [expr {$x + 0.6}] $y $sizes]
+            set busw [expr {[info exists ::bus_width($name)] ? $::bus_width($name) : 0.6}]
+            set flip [expr {[info exists ::flipped($name)]}]
+            set box [mos $name $kind [expr {$x + 0.6}] $y $sizes $busw $flip]
         }
         set x [expr {[lindex $box 2] + $gap}]
     }
@@ -699,4 +705,65 @@ proc draw_buffer {} {
     mim_port XCOUT bottom [expr {[lindex $cout 2] - 4.0}] rf_out 3
     block_port vdd vdd@bottom 4
     block_port vss vss@top 5
+}
+
+# Input stage
+array set bus_width {XM1 1.5 XM2 1.5 XM3 1.5}
+array set flipped {XM2 1}
+
+proc draw_stage {} {
+    global size term gap tracks mim_gap
+    block lna_stage
+
+    # Place M1, the cascode and R_L
+    set right [row 0 0 [list XM1 sg13_lv_nmos $size(XM1) XM2 sg13_lv_nmos $size(XM2) XRL rppd $size(XRL)]]
+    set names {XM1 XM2 XRL}
+    set ytop [expr {[top_of $names] + 2.0}]
+    track m1d@top $ytop 2.0
+    track g1@top [expr {$ytop + 2.2}] 1.5
+    track vcas@top [expr {$ytop + 3.9}] 1.0
+    track pk@top [expr {$ytop + 5.4}] 1.0
+    track src@top [expr {$ytop + 6.9}] 1.0
+    track vss@top [expr {$ytop + 8.2}]
+    set ybottom [expr {[bottom_of $names] - 2.0}]
+    track src@bottom $ybottom 2.0
+    track drain@bottom [expr {$ybottom - 2.5}] 2.0
+    track vss@bottom [expr {$ybottom - 4.3}]
+
+    # Wire M1, M2 and R_L
+    bus_riser m1d@top XM1 D 1.0
+    bus_riser src@bottom XM1 S 1.0
+    gate_riser g1@top XM1
+    bulk_riser vss@top XM1
+    bus_riser m1d@top XM2 S 1.0
+    bus_riser drain@bottom XM2 D 1.0
+    gate_riser vcas@top XM2
+    bulk_riser vss@top XM2
+    bus_riser pk@top XRL 1 1.0
+    bus_riser drain@bottom XRL 2 1.0
+    bulk_riser vss@top XRL
+    set xleft [expr {[lindex [bb XM1] 0] - 2.0}]
+    join_tracks src@bottom src@top $xleft
+    join_tracks vss@bottom vss@top [expr {$right + 0.5}]
+
+    # Place C_in and C_ex above the channel
+    set ymim [expr {$ytop + 12.0}]
+    set box [mim XCIN 0 $ymim [dict get $size(XCIN) w] [dict get $size(XCIN) l]]
+    set box [mim XCEX [expr {[lindex $box 2] + $mim_gap}] $ymim [dict get $size(XCEX) w] [dict get $size(XCEX) l]]
+    set cin [bb XCIN]
+    set cex [bb XCEX]
+    mim_to_track XCIN bottom [expr {[lindex $cin 2] - 3.0}] g1@top
+    mim_to_track XCEX top [expr {[lindex $cex 0] + 4.0}] g1@top
+    mim_to_track XCEX bottom [expr {[lindex $cex 2] - 3.0}] src@top
+    foreach net {g1@top vcas@top pk@top vss@top src@bottom drain@bottom} {reach $net [expr {$xleft - 1.0}]}
+    finish_tracks
+
+    # Label the ports in the order of the schematic
+    mim_port XCIN top [expr {[lindex $cin 0] + 4.0}] gate 1
+    block_port g1 g1@top 2
+    block_port src src@bottom 3
+    block_port drain drain@bottom 4
+    block_port vcas vcas@top 5
+    block_port pk pk@top 6
+    block_port vss vss@top 7
 }
