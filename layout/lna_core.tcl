@@ -243,6 +243,13 @@ proc mos {name device x y sizes {busw 0.6} {flip 0}} {
     rect m3 {*}$top
     rect m3 {*}$bottom
 
+    # Widen the outer source and drain strips of a narrow device for the Metal2 area (M2.d)
+    if {0.4 * $hm2 < 0.15} {
+        rect m2 [expr {$xd - 0.45}] [expr {$cy - $hm2}] [expr {$xd + 0.1}] [expr {$cy + $hm2}]
+        set xn [expr {$xd + $nf * $pitch}]
+        rect m2 [expr {$xn - 0.1}] [expr {$cy - $hm2}] [expr {$xn + 0.45}] [expr {$cy + $hm2}]
+    }
+
     set term($name,D) [expr {$flip ? $bottom : $top}]
     set term($name,S) [expr {$flip ? $top : $bottom}]
     set term($name,G) $gate
@@ -580,12 +587,18 @@ proc mim_tab {name plate x tw y} {
 }
 
 # Drop a plate tab onto a Metal4 track
+# Via4 is kept inside the track's width so that it leaves the next track its spacing.
 proc mim_to_track {name plate x track {tw 2.0}} {
     global tracks
     set ty [dict get $tracks($track) y]
-    mim_tab $name $plate $x $tw [expr {$ty - 0.6}]
-    set high [expr {$plate eq "top" ? 6 : 5}]
-    stack [list [expr {$x - 0.5}] [expr {$ty - 0.45}] [expr {$x + 0.5}] [expr {$ty + 0.45}]] 4 $high
+    set hv [expr {min(0.45, ([dict get $tracks($track) w] - 0.12) / 2.0)}]
+    mim_tab $name $plate $x $tw [expr {$ty - 0.9}]
+    rect via4 [expr {$x - 0.5}] [expr {$ty - $hv}] [expr {$x + 0.5}] [expr {$ty + $hv}]
+    rect m4 [expr {$x - 0.56}] [expr {$ty - $hv}] [expr {$x + 0.56}] [expr {$ty + $hv}]
+    if {$plate eq "top"} {
+        rect m5 [expr {$x - 0.7}] [expr {$ty - 0.7}] [expr {$x + 0.7}] [expr {$ty + 0.7}]
+        rect via5 [expr {$x - 0.5}] [expr {$ty - 0.5}] [expr {$x + 0.5}] [expr {$ty + 0.5}]
+    }
     reach $track $x
 }
 
@@ -766,4 +779,114 @@ proc draw_stage {} {
     block_port vcas vcas@top 5
     block_port pk pk@top 6
     block_port vss vss@top 7
+}
+
+# Wire a row of devices to its two channels from a table of name and nets
+# A MOS lists drain, source, gate and bulk, an rppd its top head, bottom head and ring.
+# Drains, gates, rings and top heads use the channel above, sources and bottom heads
+# the one below, and a net found in both is joined beyond the row's right end.
+proc wire_row {table right} {
+    global term tracks
+    foreach {name nets} $table {
+        if {[llength $nets] == 4} {
+            lassign $nets drain source gate bulk
+            set upper [expr {[info exists ::flipped($name)] ? "S" : "D"}]
+            set lower [expr {$upper eq "D" ? "S" : "D"}]
+            bus_riser [expr {$upper eq "D" ? $drain : $source}]@top $name $upper
+            bus_riser [expr {$lower eq "D" ? $drain : $source}]@bottom $name $lower
+            gate_riser $gate@top $name
+            bulk_riser $bulk@top $name
+        } else {
+            lassign $nets one two bulk
+            bus_riser $one@top $name 1
+            bus_riser $two@bottom $name 2
+            bulk_riser $bulk@top $name
+        }
+    }
+    set x [expr {$right + 0.5}]
+    foreach track [lsort [array names tracks *@bottom]] {
+        set net [string range $track 0 end-7]
+        if {[info exists tracks($net@top)] && [dict get $tracks($track) x2] > -1e8} {
+            join_tracks $track $net@top $x
+            set x [expr {$x + 1.0}]
+        }
+    }
+}
+
+# Open a channel of tracks a pitch apart, upwards from y or downwards when the pitch is negative
+proc channel {side y pitch nets {w 0.6}} {
+    foreach net $nets {
+        track $net@$side $y $w
+        set y [expr {$y + $pitch}]
+    }
+}
+
+# Bias generator
+proc draw_bias {} {
+    global size term gap tracks mim_gap
+    block lna_bias
+
+    # Place mirrors in pairs, then the PMOS pairs and the resistors
+    set order {
+        XMB1 sg13_lv_nmos XMB2 sg13_lv_nmos XMCOPY sg13_lv_nmos
+        XMW1 sg13_lv_nmos XMW2 sg13_lv_nmos XMT1 sg13_lv_nmos XMT2 sg13_lv_nmos
+        XMR3 sg13_lv_nmos XMC2 sg13_lv_nmos
+        XMPD sg13_lv_pmos XMPV sg13_lv_pmos XMPB sg13_lv_pmos XMPA sg13_lv_pmos
+        XRB rppd XRC rppd XRW rppd XRREP rppd XRG3 rppd
+    }
+    set items {}
+    set names {}
+    foreach {name kind} $order {
+        lappend items $name $kind $size($name)
+        lappend names $name
+    }
+    set right [row 0 0 $items]
+
+    # Open the channels
+    set top_nets {vss vdd iref vcas pgate x1 xw wnode pcomp zrep mirror3 g1 g3}
+    set bottom_nets {vss vdd x1 xw ycas wnode zrep g1 g3}
+    channel top [expr {[top_of $names] + 1.5}] 1.0 $top_nets
+    channel bottom [expr {[bottom_of $names] - 1.5}] -1.0 $bottom_nets
+
+    # Wire every device as the schematic has it
+    wire_row {
+        XMB1 {x1 vss iref vss}
+        XMB2 {iref x1 vcas vss}
+        XMCOPY {pgate vss iref vss}
+        XMW1 {xw vss iref vss}
+        XMW2 {wnode xw vcas vss}
+        XMT1 {pcomp vss iref vss}
+        XMT2 {mirror3 vss iref vss}
+        XMR3 {zrep vss mirror3 vss}
+        XMC2 {vcas ycas vcas vss}
+        XMPD {pgate vdd pgate vdd}
+        XMPV {vcas vdd pgate vdd}
+        XMPB {pcomp wnode pcomp wnode}
+        XMPA {mirror3 zrep pcomp zrep}
+        XRB {iref g1 vss}
+        XRC {vss ycas vss}
+        XRW {vdd wnode vss}
+        XRREP {vdd zrep vss}
+        XRG3 {mirror3 g3 vss}
+    } $right
+
+    # Place the bypass capacitors above the channel and drop them onto it
+    set ymim [expr {[dict get $tracks(g3@top) y] + 6.0}]
+    set x 0
+    foreach {name net} {XCREF iref XCCAS vcas XCM3 mirror3} {
+        set box [mim $name $x $ymim [dict get $size($name) w] [dict get $size($name) l]]
+        mim_to_track $name top [expr {[lindex $box 0] + 4.0}] $net@top
+        mim_to_track $name bottom [expr {[lindex $box 2] - 3.0}] vss@top
+        set x [expr {[lindex $box 2] + $mim_gap}]
+    }
+    foreach net {iref g1 vcas g3 vdd vss} {reach $net@top -2}
+    finish_tracks
+
+    # Label the ports in the order of the schematic
+    block_port iref iref@top 1
+    block_port g1 g1@top 2
+    block_port vcas vcas@top 3
+    block_port g3 g3@top 4
+    block_port vdd vdd@top 5
+    block_port vss vss@top 6
 }
