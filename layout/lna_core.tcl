@@ -413,7 +413,19 @@ proc block_port {net track index} {
         set r [list [expr {$x1 - 0.3}] [expr {$y - $w / 2.0}] [expr {$x1 + 0.7}] [expr {$y + $w / 2.0}]]
     }
     port_label $net m4 $r $index
-    set blockpin($cell,$net) [dict get $tracks($track) y]
+    dict with tracks($track) {
+        set blockpin($cell,$net) [list m4 [list [expr {$x1 - 0.3}] [expr {$y - $w / 2.0}] \
+            [expr {$x2 + 0.3}] [expr {$y + $w / 2.0}]]]
+    }
+}
+
+# Keep an inner net's track so that the core can label it
+proc block_net {net track} {
+    global tracks blockpin
+    dict with tracks($track) {
+        set blockpin([cellname list window],$net) [list m4 [list [expr {$x1 - 0.3}] [expr {$y - $w / 2.0}] \
+            [expr {$x2 + 0.3}] [expr {$y + $w / 2.0}]]]
+    }
 }
 
 proc top_of {names} {
@@ -654,24 +666,28 @@ proc draw_tank {} {
     finish_tracks
 
     # Label the ports in the order of the schematic
-    set c1 [bb XC1]
-    set x [xmid $c1]
-    mim_tab XC1 top [expr {$x - 6.0}] 2.0 [expr {[lindex $c1 1] - 3.0}]
-    mim_tab XC1 bottom [expr {$x + 6.0}] 2.0 [expr {[lindex $c1 1] - 3.0}]
-    set y [expr {[lindex $c1 1] - 3.0}]
-    port_label p1 m6 [list [expr {$x - 7.0}] $y [expr {$x - 5.0}] [expr {$y + 2.0}]] 1
-    port_label p2 m5 [list [expr {$x + 5.0}] $y [expr {$x + 7.0}] [expr {$y + 2.0}]] 2
+    set x [xmid [bb XC1]]
+    mim_port XC1 top [expr {$x - 6.0}] p1 1 1
+    mim_port XC1 bottom [expr {$x + 6.0}] p2 2 1
     block_port sec sec@top 3
     block_port vctl vctl@top 4
     block_port vss vss@top 5
 }
 
-# Label a port on a plate tab that hangs below a MIM
-proc mim_port {name plate x net index} {
+# Label a port on a plate tab that hangs below a MIM, or rises above it with north set
+proc mim_port {name plate x net index {north 0}} {
     set y [expr {[lindex [bb $name] 1] - 3.0}]
     set layer [expr {$plate eq "top" ? "m6" : "m5"}]
-    mim_tab $name $plate $x 2.0 $y
-    port_label $net $layer [list [expr {$x - 1.0}] $y [expr {$x + 1.0}] [expr {$y + 2.0}]] $index
+    if {$north} {
+        set y [expr {[lindex [bb $name] 3] + 1.0}]
+        set edge [expr {$plate eq "top" ? [lindex [bb $name] 3] - 2.0 : [lindex [bb $name] 3] - 1.0}]
+        rect $layer [expr {$x - 1.0}] $edge [expr {$x + 1.0}] [expr {$y + 2.0}]
+    } else {
+        mim_tab $name $plate $x 2.0 $y
+    }
+    set r [list [expr {$x - 1.0}] $y [expr {$x + 1.0}] [expr {$y + 2.0}]]
+    port_label $net $layer $r $index
+    set ::blockpin([cellname list window],$net) [list $layer $r]
 }
 
 # Output buffer
@@ -713,6 +729,7 @@ proc draw_buffer {} {
     finish_tracks
 
     # Label the ports in the order of the schematic
+    block_net out out@top
     mim_port XCC top [expr {[lindex $cc 0] + 4.0}] drain 1
     block_port g3 g3@top 2
     mim_port XCOUT bottom [expr {[lindex $cout 2] - 4.0}] rf_out 3
@@ -773,6 +790,7 @@ proc draw_stage {} {
 
     # Label the ports in the order of the schematic
     mim_port XCIN top [expr {[lindex $cin 0] + 4.0}] gate 1
+    block_net m1d m1d@top
     block_port g1 g1@top 2
     block_port src src@bottom 3
     block_port drain drain@bottom 4
@@ -890,3 +908,206 @@ proc draw_bias {} {
     block_port vdd vdd@top 5
     block_port vss vss@top 6
 }
+
+# Core assembly
+
+# Place a block cell with its bounding box's lower-left corner at x y
+proc place_block {cell x y} {
+    global blockat
+    load $cell
+    select top cell
+    set cb [box values]
+    load lna_core
+    box values 0 0 0 0
+    getcell $cell
+    set use [lindex [instance list self] end]
+    select cell $use
+    move to [snap $x] [snap $y]
+    select cell $use
+    set bb [box values]
+    select clear
+    set blockat($cell) [list [expr {[lindex $bb 0] - [lindex $cb 0]}] [expr {[lindex $bb 1] - [lindex $cb 1]}] $bb]
+    return $bb
+}
+
+# A block port's layer and rectangle in the core
+proc port_of {cell net} {
+    global blockat blockpin
+    lassign $blockpin($cell,$net) layer r
+    lassign $blockat($cell) dx dy
+    lassign $r x1 y1 x2 y2
+    return [list $layer [list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]]
+}
+
+# Straight wires and via stacks of the core
+proc hwire {layer y x1 x2 w} {
+    rect $layer $x1 [expr {$y - $w / 2.0}] $x2 [expr {$y + $w / 2.0}]
+}
+
+proc vwire {layer x y1 y2 w} {
+    rect $layer [expr {$x - $w / 2.0}] $y1 [expr {$x + $w / 2.0}] $y2
+}
+
+# Drop a Metal4 wire of width w onto a Metal5 wire at x y
+proc via45 {x y w} {
+    set h [expr {max(0.1, $w / 2.0 - 0.06)}]
+    stack [list [expr {$x - 0.25}] [expr {$y - $h}] [expr {$x + 0.25}] [expr {$y + $h}]] 4 5
+}
+
+proc via56 {x y} {
+    stack [list [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}]] 5 6
+}
+
+# Run a Metal4 stub from a block port to a Metal5 spine at x, with a via there
+proc stub {cell net x} {
+    lassign [port_of $cell $net] layer r
+    set y [ymid $r]
+    set w [height $r]
+    hwire m4 $y $x [expr {[lindex $r 0] + 0.5}] $w
+    via45 $x $y $w
+    return $y
+}
+
+# Label a core pin on a rectangle that reaches the core's edge
+proc core_pin {net layer r index} {
+    port_label $net $layer $r $index
+}
+
+proc draw_core {} {
+    global blockat lane
+    draw_tank
+    draw_control
+    draw_stage
+    draw_bias
+    draw_buffer
+    load lna_core
+    box values 0 0 0 0
+
+    # Place the blocks: bias at the bottom, the amplifier path above it, the tank and its
+    # control on top
+    set bias [place_block lna_bias 0 0]
+    set stage [place_block lna_stage 0 [expr {[lindex $bias 3] + $lane}]]
+    set buffer [place_block lna_buffer [expr {[lindex $stage 2] + $lane}] [lindex $stage 1]]
+    set tank [place_block lna_tank 0 [expr {[lindex $stage 3] + $lane}]]
+    set control [place_block lna_control [expr {[lindex $tank 2] + $lane}] [lindex $tank 1]]
+    set left -20.0
+    set right [expr {[lindex $buffer 2] + 2.0}]
+    set top [expr {[lindex $tank 3] + 2.0}]
+
+    # Lanes between the blocks
+    set xs [lindex $stage 2]
+    set xt [lindex $tank 2]
+    set x_g3 [expr {$xs + 1.5}]
+    set x_drain [expr {$xs + 3.5}]
+    set x_vss [expr {$xt + 2.5}]
+    set x_vdd [expr {$xt + 6.5}]
+    set x_vctl [expr {$xt + 10.0}]
+    set y_g3 [expr {[lindex $bias 3] + 3.0}]
+    set y_vss [expr {[lindex $bias 3] + 7.0}]
+    set y_vdd [expr {[lindex $bias 3] + 11.0}]
+    set spine [dict create g1 -3.0 vcas -5.0 g3 -7.0 vss -11.0 vdd -15.5]
+
+    # Bias outputs to the stage and the buffer
+    set y1 [stub lna_bias g1 -3.0]
+    set y2 [stub lna_stage g1 -3.0]
+    vwire m5 -3.0 [expr {$y1 - 0.5}] [expr {$y2 + 0.75}] 1.0
+    net_label g1 m5 [list -3.5 [expr {$y2 - 5.0}] -2.5 [expr {$y2 - 4.0}]]
+    set y1 [stub lna_bias vcas -5.0]
+    set y2 [stub lna_stage vcas -5.0]
+    vwire m5 -5.0 [expr {$y1 - 0.5}] [expr {$y2 + 0.5}] 1.0
+    net_label vcas m5 [list -5.5 [expr {$y2 - 5.0}] -4.5 [expr {$y2 - 4.0}]]
+    set y1 [stub lna_bias g3 -7.0]
+    vwire m5 -7.0 [expr {$y1 - 0.5}] [expr {$y_g3 + 0.5}] 1.0
+    hwire m4 $y_g3 -7.5 [expr {$x_g3 + 0.5}] 1.0
+    via45 -7.0 $y_g3 1.0
+    via45 $x_g3 $y_g3 1.0
+    set y2 [stub lna_buffer g3 $x_g3]
+    vwire m5 $x_g3 [expr {$y_g3 - 0.5}] [expr {$y2 + 0.5}] 1.0
+
+    # Supplies: spines on the left, straps between the blocks
+    set yv [stub lna_bias vss -11.0]
+    set ys [stub lna_stage vss -11.0]
+    set yt [stub lna_tank vss -11.0]
+    vwire m5 -11.0 18.0 [expr {$yt + 1.0}] 3.0
+    hwire m4 $y_vss -12.5 [expr {$x_vss + 1.5}] 3.0
+    via45 -11.0 $y_vss 3.0
+    via45 $x_vss $y_vss 3.0
+    set yb [stub lna_buffer vss $x_vss]
+    set yc [stub lna_control vss $x_vss]
+    vwire m5 $x_vss [expr {$y_vss - 1.5}] [expr {$yc + 1.0}] 3.0
+    hwire m4 20.0 $left -9.5 3.0
+    via45 -11.0 20.0 3.0
+
+    set yv [stub lna_bias vdd -15.5]
+    vwire m5 -15.5 24.0 [expr {$y_vdd + 1.5}] 3.0
+    hwire m4 $y_vdd -17.0 [expr {$x_vdd + 1.5}] 3.0
+    via45 -15.5 $y_vdd 3.0
+    via45 $x_vdd $y_vdd 3.0
+    set yb [stub lna_buffer vdd $x_vdd]
+    set yc [stub lna_control vdd $x_vdd]
+    vwire m5 $x_vdd [expr {$y_vdd - 1.5}] [expr {$yc + 1.0}] 3.0
+    hwire m4 26.0 $left -14.0 3.0
+    via45 -15.5 26.0 3.0
+
+    # Cascode drain to C_c
+    lassign [port_of lna_stage drain] layer r
+    set yd [ymid $r]
+    hwire m4 $yd [expr {[lindex $r 2] - 1.0}] [expr {$x_drain + 0.75}] [height $r]
+    via45 $x_drain $yd 1.5
+    lassign [port_of lna_buffer drain] layer r
+    set yc [ymid $r]
+    vwire m5 $x_drain [expr {$yd - 0.75}] [expr {$yc + 1.0}] 1.5
+    via56 $x_drain $yc
+    hwire m6 $yc [expr {$x_drain - 0.9}] [lindex $r 2] 2.0
+    net_label drain m5 [list [expr {$x_drain - 0.5}] [expr {$yd + 5.0}] [expr {$x_drain + 0.5}] [expr {$yd + 6.0}]]
+
+    # Varactor control to the tank
+    lassign [port_of lna_control vctl] layer r
+    set y1 [ymid $r]
+    hwire m4 $y1 $x_vctl [expr {[lindex $r 0] + 0.5}] [height $r]
+    via45 $x_vctl $y1 [height $r]
+    lassign [port_of lna_tank vctl] layer r
+    set y2 [ymid $r]
+    hwire m4 $y2 [expr {[lindex $r 2] - 0.5}] [expr {$x_vctl + 0.5}] [height $r]
+    via45 $x_vctl $y2 [height $r]
+    vwire m5 $x_vctl [expr {$y1 - 0.5}] [expr {$y2 + 0.5}] 1.0
+    net_label vctl m5 [list [expr {$x_vctl - 0.5}] [expr {$y1 + 2.0}] [expr {$x_vctl + 0.5}] [expr {$y1 + 3.0}]]
+
+    # Inner nets of the blocks
+    lassign [port_of lna_stage m1d] layer r
+    net_label m1d m4 [list [expr {[lindex $r 0] + 1.0}] [lindex $r 1] [expr {[lindex $r 0] + 2.0}] [lindex $r 3]]
+    lassign [port_of lna_buffer out] layer r
+    net_label out m4 [list [expr {[lindex $r 0] + 1.0}] [lindex $r 1] [expr {[lindex $r 0] + 2.0}] [lindex $r 3]]
+
+    # Pins on the core's edge, in the order of the schematic
+    lassign [port_of lna_tank p1] layer r
+    rect m6 [lindex $r 0] [lindex $r 1] [lindex $r 2] $top
+    core_pin p1 m6 [list [lindex $r 0] [expr {$top - 2.0}] [lindex $r 2] $top] 1
+    lassign [port_of lna_tank p2] layer r
+    rect m5 [lindex $r 0] [lindex $r 1] [lindex $r 2] $top
+    core_pin p2 m5 [list [lindex $r 0] [expr {$top - 2.0}] [lindex $r 2] $top] 2
+    lassign [port_of lna_tank sec] layer r
+    hwire m4 [ymid $r] $left [expr {[lindex $r 0] + 0.5}] [height $r]
+    core_pin sec m4 [list $left [lindex $r 1] [expr {$left + 2.0}] [lindex $r 3]] 3
+    lassign [port_of lna_stage gate] layer r
+    hwire m6 [ymid $r] $left [lindex $r 2] 2.0
+    core_pin gate m6 [list $left [lindex $r 1] [expr {$left + 2.0}] [lindex $r 3]] 4
+    lassign [port_of lna_stage src] layer r
+    hwire m4 [ymid $r] $left [expr {[lindex $r 0] + 0.5}] [height $r]
+    core_pin src m4 [list $left [lindex $r 1] [expr {$left + 2.0}] [lindex $r 3]] 5
+    lassign [port_of lna_stage pk] layer r
+    hwire m4 [ymid $r] $left [expr {[lindex $r 0] + 0.5}] [height $r]
+    core_pin pk m4 [list $left [lindex $r 1] [expr {$left + 2.0}] [lindex $r 3]] 6
+    lassign [port_of lna_buffer rf_out] layer r
+    hwire m5 [ymid $r] [lindex $r 0] $right 2.0
+    core_pin rf_out m5 [list [expr {$right - 2.0}] [lindex $r 1] $right [lindex $r 3]] 7
+    lassign [port_of lna_control band] layer r
+    hwire m4 [ymid $r] [expr {[lindex $r 2] - 0.5}] $right [height $r]
+    core_pin band m4 [list [expr {$right - 2.0}] [lindex $r 1] $right [lindex $r 3]] 8
+    lassign [port_of lna_bias iref] layer r
+    hwire m4 [ymid $r] $left [expr {[lindex $r 0] + 0.5}] [height $r]
+    core_pin iref m4 [list $left [lindex $r 1] [expr {$left + 2.0}] [lindex $r 3]] 9
+    core_pin vdd m4 [list $left 24.5 [expr {$left + 2.0}] 27.5] 10
+    core_pin vss m4 [list $left 18.5 [expr {$left + 2.0}] 21.5] 11
+}
+set lane 18.0
