@@ -5,7 +5,7 @@ BENCH ?= concurrent
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all deps pytest signoff test sim plots clean
+.PHONY: all deps pytest signoff test sim plots layout layout-plot clean
 
 all: test
 
@@ -22,7 +22,7 @@ pytest: deps
 	$(PYTHON) -m pytest -q tests
 
 # Whole sign-off at every corner
-signoff: deps
+signoff: deps layout
 	signoff run $(CONFIG)
 
 test: pytest signoff
@@ -36,6 +36,23 @@ plots: deps
 	signoff sim $(CONFIG) sp --corner tt
 	signoff sim $(CONFIG) nf --corner tt
 	$(PYTHON) doc/plots.py build/signoff/homing_band.sim.sp/spec/sp build/signoff/homing_band.sim.nf/spec/nf doc
+
+# Drawn core: Magic draws it, then KLayout adds EXTBlock over the rppd
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+LAYOUT_CELL ?= lna_core
+
+layout: build/gds/$(LAYOUT_CELL).gds
+
+build/gds/$(LAYOUT_CELL).gds: layout/lna_core.tcl layout/extblock.py
+	@mkdir -p build/gds
+	rm -f build/gds/*.mag build/gds/$(LAYOUT_CELL)_raw.gds
+	cd build/gds && LAYOUT_CELL=$(LAYOUT_CELL) magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/lna_core.tcl </dev/null
+	$(KLAYOUT_PYTHON) layout/extblock.py build/gds/$(LAYOUT_CELL)_raw.gds $@
+
+# Picture of the drawn core for the documents
+layout-plot: build/gds/lna_core.gds
+	$(KLAYOUT_PYTHON) doc/plot_layout.py build/gds/lna_core.gds doc/lna_core_layout.png
 
 clean:
 	rm -rf build spec

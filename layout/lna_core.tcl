@@ -188,9 +188,17 @@ proc mos {name device x y sizes {busw 0.6} {flip 0}} {
 
     # Shorten the source and drain vias of long devices to clear the gate pads on Metal2
     set cover 100
+    set part 0
     if {$l >= 0.42} {
         set cover [expr {int(floor(100.0 * ($w - 0.36) / ($w - 0.15)))}]
         lappend params viasrc $cover viadrn $cover
+    } elseif {$w >= 4} {
+        # Keep the drain vias at the end of the finger where the drains leave and the
+        # source vias at the other, so that drain and source Metal2 never run side by side.
+        set part 35
+        set up [expr {$flip ? "+" : "-"}]
+        set down [expr {$flip ? "-" : "+"}]
+        lappend params viadrn $up$part viasrc $down$part
     }
     set box [place $name $device $x $y $params]
     lassign $box bx1 by1 bx2 by2
@@ -205,11 +213,21 @@ proc mos {name device x y sizes {busw 0.6} {flip 0}} {
         set pitch [expr {[lindex [at $name S1] 0] - $xd}]
         set yg [expr {[lindex [at $name G0] 1] - $cy}]
     }
-    set cvw [expr {$w - 0.14 - (($l < 0.42 && $w >= 0.58) ? 0.22 : 0.01)}]
-    set cvw [expr {$cvw * $cover / 100.0}]
+    set cvwfull [expr {$w - 0.14 - (($l < 0.42 && $w >= 0.58) ? 0.22 : 0.01)}]
+    set cvw [expr {$cvwfull * $cover / 100.0}]
     if {$cvw < 0.2} {set cvw 0.2}
     set hm2 [expr {$cvw / 2.0 + 0.045}]
     set hv2 [expr {$hm2 - 0.05 < 0.1 ? 0.1 : $hm2 - 0.05}]
+
+    # Via2 spans on the Metal2 strips, for strips that rise and strips that fall
+    set rise [list [expr {-$hv2}] $hv2]
+    set fall $rise
+    if {$part > 0} {
+        set far [expr {($cvwfull - 0.2) / 2.0 + 0.045 - 0.05}]
+        set near [expr {($cvwfull - 0.2) / 2.0 - $cvwfull * $part / 100.0 - 0.045 + 0.05}]
+        set rise [list $near $far]
+        set fall [list [expr {-$far}] [expr {-$near}]]
+    }
     set xfirst [expr {$xd + $pitch / 2.0 - 0.145}]
     set xlast [expr {$xd + ($nf - 0.5) * $pitch + 0.145}]
 
@@ -233,11 +251,14 @@ proc mos {name device x y sizes {busw 0.6} {flip 0}} {
     set bottom [list [lindex $odd 0] [expr {$by1 - $busw}] [lindex $odd 1] $by1]
     for {set k 0} {$k <= $nf} {incr k} {
         set xk [expr {$xd + $k * $pitch}]
-        rect via2 [expr {$xk - 0.1}] [expr {$cy - $hv2}] [expr {$xk + 0.1}] [expr {$cy + $hv2}]
         if {($k + $flip) % 2 == 0} {
-            rect m3 [expr {$xk - 0.1}] [expr {$cy - $hv2 - 0.05}] [expr {$xk + 0.1}] $by2
+            lassign $rise v1 v2
+            rect via2 [expr {$xk - 0.1}] [expr {$cy + $v1}] [expr {$xk + 0.1}] [expr {$cy + $v2}]
+            rect m3 [expr {$xk - 0.1}] [expr {$cy + $v1 - 0.05}] [expr {$xk + 0.1}] $by2
         } else {
-            rect m3 [expr {$xk - 0.1}] $by1 [expr {$xk + 0.1}] [expr {$cy + $hv2 + 0.05}]
+            lassign $fall v1 v2
+            rect via2 [expr {$xk - 0.1}] [expr {$cy + $v1}] [expr {$xk + 0.1}] [expr {$cy + $v2}]
+            rect m3 [expr {$xk - 0.1}] $by1 [expr {$xk + 0.1}] [expr {$cy + $v2 + 0.05}]
         }
     }
     rect m3 {*}$top
@@ -1111,3 +1132,24 @@ proc draw_core {} {
     core_pin vss m4 [list $left 18.5 [expr {$left + 2.0}] 21.5] 11
 }
 set lane 18.0
+
+# Draw the cell named by LAYOUT_CELL (lna_core by default) and write its GDS here
+# The GDS still lacks EXTBlock over the rppd; layout/extblock.py adds it.
+set drawers {
+    lna_core draw_core lna_tank draw_tank lna_control draw_control
+    lna_stage draw_stage lna_bias draw_bias lna_buffer draw_buffer
+}
+set cell [expr {[info exists env(LAYOUT_CELL)] ? $env(LAYOUT_CELL) : "lna_core"}]
+if {![dict exists $drawers $cell]} {
+    puts stderr "error: no drawing for cell $cell"
+    exit 1
+}
+puts "layout: drawing $cell"
+if {[catch {[dict get $drawers $cell]} message]} {
+    puts stderr "error: drawing $cell failed: $message"
+    exit 1
+}
+load $cell
+gds write ${cell}_raw.gds
+puts "layout: wrote ${cell}_raw.gds"
+quit -noprompt
