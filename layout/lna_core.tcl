@@ -496,14 +496,6 @@ proc draw_control {} {
     set tap_high [dict get $string top]
     set tap_low [expr {$tap_high + [dict get $string mid]}]
 
-    # Place the string with a dummy unit at each end
-    set x 0
-    for {set k 0} {$k <= $count + 1} {incr k} {
-        set box [rppd XRU$k $x 0 $rw $unit]
-        set x [expr {[lindex $box 2] + 1.0}]
-    }
-    set string_right $x
-
     # Place the inverter and the switches
     set devices {
         XMINVN sg13_lv_nmos XMINVN XMINVP sg13_lv_pmos XMINVP
@@ -516,21 +508,23 @@ proc draw_control {} {
         lappend items $name $kind $size($key)
         lappend names $name
     }
-    set right [row [expr {$string_right + 1.0}] 0 $items]
+    set right [row 5.0 0 $items]
 
-    # Open the channels above and below
+    # Open the channels above and below the switches
+    set ytop [expr {[top_of $names] + 1.5}]
+    channel top $ytop 1.0 {vss vdd band band_n tap_high tap_low}
+    channel bottom [expr {[bottom_of $names] - 2.5}] -1.0 {vss vdd vctl}
+
+    # Place the string above them, with a dummy unit at each end, and its own channel
+    set x 6.0
+    set ystring [expr {$ytop + 9.0}]
     set units {}
-    for {set k 0} {$k <= $count + 1} {incr k} {lappend units XRU$k}
-    set ytop [expr {[top_of [concat $names $units]] + 1.5}]
-    set ybottom [expr {[bottom_of [concat $names $units]] - 2.5}]
-    set nets {vss vdd band band_n tap_high tap_low}
-    for {set i 0} {$i < [llength $nets]} {incr i} {
-        track [lindex $nets $i]@top [expr {$ytop + $i * 1.0}]
+    for {set k 0} {$k <= $count + 1} {incr k} {
+        set box [rppd XRU$k $x $ystring $rw $unit]
+        set x [expr {[lindex $box 2] + 1.0}]
+        lappend units XRU$k
     }
-    set nets {vss vdd vctl}
-    for {set i 0} {$i < [llength $nets]} {incr i} {
-        track [lindex $nets $i]@bottom [expr {$ybottom - $i * 1.0}]
-    }
+    channel string [expr {[top_of $units] + 1.5}] 1.0 {vss vdd tap_high tap_low}
 
     # Chain the string, top to bottom head or bottom to top by turns
     for {set k 1} {$k <= $count} {incr k} {
@@ -545,18 +539,18 @@ proc draw_control {} {
             set link($k) [list [expr {[lindex $a 2] + 0.6}] [lindex $a 1]]
         }
     }
-    riser vdd@top [xmid $term(XRU1,1)] [lindex $term(XRU1,1) 1]
+    riser vdd@string [xmid $term(XRU1,1)] [lindex $term(XRU1,1) 1]
     set end_top [expr {$count % 2 == 0 ? 1 : 2}]
-    riser vss@top [xmid $term(XRU$count,$end_top)] [lindex $term(XRU$count,$end_top) 1]
-    riser tap_high@top [lindex $link($tap_high) 0] [lindex $link($tap_high) 1]
-    riser tap_low@top [lindex $link($tap_low) 0] [lindex $link($tap_low) 1]
+    riser vss@string [xmid $term(XRU$count,$end_top)] [lindex $term(XRU$count,$end_top) 1]
+    riser tap_high@string [lindex $link($tap_high) 0] [lindex $link($tap_high) 1]
+    riser tap_low@string [lindex $link($tap_low) 0] [lindex $link($tap_low) 1]
 
     # Short the dummies to vss
     foreach k [list 0 [expr {$count + 1}]] {
         set a $term(XRU$k,1)
         set b $term(XRU$k,2)
         rect m3 [lindex $a 0] [lindex $b 1] [lindex $a 2] [lindex $a 3]
-        riser vss@top [xmid $a] [lindex $a 1]
+        riser vss@string [xmid $a] [lindex $a 1]
     }
 
     # Tie every ring to a Metal2 rail below the string
@@ -570,7 +564,7 @@ proc draw_control {} {
     set xr [expr {[lindex [bb XRU0] 0] - 1.0}]
     rect m2 $xr [expr {$rail_y - 0.6}] [lindex [bb XRU0] 0] $rail_y
     stack [list $xr [expr {$rail_y - 0.6}] [expr {$xr + 0.4}] $rail_y] 2 3
-    riser vss@top [expr {$xr + 0.2}] [expr {$rail_y - 0.6}]
+    riser vss@string [expr {$xr + 0.2}] [expr {$rail_y - 0.6}]
 
     # Wire the inverter and the switches
     set wiring {
@@ -588,9 +582,14 @@ proc draw_control {} {
         bulk_riser $bulk@top $name
     }
 
-    # Join the supply tracks beyond the last device
+    # Join the supply tracks beyond the last device, and the string's tracks on the left
     join_tracks vss@bottom vss@top [expr {$right + 0.5}]
     join_tracks vdd@bottom vdd@top [expr {$right + 1.5}]
+    set x 0.5
+    foreach net {vss vdd tap_high tap_low} {
+        join_tracks $net@top $net@string $x
+        set x [expr {$x + 1.0}]
+    }
     reach vctl@bottom [expr {$right + 1.5}]
     reach band@top -2
     reach vctl@bottom -2
@@ -619,13 +618,22 @@ proc mim_tab {name plate x tw y} {
     }
 }
 
-# Drop a plate tab onto a Metal4 track
+# Drop a plate tab onto a Metal4 track below the MIM, or above it with north set
 # Via4 is kept inside the track's width so that it leaves the next track its spacing.
-proc mim_to_track {name plate x track {tw 2.0}} {
-    global tracks
+proc mim_to_track {name plate x track {north 0}} {
+    global tracks term
     set ty [dict get $tracks($track) y]
     set hv [expr {min(0.45, ([dict get $tracks($track) w] - 0.12) / 2.0)}]
-    mim_tab $name $plate $x $tw [expr {$ty - 0.9}]
+    if {$north} {
+        set r $term($name,$plate)
+        if {$plate eq "top"} {
+            rect m6 [expr {$x - 1.0}] [expr {[lindex $r 3] - 2.0}] [expr {$x + 1.0}] [expr {$ty + 0.9}]
+        } else {
+            rect m5 [expr {$x - 1.0}] [expr {[lindex $r 3] - 1.0}] [expr {$x + 1.0}] [expr {$ty + 0.9}]
+        }
+    } else {
+        mim_tab $name $plate $x 2.0 [expr {$ty - 0.9}]
+    }
     rect via4 [expr {$x - 0.5}] [expr {$ty - $hv}] [expr {$x + 0.5}] [expr {$ty + $hv}]
     rect m4 [expr {$x - 0.56}] [expr {$ty - $hv}] [expr {$x + 0.56}] [expr {$ty + $hv}]
     if {$plate eq "top"} {
@@ -633,6 +641,18 @@ proc mim_to_track {name plate x track {tw 2.0}} {
         rect via5 [expr {$x - 0.5}] [expr {$ty - 0.5}] [expr {$x + 0.5}] [expr {$ty + 0.5}]
     }
     reach $track $x
+}
+
+# Run a plate out of a MIM on the west side, at y, to x
+proc mim_west {name plate y x {tw 2.0}} {
+    global term
+    set r $term($name,$plate)
+    set h [expr {$tw / 2.0}]
+    if {$plate eq "top"} {
+        rect m6 $x [expr {$y - $h}] [expr {[lindex $r 0] + 2.0}] [expr {$y + $h}]
+    } else {
+        rect m5 $x [expr {$y - $h}] [expr {[lindex $r 0] + 1.0}] [expr {$y + $h}]
+    }
 }
 
 # Transformer tank
@@ -668,11 +688,13 @@ proc draw_tank {} {
     }
     join_tracks vctl@bottom vctl@top [expr {$right + 0.5}]
 
-    # Place C_pad, C_byp and C1 above the channel
+    # Place C_byp above the channel, and beside it C_pad with C1 on top, so that the
+    # primary's pins leave C1 straight up
     set ymim [expr {$ytop + 6.0}]
-    set box [mim XCPAD 0 $ymim [dict get $size(XCPAD) w] [dict get $size(XCPAD) l]]
-    set box [mim XCBYP [expr {[lindex $box 2] + $mim_gap}] $ymim [dict get $size(XCBYP) w] [dict get $size(XCBYP) l]]
-    set box [mim XC1 [expr {[lindex $box 2] + $mim_gap}] $ymim [dict get $size(XC1) w] [dict get $size(XC1) l]]
+    set box [mim XCBYP 0 $ymim [dict get $size(XCBYP) w] [dict get $size(XCBYP) l]]
+    set x [expr {[lindex $box 2] + $mim_gap}]
+    set box [mim XCPAD $x $ymim [dict get $size(XCPAD) w] [dict get $size(XCPAD) l]]
+    set box [mim XC1 $x [expr {[lindex $box 3] + $mim_gap}] [dict get $size(XC1) w] [dict get $size(XC1) l]]
 
     # Connect C_pad and C_byp to the channel
     set pad [bb XCPAD]
@@ -722,10 +744,10 @@ proc draw_buffer {} {
     set ytop [expr {[top_of $names] + 2.0}]
     track out@top $ytop 2.0
     track g3@top [expr {$ytop + 2.0}] 1.0
-    track vss@top [expr {$ytop + 3.5}]
+    track vss@top [expr {$ytop + 3.8}] 1.5
     set ybottom [expr {[bottom_of $names] - 1.5}]
-    track vss@bottom $ybottom
-    track vdd@bottom [expr {$ybottom - 1.5}] 1.0
+    track vss@bottom $ybottom 1.5
+    track vdd@bottom [expr {$ybottom - 2.0}] 1.5
 
     # M3 drives out, R_O pulls out to vdd
     riser out@top [xmid $term(XM3,D)] [lindex $term(XM3,D) 1] 1.0
@@ -737,21 +759,31 @@ proc draw_buffer {} {
     bulk_riser vss@top XRO
     join_tracks vss@bottom vss@top [expr {$right + 0.5}]
 
-    # Place C_c and C_out above the channel
-    set ymim [expr {$ytop + 8.0}]
-    set box [mim XCC 0 $ymim [dict get $size(XCC) w] [dict get $size(XCC) l]]
-    set box [mim XCOUT [expr {[lindex $box 2] + $mim_gap}] $ymim [dict get $size(XCOUT) w] [dict get $size(XCOUT) l]]
-    set cc [bb XCC]
-    set cout [bb XCOUT]
-    mim_to_track XCC bottom [expr {[lindex $cc 2] - 3.0}] g3@top
+    # Place C_out above the channel and C_c above C_out
+    set xl 6.0
+    set cout [mim XCOUT $xl [expr {$ytop + 9.0}] [dict get $size(XCOUT) w] [dict get $size(XCOUT) l]]
+    set cc [mim XCC $xl [expr {[lindex $cout 3] + $mim_gap}] [dict get $size(XCC) w] [dict get $size(XCC) l]]
     mim_to_track XCOUT top [expr {[lindex $cout 0] + 4.0}] out@top
+
+    # Bring C_c's bottom plate down the west side to the gate track
+    set xv [expr {$xl - 3.0}]
+    set yg [expr {[lindex $cc 1] + 8.0}]
+    mim_west XCC bottom $yg [expr {$xv - 1.0}]
+    set ty [dict get $tracks(g3@top) y]
+    vwire m5 $xv [expr {$ty - 0.6}] [expr {$yg + 1.0}] 2.0
+    rect via4 [expr {$xv - 0.5}] [expr {$ty - 0.38}] [expr {$xv + 0.5}] [expr {$ty + 0.38}]
+    rect m4 [expr {$xv - 0.56}] [expr {$ty - 0.38}] [expr {$xv + 0.56}] [expr {$ty + 0.38}]
+    reach g3@top $xv
     reach vss@top -2
     reach vdd@bottom -2
     finish_tracks
 
     # Label the ports in the order of the schematic
     block_net out out@top
-    mim_port XCC top [expr {[lindex $cc 0] + 4.0}] drain 1
+    set yd [expr {[lindex $cc 3] - 10.0}]
+    mim_west XCC top $yd -2.0
+    port_label drain m6 [list -2.0 [expr {$yd - 1.0}] 0.0 [expr {$yd + 1.0}]] 1
+    set ::blockpin(lna_buffer,drain) [list m6 [list -2.0 [expr {$yd - 1.0}] 0.0 [expr {$yd + 1.0}]]]
     block_port g3 g3@top 2
     mim_port XCOUT bottom [expr {[lindex $cout 2] - 4.0}] rf_out 3
     block_port vdd vdd@bottom 4
@@ -797,15 +829,13 @@ proc draw_stage {} {
     join_tracks src@bottom src@top $xleft
     join_tracks vss@bottom vss@top [expr {$right + 0.5}]
 
-    # Place C_in and C_ex above the channel
-    set ymim [expr {$ytop + 12.0}]
-    set box [mim XCIN 0 $ymim [dict get $size(XCIN) w] [dict get $size(XCIN) l]]
-    set box [mim XCEX [expr {[lindex $box 2] + $mim_gap}] $ymim [dict get $size(XCEX) w] [dict get $size(XCEX) l]]
-    set cin [bb XCIN]
-    set cex [bb XCEX]
+    # Place C_ex beside R_L and C_in above the channel
+    set cex [mim XCEX [expr {$right + 1.0}] 0 [dict get $size(XCEX) w] [dict get $size(XCEX) l]]
+    mim_to_track XCEX top [expr {[lindex $cex 0] + 4.0}] g1@top 1
+    mim_to_track XCEX bottom [expr {[lindex $cex 2] - 3.0}] src@top 1
+    set ymim [expr {max([lindex $cex 3], $ytop + 8.2) + 3.0}]
+    set cin [mim XCIN 0 $ymim [dict get $size(XCIN) w] [dict get $size(XCIN) l]]
     mim_to_track XCIN bottom [expr {[lindex $cin 2] - 3.0}] g1@top
-    mim_to_track XCEX top [expr {[lindex $cex 0] + 4.0}] g1@top
-    mim_to_track XCEX bottom [expr {[lindex $cex 2] - 3.0}] src@top
     foreach net {g1@top vcas@top pk@top vss@top src@bottom drain@bottom} {reach $net [expr {$xleft - 1.0}]}
     finish_tracks
 
@@ -1004,29 +1034,28 @@ proc draw_core {} {
     load lna_core
     box values 0 0 0 0
 
-    # Place the blocks: bias at the bottom, the amplifier path above it, the tank and its
-    # control on top
+    # Place the blocks: bias at the bottom, the amplifier path above it, the tank on top
+    # and its control above the buffer
     set bias [place_block lna_bias 0 0]
-    set stage [place_block lna_stage 0 [expr {[lindex $bias 3] + $lane}]]
-    set buffer [place_block lna_buffer [expr {[lindex $stage 2] + $lane}] [lindex $stage 1]]
-    set tank [place_block lna_tank 0 [expr {[lindex $stage 3] + $lane}]]
-    set control [place_block lna_control [expr {[lindex $tank 2] + $lane}] [lindex $tank 1]]
+    set stage [place_block lna_stage 0 [expr {[lindex $bias 3] + [dict get $lane bias]}]]
+    set tank [place_block lna_tank 0 [expr {[lindex $stage 3] + [dict get $lane tank]}]]
+    set x0 [expr {max([lindex $stage 2], [lindex $tank 2])}]
+    set buffer [place_block lna_buffer [expr {$x0 + [dict get $lane middle]}] [lindex $stage 1]]
+    set ycontrol [expr {max([lindex $tank 1], [lindex $buffer 3] + [dict get $lane tank])}]
+    set control [place_block lna_control [expr {$x0 + [dict get $lane middle]}] $ycontrol]
     set left -20.0
-    set right [expr {[lindex $buffer 2] + 2.0}]
+    set right [expr {max([lindex $buffer 2], [lindex $control 2], [lindex $bias 2]) + 2.0}]
     set top [expr {[lindex $tank 3] + 2.0}]
 
     # Lanes between the blocks
-    set xs [lindex $stage 2]
-    set xt [lindex $tank 2]
-    set x_g3 [expr {$xs + 1.5}]
-    set x_drain [expr {$xs + 3.5}]
-    set x_vss [expr {$xt + 2.5}]
-    set x_vdd [expr {$xt + 6.5}]
-    set x_vctl [expr {$xt + 10.0}]
-    set y_g3 [expr {[lindex $bias 3] + 3.0}]
-    set y_vss [expr {[lindex $bias 3] + 7.0}]
-    set y_vdd [expr {[lindex $bias 3] + 11.0}]
-    set spine [dict create g1 -3.0 vcas -5.0 g3 -7.0 vss -11.0 vdd -15.5]
+    set x_g3 [expr {$x0 + 1.0}]
+    set x_drain [expr {$x0 + 2.75}]
+    set x_vss [expr {$x0 + 5.5}]
+    set x_vdd [expr {$x0 + 9.0}]
+    set x_vctl [expr {$x0 + 11.5}]
+    set y_g3 [expr {[lindex $bias 3] + 2.0}]
+    set y_vss [expr {[lindex $bias 3] + 5.5}]
+    set y_vdd [expr {[lindex $bias 3] + 9.5}]
 
     # Bias outputs to the stage and the buffer
     set y1 [stub lna_bias g1 -3.0]
@@ -1091,7 +1120,7 @@ proc draw_core {} {
     set y2 [ymid $r]
     hwire m4 $y2 [expr {[lindex $r 2] - 0.5}] [expr {$x_vctl + 0.5}] [height $r]
     via45 $x_vctl $y2 [height $r]
-    vwire m5 $x_vctl [expr {$y1 - 0.5}] [expr {$y2 + 0.5}] 1.0
+    vwire m5 $x_vctl [expr {min($y1, $y2) - 0.5}] [expr {max($y1, $y2) + 0.5}] 1.0
     net_label vctl m5 [list [expr {$x_vctl - 0.5}] [expr {$y1 + 2.0}] [expr {$x_vctl + 0.5}] [expr {$y1 + 3.0}]]
 
     # Inner nets of the blocks
@@ -1131,7 +1160,9 @@ proc draw_core {} {
     core_pin vdd m4 [list $left 24.5 [expr {$left + 2.0}] 27.5] 10
     core_pin vss m4 [list $left 18.5 [expr {$left + 2.0}] 21.5] 11
 }
-set lane 18.0
+# Lane widths between the blocks (um): below the stage, below the tank, and between the
+# amplifier and tank column and the buffer and control column
+set lane {bias 12.0 tank 6.0 middle 13.0}
 
 # Draw the cell named by LAYOUT_CELL (lna_core by default) and write its GDS here
 # The GDS still lacks EXTBlock over the rppd; layout/extblock.py adds it.
