@@ -895,13 +895,15 @@ proc draw_bias {} {
     global size term gap tracks mim_gap
     block lna_bias
 
-    # Place mirrors in pairs, then the PMOS pairs and the resistors
+    # Place R_b and the M3 gate feed first, next to the ports, so that g1 and g3 stay
+    # short, then the mirrors in pairs, the PMOS pairs and the other resistors
     set order {
+        XRB rppd XRG3 rppd
         XMB1 sg13_lv_nmos XMB2 sg13_lv_nmos XMCOPY sg13_lv_nmos
         XMW1 sg13_lv_nmos XMW2 sg13_lv_nmos XMT1 sg13_lv_nmos XMT2 sg13_lv_nmos
         XMR3 sg13_lv_nmos XMC2 sg13_lv_nmos
         XMPD sg13_lv_pmos XMPV sg13_lv_pmos XMPB sg13_lv_pmos XMPA sg13_lv_pmos
-        XRB rppd XRC rppd XRW rppd XRREP rppd XRG3 rppd
+        XRC rppd XRW rppd XRREP rppd
     }
     set items {}
     set names {}
@@ -913,7 +915,7 @@ proc draw_bias {} {
 
     # Open the channels
     set top_nets {vss vdd iref vcas pgate x1 xw wnode pcomp zrep mirror3 g1 g3}
-    set bottom_nets {vss vdd x1 xw ycas wnode zrep g1 g3}
+    set bottom_nets {vss vdd x1 xw ycas wnode zrep iref mirror3}
     channel top [expr {[top_of $names] + 1.5}] 1.0 $top_nets
     channel bottom [expr {[bottom_of $names] - 1.5}] -1.0 $bottom_nets
 
@@ -932,11 +934,11 @@ proc draw_bias {} {
         XMPV {vcas vdd pgate vdd}
         XMPB {pcomp wnode pcomp wnode}
         XMPA {mirror3 zrep pcomp zrep}
-        XRB {iref g1 vss}
+        XRB {g1 iref vss}
         XRC {vss ycas vss}
         XRW {vdd wnode vss}
         XRREP {vdd zrep vss}
-        XRG3 {mirror3 g3 vss}
+        XRG3 {g3 mirror3 vss}
     } $right
 
     # Place the bypass capacitors above the channel and drop them onto it
@@ -1125,9 +1127,9 @@ proc draw_core {} {
 
     # Inner nets of the blocks
     lassign [port_of lna_stage m1d] layer r
-    net_label m1d m4 [list [expr {[lindex $r 0] + 1.0}] [lindex $r 1] [expr {[lindex $r 0] + 2.0}] [lindex $r 3]]
+    net_label xstage/m1d m4 [list [expr {[lindex $r 0] + 1.0}] [lindex $r 1] [expr {[lindex $r 0] + 2.0}] [lindex $r 3]]
     lassign [port_of lna_buffer out] layer r
-    net_label out m4 [list [expr {[lindex $r 0] + 1.0}] [lindex $r 1] [expr {[lindex $r 0] + 2.0}] [lindex $r 3]]
+    net_label xbuffer/out m4 [list [expr {[lindex $r 0] + 1.0}] [lindex $r 1] [expr {[lindex $r 0] + 2.0}] [lindex $r 3]]
 
     # Pins on the core's edge, in the order of the schematic
     lassign [port_of lna_tank p1] layer r
