@@ -53,11 +53,10 @@ array set size {
     XCOUT     {w 100 l 100}
 }
 
-# Floorplan and wiring constants (um)
+# Spacing between devices in a row and between MIMs (um), and the area above which a MIM
+# is split, kept under the deck's 5625 um2 (MIM.g)
 set gap 2.0
 set mim_gap 3.0
-set bus 0.6
-set strap 3.0
 set mim_area_max 5600.0
 
 # Geometry helpers
@@ -531,7 +530,6 @@ proc draw_control {} {
         set from [expr {$k % 2 == 1 ? 1 : 2}]
         set next [expr {$k + 1}]
         if {$k < $count} {
-            set pad $term(XRU$k,$from)
             set end [expr {$from == 1 ? 2 : 1}]
             set a $term(XRU$k,$end)
             set b $term(XRU$next,$end)
@@ -1021,11 +1019,6 @@ proc stub {cell net x} {
     return $y
 }
 
-# Label a core pin on a rectangle that reaches the core's edge
-proc core_pin {net layer r index} {
-    port_label $net $layer $r $index
-}
-
 proc draw_core {} {
     global blockat lane
     draw_tank
@@ -1134,33 +1127,33 @@ proc draw_core {} {
     # Pins on the core's edge, in the order of the schematic
     lassign [port_of lna_tank p1] layer r
     rect m6 [lindex $r 0] [lindex $r 1] [lindex $r 2] $top
-    core_pin p1 m6 [list [lindex $r 0] [expr {$top - 2.0}] [lindex $r 2] $top] 1
+    port_label p1 m6 [list [lindex $r 0] [expr {$top - 2.0}] [lindex $r 2] $top] 1
     lassign [port_of lna_tank p2] layer r
     rect m5 [lindex $r 0] [lindex $r 1] [lindex $r 2] $top
-    core_pin p2 m5 [list [lindex $r 0] [expr {$top - 2.0}] [lindex $r 2] $top] 2
+    port_label p2 m5 [list [lindex $r 0] [expr {$top - 2.0}] [lindex $r 2] $top] 2
     lassign [port_of lna_tank sec] layer r
     hwire m4 [ymid $r] $left [expr {[lindex $r 0] + 0.5}] [height $r]
-    core_pin sec m4 [list $left [lindex $r 1] [expr {$left + 2.0}] [lindex $r 3]] 3
+    port_label sec m4 [list $left [lindex $r 1] [expr {$left + 2.0}] [lindex $r 3]] 3
     lassign [port_of lna_stage gate] layer r
     hwire m6 [ymid $r] $left [lindex $r 2] 2.0
-    core_pin gate m6 [list $left [lindex $r 1] [expr {$left + 2.0}] [lindex $r 3]] 4
+    port_label gate m6 [list $left [lindex $r 1] [expr {$left + 2.0}] [lindex $r 3]] 4
     lassign [port_of lna_stage src] layer r
     hwire m4 [ymid $r] $left [expr {[lindex $r 0] + 0.5}] [height $r]
-    core_pin src m4 [list $left [lindex $r 1] [expr {$left + 2.0}] [lindex $r 3]] 5
+    port_label src m4 [list $left [lindex $r 1] [expr {$left + 2.0}] [lindex $r 3]] 5
     lassign [port_of lna_stage pk] layer r
     hwire m4 [ymid $r] $left [expr {[lindex $r 0] + 0.5}] [height $r]
-    core_pin pk m4 [list $left [lindex $r 1] [expr {$left + 2.0}] [lindex $r 3]] 6
+    port_label pk m4 [list $left [lindex $r 1] [expr {$left + 2.0}] [lindex $r 3]] 6
     lassign [port_of lna_buffer rf_out] layer r
     hwire m5 [ymid $r] [lindex $r 0] $right 2.0
-    core_pin rf_out m5 [list [expr {$right - 2.0}] [lindex $r 1] $right [lindex $r 3]] 7
+    port_label rf_out m5 [list [expr {$right - 2.0}] [lindex $r 1] $right [lindex $r 3]] 7
     lassign [port_of lna_control band] layer r
     hwire m4 [ymid $r] [expr {[lindex $r 2] - 0.5}] $right [height $r]
-    core_pin band m4 [list [expr {$right - 2.0}] [lindex $r 1] $right [lindex $r 3]] 8
+    port_label band m4 [list [expr {$right - 2.0}] [lindex $r 1] $right [lindex $r 3]] 8
     lassign [port_of lna_bias iref] layer r
     hwire m4 [ymid $r] $left [expr {[lindex $r 0] + 0.5}] [height $r]
-    core_pin iref m4 [list $left [lindex $r 1] [expr {$left + 2.0}] [lindex $r 3]] 9
-    core_pin vdd m4 [list $left 24.5 [expr {$left + 2.0}] 27.5] 10
-    core_pin vss m4 [list $left 18.5 [expr {$left + 2.0}] 21.5] 11
+    port_label iref m4 [list $left [lindex $r 1] [expr {$left + 2.0}] [lindex $r 3]] 9
+    port_label vdd m4 [list $left 24.5 [expr {$left + 2.0}] 27.5] 10
+    port_label vss m4 [list $left 18.5 [expr {$left + 2.0}] 21.5] 11
 }
 # Lane widths between the blocks (um): below the stage, below the tank, and between the
 # amplifier and tank column and the buffer and control column
