@@ -21,9 +21,12 @@ build/deps.stamp: requirements.txt
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
-# Whole sign-off at every corner
+# Whole sign-off of both configurations at every corner
+# Run the drawn core even when the whole LNA fails, so that one log holds both verdicts.
+CONFIGS := signoff/homing_band.toml signoff/lna_core.toml
+
 signoff: deps layout
-	signoff run $(CONFIG)
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 test: pytest signoff
 
