@@ -7,8 +7,8 @@ xdut rf_in rf_out band iref vdd 0 homing_band
 vdd vdd 0 dc 0 pwl(0 0 10n {vdd})
 iref vdd iref dc 0 pwl(0 0 10n 100u)
 
-* Band pin low, then high from 0.52 us, through 1 kohm
-vband band_drive 0 pwl(0 0 0.52u 0 0.5201u {vdd})
+* Band pin low, then high from 0.64 us, through 1 kohm
+vband band_drive 0 pwl(0 0 0.64u 0 0.6401u {vdd})
 rband band_drive band 1k
 
 * Three -40 dBm tones into 50 ohm
@@ -29,11 +29,12 @@ set wr_vecnames
 save v(source) v(rf_in) v(rf_out) v(band) v(gate)
 
 * Run through one 200 ns window in each pin setting
-* The windows hold a whole number of cycles of every tone (5 MHz apart), start after
-* 7 R_b C at the gate and 200 ns after the pin edge, which is longer than vctl's 1% settling.
+* The windows hold a whole number of cycles of every tone (5 MHz apart). The first starts
+* once the M3 replica loop has slewed out of its start-up overshoot (0.4 us at tt), the second
+* 200 ns after the pin edge, which is longer than vctl's 1% settling.
 * The step is capped at 10 ps, 53 points a cycle at 1.88 GHz. Against 5 ps the
 * tone gains moved by under 0.05 dB, and the run took half the time.
-tran 10p 0.92u 0 10p
+tran 10p 1.04u 0 10p
 wrdata tones.txt v(source) v(rf_in) v(rf_out) v(band) v(gate)
 .endc
 .end

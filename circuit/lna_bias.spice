@@ -9,9 +9,9 @@
 * Long and wide, so that the copies match to about 0.5% and their Vgs stays below XMS's drain.
 XMI iref iref vss vss sg13_lv_nmos w=40u l=8u ng=1
 XMS pgate iref vss vss sg13_lv_nmos w=40u l=8u ng=1          ; 100 uA into the PMOS mirror
-XMW wnode iref vss vss sg13_lv_nmos w=38.4u l=8u ng=1        ; 96 uA through XRW
-XMT1 pcomp iref vss vss sg13_lv_nmos w=2u l=8u ng=1          ; 5 uA for each device of the sensing pair
-XMT2 mirror3 iref vss vss sg13_lv_nmos w=2u l=8u ng=1
+XMW wnode iref vss vss sg13_lv_nmos w=35.2u l=8u ng=1        ; XRW's current less XMPB's, width fitted for M3 at 3.5 mA at tt
+XMT1 pcomp iref vss vss sg13_lv_nmos w=8u l=8u ng=1          ; 20 uA for each device of the sensing pair, so mirror3 slews out of its start-up overshoot in 0.4 us
+XMT2 mirror3 iref vss vss sg13_lv_nmos w=8u l=8u ng=1
 
 * PMOS mirror, weak inversion so that XMPV still sources with 0.12 V across it
 XMPD pgate pgate vdd vdd sg13_lv_pmos w=100u l=1u ng=10
@@ -39,16 +39,16 @@ XRC ycas vss vss rppd w=1u l=2.95u b=0                       ; 0.83 kohm
 XCCAS vcas vss cap_cmim w=80u l=80u                          ; 9.6 pF, RF ground for M2's gate
 
 * Reference drop for the M3 replica loop
-XRW vdd wnode vss rppd w=1u l=13.2u b=0                      ; 3.46 kohm, drop equals R_O x 3.5 mA
+XRW vdd wnode vss rppd w=1u l=12.82u b=0                     ; 3.36 kohm, drop equals R_O x 3.5 mA
 XMPB pcomp pcomp wnode wnode sg13_lv_pmos w=100u l=0.5u ng=10 ; weak inversion in its own well, XMPA works with 0.08 V
 
 * M3 reference, drain held at M3's Vds
 * Five copies of XRW in parallel carry five times its current at the same drop.
-XRREP1 vdd zrep vss rppd w=1u l=13.2u b=0
-XRREP2 vdd zrep vss rppd w=1u l=13.2u b=0
-XRREP3 vdd zrep vss rppd w=1u l=13.2u b=0
-XRREP4 vdd zrep vss rppd w=1u l=13.2u b=0
-XRREP5 vdd zrep vss rppd w=1u l=13.2u b=0
+XRREP1 vdd zrep vss rppd w=1u l=12.82u b=0
+XRREP2 vdd zrep vss rppd w=1u l=12.82u b=0
+XRREP3 vdd zrep vss rppd w=1u l=12.82u b=0
+XRREP4 vdd zrep vss rppd w=1u l=12.82u b=0
+XRREP5 vdd zrep vss rppd w=1u l=12.82u b=0
 XMPA mirror3 pcomp zrep zrep sg13_lv_pmos w=100u l=0.5u ng=10 ; matches XMPB
 XMR3 zrep mirror3 vss vss sg13_lv_nmos w=30u l=0.13u ng=1    ; one finger of M3, 1:7, 500 uA
 XCM3 mirror3 vss cap_cmim w=58u l=58u                        ; 5 pF, bypass and loop compensation

@@ -48,6 +48,71 @@ Each entry is a failure met while designing homing-band, with its cause and its 
 
 **vctl settled in 146.7 ns at ss_cold against 150 ns.** Doubling the switch widths brought it to 139.3 ns (control and tank test deck, five corners).
 
+## Refit on the RF device model
+
+M1, M2 and M3 had been simulated on `rfmode=0`, which has no gate resistance, substrate network or NQS. They now use `rfmode=1`, written as one ng=1 instance for each drawn finger (M1 28 fingers of 25 um, M2 14 of 25 um, M3 7 of 30 um), so that the model's 40 ohm gate resistance offset is divided by the finger count as in the extracted device. The varactor is 18 ng=1 fingers of 16 um, so the circuit has 67 RF instances.
+
+| Figure at tt, pin low | Landed (`rfmode=0`) | RF model, before the refit | RF model, refitted |
+|---|---|---|---|
+| S21 at 0.9 GHz | 18.5 dB | 18.17 dB | 20.14 dB |
+| S21 at 1.575 GHz | 14.3 dB | 13.88 dB | 15.14 dB |
+| NF at 0.9 GHz | 2.15 dB | 2.37 dB | 2.32 dB |
+| NF at 1.575 GHz | 3.29 dB | 3.66 dB | 3.72 dB |
+
+The landed column is the README's earlier `signoff run`. The middle column is a hand run of the sp and nf decks with the mirrors corrected for the new fingers. The last column is `signoff sim` of sp at tt for S21 and a hand run of the nf deck for NF. The refit moved L1, L2 and k from 5.2 nH, 6.6 nH and 0.5 to 5.83 nH, 11.3 nH and 0.618, Lg from 8.3 to 10.4 nH, Ls from 0.9 to 0.57 nH, C1 from 2.59 to 1.79 pF, C_ex from 0.87 to 0.16 pF and C_in from 20 to 9.95 pF, and removed C_pad.
+
+**The mirrors gave M1 8.9 mA and M3 5.0 mA on the wide fingers.** At L 0.13 um a 25 um finger carries about 1.6 times the current density of a 6 um finger at the same bias, so the old 6 um reference fingers set a ratio near 1:93. Every reference now uses its own device's finger width (25 um for M1 and M2, 30 um for M3).
+
+**M2 had only 0.107 V above Vdsat at ff_hot_low.** M2's margin is vdd less the R_L drop less vcas, almost independent of M2's size, and M1 had no headroom to spare at ss_cold. R_L went from 59 to 51 ohm.
+
+**The second match moved only half as far as the band spacing.** C_pad was 43% of C2's largest value and k was 0.5. The varactor now carries all of C2 (1.2 pF at the 0.9 vdd tap, 0.52 pF at the 0.1 vdd tap), and L2 and k were refitted. The S11 minimum now sits at 1.585 GHz (pin low) and 1.885 GHz (pin high) at tt, `signoff sim` of sp.
+
+**The pin-high minimum had no room for extraction.** With 100 fF more on sec, p1 and p2 it fell 5.3% low at ss_cold, because the pin-high setting uses the varactor's small capacitance. The fit aims 0.5% high at tt, which leaves -4.8% at ss_cold with the extra 100 fF (hand runs of the sp deck).
+
+**The varactor's Q falls with fewer, wider fingers.** Each instance carries about 85 ohm of gate, well and bulk resistance in the RF model, so Q at the high-capacitance setting is roughly the finger count. 18 fingers of 16 um give Q near 14 at the 0.9 vdd tap and 30 at the 0.1 vdd tap. 24 fingers would have improved NF at ss_hot by only about 0.1 dB for six more RF instances.
+
+**C_in's bottom plate loaded g1.** C_in is now 9.95 pF with its bottom plate on gate, ahead of the gate coil's end, so g1 carries only the top plate. C1's bottom plate is on p1, where the 50 ohm port swamps it.
+
+## Bias refit and matching
+
+**M3's current spread 8.9% over mismatch.** The loop's sensing pair was 0.6 by 0.13 um and M3's reference one 6 um finger. At L 0.13 um the kit's length mismatch, drawn once per instance, moves a 25 um finger's current by about 3.8%, so only repeated fingers average it out. The reference input and its copies are now long-channel devices (40 by 8 um), the M1 reference is four 25 um fingers at 1:7 fed 786 uA by a wide PMOS mirror, and M3's reference is one 30 um finger at 1:7 with five parallel copies of XRW as its load. Over 30 fixed-seed samples at tt the one-sigma spread is 2.25% for M1 and 2.80% for M3 (`signoff sim sp --samples 30` and the bias point), and 2.16% and 2.64% at ss_hot.
+
+**A 5 by 5 um reference diode pushed its copy into triode at ss_hot.** Its Vgs of 0.96 V left M1 10% low. It is now 40 by 8 um, with Vgs between 0.45 and 0.57 V.
+
+**A vcas shift from rppd alone moved against the corner pairing.** An NMOS in triode as the shift grew too much at the hot corners and left M2 0.02 V above Vdsat at ff_hot_low. M1's Vds is now half transistor (XMC2's Vgs over M2's) and half rppd (XRC, 0.83 kohm).
+
+**XMB2 enters triode at ff_hot_low.** The reference gate is only 0.39 V there, which costs about 2.8% of M1's ratio. That is inside the corner spread of M1's current (-4.8% to +5.4% of 5.5 mA) and was accepted.
+
+**Supply power rose to 13.2 mW at tt.** The matched references draw about 1 mA more than before. That meets the specification's 14 mW but not the 12.5 mW budget of the plan.
+
+**R_b trades start-up against NF.** C_in of 9.95 pF leaves about 11.5 pF on the gate node. R_b of 3.3 kohm gives 7 R_b C of 266 ns and raises NF at 0.9 GHz by 0.11 dB at ss_hot against 5 kohm (3.0 kohm would cost 0.15 dB).
+
+**The replica loop is stable with wide margins.** The loop bench gives 102.5 to 105.2 degrees of phase margin at the five corners, with unity gain between 3.5 and 10.5 MHz. The phase never reaches -180 degrees below 100 GHz, so the printed gain margin is the margin at the top of the sweep, a lower bound.
+
+**The fixed-band gain fell 3 dB between the two tone windows.** In a run with the band input tied off, so that nothing switched, the gain at 0.9 GHz read 23.6 dB at 0.3 us and 20.6 dB at 0.72 us. The M3 replica loop overshoots at start-up (mirror3 reaches 0.60 V) and only the 5 uA of XMT2 pulled it back through about 10 pF at mirror3 and g3, so M3's gate settled near 0.8 us. The 0.9 us window start of the earlier run had hidden it. The sensing pair now runs at 20 uA (XMT1 and XMT2 8 by 8 um), with XMW and XRW resized so that M3 stays at 3.55 mA, and g3 is within 1.2 mV of its final value at 0.4 us (hand transient of the concurrent deck with the tones off, tt). The phase margin fell from 105 to 88.7 degrees at tt, with unity gain at 28 MHz (`signoff sim loop`).
+
+## Layout
+
+These traps were met while drawing lna_core in Magic from the kit's generators.
+
+**gencell failed with "Box tool must be present" under -dnull.** `box position` does not make a box there. The script sets `box values` before each gencell.
+
+**findlabel never fails on a missing label.** The script sets a sentinel box first and compares.
+
+**Via1 on the guard ring broke V1.c.** The ring's Metal1 is only 0.16 um wide. The whole side that takes vias is widened to 0.3 um, because a short widened piece left M1.b notches at its corners.
+
+**Long devices broke M2.b, and 0.6 um devices M2.d.** At L 0.5 and 1 um the full-length drain and source Metal2 reaches the gate pads, so those vias are shortened. On 0.6 um fingers the drain and source Metal2 is under 0.144 um2, so the outer strips are widened.
+
+**A Metal3 riser beside the ring tie broke M3.e, and a wide Via4 broke M4.b.** The riser is offset 0.1 um outward, and each Via4 stays inside its track's width.
+
+**A split MIM came out 1% small in LVS.** Tcl's integer division gave 38 um in place of 38.5 um. The split divides as a double.
+
+**The control block was placed under C_c, and DRC and LVS still passed.** The layers did not interact, so no check caught it. The control now sits above the buffer.
+
+**A reversed vertical wire left vctl open.** When the ends came in the other order the Metal5 wire fell short at both. Every wire now orders its ends.
+
+**Full-length source and drain combs coupled 305 fF from src to m1d.** The drain vias now sit at one end of each finger and the source vias at the other, which gave 111 fF.
+
 ## Benches and scripts
 
 **The nf bench ran no noise analysis.** A `save v(rf_out)` ahead of `noise` left ngspice with nothing to save for it ("no data saved for Noise analysis"). The bench now runs `noise` first and saves the AC node after it.
