@@ -52,7 +52,7 @@ First review
        goes negative at ff, 85 C, 1.08 V.
      - medium
      - M2's gate comes from a replica that holds M1's Vds near 0.3 V.
-     - Now: the power bench prints Vds minus Vdsat of M1, M2 and M3 at every
+     - Now: the loop bench prints Vds minus Vdsat of M1, M2 and M3 at every
        corner, and ff_hot_low is in every row.
    * - 5
      - Judging both second-band tones over the whole concurrent run fails a
@@ -100,8 +100,8 @@ First review
      - medium
      - Ratios 1:55 and 1:35 with the mirrored Vds replicated, and a budget
        carrying a 10% mirror error.
-     - Now: the power row at tt and the branch currents printed at every
-       corner.
+     - Now: the power row at tt, and the branch currents that the sp and
+       loop benches print at every corner.
 
 Second review
 -------------
@@ -141,11 +141,115 @@ Second review
        drain net labelled in the layout so that the stage gain can be probed.
      - Later part: the model (``model_agreement`` pending).
 
+Review after the first landing
+------------------------------
+
+A reviewer with no part in the design read the landed netlists, benches and
+scripts and re-ran single benches. Findings 11, 12 and 13 were confirmed on the
+transistors before they were recorded.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - M1, M2 and M3 ran on ``rfmode=0``, with no gate resistance, substrate
+       network or NQS. On the RF model, with M1 written finger by finger as
+       the extracted device is simulated, NF in the second band reached 4.86
+       dB at ss_hot and S11 at 0.9 GHz -8.9 dB.
+     - high
+     - Every RF device on ``rfmode=1``, written as one ng=1 instance for each
+       drawn finger (M1 28 of 25 um, M2 14 of 25 um, M3 7 of 30 um, the
+       varactor 18 of 16 um), and the input network refitted on it. The
+       extracted netlist carries ``rfmode=1`` on each finger.
+     - Every row at the five corners on the extracted core. The refit's
+       figures before and after are in the design notes.
+   * - 12
+     - The second-band S11 minimum sat at 1.645 and 1.795 GHz at tt, and the
+       pin moved it 125 to 180 MHz against 305 MHz between the centres,
+       because C_pad was 43% of C2.
+     - high
+     - C_pad removed and all of C2 moved into varactor fingers, L2 and k
+       refitted (11.3 nH, 0.618), the fit aimed 0.5% high at tt so that
+       extraction on sec pulls it onto the centre.
+     - The sp bench prints ``s11_second_min_ghz`` and its offset from the
+       centre at every corner, on the extracted core. ``tap_swap`` must fail
+       ``s11_second``.
+   * - 13
+     - With the band input tied to vss the concurrent figure still read 3.05
+       dB at tt, so the function rows passed a circuit whose pin did nothing.
+     - high
+     - The tone figure also requires each second-band tone's S11 to be at
+       least 3 dB better in its own pin setting than in the other
+       (``pin_contrast_low_db``, ``pin_contrast_high_db``). A dead pin gives
+       0 dB, and the mismatch spread of S11 is about 0.2 dB.
+     - ``function_typical`` and ``function_corners``. The planted fault
+       ``dead_pin`` must fail ``function_typical``. The tone tests use off-
+       setting values like the transistors' and include a dead pin and a weak
+       contrast in both settings.
+   * - 14
+     - C_in's 20 pF bottom plate on g1 added about 94 fF plus fringe there,
+       which took S11 at 0.9 GHz from -15.4 to -12.4 dB at tt.
+     - medium
+     - C_in 9.95 pF with its bottom plate on the gate side, C1's on p1 and
+       C_ex's on src. The estimated wire loads included the plates until the
+       layout replaced them.
+     - Every row on the extracted core, whose netlist carries the drawn
+       plates.
+   * - 15
+     - The headroom prints named devices by instance path, so with the
+       instances renamed they vanished and the rows still passed. At ss, 1.08
+       V, -40 C with rppd bcs M1 had 0.119 V above Vdsat.
+     - medium
+     - The loop bench finds M1, M2 and M3 by model and terminal nets in the
+       netlist that signoff simulates (hierarchical or extracted), prints
+       each device's least headroom and summed current, and fails when a
+       device or net is missing. M1's Vds is now set half by a transistor and
+       half by rppd, which holds all three at 0.15 V or more at the five
+       corners.
+     - The loop bench's figures at every corner on the extracted core, its
+       tests with hierarchical, extracted-style and incomplete netlists, and
+       the crossing record in the design notes.
+   * - 16
+     - The M3 replica loop's phase margin came only from a hand-run sweep
+       outside CI.
+     - medium
+     - A command bench ``loop`` breaks the loop in its own copy of the
+       simulated netlist, found by its shape (an NMOS reference whose drain
+       feeds the source of a PMOS that drives its gate), and fails when no
+       such loop or more than one is found.
+     - ``bias_loop_stability`` (60 degrees or more) at every corner on the
+       extracted core, and tests of the margin arithmetic against closed-form
+       two- and three-pole loops.
+   * - 17
+     - Over 30 mismatch samples at ss_hot M3's current spread 8.9% one sigma
+       and fell 19.3% in the worst sample, because its reference and the
+       loop's sensing pair were small single devices at L 0.13 um.
+     - medium
+     - Long-channel reference copies, references of repeated fingers at their
+       device's own finger width, and a 20 uA sensing pair. One sigma is now
+       2.25% for M1 and 2.80% for M3 at tt.
+     - ``mismatch_second``, whose samples print the branch currents from the
+       off-core coils and a copy of R_O in the bench.
+   * - 18
+     - Extracted finger by finger, the RF devices made the concurrent run
+       cost 13 to 71 minutes of CPU at each corner.
+     - medium
+     - Few, wide fingers (67 RF instances) and a run of 1.04 us in place of
+       1.5 us, made possible by a faster bias start-up (R_b 3.3 kohm, and a
+       sensing pair that slews the M3 loop out of its overshoot by 0.4 us).
+     - The CPU time of each bench on the extracted netlist, recorded in the
+       README with the CI time.
+
 Changes since the plan
 ----------------------
 
 The M3 mirror holds its reference device at M3's Vds with a small loop (a
-PMOS common-gate pair on a replica of R_O). That makes a feedback loop that the
-plan did not have. Its loop gain was run open at the five corners: about
-31 dB, crossing unity between 2.8 and 8 MHz with at least 100 degrees of phase
-margin. The run is recorded in the design notes and is not part of CI.
+PMOS common-gate pair on a replica of R_O), a feedback loop that the plan did
+not have. Its stability is now the locked row ``bias_loop_stability``, judged
+by the loop bench at every corner.
