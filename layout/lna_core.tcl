@@ -2,20 +2,25 @@
 
 # Device sizes
 # w is the width of one finger and nf the finger count, so w times nf is the schematic's
-# total width. MIM w and l are the schematic's; a MIM above the deck's 5625 um2 limit is
-# drawn as ny equal parts of w by l/ny. rppd w and l are the schematic's, except the
-# supply string, which is drawn as equal units of l_unit.
+# total width. Long devices are drawn with more, shorter fingers than the schematic's ng,
+# because LVS compares the total width. MIM w and l are the schematic's; a MIM above the
+# deck's 5625 um2 limit is drawn as equal parts. rppd w and l are the schematic's, except
+# the supply string, which is drawn as equal units of l_unit. Names ending in DUMMY are
+# shorted dummies, which LVS drops.
 array set size {
-    XCIN      {w 115 l 115}
+    XCIN      {w 81.4 l 81.4}
     XM1       {w 25 l 0.13 nf 28}
-    XCEX      {w 24 l 24}
+    XCEX      {w 10.3 l 10.3}
     XM2       {w 25 l 0.13 nf 14}
-    XRL       {w 10 l 2.0}
+    XRL       {w 10 l 1.71}
+    XMB1      {w 25 l 0.13 nf 4}
+    XMB2      {w 25 l 0.13 nf 2}
+    XMBDUMMY  {w 25 l 0.13 nf 1}
+    XRB       {w 1 l 12.575}
 
-    XC1       {w 41.5 l 41.5}
-    XVAR      {w 4 l 0.28 nf 4 cells 16}
-    XCPAD     {w 21 l 21}
-    XCBYP     {w 77 l 77}
+    XC1       {w 34.5 l 34.5}
+    XVAR      {w 16 l 0.28 nf 6 cells 3}
+    XCBYP     {w 90 l 90}
 
     XRSTRING  {w 1 l_unit 7.14 top 1 mid 8 bottom 1}
     XMINVN    {w 1 l 0.13 nf 1}
@@ -25,30 +30,31 @@ array set size {
     XMLOWN    {w 2.5 l 0.13 nf 8}
     XMLOWP    {w 2.5 l 0.13 nf 16}
 
-    XMB1      {w 6 l 0.13 nf 2}
-    XMB2      {w 6.04 l 0.13 nf 1}
+    XMI       {w 20 l 8 nf 2}
+    XMS       {w 20 l 8 nf 2}
+    XMW       {w 19.2 l 8 nf 2}
+    XMT1      {w 2 l 8 nf 1}
+    XMT2      {w 2 l 8 nf 1}
+    XMPD      {w 20 l 1 nf 5}
+    XMPR      {w 20.16 l 1 nf 38}
+    XMPV      {w 19.6 l 1 nf 10}
+    XMPA      {w 10 l 0.5 nf 5}
+    XMPB      {w 10 l 0.5 nf 5}
+    XMPDUMMY  {w 10 l 0.5 nf 1}
+    XMC2      {w 3 l 0.13 nf 1}
+    XRC       {w 1 l 2.95}
+    XRW       {w 1 l 13.2}
+    XRREP     {w 1 l 13.2 count 5}
+    XRDUMMY   {w 1 l 13.2}
     XCREF     {w 36 l 36}
-    XRB       {w 1 l 19.19}
-    XMCOPY    {w 6 l 0.13 nf 1}
-    XMPD      {w 10 l 1 nf 40}
-    XMPV      {w 10 l 1 nf 40}
-    XMC2      {w 4.2 l 0.13 nf 1}
-    XRC       {w 1 l 17.47}
     XCCAS     {w 80 l 80}
-    XMW1      {w 6 l 0.13 nf 2}
-    XMW2      {w 6.04 l 0.13 nf 1}
-    XRW       {w 1 l 12.7}
-    XMT1      {w 0.6 l 0.13 nf 1}
-    XMPB      {w 10 l 0.5 nf 10}
-    XRREP     {w 1 l 12.7}
-    XMR3      {w 6 l 0.13 nf 1}
-    XMPA      {w 10 l 0.5 nf 10}
-    XMT2      {w 0.6 l 0.13 nf 1}
     XCM3      {w 58 l 58}
-    XRG3      {w 1 l 19.19}
 
     XCC       {w 58 l 58}
     XM3       {w 30 l 0.13 nf 7}
+    XMR3      {w 30 l 0.13 nf 1}
+    XM3DUMMY  {w 30 l 0.13 nf 1}
+    XRG3      {w 1 l 19.19}
     XRO       {w 10 l 3.58}
     XCOUT     {w 100 l 100}
 }
@@ -469,8 +475,10 @@ proc bottom_of {names} {
 }
 
 # Place devices in a row from x, each a gap apart, and return the row's right edge
+# A device listed in tight is followed by a 1 um gap, so that matched devices and their
+# dummies sit as close as the rings and risers allow.
 proc row {x y items} {
-    global gap
+    global gap tight
     foreach {name kind sizes} $items {
         if {$kind eq "rppd"} {
             set box [rppd $name [expr {$x + 0.6}] $y [dict get $sizes w] [dict get $sizes l]]
@@ -479,7 +487,7 @@ proc row {x y items} {
             set flip [expr {[info exists ::flipped($name)]}]
             set box [mos $name $kind [expr {$x + 0.6}] $y $sizes $busw $flip]
         }
-        set x [expr {[lindex $box 2] + $gap}]
+        set x [expr {[lindex $box 2] + ($name in $tight ? 1.0 : $gap)}]
     }
     return $x
 }
@@ -686,18 +694,14 @@ proc draw_tank {} {
     }
     join_tracks vctl@bottom vctl@top [expr {$right + 0.5}]
 
-    # Place C_byp above the channel, and beside it C_pad with C1 on top, so that the
-    # primary's pins leave C1 straight up
+    # Place C_byp above the channel and C1 beside it, so that the primary's pins leave
+    # C1 straight up
     set ymim [expr {$ytop + 6.0}]
     set box [mim XCBYP 0 $ymim [dict get $size(XCBYP) w] [dict get $size(XCBYP) l]]
     set x [expr {[lindex $box 2] + $mim_gap}]
-    set box [mim XCPAD $x $ymim [dict get $size(XCPAD) w] [dict get $size(XCPAD) l]]
-    set box [mim XC1 $x [expr {[lindex $box 3] + $mim_gap}] [dict get $size(XC1) w] [dict get $size(XC1) l]]
+    mim XC1 $x $ymim [dict get $size(XC1) w] [dict get $size(XC1) l]
 
-    # Connect C_pad and C_byp to the channel
-    set pad [bb XCPAD]
-    mim_to_track XCPAD top [expr {[lindex $pad 0] + 4.0}] sec@top
-    mim_to_track XCPAD bottom [expr {[lindex $pad 2] - 3.0}] vss@top
+    # Connect C_byp to the channel
     set byp [bb XCBYP]
     mim_to_track XCBYP top [expr {[lindex $byp 0] + 4.0}] vctl@top
     mim_to_track XCBYP bottom [expr {[lindex $byp 2] - 3.0}] vss@top
@@ -708,8 +712,8 @@ proc draw_tank {} {
 
     # Label the ports in the order of the schematic
     set x [xmid [bb XC1]]
-    mim_port XC1 top [expr {$x - 6.0}] p1 1 1
-    mim_port XC1 bottom [expr {$x + 6.0}] p2 2 1
+    mim_port XC1 bottom [expr {$x - 6.0}] p1 1 1
+    mim_port XC1 top [expr {$x + 6.0}] p2 2 1
     block_port sec sec@top 3
     block_port vctl vctl@top 4
     block_port vss vss@top 5
@@ -732,20 +736,50 @@ proc mim_port {name plate x net index {north 0}} {
 }
 
 # Output buffer
+# The M3 reference XMR3 sits in M3's row, with a dummy on each side, and R_G3 beside it,
+# so that g3 stays inside this block and the bias sends mirror3 and zrep instead.
 proc draw_buffer {} {
     global size term gap tracks mim_gap
     block lna_buffer
 
-    # Place M3 and R_O
-    set right [row 0 0 [list XM3 sg13_lv_nmos $size(XM3) XRO rppd $size(XRO)]]
-    set names {XM3 XRO}
+    # Place R_G3, the reference between its dummies, M3 and R_O
+    set names {XRG3 XM3DUMMY0 XMR3 XM3DUMMY1 XM3 XRO}
+    set items [list XRG3 rppd $size(XRG3)]
+    foreach name {XM3DUMMY0 XMR3 XM3DUMMY1} {
+        set key [expr {[string match XM3DUMMY* $name] ? "XM3DUMMY" : $name}]
+        lappend items $name sg13_lv_nmos $size($key)
+    }
+    lappend items XM3 sg13_lv_nmos $size(XM3) XRO rppd $size(XRO)
+    set right [row 0 0 $items]
     set ytop [expr {[top_of $names] + 2.0}]
     track out@top $ytop 2.0
+    track zrep@top $ytop
     track g3@top [expr {$ytop + 2.0}] 1.0
-    track vss@top [expr {$ytop + 3.8}] 1.5
+    track mirror3@top [expr {$ytop + 3.4}]
+    track vss@top [expr {$ytop + 5.0}] 1.5
     set ybottom [expr {[bottom_of $names] - 1.5}]
     track vss@bottom $ybottom 1.5
     track vdd@bottom [expr {$ybottom - 2.0}] 1.5
+    track mirror3@bottom [expr {$ybottom - 3.6}]
+
+    # R_G3 feeds g3 from mirror3
+    bus_riser g3@top XRG3 1
+    bus_riser mirror3@bottom XRG3 2
+    bulk_riser vss@top XRG3
+
+    # Short the dummies to vss
+    foreach name {XM3DUMMY0 XM3DUMMY1} {
+        bus_riser vss@top $name D
+        bus_riser vss@bottom $name S
+        gate_riser vss@top $name
+        bulk_riser vss@top $name
+    }
+
+    # XMR3 sinks the reference current into zrep
+    bus_riser zrep@top XMR3 D
+    bus_riser vss@bottom XMR3 S
+    gate_riser mirror3@top XMR3
+    bulk_riser vss@top XMR3
 
     # M3 drives out, R_O pulls out to vdd
     riser out@top [xmid $term(XM3,D)] [lindex $term(XM3,D) 1] 1.0
@@ -756,12 +790,14 @@ proc draw_buffer {} {
     riser vdd@bottom [xmid $term(XRO,2)] [lindex $term(XRO,2) 3] 1.0
     bulk_riser vss@top XRO
     join_tracks vss@bottom vss@top [expr {$right + 0.5}]
+    set xleft [expr {[lindex [bb XRG3] 0] - 1.0}]
+    join_tracks mirror3@bottom mirror3@top $xleft
 
     # Place C_out above the channel and C_c above C_out
     set xl 6.0
     set cout [mim XCOUT $xl [expr {$ytop + 9.0}] [dict get $size(XCOUT) w] [dict get $size(XCOUT) l]]
     set cc [mim XCC $xl [expr {[lindex $cout 3] + $mim_gap}] [dict get $size(XCC) w] [dict get $size(XCC) l]]
-    mim_to_track XCOUT top [expr {[lindex $cout 0] + 4.0}] out@top
+    mim_to_track XCOUT top [expr {[xmid $term(XM3,D)] + 2.5}] out@top
 
     # Bring C_c's bottom plate down the west side to the gate track
     set xv [expr {$xl - 3.0}]
@@ -772,44 +808,79 @@ proc draw_buffer {} {
     rect via4 [expr {$xv - 0.5}] [expr {$ty - 0.38}] [expr {$xv + 0.5}] [expr {$ty + 0.38}]
     rect m4 [expr {$xv - 0.56}] [expr {$ty - 0.38}] [expr {$xv + 0.56}] [expr {$ty + 0.38}]
     reach g3@top $xv
-    reach vss@top -2
-    reach vdd@bottom -2
+    foreach net {vss@top vdd@bottom mirror3@top zrep@top} {reach $net -2}
     finish_tracks
 
     # Label the ports in the order of the schematic
     block_net out out@top
+    block_net g3 g3@top
     set yd [expr {[lindex $cc 3] - 10.0}]
     mim_west XCC top $yd -2.0
     port_label drain m6 [list -2.0 [expr {$yd - 1.0}] 0.0 [expr {$yd + 1.0}]] 1
     set ::blockpin(lna_buffer,drain) [list m6 [list -2.0 [expr {$yd - 1.0}] 0.0 [expr {$yd + 1.0}]]]
-    block_port g3 g3@top 2
-    mim_port XCOUT bottom [expr {[lindex $cout 2] - 4.0}] rf_out 3
-    block_port vdd vdd@bottom 4
-    block_port vss vss@top 5
+    block_port mirror3 mirror3@top 2
+    block_port zrep zrep@top 3
+    mim_port XCOUT bottom [expr {[lindex $cout 2] - 4.0}] rf_out 4
+    block_port vdd vdd@bottom 5
+    block_port vss vss@top 6
 }
 
 # Input stage
 array set bus_width {XM1 1.5 XM2 1.5 XM3 1.5}
-array set flipped {XM2 1}
+set tight {XMB2 XMBDUMMY0 XMB1 XMBDUMMY1 XM1 XMBDUMMY2 XM3DUMMY0 XMR3 XM3DUMMY1}
+array set flipped {XM2 1 XMB2 1}
 
 proc draw_stage {} {
     global size term gap tracks mim_gap
     block lna_stage
 
-    # Place M1, the cascode and R_L
-    set right [row 0 0 [list XM1 sg13_lv_nmos $size(XM1) XM2 sg13_lv_nmos $size(XM2) XRL rppd $size(XRL)]]
-    set names {XM1 XM2 XRL}
-    set ytop [expr {[top_of $names] + 2.0}]
+    # Place C_ex and R_b at the left, then the M1 reference between dummies, M1, a
+    # dummy, the cascode and R_L
+    # XMB1 shares M1's finger and orientation so that the 1:7 ratio holds over the
+    # corners; XMB2 is flipped like M2.
+    set cex [mim XCEX 0 0 [dict get $size(XCEX) w] [dict get $size(XCEX) l]]
+    set items [list XRB rppd $size(XRB) XMB2 sg13_lv_nmos $size(XMB2)]
+    foreach name {XMBDUMMY0 XMB1 XMBDUMMY1 XM1 XMBDUMMY2 XM2} {
+        set key [expr {[string match XMBDUMMY* $name] ? "XMBDUMMY" : $name}]
+        lappend items $name sg13_lv_nmos $size($key)
+    }
+    lappend items XRL rppd $size(XRL)
+    set right [row [expr {[lindex $cex 2] + 1.0}] 0 $items]
+    set names {XRB XMB2 XMBDUMMY0 XMB1 XMBDUMMY1 XM1 XMBDUMMY2 XM2 XRL}
+    set ytop [expr {max([top_of $names], [lindex $cex 3]) + 2.0}]
     track m1d@top $ytop 2.0
-    track g1@top [expr {$ytop + 2.2}] 1.5
-    track vcas@top [expr {$ytop + 3.9}] 1.0
-    track pk@top [expr {$ytop + 5.4}] 1.0
-    track src@top [expr {$ytop + 6.9}] 1.0
-    track vss@top [expr {$ytop + 8.2}]
+    track x1@top $ytop
+    track g1@top [expr {$ytop + 1.9}] 0.8
+    track ref1@top [expr {$ytop + 3.0}]
+    track vcas@top [expr {$ytop + 4.3}] 1.0
+    track pk@top [expr {$ytop + 5.8}] 1.0
+    track vss@top [expr {$ytop + 7.1}]
     set ybottom [expr {[bottom_of $names] - 2.0}]
     track src@bottom $ybottom 2.0
     track drain@bottom [expr {$ybottom - 2.5}] 2.0
-    track vss@bottom [expr {$ybottom - 4.3}]
+    track ref1@bottom [expr {$ybottom - 4.0}]
+    track vss@bottom [expr {$ybottom - 5.2}]
+
+    # Wire R_b, the reference and its cascode
+    bus_riser g1@top XRB 1
+    bus_riser ref1@bottom XRB 2
+    bulk_riser vss@top XRB
+    bus_riser x1@top XMB2 S
+    bus_riser ref1@bottom XMB2 D
+    gate_riser vcas@top XMB2
+    bulk_riser vss@top XMB2
+    bus_riser x1@top XMB1 D
+    bus_riser vss@bottom XMB1 S
+    gate_riser ref1@top XMB1
+    bulk_riser vss@top XMB1
+
+    # Short the dummies to vss
+    foreach name {XMBDUMMY0 XMBDUMMY1 XMBDUMMY2} {
+        bus_riser vss@top $name D
+        bus_riser vss@bottom $name S
+        gate_riser vss@top $name
+        bulk_riser vss@top $name
+    }
 
     # Wire M1, M2 and R_L
     bus_riser m1d@top XM1 D 1.0
@@ -823,24 +894,34 @@ proc draw_stage {} {
     bus_riser pk@top XRL 1 1.0
     bus_riser drain@bottom XRL 2 1.0
     bulk_riser vss@top XRL
-    set xleft [expr {[lindex [bb XM1] 0] - 2.0}]
-    join_tracks src@bottom src@top $xleft
+    set xleft [expr {[lindex $cex 0] - 2.0}]
+    join_tracks ref1@bottom ref1@top $xleft
     join_tracks vss@bottom vss@top [expr {$right + 0.5}]
 
-    # Place C_ex beside R_L and C_in above the channel
-    set cex [mim XCEX [expr {$right + 1.0}] 0 [dict get $size(XCEX) w] [dict get $size(XCEX) l]]
-    mim_to_track XCEX top [expr {[lindex $cex 0] + 4.0}] g1@top 1
-    mim_to_track XCEX bottom [expr {[lindex $cex 2] - 3.0}] src@top 1
-    set ymim [expr {max([lindex $cex 3], $ytop + 8.2) + 3.0}]
+    # Hang C_ex's plates on g1 above and src below
+    mim_to_track XCEX top [expr {[lindex $cex 0] + 3.0}] g1@top 1
+    mim_to_track XCEX bottom [expr {[lindex $cex 2] - 3.0}] src@bottom
+
+    # Place C_in above the channel, its top plate dropped onto g1 beside M1's gate
+    set ymim [expr {$ytop + 10.0}]
     set cin [mim XCIN 0 $ymim [dict get $size(XCIN) w] [dict get $size(XCIN) l]]
-    mim_to_track XCIN bottom [expr {[lindex $cin 2] - 3.0}] g1@top
-    foreach net {g1@top vcas@top pk@top vss@top src@bottom drain@bottom} {reach $net [expr {$xleft - 1.0}]}
+    mim_to_track XCIN top [expr {[lindex $term(XM1,G) 2] + 2.0}] g1@top
+    foreach net {ref1@top vcas@top pk@top vss@top src@bottom drain@bottom} {reach $net [expr {$xleft - 1.0}]}
     finish_tracks
 
+    # Take the gate pin from C_in's bottom plate up to TopMetal1
+    set x [expr {[lindex $cin 0] + 4.0}]
+    set y [expr {$ymim - 3.0}]
+    mim_tab XCIN bottom $x 2.0 $y
+    via56 $x [expr {$y + 1.0}]
+    set pin [list [expr {$x - 1.0}] $y [expr {$x + 1.0}] [expr {$y + 2.0}]]
+    port_label gate m6 $pin 1
+    set ::blockpin(lna_stage,gate) [list m6 $pin]
+
     # Label the ports in the order of the schematic
-    mim_port XCIN top [expr {[lindex $cin 0] + 4.0}] gate 1
     block_net m1d m1d@top
-    block_port g1 g1@top 2
+    block_net g1 g1@top
+    block_port ref1 ref1@top 2
     block_port src src@bottom 3
     block_port drain drain@bottom 4
     block_port vcas vcas@top 5
@@ -851,30 +932,32 @@ proc draw_stage {} {
 # Wire a row of devices to its two channels from a table of name and nets
 # A MOS lists drain, source, gate and bulk, an rppd its top head, bottom head and ring.
 # Drains, gates, rings and top heads use the channel above, sources and bottom heads
-# the one below, and a net found in both is joined beyond the row's right end.
-proc wire_row {table right} {
+# the one below. With join set, a net found in both is joined beyond the row's right end.
+proc wire_row {table right {upper top} {lower bottom} {join 1}} {
     global term tracks
     foreach {name nets} $table {
         if {[llength $nets] == 4} {
             lassign $nets drain source gate bulk
-            set upper [expr {[info exists ::flipped($name)] ? "S" : "D"}]
-            set lower [expr {$upper eq "D" ? "S" : "D"}]
-            bus_riser [expr {$upper eq "D" ? $drain : $source}]@top $name $upper
-            bus_riser [expr {$lower eq "D" ? $drain : $source}]@bottom $name $lower
-            gate_riser $gate@top $name
-            bulk_riser $bulk@top $name
+            set up [expr {[info exists ::flipped($name)] ? "S" : "D"}]
+            set down [expr {$up eq "D" ? "S" : "D"}]
+            bus_riser [expr {$up eq "D" ? $drain : $source}]@$upper $name $up
+            bus_riser [expr {$down eq "D" ? $drain : $source}]@$lower $name $down
+            gate_riser $gate@$upper $name
+            bulk_riser $bulk@$upper $name
         } else {
             lassign $nets one two bulk
-            bus_riser $one@top $name 1
-            bus_riser $two@bottom $name 2
-            bulk_riser $bulk@top $name
+            bus_riser $one@$upper $name 1
+            bus_riser $two@$lower $name 2
+            bulk_riser $bulk@$upper $name
         }
     }
+    if {!$join} {return}
     set x [expr {$right + 0.5}]
-    foreach track [lsort [array names tracks *@bottom]] {
-        set net [string range $track 0 end-7]
-        if {[info exists tracks($net@top)] && [dict get $tracks($track) x2] > -1e8} {
-            join_tracks $track $net@top $x
+    set n [string length $lower]
+    foreach track [lsort [array names tracks *@$lower]] {
+        set net [string range $track 0 end-[expr {$n + 1}]]
+        if {[info exists tracks($net@$upper)] && [dict get $tracks($track) x2] > -1e8} {
+            join_tracks $track $net@$upper $x
             set x [expr {$x + 1.0}]
         }
     }
@@ -889,75 +972,117 @@ proc channel {side y pitch nets {w 0.6}} {
 }
 
 # Bias generator
+# Three rows share four channels: the long-channel iref copies and the cascode replica,
+# the PMOS mirror, then the rppd units and the loop pair. R_b, the M1 reference and its
+# cascode sit in the stage's row, and the M3 reference and R_G3 in the buffer's.
 proc draw_bias {} {
-    global size term gap tracks mim_gap
+    global size term gap tracks mim_gap mim_area_max
     block lna_bias
 
-    # Place R_b and the M3 gate feed first, next to the ports, so that g1 and g3 stay
-    # short, then the mirrors in pairs, the PMOS pairs and the other resistors
-    set order {
-        XRB rppd XRG3 rppd
-        XMB1 sg13_lv_nmos XMB2 sg13_lv_nmos XMCOPY sg13_lv_nmos
-        XMW1 sg13_lv_nmos XMW2 sg13_lv_nmos XMT1 sg13_lv_nmos XMT2 sg13_lv_nmos
-        XMR3 sg13_lv_nmos XMC2 sg13_lv_nmos
-        XMPD sg13_lv_pmos XMPV sg13_lv_pmos XMPB sg13_lv_pmos XMPA sg13_lv_pmos
-        XRC rppd XRW rppd XRREP rppd
+    # Lay out the rows, bottom first, each device with its nets
+    set rppd_units [list XRDUMMY0 {vss vss vss} XRW {vdd wnode vss}]
+    for {set k 1} {$k <= [dict get $size(XRREP) count]} {incr k} {
+        lappend rppd_units XRREP$k {vdd zrep vss}
     }
-    set items {}
-    set names {}
-    foreach {name kind} $order {
-        lappend items $name $kind $size($name)
-        lappend names $name
+    lappend rppd_units XRDUMMY1 {vss vss vss}
+    set rows [list {
+        XMI {iref vss iref vss} XMS {pgate vss iref vss} XMW {wnode vss iref vss}
+        XMT1 {pcomp vss iref vss} XMT2 {mirror3 vss iref vss}
+        XMC2 {vcas ycas vcas vss} XRC {vss ycas vss}
+    } {
+        XMPD {pgate vdd pgate vdd} XMPR {ref1 vdd pgate vdd} XMPV {vcas vdd pgate vdd}
+    } [concat $rppd_units {
+        XMPDUMMY0 {vdd vdd vdd vdd}
+        XMPA_0 {mirror3 zrep pcomp zrep} XMPB_0 {pcomp wnode pcomp wnode}
+        XMPB_1 {pcomp wnode pcomp wnode} XMPA_1 {mirror3 zrep pcomp zrep}
+        XMPDUMMY1 {vdd vdd vdd vdd}
+    }]]
+
+    # Channel tracks, nearest the row below first
+    # In a shared channel the lower row's nets lie below the upper row's, so that risers
+    # from the two rows never overlap.
+    set channels {
+        {vss ycas ref1 vcas mirror3}
+        {iref pgate wnode pcomp mirror3 vcas vss vdd}
+        {pgate ref1 vcas vdd vss wnode zrep}
+        {vdd vss mirror3 pcomp zrep wnode}
     }
-    set right [row 0 0 $items]
 
-    # Open the channels
-    set top_nets {vss vdd iref vcas pgate x1 xw wnode pcomp zrep mirror3 g1 g3}
-    set bottom_nets {vss vdd x1 xw ycas wnode zrep iref mirror3}
-    channel top [expr {[top_of $names] + 1.5}] 1.0 $top_nets
-    channel bottom [expr {[bottom_of $names] - 1.5}] -1.0 $bottom_nets
-
-    # Wire every device as the schematic has it
-    wire_row {
-        XMB1 {x1 vss iref vss}
-        XMB2 {iref x1 vcas vss}
-        XMCOPY {pgate vss iref vss}
-        XMW1 {xw vss iref vss}
-        XMW2 {wnode xw vcas vss}
-        XMT1 {pcomp vss iref vss}
-        XMT2 {mirror3 vss iref vss}
-        XMR3 {zrep vss mirror3 vss}
-        XMC2 {vcas ycas vcas vss}
-        XMPD {pgate vdd pgate vdd}
-        XMPV {vcas vdd pgate vdd}
-        XMPB {pcomp wnode pcomp wnode}
-        XMPA {mirror3 zrep pcomp zrep}
-        XRB {g1 iref vss}
-        XRC {vss ycas vss}
-        XRW {vdd wnode vss}
-        XRREP {vdd zrep vss}
-        XRG3 {g3 mirror3 vss}
-    } $right
-
-    # Place the bypass capacitors above the channel and drop them onto it
-    set ymim [expr {[dict get $tracks(g3@top) y] + 6.0}]
-    set x 0
-    foreach {name net} {XCREF iref XCCAS vcas XCM3 mirror3} {
-        set box [mim $name $x $ymim [dict get $size($name) w] [dict get $size($name) l]]
-        mim_to_track $name top [expr {[lindex $box 0] + 4.0}] $net@top
-        mim_to_track $name bottom [expr {[lindex $box 2] - 3.0}] vss@top
-        set x [expr {[lindex $box 2] + $mim_gap}]
+    # Place each row above the channel below it
+    set y 0.0
+    set right 0.0
+    set k 0
+    foreach table $rows {
+        set items {}
+        set names {}
+        foreach {name nets} $table {
+            set key $name
+            if {![info exists size($key)]} {regsub {_?[0-9]+$} $name {} key}
+            set kind [expr {[string match XR* $name] ? "rppd" : ([string match XMP* $name] ? "sg13_lv_pmos" : "sg13_lv_nmos")}]
+            lappend items $name $kind $size($key)
+            lappend names $name
+        }
+        if {$k > 0} {
+            set y [expr {$ytop + 2.5}]
+        }
+        set row_right [row 0 $y $items]
+        set right [expr {max($right, $row_right)}]
+        set ybottom($k) [bottom_of $names]
+        set ytop [top_of $names]
+        if {$k == 0} {
+            channel ch0 [expr {$ybottom(0) - 1.5}] -1.0 [lindex $channels 0]
+        }
+        channel ch[expr {$k + 1}] [expr {$ytop + 1.5}] 1.0 [lindex $channels [expr {$k + 1}]]
+        set ytop [expr {$ytop + 1.5 + ([llength [lindex $channels [expr {$k + 1}]]] - 1) * 1.0}]
+        wire_row $table $row_right ch[expr {$k + 1}] ch$k 0
+        incr k
     }
-    foreach net {iref g1 vcas g3 vdd vss} {reach $net@top -2}
+
+    # Join each net's tracks from channel to channel beyond the rows
+    set x [expr {$right + 0.5}]
+    set nets [lsort -unique [concat {*}$channels]]
+    foreach net $nets {
+        set used {}
+        for {set c 0} {$c < [llength $channels]} {incr c} {
+            if {[info exists tracks($net@ch$c)] && [dict get $tracks($net@ch$c) x2] > -1e8} {
+                lappend used $c
+            }
+        }
+        if {$net in {ref1 vcas mirror3 vss} && 0 ni $used} {set used [linsert $used 0 0]}
+        for {set i 1} {$i < [llength $used]} {incr i} {
+            join_tracks $net@ch[lindex $used [expr {$i - 1}]] $net@ch[lindex $used $i] $x
+            set x [expr {$x + 1.0}]
+        }
+    }
+
+    # Place the bypass capacitors beside the rows, as tall as the rows, in parts under the
+    # deck's area limit, and drop every part onto the channel below the rows
+    set ybase [expr {[dict get $tracks(vss@ch0) y] + 1.5}]
+    set height [expr {floor($ytop + 0.5 - $ybase)}]
+    set x [expr {$x + 1.0}]
+    foreach {name net} {XCCAS vcas XCM3 mirror3 XCREF ref1} {
+        set area [expr {[dict get $size($name) w] * [dict get $size($name) l]}]
+        set parts [expr {int(ceil($area / $mim_area_max))}]
+        set width [expr {round($area / $height / $parts * 200.0) / 200.0}]
+        for {set p 0} {$p < $parts} {incr p} {
+            set unit ${name}_$p
+            set box [mim $unit $x $ybase $width $height]
+            mim_to_track $unit top [expr {[lindex $box 0] + 2.0}] $net@ch0
+            mim_to_track $unit bottom [expr {[lindex $box 2] - 2.0}] vss@ch0
+            set x [expr {[lindex $box 2] + $mim_gap}]
+        }
+    }
+    foreach net {iref vcas ref1 mirror3 zrep vdd vss} {reach $net@[dict get {iref ch1 vcas ch1 ref1 ch2 mirror3 ch1 zrep ch2 vdd ch1 vss ch0} $net] -2}
     finish_tracks
 
-    # Label the ports in the order of the schematic
-    block_port iref iref@top 1
-    block_port g1 g1@top 2
-    block_port vcas vcas@top 3
-    block_port g3 g3@top 4
-    block_port vdd vdd@top 5
-    block_port vss vss@top 6
+    # Label the ports
+    block_port iref iref@ch1 1
+    block_port vcas vcas@ch1 2
+    block_port ref1 ref1@ch2 3
+    block_port mirror3 mirror3@ch1 4
+    block_port zrep zrep@ch2 5
+    block_port vdd vdd@ch1 6
+    block_port vss vss@ch0 7
 }
 
 # Core assembly
@@ -1043,56 +1168,63 @@ proc draw_core {} {
     set top [expr {[lindex $tank 3] + 2.0}]
 
     # Lanes between the blocks
-    set x_g3 [expr {$x0 + 1.0}]
-    set x_drain [expr {$x0 + 2.75}]
-    set x_vss [expr {$x0 + 5.5}]
-    set x_vdd [expr {$x0 + 9.0}]
-    set x_vctl [expr {$x0 + 11.5}]
-    set y_g3 [expr {[lindex $bias 3] + 2.0}]
-    set y_vss [expr {[lindex $bias 3] + 5.5}]
-    set y_vdd [expr {[lindex $bias 3] + 9.5}]
+    set x_mirror3 [expr {$x0 + 1.0}]
+    set x_zrep [expr {$x0 + 2.5}]
+    set x_drain [expr {$x0 + 4.5}]
+    set x_vss [expr {$x0 + 7.5}]
+    set x_vdd [expr {$x0 + 11.0}]
+    set x_vctl [expr {$x0 + 13.5}]
+    set y_mirror3 [expr {[lindex $bias 3] + 2.0}]
+    set y_zrep [expr {[lindex $bias 3] + 3.5}]
+    set y_vss [expr {[lindex $bias 3] + 6.5}]
+    set y_vdd [expr {[lindex $bias 3] + 10.5}]
 
     # Bias outputs to the stage and the buffer
-    set y1 [stub lna_bias g1 -3.0]
-    set y2 [stub lna_stage g1 -3.0]
-    vwire m5 -3.0 [expr {$y1 - 0.5}] [expr {$y2 + 0.75}] 1.0
-    net_label g1 m5 [list -3.5 [expr {$y2 - 5.0}] -2.5 [expr {$y2 - 4.0}]]
+    set y1 [stub lna_bias ref1 -3.0]
+    set y2 [stub lna_stage ref1 -3.0]
+    vwire m5 -3.0 [expr {$y1 - 0.5}] [expr {$y2 + 0.5}] 1.0
     set y1 [stub lna_bias vcas -5.0]
     set y2 [stub lna_stage vcas -5.0]
     vwire m5 -5.0 [expr {$y1 - 0.5}] [expr {$y2 + 0.5}] 1.0
     net_label vcas m5 [list -5.5 [expr {$y2 - 5.0}] -4.5 [expr {$y2 - 4.0}]]
-    set y1 [stub lna_bias g3 -7.0]
-    vwire m5 -7.0 [expr {$y1 - 0.5}] [expr {$y_g3 + 0.5}] 1.0
-    hwire m4 $y_g3 -7.5 [expr {$x_g3 + 0.5}] 1.0
-    via45 -7.0 $y_g3 1.0
-    via45 $x_g3 $y_g3 1.0
-    set y2 [stub lna_buffer g3 $x_g3]
-    vwire m5 $x_g3 [expr {$y_g3 - 0.5}] [expr {$y2 + 0.5}] 1.0
+    foreach {net xb yl xm} [list mirror3 -7.0 $y_mirror3 $x_mirror3 zrep -1.0 $y_zrep $x_zrep] {
+        set y1 [stub lna_bias $net $xb]
+        vwire m5 $xb [expr {$y1 - 0.5}] [expr {$yl + 0.5}] 1.0
+        hwire m4 $yl [expr {$xb - 0.5}] [expr {$xm + 0.5}] 1.0
+        via45 $xb $yl 1.0
+        via45 $xm $yl 1.0
+        set y2 [stub lna_buffer $net $xm]
+        vwire m5 $xm [expr {$yl - 0.5}] [expr {$y2 + 0.5}] 1.0
+    }
 
     # Supplies: spines on the left, straps between the blocks
-    set yv [stub lna_bias vss -11.0]
+    lassign [port_of lna_bias vss] layer r
+    set yb [ymid $r]
+    hwire m4 $yb $left [expr {[lindex $r 0] + 0.5}] [height $r]
+    via45 -11.0 $yb [height $r]
     set ys [stub lna_stage vss -11.0]
     set yt [stub lna_tank vss -11.0]
-    vwire m5 -11.0 18.0 [expr {$yt + 1.0}] 3.0
+    vwire m5 -11.0 [expr {$yb - 1.5}] [expr {$yt + 1.0}] 3.0
     hwire m4 $y_vss -12.5 [expr {$x_vss + 1.5}] 3.0
     via45 -11.0 $y_vss 3.0
     via45 $x_vss $y_vss 3.0
-    set yb [stub lna_buffer vss $x_vss]
+    stub lna_buffer vss $x_vss
     set yc [stub lna_control vss $x_vss]
     vwire m5 $x_vss [expr {$y_vss - 1.5}] [expr {$yc + 1.0}] 3.0
-    hwire m4 20.0 $left -9.5 3.0
-    via45 -11.0 20.0 3.0
+    set vss_pin [list $left [lindex $r 1] [expr {$left + 2.0}] [lindex $r 3]]
 
-    set yv [stub lna_bias vdd -15.5]
-    vwire m5 -15.5 24.0 [expr {$y_vdd + 1.5}] 3.0
+    lassign [port_of lna_bias vdd] layer r
+    set yv [ymid $r]
+    hwire m4 $yv $left [expr {[lindex $r 0] + 0.5}] [height $r]
+    via45 -15.5 $yv [height $r]
+    vwire m5 -15.5 [expr {$yv - 1.5}] [expr {$y_vdd + 1.5}] 3.0
     hwire m4 $y_vdd -17.0 [expr {$x_vdd + 1.5}] 3.0
     via45 -15.5 $y_vdd 3.0
     via45 $x_vdd $y_vdd 3.0
-    set yb [stub lna_buffer vdd $x_vdd]
+    stub lna_buffer vdd $x_vdd
     set yc [stub lna_control vdd $x_vdd]
     vwire m5 $x_vdd [expr {$y_vdd - 1.5}] [expr {$yc + 1.0}] 3.0
-    hwire m4 26.0 $left -14.0 3.0
-    via45 -15.5 26.0 3.0
+    set vdd_pin [list $left [lindex $r 1] [expr {$left + 2.0}] [lindex $r 3]]
 
     # Cascode drain to C_c
     lassign [port_of lna_stage drain] layer r
@@ -1119,18 +1251,18 @@ proc draw_core {} {
     net_label vctl m5 [list [expr {$x_vctl - 0.5}] [expr {$y1 + 2.0}] [expr {$x_vctl + 0.5}] [expr {$y1 + 3.0}]]
 
     # Inner nets of the blocks
-    lassign [port_of lna_stage m1d] layer r
-    net_label xstage/m1d m4 [list [expr {[lindex $r 0] + 1.0}] [lindex $r 1] [expr {[lindex $r 0] + 2.0}] [lindex $r 3]]
-    lassign [port_of lna_buffer out] layer r
-    net_label xbuffer/out m4 [list [expr {[lindex $r 0] + 1.0}] [lindex $r 1] [expr {[lindex $r 0] + 2.0}] [lindex $r 3]]
+    foreach {cell net text} {lna_stage m1d xstage/m1d lna_stage g1 g1 lna_buffer out xbuffer/out lna_buffer g3 g3} {
+        lassign [port_of $cell $net] layer r
+        net_label $text m4 [list [expr {[lindex $r 0] + 1.0}] [lindex $r 1] [expr {[lindex $r 0] + 2.0}] [lindex $r 3]]
+    }
 
     # Pins on the core's edge, in the order of the schematic
     lassign [port_of lna_tank p1] layer r
-    rect m6 [lindex $r 0] [lindex $r 1] [lindex $r 2] $top
-    port_label p1 m6 [list [lindex $r 0] [expr {$top - 2.0}] [lindex $r 2] $top] 1
-    lassign [port_of lna_tank p2] layer r
     rect m5 [lindex $r 0] [lindex $r 1] [lindex $r 2] $top
-    port_label p2 m5 [list [lindex $r 0] [expr {$top - 2.0}] [lindex $r 2] $top] 2
+    port_label p1 m5 [list [lindex $r 0] [expr {$top - 2.0}] [lindex $r 2] $top] 1
+    lassign [port_of lna_tank p2] layer r
+    rect m6 [lindex $r 0] [lindex $r 1] [lindex $r 2] $top
+    port_label p2 m6 [list [lindex $r 0] [expr {$top - 2.0}] [lindex $r 2] $top] 2
     lassign [port_of lna_tank sec] layer r
     hwire m4 [ymid $r] $left [expr {[lindex $r 0] + 0.5}] [height $r]
     port_label sec m4 [list $left [lindex $r 1] [expr {$left + 2.0}] [lindex $r 3]] 3
@@ -1152,12 +1284,12 @@ proc draw_core {} {
     lassign [port_of lna_bias iref] layer r
     hwire m4 [ymid $r] $left [expr {[lindex $r 0] + 0.5}] [height $r]
     port_label iref m4 [list $left [lindex $r 1] [expr {$left + 2.0}] [lindex $r 3]] 9
-    port_label vdd m4 [list $left 24.5 [expr {$left + 2.0}] 27.5] 10
-    port_label vss m4 [list $left 18.5 [expr {$left + 2.0}] 21.5] 11
+    port_label vdd m4 $vdd_pin 10
+    port_label vss m4 $vss_pin 11
 }
 # Lane widths between the blocks (um): below the stage, below the tank, and between the
 # amplifier and tank column and the buffer and control column
-set lane {bias 12.0 tank 6.0 middle 13.0}
+set lane {bias 13.0 tank 6.0 middle 15.0}
 
 # Draw the cell named by LAYOUT_CELL (lna_core by default) and write its GDS here
 # The GDS still lacks EXTBlock over the rppd; layout/extblock.py adds it.
