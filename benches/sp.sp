@@ -18,7 +18,7 @@ rport2 port2 rf_out 50
 * Copy of R_O held at its drop, for M3's current
 * Its geometry must follow R_O in lna_buffer.
 brep_top rep_top 0 v=v(vdd)
-brep rep_bottom 0 v=v(xdut.xcore.xbuffer.out)
+brep rep_bottom 0 v=v(xdut.xcore.out)
 xrep rep_top rep_bottom 0 rppd w=10u l=3.58u b=0
 
 .control

@@ -1,6 +1,6 @@
 * LNA output buffer
 
-.subckt lna_buffer drain g3 rf_out vdd vss
+.subckt lna_buffer drain g3 out rf_out vdd vss
 XCC drain g3 cap_cmim w=58u l=58u                         ; 5 pF, about 15 times the gate capacitance, bottom plate on g3
 XM3_1 out g3 vss vss sg13_lv_nmos w=30u l=0.13u ng=1 rfmode=1   ; 210 um in all, 3.5 mA, gm near 40 mS for a gain of 1.2
 XM3_2 out g3 vss vss sg13_lv_nmos w=30u l=0.13u ng=1 rfmode=1

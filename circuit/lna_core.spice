@@ -12,8 +12,8 @@ xtank p1 p2 sec vctl vss lna_tank
 xcontrol band vctl vdd vss lna_control
 
 * Amplifier path
-xstage gate g1 src drain vcas pk vss lna_stage
-xbuffer drain g3 rf_out vdd vss lna_buffer
+xstage gate g1 src m1d drain vcas pk vss lna_stage
+xbuffer drain g3 out rf_out vdd vss lna_buffer
 xbias iref g1 vcas g3 vdd vss lna_bias
 
 .ends lna_core

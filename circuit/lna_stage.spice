@@ -1,6 +1,6 @@
 * LNA cascode input stage
 
-.subckt lna_stage gate g1 src drain vcas pk vss
+.subckt lna_stage gate g1 src m1d drain vcas pk vss
 
 * Input device
 XCIN g1 gate cap_cmim w=81.4u l=81.4u                     ; 9.95 pF DC block, bottom plate on gate so that g1 carries only the top plate

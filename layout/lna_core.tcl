@@ -32,9 +32,9 @@ array set size {
 
     XMI       {w 20 l 8 nf 2}
     XMS       {w 20 l 8 nf 2}
-    XMW       {w 19.2 l 8 nf 2}
-    XMT1      {w 2 l 8 nf 1}
-    XMT2      {w 2 l 8 nf 1}
+    XMW       {w 17.6 l 8 nf 2}
+    XMT1      {w 8 l 8 nf 1}
+    XMT2      {w 8 l 8 nf 1}
     XMPD      {w 20 l 1 nf 5}
     XMPR      {w 20.16 l 1 nf 38}
     XMPV      {w 19.6 l 1 nf 10}
@@ -43,9 +43,9 @@ array set size {
     XMPDUMMY  {w 10 l 0.5 nf 1}
     XMC2      {w 3 l 0.13 nf 1}
     XRC       {w 1 l 2.95}
-    XRW       {w 1 l 13.2}
-    XRREP     {w 1 l 13.2 count 5}
-    XRDUMMY   {w 1 l 13.2}
+    XRW       {w 1 l 12.82}
+    XRREP     {w 1 l 12.82 count 5}
+    XRDUMMY   {w 1 l 12.82}
     XCREF     {w 36 l 36}
     XCCAS     {w 80 l 80}
     XCM3      {w 58 l 58}
@@ -1251,7 +1251,7 @@ proc draw_core {} {
     net_label vctl m5 [list [expr {$x_vctl - 0.5}] [expr {$y1 + 2.0}] [expr {$x_vctl + 0.5}] [expr {$y1 + 3.0}]]
 
     # Inner nets of the blocks
-    foreach {cell net text} {lna_stage m1d xstage/m1d lna_stage g1 g1 lna_buffer out xbuffer/out lna_buffer g3 g3} {
+    foreach {cell net text} {lna_stage m1d m1d lna_stage g1 g1 lna_buffer out out lna_buffer g3 g3} {
         lassign [port_of $cell $net] layer r
         net_label $text m4 [list [expr {[lindex $r 0] + 1.0}] [lindex $r 1] [expr {[lindex $r 0] + 2.0}] [lindex $r 3]]
     }

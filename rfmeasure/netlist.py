@@ -199,16 +199,16 @@ def core_devices(netlist, cell="lna_core"):
     # Find M1, M2 and M3 by model and terminal nets, finger by finger
     devices = netlist.flatten(cell)
     nets = {net for device in devices for net in device.nets}
-    for net in ("g1", "src", "xstage_m1d", "drain", "vcas", "g3", "xbuffer_out", "vss"):
+    for net in ("g1", "src", "m1d", "drain", "vcas", "g3", "out", "vss"):
         if net not in nets:
             raise NetlistError(f"{netlist.path}: net {net} is on no device of {cell}")
     return {
         "m1": require(devices, "M1", model="sg13_lv_nmos", gate="g1", source="src",
-                      drain="xstage_m1d"),
-        "m2": require(devices, "M2", model="sg13_lv_nmos", gate="vcas", source="xstage_m1d",
+                      drain="m1d"),
+        "m2": require(devices, "M2", model="sg13_lv_nmos", gate="vcas", source="m1d",
                       drain="drain"),
         "m3": require(devices, "M3", model="sg13_lv_nmos", gate="g3", source="vss",
-                      drain="xbuffer_out"),
+                      drain="out"),
     }
 
 

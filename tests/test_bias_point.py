@@ -16,9 +16,9 @@ def test_finds_every_finger(case, progress):
     counts = {branch: len(fingers) for branch, fingers in devices.items()}
     progress(f"{case}: fingers {counts}")
     assert counts == {"m1": 2, "m2": 1, "m3": 2}
-    assert {device.terminal("d") for device in devices["m1"]} == {"xstage_m1d"}
-    assert {device.terminal("s") for device in devices["m2"]} == {"xstage_m1d"}
-    assert {device.terminal("d") for device in devices["m3"]} == {"xbuffer_out"}
+    assert {device.terminal("d") for device in devices["m1"]} == {"m1d"}
+    assert {device.terminal("s") for device in devices["m2"]} == {"m1d"}
+    assert {device.terminal("d") for device in devices["m3"]} == {"out"}
 
 
 def test_simulator_names(progress):
@@ -32,7 +32,7 @@ def test_simulator_names(progress):
 
 
 @pytest.mark.parametrize("removed, message", [
-    ("X5 ", "net xbuffer_out"),
+    ("X5 ", "net out"),
     ("X2 ", "M2"),
 ])
 def test_missing_device_fails(removed, message, tmp_path, progress):

@@ -2,14 +2,14 @@
 
 .subckt lna_core gate src pk rf_out iref vdd vss
 X0 gate g1 cap_cmim w=10u l=10u
-X1 xstage_m1d g1 src vss sg13_lv_nmos w=25u l=0.13u ng=1 rfmode=1 pre_layout=0
-X2 drain vcas xstage_m1d vss sg13_lv_nmos w=25u l=0.13u ng=1 rfmode=1 pre_layout=0
-X3 xstage_m1d g1 src vss sg13_lv_nmos w=25u l=0.13u ng=1 rfmode=1 pre_layout=0
+X1 m1d g1 src vss sg13_lv_nmos w=25u l=0.13u ng=1 rfmode=1 pre_layout=0
+X2 drain vcas m1d vss sg13_lv_nmos w=25u l=0.13u ng=1 rfmode=1 pre_layout=0
+X3 m1d g1 src vss sg13_lv_nmos w=25u l=0.13u ng=1 rfmode=1 pre_layout=0
 X4 pk drain vss rppd w=10u l=2u b=0
-X5 xbuffer_out g3 vss vss sg13_lv_nmos w=30u l=0.13u ng=1 rfmode=1 pre_layout=0
-X6 vdd xbuffer_out vss rppd w=10u l=3.58u b=0
-X7 xbuffer_out rf_out cap_cmim w=10u l=10u
-X8 xbuffer_out g3 vss vss sg13_lv_nmos w=30u l=0.13u ng=1 rfmode=1 pre_layout=0
+X5 out g3 vss vss sg13_lv_nmos w=30u l=0.13u ng=1 rfmode=1 pre_layout=0
+X6 vdd out vss rppd w=10u l=3.58u b=0
+X7 out rf_out cap_cmim w=10u l=10u
+X8 out g3 vss vss sg13_lv_nmos w=30u l=0.13u ng=1 rfmode=1 pre_layout=0
 X9 iref iref vss vss sg13_lv_nmos w=40u l=8u ng=1
 X10 vcas vcas vss vss sg13_lv_nmos w=3u l=0.13u ng=1
 X11 iref g1 vss rppd w=1u l=10u b=0

@@ -1,6 +1,6 @@
 * Small core written as blocks
 
-.subckt stage gate g1 src drain vcas pk vss
+.subckt stage gate g1 src m1d drain vcas pk vss
 xcin gate g1 cap_cmim w=10u l=10u
 xm1_1 m1d g1 src vss sg13_lv_nmos w=25u l=0.13u ng=1 rfmode=1
 xm1_2 m1d g1 src vss sg13_lv_nmos
@@ -9,7 +9,7 @@ xm2_1 drain vcas m1d vss sg13_lv_nmos w=25u l=0.13u ng=1 rfmode=1
 xrl pk drain vss rppd w=10u l=2u b=0
 .ends stage
 
-.subckt buffer drain g3 rf_out vdd vss
+.subckt buffer drain g3 out rf_out vdd vss
 xm3_1 out g3 vss vss sg13_lv_nmos w=30u l=0.13u ng=1 rfmode=1
 xm3_2 out g3 vss vss sg13_lv_nmos w=30u l=0.13u ng=1 rfmode=1
 xro vdd out vss rppd w=10u l=3.58u b=0
@@ -31,7 +31,7 @@ xrg3 mirror3 g3 vss rppd w=1u l=19u b=0
 .ends bias
 
 .subckt lna_core gate src pk rf_out iref vdd vss
-xstage gate g1 src drain vcas pk vss stage
-xbuffer drain g3 rf_out vdd vss buffer
+xstage gate g1 src m1d drain vcas pk vss stage
+xbuffer drain g3 out rf_out vdd vss buffer
 xbias iref g1 vcas g3 vdd vss bias
 .ends lna_core
