@@ -24,8 +24,10 @@ def probes(devices):
 def figures(devices, printed):
     result = {}
     for branch, fingers in devices.items():
-        currents = [printed[f"{branch}_{index}_ids"] for index in range(len(fingers))]
-        margins = [printed[f"{branch}_{index}_vds"] - printed[f"{branch}_{index}_vdss"]
+        # Take magnitudes, because a finger written with drain and source exchanged may be
+        # reported in either orientation
+        currents = [abs(printed[f"{branch}_{index}_ids"]) for index in range(len(fingers))]
+        margins = [abs(printed[f"{branch}_{index}_vds"]) - printed[f"{branch}_{index}_vdss"]
                    for index in range(len(fingers))]
         result[f"{branch}_ids_ma"] = 1e3 * sum(currents)
         result[f"{branch}_headroom_v"] = min(margins)

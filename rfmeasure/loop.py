@@ -35,7 +35,7 @@ def find_break(netlist, cell="lna_core"):
         gate, drain = device.terminal("g"), device.terminal("d")
         if gate == drain:
             continue
-        sensing = [p for p in pmos if p.terminal("s") == drain and p.terminal("d") == gate]
+        sensing = [p for p in pmos if {p.terminal("s"), p.terminal("d")} == {drain, gate}]
         if sensing:
             loops.setdefault((gate, drain), ([], sensing))[0].append(device)
     if not loops:

@@ -39,6 +39,14 @@ class Device:
     params: dict
     subcircuit: str
     line: int
+    reversed: bool = False
+
+    def turned(self):
+        # The same device read with drain and source exchanged
+        nets = [self.nets[2], self.nets[1], self.nets[0]] + self.nets[3:]
+        nodes = [self.nodes[2], self.nodes[1], self.nodes[0]] + self.nodes[3:]
+        return Device(self.path, self.name, self.model, nets, nodes, self.params,
+                      self.subcircuit, self.line, not self.reversed)
 
     @property
     def instance(self):
@@ -172,17 +180,20 @@ def parse(path):
 
 
 def mos(devices, model, gate=None, source=None, drain=None):
+    # The extractor writes drain and source in either order, so try both readings
     found = []
     for device in devices:
         if device.model != model or len(device.nets) != 4:
             continue
         if gate is not None and device.terminal("g") != gate:
             continue
-        if source is not None and device.terminal("s") != source:
-            continue
-        if drain is not None and device.terminal("d") != drain:
-            continue
-        found.append(device)
+        for reading in (device, device.turned()):
+            if source is not None and reading.terminal("s") != source:
+                continue
+            if drain is not None and reading.terminal("d") != drain:
+                continue
+            found.append(reading)
+            break
     return found
 
 

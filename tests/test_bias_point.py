@@ -21,6 +21,34 @@ def test_finds_every_finger(case, progress):
     assert {device.terminal("d") for device in devices["m3"]} == {"out"}
 
 
+def test_reversed_fingers_read_forward(progress):
+    flat = spice.core_devices(spice.parse(CASES / "core_extracted.spice"))
+    turned = {branch: [device.name for device in fingers if device.reversed]
+              for branch, fingers in flat.items()}
+    progress(f"fingers read with drain and source exchanged: {turned}")
+    assert turned == {"m1": ["x3"], "m2": [], "m3": ["x8"]}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_reversed_finger_signs(order, progress):
+    # A turned finger printed with negative ids and vds must count as a forward one
+    forward = spice.Device([], "x1", "sg13_lv_nmos", ["d", "g", "s", "b"], ["d", "g", "s", "b"],
+                           {}, "lna_core", 1)
+    fingers = [forward, forward.turned()][::order]
+    devices = {"m1": fingers, "m2": [forward], "m3": [forward]}
+    values = {False: (2e-3, 0.40), True: (-3e-3, -0.30)}
+    printed = {"idd": 0.01, "m2_0_ids": 1e-3, "m2_0_vds": 0.5, "m2_0_vdss": 0.2,
+               "m3_0_ids": 1e-3, "m3_0_vds": 0.5, "m3_0_vdss": 0.2}
+    for index, device in enumerate(fingers):
+        current, vds = values[device.reversed]
+        printed.update({f"m1_{index}_ids": current, f"m1_{index}_vds": vds,
+                        f"m1_{index}_vdss": 0.18})
+    result = bias_point.figures(devices, printed)
+    progress(f"order {order}: m1 {result['m1_ids_ma']:.3f} mA, {result['m1_headroom_v']:.3f} V")
+    assert result["m1_ids_ma"] == pytest.approx(5.0)
+    assert result["m1_headroom_v"] == pytest.approx(0.12)
+
+
 def test_simulator_names(progress):
     hierarchy = spice.core_devices(spice.parse(CASES / "core_hierarchy.spice"))
     flat = spice.core_devices(spice.parse(CASES / "core_extracted.spice"))

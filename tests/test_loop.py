@@ -30,10 +30,8 @@ def test_finds_break_point(case, fingers, subcircuit, tmp_path, progress):
     path = tmp_path / "broken.spice"
     path.write_text(loop.write_broken(netlist, found))
     devices = spice.parse(path).flatten("lna_core")
-    moved = [device for device in devices if device.terminal("g") == found.gate and
-             device.model == "sg13_lv_nmos" and device.terminal("d") == found.drain]
-    references = [device for device in devices if device.model == "sg13_lv_nmos" and
-                  device.terminal("d") == found.drain]
+    moved = spice.mos(devices, "sg13_lv_nmos", gate=found.gate, drain=found.drain)
+    references = spice.mos(devices, "sg13_lv_nmos", drain=found.drain, source="vss")
     feed = [device for device in devices if device.name == "lloop_feed"]
     assert not moved
     assert len(references) == fingers
