@@ -113,6 +113,18 @@ These traps were met while drawing lna_core in Magic from the kit's generators.
 
 **Full-length source and drain combs coupled 305 fF from src to m1d.** The drain vias now sit at one end of each finger and the source vias at the other, which gave 111 fF.
 
+## Extracted core
+
+**On the extracted core the match moved 11 to 13% up.** At tt the second-band S11 minima read 1.785 and 2.08 GHz, and S11 at 0.9 GHz -8.65 dB (pin low) and -6.84 dB (pin high), -5.89 dB at ff_hot_low (`signoff sim sp` on the extracted core). signoff writes `pre_layout=0` on every extracted MOS, and in the kit's parameter file that lowers dlq, lov and cfrw, so the varactor and M1 lose gate capacitance that the schematic's `pre_layout=1` estimate had carried. The drawn wiring is not the cause, because the same netlist with `pre_layout=1` put the minima on 1.580 and 1.880 GHz. The off-core coils were refitted on the extracted core, with no change to the core: L1 from 5.83 to 7.22 nH, L2 from 11.3 to 14.2 nH, k from 0.618 to 0.555, Lg from 10.4 to 12.6 nH and Ls from 0.57 to 0.55 nH. The fit used the extracted core's Y matrix at each corner and pin setting with the coil models added in numpy, and every figure was then taken from `signoff sim`.
+
+**The refit cost up to 1 dB of NF at 0.9 GHz.** With the pin low, NF at 0.9 GHz rose from 2.17 to 2.89 dB at tt and from 2.69 to 3.65 dB at ss_hot, most likely through the larger Lg. Fits that held Lg at 10.4 nH could not centre the pin-high match (3.5% high at tt). A larger C_ex would restore the gate capacitance and let Lg come down, but that was not tried. The schematic now sits below the bands (minima at 1.425 and 1.745 GHz, S11 at 0.9 GHz -7.87 dB with the pin low, at tt), which is expected, because the rows hold on the extracted core.
+
+**The sp run failed at its operating point on the extracted core.** The bench held its copy of R_O at `xdut.xcore.xbuffer.out`, which extraction names `xbuffer_out`, so ngspice made a floating node. m1d and out are now nets of lna_core itself (ports of lna_stage and lna_buffer), labelled in the layout under those names, so every probe reads the same on both netlists.
+
+**The loop bench found no replica loop in the extracted netlist.** Magic writes some fingers with drain and source exchanged (XMR3 came out as `vss mirror3 zrep vss`). The netlist reader now tries both readings of each MOS, and the bias figures take magnitudes, because the model reports each finger in its own orientation.
+
+**signoff marks three bias devices as RF devices.** XMB2's two fingers and XMC2 carry `rfmode=1` in the extracted netlist, although the schematic has none, because they share vcas with M2. At DC and at vcas, which is an AC ground, that changes nothing measurable, and it adds three RF instances to the 67 of the schematic.
+
 ## Benches and scripts
 
 **The nf bench ran no noise analysis.** A `save v(rf_out)` ahead of `noise` left ngspice with nothing to save for it ("no data saved for Noise analysis"). The bench now runs `noise` first and saves the AC node after it.
