@@ -38,7 +38,7 @@ def main(sp_root, nf_root, out):
     match.set_ylabel("S11 (dB)")
     match.set_xlabel("frequency (GHz)")
     gain.legend()
-    gain.set_title("homing-band S-parameters, schematic, tt")
+    gain.set_title("homing-band S-parameters, extracted core, tt")
     figure.tight_layout()
     figure.savefig(out / "sparameters_tt.png", dpi=80)
 
@@ -58,7 +58,7 @@ def main(sp_root, nf_root, out):
     axis.set_ylabel("NF (dB)")
     axis.grid(True, linewidth=0.3)
     axis.legend()
-    axis.set_title("homing-band noise figure, schematic, tt")
+    axis.set_title("homing-band noise figure, extracted core, tt")
     figure.tight_layout()
     figure.savefig(out / "noise_figure_tt.png", dpi=80)
 
