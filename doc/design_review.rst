@@ -233,7 +233,7 @@ transistors before they were recorded.
      - medium
      - Long-channel reference copies, references of repeated fingers at their
        device's own finger width, and a 20 uA sensing pair. One sigma is now
-       2.25% for M1 and 2.80% for M3 at tt.
+       2.17% for M1 and 2.87% for M3 at tt on the extracted core.
      - ``mismatch_second``, whose samples print the branch currents from the
        off-core coils and a copy of R_O in the bench.
    * - 18

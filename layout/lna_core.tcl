@@ -1144,6 +1144,24 @@ proc stub {cell net x} {
     return $y
 }
 
+# Run a supply from the bias block's pin up a Metal5 spine at x_spine to y_top, and along a
+# strap at y_strap to a second spine at x_strap that feeds the buffer and the control.
+# Returns the pin box on the core's left edge.
+proc supply_spine {net left x_spine y_top y_strap x_strap} {
+    lassign [port_of lna_bias $net] layer r
+    set y_bias [ymid $r]
+    hwire m4 $y_bias $left [expr {[lindex $r 0] + 0.5}] [height $r]
+    via45 $x_spine $y_bias [height $r]
+    vwire m5 $x_spine [expr {$y_bias - 1.5}] $y_top 3.0
+    hwire m4 $y_strap [expr {$x_spine - 1.5}] [expr {$x_strap + 1.5}] 3.0
+    via45 $x_spine $y_strap 3.0
+    via45 $x_strap $y_strap 3.0
+    stub lna_buffer $net $x_strap
+    set y_control [stub lna_control $net $x_strap]
+    vwire m5 $x_strap [expr {$y_strap - 1.5}] [expr {$y_control + 1.0}] 3.0
+    return [list $left [lindex $r 1] [expr {$left + 2.0}] [lindex $r 3]]
+}
+
 proc draw_core {} {
     global blockat lane
     draw_tank
@@ -1198,33 +1216,10 @@ proc draw_core {} {
     }
 
     # Supplies: spines on the left, straps between the blocks
-    lassign [port_of lna_bias vss] layer r
-    set yb [ymid $r]
-    hwire m4 $yb $left [expr {[lindex $r 0] + 0.5}] [height $r]
-    via45 -11.0 $yb [height $r]
-    set ys [stub lna_stage vss -11.0]
-    set yt [stub lna_tank vss -11.0]
-    vwire m5 -11.0 [expr {$yb - 1.5}] [expr {$yt + 1.0}] 3.0
-    hwire m4 $y_vss -12.5 [expr {$x_vss + 1.5}] 3.0
-    via45 -11.0 $y_vss 3.0
-    via45 $x_vss $y_vss 3.0
-    stub lna_buffer vss $x_vss
-    set yc [stub lna_control vss $x_vss]
-    vwire m5 $x_vss [expr {$y_vss - 1.5}] [expr {$yc + 1.0}] 3.0
-    set vss_pin [list $left [lindex $r 1] [expr {$left + 2.0}] [lindex $r 3]]
-
-    lassign [port_of lna_bias vdd] layer r
-    set yv [ymid $r]
-    hwire m4 $yv $left [expr {[lindex $r 0] + 0.5}] [height $r]
-    via45 -15.5 $yv [height $r]
-    vwire m5 -15.5 [expr {$yv - 1.5}] [expr {$y_vdd + 1.5}] 3.0
-    hwire m4 $y_vdd -17.0 [expr {$x_vdd + 1.5}] 3.0
-    via45 -15.5 $y_vdd 3.0
-    via45 $x_vdd $y_vdd 3.0
-    stub lna_buffer vdd $x_vdd
-    set yc [stub lna_control vdd $x_vdd]
-    vwire m5 $x_vdd [expr {$y_vdd - 1.5}] [expr {$yc + 1.0}] 3.0
-    set vdd_pin [list $left [lindex $r 1] [expr {$left + 2.0}] [lindex $r 3]]
+    stub lna_stage vss -11.0
+    set y_tank [stub lna_tank vss -11.0]
+    set vss_pin [supply_spine vss $left -11.0 [expr {$y_tank + 1.0}] $y_vss $x_vss]
+    set vdd_pin [supply_spine vdd $left -15.5 [expr {$y_vdd + 1.5}] $y_vdd $x_vdd]
 
     # Cascode drain to C_c
     lassign [port_of lna_stage drain] layer r

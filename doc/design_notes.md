@@ -75,7 +75,7 @@ The landed column is the README's earlier `signoff run`. The middle column is a 
 
 ## Bias refit and matching
 
-**M3's current spread 8.9% over mismatch.** The loop's sensing pair was 0.6 by 0.13 um and M3's reference one 6 um finger. At L 0.13 um the kit's length mismatch, drawn once per instance, moves a 25 um finger's current by about 3.8%, so only repeated fingers average it out. The reference input and its copies are now long-channel devices (40 by 8 um), the M1 reference is four 25 um fingers at 1:7 fed 786 uA by a wide PMOS mirror, and M3's reference is one 30 um finger at 1:7 with five parallel copies of XRW as its load. Over 30 fixed-seed samples at tt the one-sigma spread is 2.25% for M1 and 2.80% for M3 (`signoff sim sp --samples 30` and the bias point), and 2.16% and 2.64% at ss_hot.
+**M3's current spread 8.9% over mismatch.** The loop's sensing pair was 0.6 by 0.13 um and M3's reference one 6 um finger. At L 0.13 um the kit's length mismatch, drawn once per instance, moves a 25 um finger's current by about 3.8%, so only repeated fingers average it out. The reference input and its copies are now long-channel devices (40 by 8 um), the M1 reference is four 25 um fingers at 1:7 fed 786 uA by a wide PMOS mirror, and M3's reference is one 30 um finger at 1:7 with five parallel copies of XRW as its load. Over 30 fixed-seed samples at tt the one-sigma spread was 2.25% for M1 and 2.80% for M3 on the schematic, and 2.16% and 2.64% at ss_hot. With the faster sensing pair below, on the extracted core, it is 2.17% for M1 and 2.87% for M3 at tt (`signoff sim sp --corner tt --samples 30`).
 
 **A 5 by 5 um reference diode pushed its copy into triode at ss_hot.** Its Vgs of 0.96 V left M1 10% low. It is now 40 by 8 um, with Vgs between 0.45 and 0.57 V.
 
@@ -125,7 +125,32 @@ These traps were met while drawing lna_core in Magic from the kit's generators.
 
 **signoff marks three bias devices as RF devices.** XMB2's two fingers and XMC2 carry `rfmode=1` in the extracted netlist, although the schematic has none, because they share vcas with M2. At DC and at vcas, which is an AC ground, that changes nothing measurable, and it adds three RF instances to the 67 of the schematic.
 
+## Crossings
+
+`make crossings` runs sp, nf and loop on the extracted core at thirteen crossings of the specification's ranges that the five locked corners leave out (`crossings/crossings.toml`: slow and cold with low rppd, low cmim or high supply, slow and hot and fast and hot at low supply with the passives both ways, fast and cold with high cmim or low supply, and sf and fs at both temperature ends). Each figure is the worse of the two pin settings. Every binding row of the specification holds at every crossing, so no case was added as a row. The stretch row for NF at 0.9 GHz (3.5 dB, stated at tt) reads 3.60 to 3.72 dB at ff_hot_low_cwcs, sf_hot and fs_hot, which is expected away from tt.
+
+| Crossing | S21 0.9 GHz (dB) | S21 second (dB) | Worst S11 at a centre (dB) | Worst match offset (%) | NF 0.9 GHz (dB) | NF second (dB) | Least K | Least headroom (V) | Phase margin (deg) |
+|---|---|---|---|---|---|---|---|---|---|
+| ss_cold_rbcs | 21.21 | 17.54 | -12.88 | -2.39 | 2.67 | 2.96 | 119 | 0.181 (M1) | 88.7 |
+| ss_cold_cbcs | 23.76 | 18.61 | -14.12 | +2.93 | 2.10 | 3.10 | 109 | 0.198 (M1) | 83.0 |
+| ss_cold_high | 23.56 | 19.56 | -12.93 | -2.39 | 2.54 | 2.82 | 110 | 0.240 (M1) | 82.9 |
+| ss_hot_rwcs | 21.21 | 17.17 | -16.09 | -1.60 | 3.49 | 3.93 | 117 | 0.187 (M1) | 91.0 |
+| ss_hot_cbcs | 20.00 | 15.23 | -11.16 | +3.46 | 3.09 | 4.40 | 126 | 0.171 (M1) | 94.5 |
+| ff_hot_low_rbcs | 19.89 | 15.06 | -12.68 | +2.39 | 3.15 | 4.48 | 116 | 0.169 (M1) | 94.0 |
+| ff_hot_low_cwcs | 20.94 | 16.92 | -13.56 | -2.66 | 3.60 | 4.06 | 104 | 0.192 (M1) | 89.8 |
+| ff_cold_cwcs | 22.99 | 19.04 | -11.15 | -3.19 | 2.64 | 2.96 | 104 | 0.236 (M1) | 82.7 |
+| ff_cold_low | 23.40 | 18.19 | -14.93 | +1.86 | 2.16 | 3.19 | 101 | 0.208 (M1) | 82.0 |
+| sf_hot | 19.21 | 15.49 | -14.74 | -2.13 | 3.72 | 4.18 | 125 | 0.172 (M1) | 95.5 |
+| fs_hot | 19.10 | 15.40 | -14.92 | -2.13 | 3.68 | 4.14 | 122 | 0.169 (M1) | 95.7 |
+| sf_cold | 23.59 | 18.41 | -14.63 | +2.39 | 2.14 | 3.16 | 106 | 0.202 (M1) | 82.5 |
+| fs_cold | 23.36 | 18.18 | -15.42 | +2.39 | 2.13 | 3.15 | 104 | 0.205 (M1) | 82.6 |
+
+
 ## Benches and scripts
+
+**A concurrent run whose band pin did nothing still passed.** The tone figure judged each second-band tone only in its own pin setting, and a tone keeps most of its gain and a fair match out of its setting. The figure now also needs each second-band tone's S11 to be 3 dB better in its own setting than in the other. With the band input tied off in a scratch copy of the schematic, the tone margin reads -3.09 dB at tt, where the working circuit reads 8.14 dB (`signoff sim concurrent`, both on the schematic before the extracted refit).
+
+**The concurrent run had to fit 10 minutes of CPU on the extracted core.** It now runs to 1.04 us with 200 ns windows at 0.42 and 0.84 us, each a whole number of cycles of every tone, and took 8.3 minutes of CPU at tt on the extracted core with 70 RF instances (`signoff sim concurrent --corner tt`).
 
 **The nf bench ran no noise analysis.** A `save v(rf_out)` ahead of `noise` left ngspice with nothing to save for it ("no data saved for Noise analysis"). The bench now runs `noise` first and saves the AC node after it.
 
