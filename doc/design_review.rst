@@ -35,10 +35,11 @@ First review
      - With Cgs plus C_ex at 2 pF, fT_eff is near 6 GHz and NF at 1.88 GHz,
        ss_hot reaches 5.7 to 6.1 dB against 5.5 dB.
      - high
-     - M1 700 um for gm near 78 mS, C_ex 0.87 pF for about 1.4 pF in all,
-       and the input network refitted on the transistors.
-     - Now: ``nf_second`` at five corners; the schematic NF at ss_hot is
-       recorded in the design notes.
+     - M1 700 um for gm near 78 mS, with C_ex and the input network
+       refitted first on the transistors, then on the RF model (finding 11)
+       and on the extracted core.
+     - Now: ``nf_second`` at five corners on the extracted core; the NF
+       before and after each refit is recorded in the design notes.
    * - 3
      - Referring NF to 290 K makes device noise grow with temperature, about
        0.5 dB at 85 C, so a budget set at typical left nothing for
@@ -123,8 +124,10 @@ Second review
        transistor LNA confirmed it: the gate was 19% low at 200 ns and within
        0.3% from 750 ns on.
      - medium
-     - The start-up is budgeted as 7 R_b (C_in + C_ex + Cgs), about 0.75 us.
-       The first tone window starts at 0.9 us and the power average at
+     - The start-up is budgeted as 7 R_b (C_in + C_ex + Cgs). With C_in at
+       9.95 pF and R_b at 3.3 kohm that is about 0.27 us, and the M3 loop's
+       sensing pair slews it out of its start-up overshoot by 0.4 us, so the
+       first tone window starts at 0.42 us. The power average starts at
        1.5 us, and the power script fails unless the averaged supply current
        agrees with the operating point within 1%.
      - Now: the power bench and its script, a test of the script with a

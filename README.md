@@ -5,40 +5,58 @@ homing-band is a concurrent dual-band receive LNA for IHP SG13G2, built from sg1
 ## Block diagram
 
 ```
-                 off-core coils                         lna_core
+                 off-core coils                         lna_core (drawn)
  rf_in ==p1==+=== primary L1 ===+==p2== Lg ==gate==[C_in]==g1== M1 gate, C_ex to src
              +------[ C1 ]------+                              |   M1 src ==src== Ls == vss
-                k (L1 : L2)                                    |   g1 <- R_b <- bias <- iref
+                k (L1 : L2)                                    |   g1 <- R_b <- M1 reference <- iref
  vss == secondary L2 ==sec==+--[varactor C2]--vctl--[C_byp]--vss
-                            +--[C_pad]--vss       vctl <- TG <- rppd taps <- band
-                                                  M2 cascode, gate from the replica bias
- vdd == Lpk ==pk==[R_L]== drain ==[C_c]== M3 (mirror bias), R_O to vdd ==[C_out]== rf_out
+                                                  vctl <- TG <- rppd taps <- band
+                                                  M2 cascode on m1d, gate vcas from the replica bias
+ vdd == Lpk ==pk==[R_L]== drain ==[C_c]== g3, M3 (out), R_O to vdd ==[C_out]== rf_out
 ```
 
 `==` marks a net that leaves the core. The coils (L1 and L2 with their coupling, Lg, Ls and Lpk) are lumped models outside the core, each with a series and a shunt loss for a Q of 10 at 0.9 and 1.88 GHz.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/homing_band.toml` on the schematic of lna_core (the core is not drawn yet, so no figure comes from an extracted layout or from the model). The worst value is taken over the five corners of the locked configuration and both pin settings. The specification's limits hold at the worst corner.
+The extracted columns come from `signoff run signoff/homing_band.toml` (its last line is `SIGNOFF OPEN`, with only the model's row open) and the drawn core's row from `signoff run signoff/lna_core.toml` (`SIGNOFF PASS`), both run by `make test`. Every extracted figure is simulated on lna_core drawn and extracted (capacitance only) with the coils lumped outside. The schematic column comes from `signoff sim signoff/homing_band.toml sp nf power loop concurrent --schematic` on the same circuit files. A worst value is taken over the five corners of the locked configuration and both pin settings, and the specification's limits hold on the extracted core.
 
-| Row | Limit | tt, pin low / high | Worst (where) | Status |
-|---|---|---|---|---|
-| S21 at 0.9 GHz | at least 10 dB | 18.5 / 18.7 dB | 16.1 dB (ss_hot, pin low) | met on the schematic |
-| S21 in the second band (1.575 / 1.88 GHz) | at least 7 dB | 14.3 / 13.5 dB | 11.6 dB (ss_hot, pin high) | met on the schematic |
-| S11 at 0.9 GHz | at most -6 dB | -15.4 / -17.6 dB | -11.5 dB (ss_cold, pin low) | met on the schematic |
-| S11 at the second band centre | at most -6 dB | -16.2 / -16.2 dB | -11.6 dB (ff_hot_low, pin low) | met on the schematic |
-| NF at 0.9 GHz | at most 4.5 dB | 2.15 / 2.04 dB | 2.90 dB (ss_hot, pin low) | met on the schematic |
-| NF in the second band | at most 5.5 dB | 3.29 / 3.40 dB | 4.25 dB (ss_hot, pin high) | met on the schematic |
-| Least Rollett K, 0.1 to 10 GHz | above 1 | 92.4 / 92.7 | 74.2 (ff_hot_low, pin low) | met on the schematic |
-| Power, reference included | at most 14 mW at tt | 11.49 mW | | met on the schematic |
-| Three concurrent tones, least margin | at least 0 dB at tt | 6.44 dB | | met on the schematic |
-| The same at every corner | at least 0 dB | | 4.52 dB (ss_hot) | met on the schematic |
-| S21 in the second band over mismatch (10 samples) | at least 7 dB | | 12.5 dB (tt, pin high) | met on the schematic |
-| Model S21 against the extracted transistors | within 1 dB at tt | | | not built |
-| IIP3 at 0.9 GHz on the model (stretch) | at least -10 dBm | | | not built |
-| NF at 0.9 GHz at tt (stretch) | at most 3.5 dB | 2.15 / 2.04 dB | | met on the schematic |
+| Row | Limit | Extracted, tt, pin low / high | Extracted, worst (where) | Schematic, worst (where) | Status |
+|---|---|---|---|---|---|
+| S21 at 0.9 GHz | at least 10 dB | 21.69 / 22.18 dB | 19.40 dB (ss_hot, pin low) | 16.19 dB (ss_hot, pin low) | met |
+| S21 in the second band (1.575 / 1.88 GHz) | at least 7 dB | 17.18 / 17.41 dB | 15.68 dB (ss_hot, pin low) | 12.64 dB (ss_hot, pin low) | met |
+| S11 at 0.9 GHz | at most -6 dB | -19.14 / -16.64 dB | -12.81 dB (ff_hot_low, pin high) | -6.06 dB (ss_cold, pin low) | met |
+| S11 at the second band centre | at most -6 dB | -16.62 / -40.10 dB | -14.85 dB (ff_cold, pin low) | -7.91 dB (ff_cold, pin low) | met |
+| NF at 0.9 GHz | at most 4.5 dB | 2.89 / 2.42 dB | 3.65 dB (ss_hot, pin low) | 4.49 dB (ss_hot, pin low) | met |
+| NF in the second band | at most 5.5 dB | 3.69 / 2.89 dB | 4.33 dB (ff_hot_low, pin low) | 5.28 dB (ff_hot_low, pin low) | met |
+| Least Rollett K, 0.1 to 10 GHz | above 1 | 112.6 / 115.2 | 102.9 (ff_hot_low, pin low) | 95.2 (ff_hot_low, pin low) | met |
+| Phase margin of the M3 replica loop | at least 60 degrees | 88.4 | 81.1 (ff_cold) | 80.5 (ff_cold) | met |
+| Power, reference included, at tt | at most 14 mW | 13.22 mW | | 13.30 mW | met on the schematic |
+| Three concurrent tones, least margin, at tt | at least 0 dB | 10.10 dB | | -1.05 dB | met |
+| The same at every corner | at least 0 dB | | 6.72 dB (ss_cold) | -3.57 dB (ss_cold) | met |
+| S21 in the second band over mismatch (10 samples) | at least 7 dB | | 16.96 dB (tt, pin low) | 13.83 dB (tt, pin low) | met |
+| S21 at 0.9 GHz, lna_core's own row | at least 10 dB | 21.69 / 22.18 dB | 19.40 dB (ss_hot, pin low) | | met |
+| Model S21 against the extracted transistors | within 1 dB at tt | | | | not built |
+| IIP3 at 0.9 GHz on the model (stretch) | at least -10 dBm | | | | not built |
+| NF at 0.9 GHz at tt (stretch) | at most 3.5 dB | 2.89 / 2.42 dB | | 3.56 dB (tt, pin low) | met |
 
-The plots below were made by `make plots` (generator `doc/plots.py`) from `signoff sim` runs of the sp and nf benches at tt on the schematic.
+The coils are fitted on the extracted core, where signoff simulates each transistor with `pre_layout=0` (see Blocks), so the schematic sits about 10% low in frequency. Its second-band S11 minimum is at 1.425 and 1.745 GHz at tt, and its pin contrast falls to 1.95 dB with the pin low, which is why its tone margin is negative. The extracted core's minimum is at 1.575 and 1.885 GHz at tt (0% and +0.27%), and within 2.4% of its centre at every corner (ss_cold, pin high, 1.835 GHz). The tone run's pin contrast on the extracted core is 12.1 dB or more at every corner. The power row is stated on the schematic, and the extracted core draws 13.22 mW.
+
+The drawn core passes DRC with no error in the kit's KLayout deck, and its LVS matches. It measures 105,551 um2 (the architecture's budget is 0.12 mm2), with lna_core.wiring_fF of 2310 fF. Its three planted faults are caught: `tap_swap` (the tap selection swapped in lna_control and its drawing) takes S11 in the second band to -2.37 dB at ff_hot_low with the pin low, `dead_pin` (the band input tied to vss inside the core) takes the tone margin to -3.00 dB at tt, and `layout_slip` (a via left out under the cascode drain wire) fails LVS.
+
+Over the five corners of the extracted core, M1, M2 and M3 keep 0.171 V or more above Vdsat (M1 at ss_hot), from the loop bench. Over 30 mismatch samples at tt on the extracted core (`signoff sim signoff/homing_band.toml sp --corner tt --samples 30`), M1's current spreads 2.17% and M3's 2.87% one sigma.
+
+| Bench, one run on the extracted core | CPU time |
+|---|---|
+| sp | 5 s |
+| nf | 2 s |
+| power | 8 s |
+| loop | 3 s or less |
+| concurrent | 493 s on average, 503 s at most (ss_cold) |
+
+These are the wall times of each run in that `make test`, where every ngspice run had one thread and the load on the 8 cores stayed under 8, so each is close to its CPU time. The whole `make test` took 17.3 minutes (54.5 minutes of CPU) on 8 cores, and @@CI@@.
+
+The plots below were made by `make plots` (generator `doc/plots.py`) from `signoff sim` runs of the sp and nf benches at tt on the extracted core.
 
 ![S-parameters at tt](doc/sparameters_tt.png)
 
@@ -46,16 +64,19 @@ The plots below were made by `make plots` (generator `doc/plots.py`) from `signo
 
 ## Getting started
 
-You need ngspice 45 with OSDI, the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, Python 3 with pip, GNU make, and `signoff`, the project's sign-off command. `signoff` judges every row of the specification at every corner. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+You need ngspice 45 with OSDI, the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, Magic and Netgen, Python 3 with pip and the klayout module, GNU make, and `signoff`, the project's sign-off command. `signoff` is a tool that the project needs but does not contain: it judges every row of the specification at every corner, and for the drawn core also DRC, LVS and the extraction. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
-Two commands do all the set-up on a fresh machine. Each installs the Python packages in `requirements.txt` first.
+Each command installs the Python packages in `requirements.txt` first.
 
 | Command | What it runs |
 |---|---|
-| `make sim` | The main job: the concurrent three-tone bench at tt (`BENCH=` and `CORNER=` pick another) |
-| `make test` | The tests of the measurement scripts (pytest), then `signoff run signoff/homing_band.toml` |
+| `make test` | The tests of the measurement scripts (pytest), then `make layout`, then `signoff run` on `signoff/homing_band.toml` and on `signoff/lna_core.toml` |
+| `make layout` | Magic draws lna_core from `layout/lna_core.tcl`, and `layout/extblock.py` adds EXTBlock over the rppd, giving `build/gds/lna_core.gds` |
+| `make sim` | The concurrent three-tone bench at tt (`BENCH=` and `CORNER=` pick another) |
+| `make crossings` | sp, nf and loop at the thirteen crossings in `crossings/crossings.toml`, outside CI |
+| `make plots`, `make layout-plot` | The PNG figures of this page, from fresh runs at tt and from the GDS |
 
-A whole `signoff run` takes about five minutes on 8 cores. Its reports are left in `build/signoff/homing_band/`, and `spec/table.md` there holds the table above.
+`make test` is the test command that CI runs. Its reports are left in `build/signoff/homing_band/` and `build/signoff/lna_core/`, and `spec/table.md` in each holds its table of rows.
 
 ## Ports
 
@@ -67,40 +88,53 @@ A whole `signoff run` takes about five minutes on 8 cores. Its reports are left 
 | iref | input | 100 uA reference current into the bias, drawn from vdd |
 | vdd, vss | supply | 1.2 V nominal, 1.08 to 1.32 V |
 
-lna_core, the cell to be drawn, has the ports p1 and p2 (the primary, with C1 between them), sec (the secondary's hot end), gate (the end of Lg, ahead of C_in), src (the source of M1, to Ls), pk (the top of R_L, to Lpk), rf_out, band, iref, vdd and vss.
+lna_core, the drawn cell, has the ports p1 and p2 (the primary, with C1 between them), sec (the secondary's hot end), gate (the end of Lg, ahead of C_in), src (the source of M1, to Ls), pk (the top of R_L, to Lpk), rf_out, band, iref, vdd and vss, in that order. Its inner nets g1, m1d, drain, vctl, vcas and out are labelled in the layout, so that benches and the model can probe them on the extracted netlist by the same names as on the schematic.
 
 ## Blocks
 
 | File | Contents |
 |---|---|
-| `circuit/lna_stage.spice` | C_in, M1 (700/0.13 um, 5.5 mA), C_ex, cascode M2, load R_L |
-| `circuit/lna_tank.spice` | C1, the varactor (16 sg13_lv_pmos cells), C_pad, C_byp |
+| `circuit/lna_stage.spice` | C_in (9.95 pF), M1 (28 fingers of 25/0.13 um, 5.5 mA), C_ex (0.16 pF), cascode M2 (14 fingers of 25 um), load R_L (51 ohm) |
+| `circuit/lna_tank.spice` | C1 (1.79 pF), the varactor (18 sg13_lv_pmos fingers of 16/0.28 um, 1.2 pF to 0.52 pF at tt on the schematic model), C_byp (12.2 pF) |
 | `circuit/lna_control.spice` | rppd string with taps at 0.1 and 0.9 vdd, two transmission gates, inverter |
-| `circuit/lna_bias.spice` | Low-voltage cascode mirror to M1 (1:55) through R_b, cascode replica for M2's gate, replica-loop mirror to M3 (1:35) |
-| `circuit/lna_buffer.spice` | C_c, M3 (210/0.13 um, 3.5 mA), R_O, C_out |
-| `circuit/lna_core.spice` | The five blocks and the estimated wire loads of the main nets |
+| `circuit/lna_bias.spice` | Long-channel copies of iref, a PMOS mirror into the M1 reference (four 25 um fingers, 1:7 of M1) through R_b (3.3 kohm), the cascode replica for M2's gate, and the M3 replica loop (one 30 um finger, 1:7 of M3, held at M3's Vds by a PMOS pair on copies of R_O) |
+| `circuit/lna_buffer.spice` | C_c, M3 (7 fingers of 30/0.13 um, 3.5 mA), R_O (100 ohm), C_out |
+| `circuit/lna_core.spice` | The five blocks, the drawn cell |
 | `circuit/coils.spice` | Lossy coil and transformer models |
-| `circuit/homing_band.spice` | lna_core with its coils, the level that every bench includes |
+| `circuit/homing_band.spice` | lna_core with its coils (L1 7.22 nH, L2 14.2 nH, k 0.555, Lg 12.6 nH, Ls 0.55 nH, Lpk 2 nH), the level that every bench includes |
 
-Junction areas and perimeters are left at zero in the circuit files, so the kit's model computes them from w and ng. The simulated netlist carries them (M1 has 134.5 um2 of source area at the operating point).
+M1, M2, M3 and the varactor run on the kit's RF model (`rfmode=1`), written as one ng=1 instance for each drawn finger, because the model adds its gate resistance offset once per instance and the extracted device is simulated finger by finger. Junction areas are left at zero in the circuit files, so the model computes them from w and ng, and the extracted netlist carries the drawn ones.
+
+The coils were fitted on the extracted core. signoff simulates each extracted transistor with `pre_layout=0`, which leaves out the gate capacitance that the kit's schematic model (`pre_layout=1`) adds as an estimate of layout parasitics, so the schematic with the same coils sits about 10% lower in frequency.
+
+## Layout
+
+`layout/lna_core.tcl` draws lna_core in Magic from the kit's device generators, with every wire painted as an explicit box, and keeps every device size in one table at its top. The RF path runs from C_in through M1 and M2 to C_c, M3 and C_out, and C1 sits over the tank's varactor row beside sec. M1's gate is contacted at both ends. The M1 reference shares M1's row, finger width and orientation between shorted dummies, as does M3's reference in M3's row. The loop pair is drawn in A B B A order with dummies at both ends, and the rppd units of the string and of the M3 replica are alike with dummies at both ends. Every port is a labelled pin on the core's edge. The core measures 279.3 by 377.9 um.
+
+![lna_core layout](doc/lna_core_layout.png)
 
 ## Benches and measurement
 
-The benches in `benches/` are plain ngspice decks that `signoff` runs at each corner, with the deck parameter `band` driving the band pin through 1 kohm. The scripts in `rfmeasure/` turn what a deck writes into figures.
+The benches in `benches/` are plain ngspice decks that `signoff` runs at each corner on the extracted core, with the deck parameter `band` driving the band pin through 1 kohm. The scripts in `rfmeasure/` turn what a deck writes into figures.
 
 | Bench | Analysis | Script | Figures |
 |---|---|---|---|
-| sp | two AC runs, 0.1 to 10 GHz on a 5 MHz grid, each port driven in turn through 50 ohm | `rfmeasure.sparams` | S11, S21, S12, S22 at each band centre, least Rollett K and mu, a Touchstone file |
+| sp | operating point, then two AC runs, 0.1 to 10 GHz on a 5 MHz grid, each port driven in turn through 50 ohm | `rfmeasure.sparams` | S11, S21, S12, S22 at each band centre, least Rollett K and mu, the frequency of the least S11 between 1.2 and 2.4 GHz and its offset from the band centre, the branch currents, a Touchstone file |
 | nf | `.noise` with both 50 ohm terminations noiseless, and an AC run | `rfmeasure.noise` | NF at each band centre, referred to a 290 K source |
 | power | operating point, then a transient from a supply ramp at 0 V, averaged from 1.5 to 2 us | `rfmeasure.power` | power, and a check that the averaged current equals the operating point within 1% |
-| concurrent | transient with -40 dBm tones at 0.9, 1.575 and 1.88 GHz, pin low then high at 1.1 us, windows at 0.9 and 1.3 us | `rfmeasure.tones` | each tone's gain and S11 in its own pin setting, and the least margin |
+| concurrent | transient to 1.04 us with -40 dBm tones at 0.9, 1.575 and 1.88 GHz, pin low then high at 0.64 us, 200 ns windows at 0.42 and 0.84 us | `rfmeasure.tones` | each tone's gain and S11 in its own pin setting, the pin contrast, and the least margin |
+| loop | command bench: an operating point, then the open-loop gain of the M3 replica loop in its own copy of the simulated netlist | `rfmeasure.loop` | phase margin, unity-gain frequency, gain margin, and the headroom and current of M1, M2 and M3 |
 
-The sp and power benches also print each branch current and the headroom (Vds minus Vdsat) of M1, M2 and M3. The concurrent bench prints the gate bias at the first window against its final value. The gate bias node charges through R_b with C_in on it, about 107 ns a time constant, so no window or average starts before 0.75 us.
+The concurrent figure is the least of these margins: each tone's gain over its limit (10 dB at 0.9 GHz, 7 dB in the second band) and its S11 under -6 dB, in its own pin setting, and the pin contrast over 3 dB. The pin contrast is how much better each second-band tone is matched in its own setting than in the other. 3 dB is half of the specified 6 dB of return loss, a dead pin gives 0 dB, and the mismatch spread of S11 at a band centre is about 0.2 dB, so a working band select cannot be confused with a pin that does nothing.
+
+The branch currents in the sp and power benches come from the DC currents of the off-core coils Ls and Lpk (M1 and M2) and from a copy of R_O in the bench held across R_O's drop (M3), so they read the same on the schematic and the extracted core. The loop bench finds M1, M2 and M3 by model and terminal nets in the netlist that signoff simulates, reads each finger's own Vds, Vdsat and current, and fails when a device or net is missing. Its headroom figures are printed at every corner on the extracted core. The specification has no row for them, so the 0.15 V that the design keeps above Vdsat is read from these figures and from the crossing record in `doc/design_notes.md`, not judged by signoff.
+
+The loop bench breaks the loop at XMR3's gate, found by its shape (an NMOS reference whose drain feeds the source of a PMOS that drives its gate), keeps the DC point through 1 kH and injects through 1 F. It fails when it finds no such loop or more than one. The M3 loop overshoots at start-up, and its 20 uA sensing pair slews it back within 0.4 us at tt, so no tone window starts earlier.
 
 ## Open items
 
-Whatever is not met or not built stands in `signoff/pending` with its reason, and CI prints that list. Today it holds the Verilog-A model and its agreement row, the drawn core, the crossing runs outside CI, and the two planted faults that need the model or the layout. The planted fault `tap_swap` (`tests/faults/tap_swap.patch`) is built, and `signoff` shows that it fails `s11_second`. Design failures met so far are kept in `doc/design_notes.md`, and the design review table in `doc/design_review.rst`.
+Whatever is not met or not built stands in `signoff/pending` with its reason, and CI prints that list. Today it holds the Verilog-A model with its agreement row (and the stretch IIP3 row that uses it) and the planted fault `c1_model`, which needs the model. Design failures met so far are kept in `doc/design_notes.md` with their causes and fixes, the crossing record among them, and the design review table in `doc/design_review.rst`.
 
 ## Model (not built yet)
 
-The model will be Verilog-A compiled with OpenVAF, fitted by one command at each corner. It must be fitted on the extracted lna_core, not on the schematic blocks: the tank at p1, p2 and sec, and the active path from gate to rf_out, with the M2 drain net labelled in the layout so that the stage gain can be probed. Its error figure is the largest absolute difference from the transistors over both pin settings.
+The model will be Verilog-A compiled with OpenVAF, fitted by one command at each corner on the extracted lna_core: the tank at p1, p2 and sec, and the active path from gate to rf_out through the labelled nets g1, m1d, drain and out. Its error figure is the largest absolute difference from the transistors in the second band over both pin settings.

@@ -1,6 +1,6 @@
 # Design notes
 
-Each entry is a failure met while designing homing-band, with its cause and its fix. Figures name the run that made them. "Own sweep" means a hand-run ngspice deck outside CI at the corners of the locked configuration, with the same kit sections and options as `signoff run`.
+Each entry is a failure met while designing homing-band, with its cause and its fix, in the order they were met, so a later entry can replace an earlier fix. Figures name the run that made them. "Own sweep" means a hand-run ngspice deck outside CI at the corners of the locked configuration, with the same kit sections and options as `signoff run`.
 
 ## Input network and match
 
@@ -12,7 +12,7 @@ Each entry is a failure met while designing homing-band, with its cause and its 
 
 ## Bias
 
-**The gate bias was 19% low 200 ns after the supply ramp.** C_in's far side reaches ground at DC through Lg, the primary and the source, so R_b charges about 21.4 pF, not 1.4 pF, and the time constant is about 107 ns. The first tone window now starts at 0.9 us and the power average at 1.5 us, and the power script fails unless the averaged current agrees with the operating point within 1%. The gate was within 0.3% of its final value from 750 ns on (hand run of the concurrent deck at tt).
+**The gate bias was 19% low 200 ns after the supply ramp.** C_in's far side reaches ground at DC through Lg, the primary and the source, so R_b charges about 21.4 pF, not 1.4 pF, and the time constant is about 107 ns. The first tone window was moved to 0.9 us and the power average to 1.5 us, and the power script fails unless the averaged current agrees with the operating point within 1%. The gate was within 0.3% of its final value from 750 ns on (hand run of the concurrent deck at tt).
 
 **M1's mirror gave 5.11 mA, 7% low.** The reference device at 1:55 by width had 6.4 um fingers, which do not behave like M1's 5 um ones. The widths of XMB1, XMB2 and XMC2 were fitted in simulation.
 
@@ -38,7 +38,7 @@ Each entry is a failure met while designing homing-band, with its cause and its 
 
 **The varactor's Q read about 10^4.** With `rfmode=0` the kit's model has no gate or well resistance. The tank uses `rfmode=1`, which also puts the varactor on the NQS model.
 
-**One wide varactor had Q of 24.** The RF model adds its well and bulk resistance once per instance, so Q falls roughly as 1/ng. The varactor is 16 repeated cells of four 4 um fingers, with Q near 33 at 1.88 GHz.
+**One wide varactor had Q of 24.** The RF model adds its well and bulk resistance once per instance, so Q falls roughly as 1/ng. The varactor became 16 repeated cells of four 4 um fingers, with Q near 33 at 1.88 GHz.
 
 **At L 0.13 um the varactor could not reach 0.98 pF.** Its Cmin/Cmax ratio there is 0.70. At 0.28 um it is 0.41.
 
@@ -112,6 +112,21 @@ These traps were met while drawing lna_core in Magic from the kit's generators.
 **A reversed vertical wire left vctl open.** When the ends came in the other order the Metal5 wire fell short at both. Every wire now orders its ends.
 
 **Full-length source and drain combs coupled 305 fF from src to m1d.** The drain vias now sit at one end of each finger and the source vias at the other, which gave 111 fF.
+
+The drawn core is 105,551 um2 and lna_core.wiring_fF is 2310 fF (`signoff run signoff/lna_core.toml`). The extracted netlist that signoff writes carries `rfmode=1` on 70 fingers: M1's 28, M2's 14, M3's 7, the varactor's 18, and three bias fingers on vcas (below). The MIMs keep their drawn values, with the larger ones split into parts under the deck's 5625 um2. The nets with the most capacitance are below, each the sum of its couplings to every other net and to the substrate.
+
+| Net | fF | Net | fF |
+|---|---|---|---|
+| vss | 1185 | vctl | 146 |
+| vdd | 543 | drain | 138 |
+| xbias_pgate | 335 | src | 138 (111 of it to m1d) |
+| xbias_ref1 | 261 | rf_out | 99 |
+| iref | 203 | out | 79 |
+| m1d | 198 | g1 | 76 |
+| vcas | 191 | gate | 74 (C_in's bottom plate) |
+| xbias_mirror3 | 156 | sec | 41 (33 of it to vctl) |
+
+p1 carries 20 fF and p2 13 fF. The RF nets stayed within the room that the match was fitted with, so the coil refit below was needed only for the transistors' gate capacitance.
 
 ## Extracted core
 
