@@ -15,11 +15,8 @@ rband band_drive band 1k
 rport1 rf_in 0 50
 rport2 rf_out 0 50
 
-* Copy of R_O held at its drop, for M3's current
-* Its geometry must follow R_O in lna_buffer.
-brep_top rep_top 0 v=v(vdd)
-brep rep_bottom 0 v=v(xdut.xcore.out)
-xrep rep_top rep_bottom 0 rppd w=10u l=3.58u b=0
+* Branch currents
+.include branch_currents.inc
 
 .control
 set num_threads=1
@@ -29,12 +26,6 @@ set wr_vecnames
 * Operating point for the power script
 op
 wrdata power_op.txt v(vdd) i(vdd)
-
-* Print the branch currents from the off-core coils and the R_O copy
-let m1_ids_ma = 1e3*i(l.xdut.xls.lcore)
-let m2_ids_ma = 1e3*i(l.xdut.xlpk.lcore)
-let m3_ids_ma = 1e3*i(brep)
-print m1_ids_ma m2_ids_ma m3_ids_ma
 
 * Start-up from zero, averaged after the bias has settled
 save v(vdd) i(vdd)

@@ -1,7 +1,7 @@
 # Branch currents and headroom of M1, M2 and M3
 
 from rfmeasure import netlist as spice
-from rfmeasure import corebench, report, run
+from rfmeasure import corebench
 
 PREFIX = "xdut.xcore"
 
@@ -51,11 +51,3 @@ def operating(header, netlist_path, folder):
     ordered = ["m1_headroom_v", "m2_headroom_v", "m3_headroom_v", "m1_ids_ma", "m2_ids_ma",
                "m3_ids_ma", "idd_total_ma", "m1_fingers", "m2_fingers", "m3_fingers"]
     return {name: result[name] for name in ordered}
-
-
-def measure():
-    report(operating(*corebench.inputs()))
-
-
-if __name__ == "__main__":
-    run(measure)

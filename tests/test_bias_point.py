@@ -110,20 +110,21 @@ def test_least_headroom_and_summed_current(order, progress):
 
 
 def test_command_without_signoff_fails(measure, progress):
-    result = measure("bias_point", None)
+    result = measure("loop", None)
     progress(f"no signoff settings: exit {result.returncode}, {result.stderr.strip()}")
     assert result.returncode != 0
     assert "SIGNOFF_DIR" in result.stderr or "SIGNOFF_HEADER" in result.stderr
 
 
 def test_sp_replica_follows_output_load(progress):
-    # The sp bench reads M3's current from a copy of R_O, so the copy must keep R_O's geometry
+    # The sp and power benches read M3's current from a copy of R_O, which must keep R_O's geometry
     root = Path(__file__).resolve().parents[1]
     buffer = spice.parse(root / "circuit" / "lna_buffer.spice").subcircuits["lna_buffer"]
     load = [element for element in buffer.elements
             if element.model == "rppd" and element.nodes[:2] == ["vdd", "out"]]
     assert len(load) == 1
-    deck = [line.split() for line in (root / "benches" / "sp.sp").read_text().splitlines()]
+    deck = [line.split() for line in
+            (root / "benches" / "branch_currents.inc").read_text().splitlines()]
     copy = [words for words in deck if words and words[0].lower() == "xrep"]
     assert len(copy) == 1
     geometry = {word.split("=")[0]: word.split("=")[1] for word in copy[0] if "=" in word}
