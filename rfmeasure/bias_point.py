@@ -3,8 +3,6 @@
 from rfmeasure import netlist as spice
 from rfmeasure import corebench
 
-PREFIX = "xdut.xcore"
-
 
 def probes(devices):
     # Name each finger's current, Vds and Vdsat as short vectors
@@ -14,7 +12,7 @@ def probes(devices):
             stem = f"{branch}_{index}"
             for quantity in ("ids", "vds", "vdss"):
                 lines.append(f"let {stem}_{quantity} = "
-                             f"{spice.operating_vector(device, PREFIX, quantity)}")
+                             f"{spice.operating_vector(device, corebench.CORE, quantity)}")
                 names[f"{stem}_{quantity}"] = (branch, index, quantity)
     lines.append("let idd = -i(vdd)")
     names["idd"] = ("idd", 0, "i")

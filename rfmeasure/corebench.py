@@ -15,6 +15,9 @@ FAILURE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too 
                      r"no such (vector|command)|unable to open|undefined parameter|"
                      r"too (few|many) parameters", re.I)
 
+# Instance path of the core in TESTBENCH
+CORE = "xdut.xcore"
+
 TESTBENCH = """
 xdut rf_in rf_out band iref vdd 0 homing_band
 vdd vdd 0 {vdd}

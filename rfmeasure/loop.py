@@ -9,7 +9,6 @@ from rfmeasure import MeasureError, report, run
 from rfmeasure import bias_point, corebench, wrdata
 from rfmeasure import netlist as spice
 
-PREFIX = "xdut.xcore"
 BREAK_NODE = "loop_break"
 FEED_HENRY = 1e3
 INJECT_FARAD = 1.0
@@ -154,8 +153,8 @@ def measure():
     broken = folder / "cells_loop_broken.spice"
     broken.write_text(write_broken(netlist, loop))
     path = loop.devices[0].path
-    gate = ".".join([PREFIX] + loop.devices[0].nodes[1:2])
-    drive = ".".join([PREFIX] + path + [BREAK_NODE])
+    gate = ".".join([corebench.CORE] + loop.devices[0].nodes[1:2])
+    drive = ".".join([corebench.CORE] + path + [BREAK_NODE])
     control = (f"set wr_singlescale\nset wr_vecnames\nsave v({gate}) v({drive})\n{SWEEP}\n"
                f"wrdata loop_gain.txt v({gate}) v({drive})")
     corebench.simulate(folder, "loop", corebench.deck(
