@@ -54,7 +54,7 @@ Over the five corners of the extracted core, M1, M2 and M3 keep 0.171 V or more 
 | loop | 3 s or less |
 | concurrent | 493 s on average, 503 s at most (ss_cold) |
 
-These are the wall times of each run in that `make test`, where every ngspice run had one thread and the load on the 8 cores stayed under 8, so each is close to its CPU time. The whole `make test` took 17.3 minutes (54.5 minutes of CPU) on 8 cores, and @@CI@@.
+These are the wall times of each run in that `make test`, where every ngspice run had one thread and the load on the 8 cores stayed under 8, so each is close to its CPU time. Under a full load the concurrent run can pass 10 minutes of wall time, so its time-out in `signoff/homing_band.toml` is 20 minutes. The whole `make test` took 17.3 minutes (54.5 minutes of CPU) on 8 cores, and @@CI@@.
 
 The plots below were made by `make plots` (generator `doc/plots.py`) from `signoff sim` runs of the sp and nf benches at tt on the extracted core.
 

@@ -167,6 +167,8 @@ p1 carries 20 fF and p2 13 fF. The RF nets stayed within the room that the match
 
 **The concurrent run had to fit 10 minutes of CPU on the extracted core.** It now runs to 1.04 us with 200 ns windows at 0.42 and 0.84 us, each a whole number of cycles of every tone, and took 8.3 minutes of CPU at tt on the extracted core with 70 RF instances (`signoff sim concurrent --corner tt`).
 
+**The first CI run stopped every concurrent run at its 10-minute time-out.** In `make test` the same runs had taken 493 to 503 s, but on a fresh clone, with the five corners sharing 8 cores, they ran past 10 minutes of wall time, and function_typical, function_corners and the dead_pin fault had no value. A larger step cap barely helps, because the simulator's own error control sets the step: four parallel runs at tt and ss_cold took 7.7 to 8.3 minutes of CPU with caps of 12.5 and 14 ps, and the tone figures moved by up to 0.18 dB. The cap stays at 10 ps, and the bench's time-out is now 20 minutes of wall time. The CPU time of a run is still under the 10 minutes that the run is budgeted.
+
 **The nf bench ran no noise analysis.** A `save v(rf_out)` ahead of `noise` left ngspice with nothing to save for it ("no data saved for Noise analysis"). The bench now runs `noise` first and saves the AC node after it.
 
 **The concurrent bench took 390 s of CPU at tt, against a plan budget of 180 s.** Sixteen varactor cells on the NQS model and about forty PSP instances cost about 1 ms a time step, and the 5 ps step cap forced 300,000 steps. The cap is now 10 ps, 53 points a cycle at 1.88 GHz, which moved the tone gains by under 0.05 dB and halved the run (202 s at tt, hand run of the bench deck). The run is still about 10% over the plan budget. CI still fits in its time, because the five corner runs go in parallel.
