@@ -19,7 +19,7 @@ homing-band is a concurrent dual-band receive LNA for IHP SG13G2, built from sg1
 
 ## Results
 
-The extracted columns come from `signoff run signoff/homing_band.toml` (its last line is `SIGNOFF OPEN`, with only the model's row open) and the drawn core's row from `signoff run signoff/lna_core.toml` (`SIGNOFF PASS`), both run by `make test`. Every extracted figure is simulated on lna_core drawn and extracted (capacitance only) with the coils lumped outside. The schematic column comes from `signoff sim signoff/homing_band.toml sp nf power loop concurrent --schematic` on the same circuit files. A worst value is taken over the five corners of the locked configuration and both pin settings, and the specification's limits hold on the extracted core.
+The extracted columns come from `signoff run signoff/homing_band.toml` (its last line is `SIGNOFF OPEN`, with only the model's row open) and the drawn core's row from `signoff run signoff/lna_core.toml` (`SIGNOFF PASS`), both run by `make test`, the test command that CI runs. Every extracted figure is simulated on lna_core drawn and extracted (capacitance only) with the coils lumped outside. The schematic column comes from `signoff sim signoff/homing_band.toml sp nf power loop concurrent --schematic` on the same circuit files. A worst value is taken over the five corners of the locked configuration and both pin settings, and the specification's limits hold on the extracted core.
 
 | Row | Limit | Extracted, tt, pin low / high | Extracted, worst (where) | Schematic, worst (where) | Status |
 |---|---|---|---|---|---|
@@ -38,23 +38,23 @@ The extracted columns come from `signoff run signoff/homing_band.toml` (its last
 | S21 at 0.9 GHz, lna_core's own row | at least 10 dB | 21.69 / 22.18 dB | 19.40 dB (ss_hot, pin low) | | met |
 | Model S21 against the extracted transistors | within 1 dB at tt | | | | not built |
 | IIP3 at 0.9 GHz on the model (stretch) | at least -10 dBm | | | | not built |
-| NF at 0.9 GHz at tt (stretch) | at most 3.5 dB | 2.89 / 2.42 dB | | 3.56 dB (tt, pin low) | met |
+| NF at 0.9 GHz at tt (stretch) | at most 3.5 dB | 2.89 / 2.42 dB | | 3.56 dB (tt, pin low) | met on the extracted core (stretch) |
 
 The coils are fitted on the extracted core, where signoff simulates each transistor with `pre_layout=0` (see Blocks), so the schematic sits about 10% low in frequency. Its second-band S11 minimum is at 1.425 and 1.745 GHz at tt, and its pin contrast falls to 1.95 dB with the pin low, which is why its tone margin is negative. The extracted core's minimum is at 1.575 and 1.885 GHz at tt (0% and +0.27%), and within 2.4% of its centre at every corner (ss_cold, pin high, 1.835 GHz). The tone run's pin contrast on the extracted core is 12.1 dB or more at every corner. The power row is stated on the schematic, and the extracted core draws 13.22 mW.
 
-The drawn core passes DRC with no error in the kit's KLayout deck, and its LVS matches. It measures 105,551 um2 (the architecture's budget is 0.12 mm2), with lna_core.wiring_fF of 2310 fF. Its three planted faults are caught: `tap_swap` (the tap selection swapped in lna_control and its drawing) takes S11 in the second band to -2.37 dB at ff_hot_low with the pin low, `dead_pin` (the band input tied to vss inside the core) takes the tone margin to -3.00 dB at tt, and `layout_slip` (a via left out under the cascode drain wire) fails LVS.
+The drawn core passes DRC with no error in the kit's KLayout deck, and its LVS matches. It measures 105,551 um2, inside the area budget of 0.12 mm2, with lna_core.wiring_fF of 2310 fF. Its three planted faults are caught: `tap_swap` (the tap selection swapped in lna_control and its drawing) takes S11 in the second band to -2.37 dB at ff_hot_low with the pin low, `dead_pin` (the band input tied to vss inside the core) takes the tone margin to -3.00 dB at tt, and `layout_slip` (a via left out under the cascode drain wire) fails LVS.
 
 Over the five corners of the extracted core, M1, M2 and M3 keep 0.171 V or more above Vdsat (M1 at ss_hot), from the loop bench. Over 30 mismatch samples at tt on the extracted core (`signoff sim signoff/homing_band.toml sp --corner tt --samples 30`), M1's current spreads 2.17% and M3's 2.87% one sigma.
 
-| Bench, one run on the extracted core | CPU time |
+| Bench, one run on the extracted core | Time |
 |---|---|
 | sp | 5 s |
 | nf | 2 s |
 | power | 8 s |
 | loop | 3 s or less |
-| concurrent | 493 s on average, 503 s at most (ss_cold) |
+| concurrent | 8.3 minutes of CPU at tt, 9.4 to 10.4 minutes of wall time in CI |
 
-These are the wall times of each run in that `make test`, where every ngspice run had one thread and the load on the 8 cores stayed under 8, so each is close to its CPU time. Under a full load the concurrent run can pass 10 minutes of wall time, so its time-out in `signoff/homing_band.toml` is 20 minutes. The whole `make test` took 17.3 minutes (54.5 minutes of CPU) on 8 cores, and @@CI@@.
+The short benches' times are the wall times of each run in `make test`, where every ngspice run has one thread, so each is close to its CPU time. The concurrent run's CPU time is the user time of `signoff sim signoff/homing_band.toml concurrent --corner tt` with no other long run beside it. In CI its five corners share the 8 cores with the other benches, and each took 564 to 625 s, so the run's time-out in `signoff/homing_band.toml` is 20 minutes. The whole CI run (`bash .ci/run` on a fresh clone with an empty HOME) took 19.8 minutes and 64.1 minutes of CPU on 8 cores. A 2-core machine would need roughly half the CPU time in wall time, about 35 minutes, inside CI's 120-minute limit. That figure is an estimate, and no 2-core run was made.
 
 The plots below were made by `make plots` (generator `doc/plots.py`) from `signoff sim` runs of the sp and nf benches at tt on the extracted core.
 
