@@ -6,16 +6,16 @@ from rfmeasure import corebench
 
 def probes(devices):
     # Name each finger's current, Vds and Vdsat as short vectors
-    lines, names = [], {}
+    lines, names = [], []
     for branch, fingers in devices.items():
         for index, device in enumerate(fingers):
             stem = f"{branch}_{index}"
             for quantity in ("ids", "vds", "vdss"):
                 lines.append(f"let {stem}_{quantity} = "
                              f"{spice.operating_vector(device, corebench.CORE, quantity)}")
-                names[f"{stem}_{quantity}"] = (branch, index, quantity)
+                names.append(f"{stem}_{quantity}")
     lines.append("let idd = -i(vdd)")
-    names["idd"] = ("idd", 0, "i")
+    names.append("idd")
     return lines, names
 
 
@@ -43,7 +43,7 @@ def operating(header, netlist_path, folder):
     text = corebench.simulate(folder, "bias_point",
                               corebench.deck("bias point of homing-band", header, netlist_path,
                                              corebench.TESTBENCH, control))
-    printed = corebench.values(text, list(names), folder / "bias_point.log")
+    printed = corebench.values(text, names, folder / "bias_point.log")
 
     result = figures(devices, printed)
     ordered = ["m1_headroom_v", "m2_headroom_v", "m3_headroom_v", "m1_ids_ma", "m2_ids_ma",

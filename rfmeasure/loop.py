@@ -21,7 +21,6 @@ class Break:
     gate: str
     drain: str
     subcircuit: str
-    sensing: list
 
 
 def find_break(netlist, cell="lna_core"):
@@ -34,9 +33,8 @@ def find_break(netlist, cell="lna_core"):
         gate, drain = device.terminal("g"), device.terminal("d")
         if gate == drain:
             continue
-        sensing = [p for p in pmos if {p.terminal("s"), p.terminal("d")} == {drain, gate}]
-        if sensing:
-            loops.setdefault((gate, drain), ([], sensing))[0].append(device)
+        if any({p.terminal("s"), p.terminal("d")} == {drain, gate} for p in pmos):
+            loops.setdefault((gate, drain), []).append(device)
     if not loops:
         raise spice.NetlistError(
             f"{netlist.path}: no replica loop in {cell} (an NMOS reference whose drain feeds "
@@ -44,13 +42,13 @@ def find_break(netlist, cell="lna_core"):
     if len(loops) > 1:
         names = ", ".join(f"gate {gate}, drain {drain}" for gate, drain in loops)
         raise spice.NetlistError(f"{netlist.path}: more than one replica loop ({names})")
-    (gate, drain), (references, sensing) = next(iter(loops.items()))
+    (gate, drain), references = next(iter(loops.items()))
     homes = {(device.subcircuit, tuple(device.path)) for device in references}
-    if len({home[0] for home in homes}) != 1 or len(homes) != 1:
+    if len(homes) != 1:
         raise spice.NetlistError(
             f"{netlist.path}: the loop's reference devices are spread over "
             f"{len(homes)} instances, so one break cannot cut them all")
-    return Break(references, gate, drain, references[0].subcircuit, sensing)
+    return Break(references, gate, drain, references[0].subcircuit)
 
 
 def write_broken(netlist, loop):

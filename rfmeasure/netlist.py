@@ -230,8 +230,3 @@ def operating_vector(device, prefix, quantity):
     if device.name[0] == "m":
         return f"@m.{prefix}.{device.instance}[{quantity}]"
     raise NetlistError(f"device {device.instance} ({device.model}) has no operating point vector")
-
-
-def node_vector(device, role, prefix):
-    node = device.nodes["dgsb".index(role)]
-    return "0" if node == "0" else f"{prefix}.{node}"
