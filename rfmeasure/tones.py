@@ -110,7 +110,7 @@ def measure():
 
     # Judge that the pin moves the second match onto each tone's own band
     for level, other in (("low", "high"), ("high", "low")):
-        _, own = response(levels[level], f"second_{level}")
+        own = figures[f"s11_second_{level}_db"]
         _, away = response(levels[other], f"second_{level}")
         figures[f"s11_second_{level}_away_db"] = away
         figures[f"pin_contrast_{level}_db"] = away - own
