@@ -5,7 +5,7 @@ BENCH ?= concurrent
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all deps pytest signoff test sim plots crossings layout layout-plot clean
+.PHONY: all deps pytest signoff test sim plots crossings layout layout-plot model check-model clean
 
 all: test
 
@@ -39,6 +39,19 @@ plots: deps
 	signoff sim $(CONFIG) sp --corner tt
 	signoff sim $(CONFIG) nf --corner tt
 	$(PYTHON) doc/plots.py build/signoff/homing_band.sim.sp/spec/sp build/signoff/homing_band.sim.nf/spec/nf doc
+
+# Verilog-A model, compiled for ngspice
+model: build/model/homing_band.osdi
+
+build/model/homing_band.osdi: model/homing_band.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+
+# Fit the model at tt and require its fixed band to meet the specification
+check-model: deps layout
+	rm -rf build/check-model
+	signoff sim $(CONFIG) model --corner tt -j 1 --out build/check-model
+	$(PYTHON) -m rfmeasure.check_model --dir build/check-model/spec/model/tt
 
 # Drawn core: Magic draws it, then KLayout adds EXTBlock over the rppd
 PDK_ROOT ?= /opt/pdk

@@ -2,7 +2,7 @@
 
 .subckt lna_tank p1 p2 sec vctl vss
 
-* Tune the fixed band
+* Trap the primary between the bands
 XC1 p2 p1 cap_cmim w=34.5u l=34.5u        ; 1.79 pF, bottom plate on p1, where the 50 ohm port swamps it
 
 * Tune the second band
