@@ -10,13 +10,24 @@ SWEEP_STOP_HZ = 10e9
 MATCH_SEARCH_HZ = (1.2e9, 2.4e9)
 
 
-def rollett_k(s11, s12, s21, s22):
-    delta = s11 * s22 - s12 * s21
-    with np.errstate(divide="ignore", invalid="ignore"):
-        return (1 - abs(s11) ** 2 - abs(s22) ** 2 + abs(delta) ** 2) / (2 * abs(s12 * s21))
+def two_port(frequency, s11, s12, s21, s22, resistance):
+    # Import scikit-rf here, because it is slow to load and only the sp bench needs it
+    import skrf
+
+    matrix = np.empty((len(frequency), 2, 2), dtype=complex)
+    matrix[:, 0, 0], matrix[:, 0, 1], matrix[:, 1, 0], matrix[:, 1, 1] = s11, s12, s21, s22
+    return skrf.Network(frequency=skrf.Frequency.from_f(frequency, unit="Hz"), s=matrix,
+                        z0=resistance, name="sp")
 
 
-def edwards_mu(s11, s12, s21, s22):
+def rollett_k(network):
+    return network.stability
+
+
+def edwards_mu(network):
+    # scikit-rf gives Rollett K only, so the load-side mu is computed here from its S matrix.
+    s11, s12 = network.s[:, 0, 0], network.s[:, 0, 1]
+    s21, s22 = network.s[:, 1, 0], network.s[:, 1, 1]
     delta = s11 * s22 - s12 * s21
     with np.errstate(divide="ignore", invalid="ignore"):
         return (1 - abs(s11) ** 2) / (abs(s22 - delta * np.conj(s11)) + abs(s12 * s21))
@@ -28,17 +39,6 @@ def least(values, frequency, name):
     if not np.isfinite(finite[index]):
         raise MeasureError(f"{name} is not finite anywhere on the grid (S12 S21 is zero)")
     return float(finite[index]), float(frequency[index])
-
-
-def write_touchstone(folder, frequency, s11, s12, s21, s22, resistance):
-    # Import scikit-rf here, because it is slow to load and only needed once the data is good
-    import skrf
-
-    matrix = np.empty((len(frequency), 2, 2), dtype=complex)
-    matrix[:, 0, 0], matrix[:, 0, 1], matrix[:, 1, 0], matrix[:, 1, 1] = s11, s12, s21, s22
-    network = skrf.Network(frequency=skrf.Frequency.from_f(frequency, unit="Hz"), s=matrix,
-                           z0=resistance, name="sp")
-    network.write_touchstone(filename="sp", dir=str(folder))
 
 
 def measure():
@@ -60,10 +60,9 @@ def measure():
     first = grid_index(frequency, SWEEP_START_HZ, forward.path)
     last = grid_index(frequency, SWEEP_STOP_HZ, forward.path)
     sweep = slice(first, last + 1)
-    k_min, k_hz = least(rollett_k(s11[sweep], s12[sweep], s21[sweep], s22[sweep]),
-                        frequency[sweep], "Rollett K")
-    mu_min, _ = least(edwards_mu(s11[sweep], s12[sweep], s21[sweep], s22[sweep]),
-                      frequency[sweep], "mu")
+    network = two_port(frequency, s11, s12, s21, s22, args.rs)
+    k_min, k_hz = least(rollett_k(network)[sweep], frequency[sweep], "Rollett K")
+    mu_min, _ = least(edwards_mu(network)[sweep], frequency[sweep], "mu")
 
     # Find the second-band match, searched well clear of the fixed band
     search = slice(grid_index(frequency, MATCH_SEARCH_HZ[0], forward.path),
@@ -85,7 +84,7 @@ def measure():
         "s11_second_min_ghz": match_hz / 1e9,
         "s11_second_min_offset_pct": 100 * (match_hz - SECOND_HZ[band]) / SECOND_HZ[band],
     }
-    write_touchstone(folder, frequency, s11, s12, s21, s22, args.rs)
+    network.write_touchstone(filename="sp", dir=str(folder))
     report(figures)
 
 
