@@ -20,25 +20,46 @@ RESAMPLE_STEP = 1e-12
 SIGNALS = ("v(source)", "v(rf_in)", "v(rf_out)", "v(band)")
 
 
-def window(path, time, signals, start, length):
+def uniform_grid(path, time, start, length):
     stop = start + length
     if start < time[0] or stop > time[-1] + 1e-15:
         raise MeasureError(
             f"{path}: window {start:g} s to {stop:g} s lies outside the data "
             f"({time[0]:g} s to {time[-1]:g} s)")
 
-    # Resample onto a uniform grid that holds the window exactly
+    # Hold the window exactly, so that every tone falls on a bin
     count = math.ceil(length / RESAMPLE_STEP)
-    uniform = start + np.arange(count) * (length / count)
+    return start + np.arange(count) * (length / count)
+
+
+def window(path, time, signals, start, length):
+    uniform = uniform_grid(path, time, start, length)
     samples = {name: np.interp(uniform, time, values) for name, values in signals.items()}
 
     # Take one DFT bin at each tone
     amplitudes = {}
     for tone, hertz in TONES:
-        phasor = np.exp(-2j * np.pi * hertz * uniform) * (2 / count)
+        phasor = np.exp(-2j * np.pi * hertz * uniform) * (2 / len(uniform))
         amplitudes[tone] = {name: complex(np.dot(samples[name], phasor))
                             for name in SIGNALS[:3]}
     return amplitudes, float(np.mean(samples["v(band)"]))
+
+
+def spectrum(path, time, values, start, length):
+    if np.any(np.diff(time) < 0):
+        raise MeasureError(f"{path}: time decreases")
+
+    # Keep the last of any repeated time points, because interpolation needs rising times
+    rising = np.append(np.diff(time) > 0, True)
+    time, values = time[rising], values[rising]
+
+    # Take the peak amplitude in every bin of the window
+    uniform = uniform_grid(path, time, start, length)
+    amplitude = np.abs(np.fft.rfft(np.interp(uniform, time, values))) * (2 / len(uniform))
+    amplitude[0] /= 2
+    if len(uniform) % 2 == 0:
+        amplitude[-1] /= 2
+    return np.fft.rfftfreq(len(uniform), length / len(uniform)), amplitude
 
 
 def check_tones(path, start, amplitudes):
