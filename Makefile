@@ -5,7 +5,7 @@ BENCH ?= concurrent
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all deps pytest signoff test sim plots crossings layout layout-plot clean
+.PHONY: all deps pytest signoff test sim touchstone plots crossings layout layout-plot clean
 
 all: test
 
@@ -33,6 +33,28 @@ test: pytest signoff
 # One bench at one corner, while designing
 sim: deps
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# Corners of the locked configuration, and at most three cores for the plot runs
+CORNERS := $(shell sed -n '/^\[\[corner\]\]/{n;s/^name = "\(.*\)"$$/\1/p}' signoff/homing_band.limits.toml)
+comma := ,
+empty :=
+space := $(empty) $(empty)
+CORNER_LIST := $(subst $(space),$(comma),$(strip $(CORNERS)))
+JOBS ?= 3
+RUNS := build/runs
+NO_CORNERS := echo "error: no [[corner]] names found in signoff/homing_band.limits.toml" >&2; exit 1
+
+# Touchstone files of every corner and pin setting, from fresh sp runs
+touchstone: deps layout
+	@test -n "$(CORNERS)" || { $(NO_CORNERS); }
+	signoff sim $(CONFIG) sp --corner $(CORNER_LIST) --samples 0 -j $(JOBS) --out $(RUNS)/sp
+	rm -rf build/touchstone
+	@mkdir -p build/touchstone
+	@for corner in $(CORNERS); do for band in 0 1; do \
+		echo "copying build/touchstone/$${corner}_band_$${band}.s2p"; \
+		cp $(RUNS)/sp/spec/sp/$${corner}_band_$${band}/sp.s2p \
+			build/touchstone/$${corner}_band_$${band}.s2p || exit 1; \
+	done; done
 
 # Figures for the datasheet, from fresh runs at tt
 plots: deps
