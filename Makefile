@@ -5,7 +5,8 @@ BENCH ?= concurrent
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all deps pytest signoff test sim touchstone plots crossings layout layout-plot clean
+.PHONY: all deps pytest signoff test sim touchstone plots plot-sparameters plot-noise plot-spectrum \
+	plot-model crossings layout layout-plot clean
 
 all: test
 
@@ -56,11 +57,26 @@ touchstone: deps layout
 			build/touchstone/$${corner}_band_$${band}.s2p || exit 1; \
 	done; done
 
-# Figures for the datasheet, from fresh runs at tt
-plots: deps
-	signoff sim $(CONFIG) sp --corner tt
-	signoff sim $(CONFIG) nf --corner tt
-	$(PYTHON) doc/plots.py build/signoff/homing_band.sim.sp/spec/sp build/signoff/homing_band.sim.nf/spec/nf doc
+# Datasheet figures, each from its own fresh runs
+# The model's figure comes last, so that the others are drawn even while its bench is missing.
+plots: plot-sparameters plot-noise plot-spectrum plot-model
+
+plot-sparameters: touchstone
+	$(PYTHON) doc/plots.py sparameters build/touchstone doc
+	$(PYTHON) doc/plots.py stability build/touchstone doc
+
+plot-noise: deps layout
+	@test -n "$(CORNERS)" || { $(NO_CORNERS); }
+	signoff sim $(CONFIG) nf --corner $(CORNER_LIST) -j $(JOBS) --out $(RUNS)/nf
+	$(PYTHON) doc/plots.py noise $(RUNS)/nf/spec/nf doc
+
+plot-spectrum: deps layout
+	signoff sim $(CONFIG) concurrent --corner tt -j 1 --out $(RUNS)/concurrent
+	$(PYTHON) doc/plots.py spectrum $(RUNS)/concurrent/spec/concurrent/tt doc
+
+plot-model: deps layout
+	signoff sim $(CONFIG) model --corner tt -j 1 --out $(RUNS)/model
+	$(PYTHON) doc/plots.py model $(RUNS)/model/spec/model/tt doc
 
 # Drawn core: Magic draws it, then KLayout adds EXTBlock over the rppd
 PDK_ROOT ?= /opt/pdk
