@@ -5,7 +5,8 @@ BENCH ?= concurrent
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all deps pytest signoff test sim plots crossings layout layout-plot model check-model clean
+.PHONY: all deps pytest signoff test sim touchstone plots plot-sparameters plot-noise plot-spectrum \
+	plot-model crossings layout layout-plot model check-model clean
 
 all: test
 
@@ -34,11 +35,47 @@ test: pytest signoff
 sim: deps
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# Figures for the datasheet, from fresh runs at tt
-plots: deps
-	signoff sim $(CONFIG) sp --corner tt
-	signoff sim $(CONFIG) nf --corner tt
-	$(PYTHON) doc/plots.py build/signoff/homing_band.sim.sp/spec/sp build/signoff/homing_band.sim.nf/spec/nf doc
+# Corners of the locked configuration, and at most three cores for the plot runs
+CORNERS := $(shell sed -n '/^\[\[corner\]\]/{n;s/^name = "\(.*\)"$$/\1/p}' signoff/homing_band.limits.toml)
+comma := ,
+empty :=
+space := $(empty) $(empty)
+CORNER_LIST := $(subst $(space),$(comma),$(strip $(CORNERS)))
+JOBS ?= 3
+RUNS := build/runs
+NO_CORNERS := echo "error: no [[corner]] names found in signoff/homing_band.limits.toml" >&2; exit 1
+
+# Touchstone files of every corner and pin setting, from fresh sp runs
+touchstone: deps layout
+	@test -n "$(CORNERS)" || { $(NO_CORNERS); }
+	signoff sim $(CONFIG) sp --corner $(CORNER_LIST) --samples 0 -j $(JOBS) --out $(RUNS)/sp
+	rm -rf build/touchstone
+	@mkdir -p build/touchstone
+	@for corner in $(CORNERS); do for band in 0 1; do \
+		echo "copying build/touchstone/$${corner}_band_$${band}.s2p"; \
+		cp $(RUNS)/sp/spec/sp/$${corner}_band_$${band}/sp.s2p \
+			build/touchstone/$${corner}_band_$${band}.s2p || exit 1; \
+	done; done
+
+# Datasheet figures, each from its own fresh runs
+plots: plot-sparameters plot-noise plot-spectrum plot-model
+
+plot-sparameters: touchstone
+	$(PYTHON) doc/plots.py sparameters build/touchstone doc
+	$(PYTHON) doc/plots.py stability build/touchstone doc
+
+plot-noise: deps layout
+	@test -n "$(CORNERS)" || { $(NO_CORNERS); }
+	signoff sim $(CONFIG) nf --corner $(CORNER_LIST) -j $(JOBS) --out $(RUNS)/nf
+	$(PYTHON) doc/plots.py noise $(RUNS)/nf/spec/nf doc
+
+plot-spectrum: deps layout
+	signoff sim $(CONFIG) concurrent --corner tt -j 1 --out $(RUNS)/concurrent
+	$(PYTHON) doc/plots.py spectrum $(RUNS)/concurrent/spec/concurrent/tt doc
+
+plot-model: deps layout
+	signoff sim $(CONFIG) model --corner tt -j 1 --out $(RUNS)/model
+	$(PYTHON) doc/plots.py model $(RUNS)/model/spec/model/tt doc
 
 # Verilog-A model, compiled for ngspice
 model: build/model/homing_band.osdi
