@@ -6,7 +6,7 @@ CORNER ?= tt
 PYTHON ?= python3
 
 .PHONY: all deps pytest signoff test sim touchstone plots plot-sparameters plot-noise plot-spectrum \
-	plot-model crossings layout layout-plot model check-model clean
+	plot-model crossings layout layout-plot model check-model two-tone datasheet clean
 
 all: test
 
@@ -89,6 +89,17 @@ check-model: deps layout
 	rm -rf build/check-model
 	signoff sim $(CONFIG) model --corner tt -j 1 --out build/check-model
 	$(PYTHON) -m rfmeasure.check_model --dir build/check-model/spec/model/tt
+
+# Two tones through the transistor LNA at tt, a linearity record outside CI
+two-tone: deps layout
+	signoff sim $(CONFIG) two_tone --corner tt -j 1 --out $(RUNS)/two_tone
+
+# Datasheet table from the last make test, the Touchstone files and the schematic's power
+datasheet: touchstone
+	signoff sim $(CONFIG) power --corner tt --schematic -j 2 --out $(RUNS)/power_schematic
+	$(PYTHON) doc/datasheet.py --rows build/signoff/homing_band/spec/values.csv \
+		--touchstone build/touchstone --power $(RUNS)/power_schematic/spec/values.csv \
+		--datasheet doc/datasheet.md
 
 # Drawn core: Magic draws it, then KLayout adds EXTBlock over the rppd
 PDK_ROOT ?= /opt/pdk

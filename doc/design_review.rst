@@ -6,8 +6,7 @@ idealised models of the input network, and again later by reading the plan
 against the specification. Each finding below held for the plan. The table
 gives the failing case, its severity, the fix (or the reason for none) and the
 test or run that covers it. "Now" means the check runs in every ``signoff run``
-or ``make pytest`` today. A later part means the covering check is not built
-yet, and the item stands on ``signoff/pending``.
+or ``make pytest`` today.
 
 First review
 ------------
@@ -87,8 +86,9 @@ First review
        -2.5 dB.
      - medium
      - The figure is the largest absolute difference over both pin settings.
-     - Later part: the model and its error function with a test of unequal
-       values in both orders.
+     - Now: ``model_agreement`` on the model bench at tt, and the tests of
+       the error function with unequal values in both orders, in both pin
+       settings, and with a model 2 dB low (``tests/test_model.py``).
    * - 9
      - With Lpk at 1 nH, S21 at 1.88 GHz fell to 9.0 dB at ss_hot, under the
        10 dB schematic budget.
@@ -139,10 +139,13 @@ Second review
        fitted on the schematic blocks would be compared with transistors it
        was not fitted on.
      - medium
-     - The model is to be fitted on the extracted lna_core: the tank at p1,
-       p2 and sec, and the active path from the gate to rf_out, with the M2
-       drain net labelled in the layout so that the stage gain can be probed.
-     - Later part: the model (``model_agreement`` pending).
+     - The model is fitted on the extracted lna_core: the tank at p1, p2
+       and sec, M1 from the gate and from src, the cascode and load through
+       the labelled nets m1d and drain, and the buffer through out and
+       rf_out.
+     - Now: the model bench simulates the core that ``signoff run``
+       extracts, at the same corner, and ``model_agreement`` compares the
+       model with the transistor LNA built from that core.
 
 Review after the first landing
 ------------------------------

@@ -64,6 +64,8 @@ module homing_band(rf_in, rf_out, band, iref, vdd, vss);
     parameter real cc = 5e-12 from (0:inf);
     parameter real rb3 = 5e3 from (0:inf);
     parameter real gmb = 40e-3 from (-inf:inf);
+    parameter real gmb2 = 0 from (-inf:inf);
+    parameter real gmb3 = 0 from (-inf:inf);
     parameter real gout = 10e-3 from (0:inf);
     parameter real co = 0.5e-12 from [0:inf);
     parameter real cf = 50e-15 from [0:inf);
@@ -75,7 +77,7 @@ module homing_band(rf_in, rf_out, band, iref, vdd, vss);
     parameter real idd = 11e-3 from [0:inf);
 
     real w_fixed, w_second, coil_series, coil_shunt, mutual;
-    real select, c2, r2, vgs, id;
+    real select, c2, r2, vgs, id, vbuffer, ibuffer;
 
     analog begin
         w_fixed = 2 * `M_PI * f_fixed;
@@ -124,7 +126,7 @@ module homing_band(rf_in, rf_out, band, iref, vdd, vss);
         I(gi, src) <+ ddt(cg * V(gi, src));
         I(src, vss) <+ ddt(csrc * V(src, vss));
 
-        // Transconductance with its delay as a first-order lag, and the third-order term
+        // Transconductance with a first-order lag and its second- and third-order terms
         I(lag, vss) <+ V(lag, vss) - V(gi, src) + tau * ddt(V(lag, vss));
         vgs = V(lag, vss);
         id = gm * vgs + gm2 * vgs * vgs + gm3 * vgs * vgs * vgs;
@@ -142,7 +144,9 @@ module homing_band(rf_in, rf_out, band, iref, vdd, vss);
         // Buffer
         I(drain, g3) <+ ddt(cc * V(drain, g3));
         I(g3, vss) <+ V(g3, vss) / rb3;
-        I(out, vss) <+ gmb * V(g3, vss);
+        vbuffer = V(g3, vss);
+        ibuffer = gmb * vbuffer + gmb2 * vbuffer * vbuffer + gmb3 * vbuffer * vbuffer * vbuffer;
+        I(out, vss) <+ ibuffer;
         I(out, vdd) <+ gout * V(out, vdd);
         I(out, vss) <+ ddt(co * V(out, vss));
         I(drain, out) <+ ddt(cf * V(drain, out));

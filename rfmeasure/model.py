@@ -4,12 +4,11 @@ import math
 import os
 import re
 import subprocess
-from pathlib import Path
 
 import numpy as np
 from scipy import optimize
 
-from rfmeasure import FIXED_HZ, SECOND_HZ, MeasureError, decibels, report, run, wrdata
+from rfmeasure import FIXED_HZ, SECOND_HZ, MeasureError, report, run, wrdata
 from rfmeasure import corebench
 
 MODEL_SOURCE = corebench.ROOT / "model" / "homing_band.va"
@@ -18,6 +17,8 @@ SECOND_SPAN = 0.02
 TANK_PORTS = ("p1", "p2", "sec")
 PORT_OHMS = 50.0
 REFERENCE_AMPS = 100e-6
+OPERATING_POINT = ["gate_bias", "supply_current", "reference_volts", "buffer_bias",
+                   "output_bias"]
 
 # Gate sweep for the third-order term, fitted within FIT_HALF_WIDTH of the bias point
 SWEEP_VOLTS = (0.3, 0.8, 0.005)
@@ -25,13 +26,13 @@ FIT_HALF_WIDTH = 0.05
 FIT_ORDER = 5
 
 # The buffer's coupling capacitor and gate feed are DC blocks in the model, so they keep
-# their drawn values, and the little gain they lose is folded into the buffer's transconductance.
+# their design values, and the little gain they lose is folded into the buffer's transconductance.
 COUPLING_FARAD = 5e-12
 BUFFER_FEED_OHMS = 5e3
 
 # Two-tone linearity run
 TONE_SPACING_HZ = 10e6
-TONE_LEVELS_DBM = (-35.0, -25.0)
+TONE_LEVELS_DBM = (-40.0, -30.0)
 TONE_STEP = 2e-12
 TONE_SETTLE = 200e-9
 TONE_WINDOW = 400e-9
@@ -100,18 +101,27 @@ def block_bench(vdd):
     lines.append(core_instance("g", {"pk": "g_pk"}))
     lines += ["vg_pk vdd g_pk dc 0", "vg_force xg.g1 0 dc 0.5"]
 
-    operating = [inner("s", "g1"), "-i(vdd_lna)", "v(lna_iref)"]
+    # Buffer gate of a copy forced, with its output held at its bias point
+    lines.append(core_instance("b", {}))
+    lines += ["vb_force xb.g3 0 dc 0.5", "vb_out xb.out 0 dc 0.8"]
+
+    operating = [inner("s", "g1"), "-i(vdd_lna)", "v(lna_iref)", inner("s", "g3"),
+                 inner("s", "out")]
     points, start, stop = GRID
     sweep = f"ac lin {points} {start:g} {stop:g}"
     control = "\n".join([
         "set wr_singlescale", "set wr_vecnames", "op",
         "let gate_bias = " + operating[0], "let supply_current = " + operating[1],
-        "let reference_volts = " + operating[2],
-        "print gate_bias supply_current reference_volts",
+        "let reference_volts = " + operating[2], "let buffer_bias = " + operating[3],
+        "let output_bias = " + operating[4],
+        "print gate_bias supply_current reference_volts buffer_bias output_bias",
+        "set output_volts = $&output_bias",
         "save " + " ".join(vectors), sweep, "wrdata blocks_low.txt " + " ".join(vectors),
         f"alter vband dc={vdd:g}", sweep, "wrdata blocks_high.txt " + " ".join(vectors),
-        "alter vband dc=0", "save i(vg_pk)",
-        "dc vg_force {:g} {:g} {:g}".format(*SWEEP_VOLTS), "wrdata blocks_sweep.txt i(vg_pk)"])
+        "alter vband dc=0", "alter vb_out dc = $output_volts", "save i(vg_pk) i(vb_out)",
+        "dc vg_force {:g} {:g} {:g}".format(*SWEEP_VOLTS), "wrdata blocks_sweep.txt i(vg_pk)",
+        "dc vb_force {:g} {:g} {:g}".format(*SWEEP_VOLTS),
+        "wrdata blocks_buffer_sweep.txt i(vb_out)"])
     return "\n".join(lines), control
 
 
@@ -169,9 +179,10 @@ def fit_input(omega, gate_drive, source_drive):
                                       gate_drive["gate_current"], ["cbp", "cin"], "gate")
 
     # M1 between g1 and src, driven from the gate and from src in turn
+    from_source = source_drive["g1"]
     drives = [(g1, np.zeros_like(g1), 1j * omega * plates["cin"] * (1 - g1),
                gate_drive["src_current"]),
-              (source_drive["g1"], np.ones_like(g1), -1j * omega * plates["cin"] * source_drive["g1"],
+              (from_source, np.ones_like(g1), -1j * omega * plates["cin"] * from_source,
                source_drive["src_current"])]
 
     def currents(x, g1_volts, src_volts):
@@ -337,15 +348,16 @@ def tone_bench(vdd):
         amplitude = tone_amplitude(level)
         lines += [model_instance(f"tone{index}", f"tone{index}_in", f"tone{index}_out"),
                   f"va{index} tone{index}_a 0 sin(0 {amplitude:.6g} {low:g})",
-                  f"vb{index} tone{index}_b tone{index}_a sin(0 {amplitude:.6g} {high:g})",
-                  f"rs{index} tone{index}_b tone{index}_in {PORT_OHMS:g}",
+                  f"vb{index} tone{index}_source tone{index}_a sin(0 {amplitude:.6g} {high:g})",
+                  f"rs{index} tone{index}_source tone{index}_in {PORT_OHMS:g}",
                   f"rl{index} tone{index}_out 0 {PORT_OHMS:g}"]
-    outputs = " ".join(f"v(tone{index}_out)" for index in range(len(TONE_LEVELS_DBM)))
+    signals = " ".join(f"v(tone{index}_source) v(tone{index}_out)"
+                       for index in range(len(TONE_LEVELS_DBM)))
     stop = TONE_SETTLE + TONE_WINDOW
     control = "\n".join([
-        "set wr_singlescale", "set wr_vecnames", f"save {outputs}",
+        "set wr_singlescale", "set wr_vecnames", f"save {signals}",
         f"tran {TONE_STEP:g} {stop:g} {TONE_SETTLE:g} {TONE_STEP:g}",
-        f"linearize {outputs}", f"wrdata tones.txt {outputs}"])
+        f"linearize {signals}", f"wrdata tones.txt {signals}"])
     return "\n".join(lines), control
 
 
@@ -368,45 +380,64 @@ def second_band_error(frequency, transistor_db, model_db):
     return worst
 
 
-def tone_power(samples, step, hertz):
-    # Output power of one tone into 50 ohm, from one DFT bin of a Hann-windowed record
+def tone_amplitude_at(samples, step, hertz):
+    # Peak amplitude of one tone, from one DFT bin of a Hann-windowed record
     count = len(samples)
     window = np.hanning(count)
     phasor = np.exp(-2j * np.pi * hertz * step * np.arange(count))
-    amplitude = 2 * abs(np.dot(samples * window, phasor)) / np.sum(window)
+    return 2 * abs(np.dot(samples * window, phasor)) / np.sum(window)
+
+
+def tone_power(samples, step, hertz):
+    # Power of one tone into the 50 ohm load
+    amplitude = tone_amplitude_at(samples, step, hertz)
     return 10 * math.log10(max(amplitude ** 2 / (2 * PORT_OHMS) / 1e-3, 1e-30))
+
+
+def available_power(samples, step, hertz):
+    # Power that a 50 ohm source of this EMF delivers to a matched load
+    return tone_power(samples, step, hertz) - 10 * math.log10(4)
 
 
 def intercept(levels, fundamental, third):
     # Input intercept from two levels, after checking the slopes of both products
     rise = levels[1] - levels[0]
+    if not rise > 1:
+        raise MeasureError(f"the two input levels ({levels[0]:.2f} and {levels[1]:.2f} dBm) "
+                           "must be at least 1 dB apart, the lower first")
     slopes = {"fundamental": (fundamental[1] - fundamental[0]) / rise,
               "third": (third[1] - third[0]) / rise}
     for name, (expected, tolerance) in SLOPE_TOLERANCE.items():
         if abs(slopes[name] - expected) > tolerance:
             raise MeasureError(
                 f"the {name} product rises {slopes[name]:.3f} dB/dB between "
-                f"{levels[0]:g} and {levels[1]:g} dBm, not {expected:g} within {tolerance:g}, "
-                "so these levels cannot give an intercept")
+                f"{levels[0]:.2f} and {levels[1]:.2f} dBm, not {expected:g} within "
+                f"{tolerance:g}, so these levels cannot give an intercept")
     return levels[0] + (fundamental[0] - third[0]) / 2, slopes
 
 
-def measure_tones(folder):
-    table = wrdata.read(folder / "tones.txt")
+def measure_tones(path, step, settle, length):
+    # Read both drive levels, each a pair of tones around 0.9 GHz
+    table = wrdata.read(path)
     time = table.real("time")
-    step = float(np.median(np.diff(time)))
-    if abs(step - TONE_STEP) > 1e-3 * TONE_STEP:
-        raise MeasureError(f"{table.path}: time step {step:g} s, not the {TONE_STEP:g} s asked")
-    record = (time >= TONE_SETTLE - step / 2) & (time < TONE_SETTLE + TONE_WINDOW - step / 2)
+    if len(time) < 3 or abs(float(np.median(np.diff(time))) - step) > 1e-3 * step:
+        raise MeasureError(f"{path}: not on a uniform {step:g} s grid")
+    record = (time >= settle - step / 2) & (time < settle + length - step / 2)
+    if abs(np.count_nonzero(record) * step - length) > step:
+        raise MeasureError(f"{path}: the data does not hold {length:g} s from {settle:g} s")
     low, high = FIXED_HZ - TONE_SPACING_HZ / 2, FIXED_HZ + TONE_SPACING_HZ / 2
-    fundamental, third = [], []
-    for index in range(len(TONE_LEVELS_DBM)):
-        samples = table.real(f"v(tone{index}_out)")[record]
-        fundamental.append((tone_power(samples, step, low) + tone_power(samples, step, high)) / 2)
-        third.append((tone_power(samples, step, 2 * low - high) +
-                      tone_power(samples, step, 2 * high - low)) / 2)
-    iip3, slopes = intercept(TONE_LEVELS_DBM, fundamental, third)
-    return {"iip3_fixed_dbm": iip3, "tone_fundamental_slope": slopes["fundamental"],
+    levels, fundamental, third = [], [], []
+    for index in range(2):
+        source = table.real(f"v(tone{index}_source)")[record]
+        output = table.real(f"v(tone{index}_out)")[record]
+        levels.append((available_power(source, step, low) +
+                       available_power(source, step, high)) / 2)
+        fundamental.append((tone_power(output, step, low) + tone_power(output, step, high)) / 2)
+        third.append((tone_power(output, step, 2 * low - high) +
+                      tone_power(output, step, 2 * high - low)) / 2)
+    iip3, slopes = intercept(levels, fundamental, third)
+    return {"iip3_fixed_dbm": iip3, "tone_low_level_dbm": levels[0],
+            "tone_high_level_dbm": levels[1], "tone_fundamental_slope": slopes["fundamental"],
             "tone_third_slope": slopes["third"],
             "tone_third_below_fundamental_db": fundamental[0] - third[0]}
 
@@ -419,7 +450,8 @@ def compile_model(folder):
                             capture_output=True, text=True)
     (folder / "openvaf.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or not target.is_file():
-        raise MeasureError(f"openvaf could not compile {MODEL_SOURCE} (log {folder / 'openvaf.log'})")
+        log = folder / "openvaf.log"
+        raise MeasureError(f"openvaf could not compile {MODEL_SOURCE} (log {log})")
     return target
 
 
@@ -469,9 +501,19 @@ def fit(folder, printed, vdd):
     load, errors["load"], drain_admittance = fit_load(omega, low["load"], buffer)
     stage, errors["stage"] = fit_stage(omega, low["stage"], gate, drain_admittance)
 
-    # Take the third-order term from the drain current sweep
+    # Take the third-order terms from the drain current sweeps
     sweep = wrdata.read(folder / "blocks_sweep.txt")
     terms = third_order(sweep.real("v-sweep"), sweep.real("i(vg_pk)"), printed["gate_bias"])
+    sweep = wrdata.read(folder / "blocks_buffer_sweep.txt")
+    buffer_terms = third_order(sweep.real("v-sweep"), -sweep.real("i(vb_out)"),
+                               printed["buffer_bias"])
+
+    # Scale the buffer's polynomial to the drain voltage that the model's buffer senses,
+    # because the fitted gmb folds in the loss of the coupling capacitor
+    coupling_ratio = buffer["gmb"] / buffer_terms["gm_dc"]
+    terms.update({"gmb_dc": buffer_terms["gm_dc"],
+                  "gmb2": buffer_terms["gm2"] * coupling_ratio ** 2,
+                  "gmb3": buffer_terms["gm3"] * coupling_ratio ** 3})
 
     parameters = coil_values()
     parameters.update({
@@ -486,7 +528,8 @@ def fit(folder, printed, vdd):
         "gm2": terms["gm2"], "gm3": terms["gm3"],
         "gmc": stage["gmc"], "cm": stage["cm"], "rl": load["rl"], "cpk": load["cpk"],
         "gd": load["gd"], "cd": load["cd"], "cc": COUPLING_FARAD, "rb3": BUFFER_FEED_OHMS,
-        "gmb": buffer["gmb"], "gout": buffer["gout"], "co": buffer["co"], "cf": buffer["cf"],
+        "gmb": buffer["gmb"], "gmb2": terms["gmb2"], "gmb3": terms["gmb3"],
+        "gout": buffer["gout"], "co": buffer["co"], "cf": buffer["cf"],
         "cout": output["cout"], "crf": output["crf"],
         "band_threshold": vdd / 2, "band_width": vdd / 20,
         "viref": printed["reference_volts"],
@@ -506,8 +549,7 @@ def measure():
     body, control = block_bench(vdd)
     text = corebench.simulate(folder, "blocks", corebench.deck(
         "blocks of homing-band for the model fit", header, netlist, body, control))
-    printed = corebench.values(text, ["gate_bias", "supply_current", "reference_volts"],
-                               folder / "blocks.log")
+    printed = corebench.values(text, OPERATING_POINT, folder / "blocks.log")
     parameters, errors, terms, low, high = fit(folder, printed, vdd)
     (folder / "model_card.spice").write_text(
         "* homing-band model card, written by rfmeasure.model from this run's fit\n"
@@ -536,7 +578,7 @@ def measure():
                                                          parameters, body, control))
 
     figures = {"s21_second_error_db": second_band_error(frequency, transistor_db, model_db)}
-    figures.update(measure_tones(folder))
+    figures.update(measure_tones(folder / "tones.txt", TONE_STEP, TONE_SETTLE, TONE_WINDOW))
     fixed = int(np.argmin(np.abs(frequency - FIXED_HZ)))
     for band, setting in ((0, "low"), (1, "high")):
         second = int(np.argmin(np.abs(frequency - SECOND_HZ[band])))
@@ -546,7 +588,9 @@ def measure():
         figures[f"transistor_s21_second_{setting}_db"] = float(transistor_db[band][second])
     figures.update({f"fit_error_{name}_pct": 100 * value for name, value in errors.items()})
     figures.update({"gm_ms": 1e3 * parameters["gm"], "gm_dc_ms": 1e3 * terms["gm_dc"],
-                    "gm3_ma_per_v3": 1e3 * parameters["gm3"], "c1_pf": 1e12 * parameters["c1"],
+                    "gm3_ma_per_v3": 1e3 * parameters["gm3"],
+                    "gmb_ms": 1e3 * parameters["gmb"], "gmb_dc_ms": 1e3 * terms["gmb_dc"],
+                    "gmb3_ma_per_v3": 1e3 * parameters["gmb3"], "c1_pf": 1e12 * parameters["c1"],
                     "c2_low_pf": 1e12 * parameters["c2_low"],
                     "c2_high_pf": 1e12 * parameters["c2_high"]})
     report(figures)

@@ -2,7 +2,6 @@
 
 import math
 import shutil
-import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -110,6 +109,41 @@ def test_intercept_from_ideal_products():
     assert iip3 == pytest.approx(-5.0)
     assert slopes["fundamental"] == pytest.approx(1.0)
     assert slopes["third"] == pytest.approx(3.0)
+
+
+@pytest.mark.parametrize("order", ["low level first", "high level first"])
+def test_intercept_of_a_cubic_amplifier(order, tmp_path, wrdata_file, progress):
+    # y = g x + c x^3 on the source EMF x, so that the intercept's EMF is sqrt(4 g / 3 |c|)
+    gain, cubic = 4.0, -20.0
+    step, settle, length = 10e-12, 20e-9, 200e-9
+    time = np.arange(int(round((settle + length) / step))) * step
+    vectors = []
+    amplitudes = (0.02, 0.0632) if order == "low level first" else (0.0632, 0.02)
+    for index, amplitude in enumerate(amplitudes):
+        source = amplitude * (np.sin(2 * np.pi * 0.895e9 * time) +
+                              np.sin(2 * np.pi * 0.905e9 * time + 1.0))
+        output = gain * source + cubic * source ** 3
+        vectors += [(f"v(tone{index}_source)", source), (f"v(tone{index}_out)", output)]
+    wrdata_file(tmp_path / "tones.txt", "time", time, vectors)
+    expected = 10 * math.log10((4 * gain / (3 * abs(cubic))) / (8 * 50) / 1e-3)
+    if order == "high level first":
+        with pytest.raises(MeasureError, match="lower first"):
+            model.measure_tones(tmp_path / "tones.txt", step, settle, length)
+        return
+    figures = model.measure_tones(tmp_path / "tones.txt", step, settle, length)
+    progress(f"cubic amplifier: IIP3 {figures['iip3_fixed_dbm']:.3f} dBm, "
+             f"expected {expected:.3f} dBm")
+    assert figures["tone_low_level_dbm"] == pytest.approx(-30.0, abs=0.01)
+    assert figures["iip3_fixed_dbm"] == pytest.approx(expected, abs=0.1)
+
+
+def test_intercept_fails_on_missing_data(tmp_path, wrdata_file):
+    time = np.arange(1000) * 10e-12
+    wrdata_file(tmp_path / "tones.txt", "time", time, [("v(tone0_out)", np.zeros(1000))])
+    with pytest.raises(MeasureError):
+        model.measure_tones(tmp_path / "tones.txt", 10e-12, 0, 5e-9)
+    with pytest.raises(MeasureError, match="does not hold"):
+        model.measure_tones(tmp_path / "tones.txt", 10e-12, 0, 20e-9)
 
 
 @pytest.mark.parametrize("rise", [20.0, 40.0])

@@ -1,6 +1,6 @@
 # homing-band
 
-homing-band is a concurrent dual-band receive LNA for IHP SG13G2, built from sg13_lv transistors at 1.2 V. One 50 ohm input receives a fixed band at 0.9 GHz and, at the same time, a second band at 1.575 GHz (band pin low) or 1.88 GHz (band pin high). No switch sits in the signal path. A double-tuned transformer is placed in series with the gate of an inductively degenerated cascode. A fixed capacitor C1 across the primary sets the fixed band, and a MOS varactor C2 across the secondary moves the second pole and its matching zero, after the technique of "A Pseudo-Concurrent Multiband LNA Using Double Tuned Transformers" (Sections II and III).
+homing-band is a concurrent dual-band receive LNA for IHP SG13G2, built from sg13_lv transistors at 1.2 V. One 50 ohm input receives a fixed band at 0.9 GHz and, at the same time, a second band at 1.575 GHz (band pin low) or 1.88 GHz (band pin high). No switch sits in the signal path. A double-tuned transformer is placed in series with the gate of an inductively degenerated cascode. A fixed capacitor C1 across the primary places a trap between the bands, and a MOS varactor C2 across the secondary moves the second pole and its matching zero, after the technique of "A Pseudo-Concurrent Multiband LNA Using Double Tuned Transformers" (Sections II and III). A Verilog-A model of the whole amplifier, fitted on the extracted core, and a datasheet (`doc/datasheet.md`) come with it.
 
 ## Block diagram
 
@@ -36,8 +36,8 @@ The extracted columns come from `signoff run signoff/homing_band.toml` (its last
 | The same at every corner | at least 0 dB | | 6.72 dB (ss_cold) | -3.57 dB (ss_cold) | met |
 | S21 in the second band over mismatch (10 samples) | at least 7 dB | | 16.96 dB (tt, pin low) | 13.83 dB (tt, pin low) | met |
 | S21 at 0.9 GHz, lna_core's own row | at least 10 dB | 21.69 / 22.18 dB | 19.40 dB (ss_hot, pin low) | | met |
-| Model S21 against the extracted transistors | within 1 dB at tt | | | | not built |
-| IIP3 at 0.9 GHz on the model (stretch) | at least -10 dBm | | | | not built |
+| Model S21 against the extracted transistors, second band | within 1 dB at tt | 0.24 dB (model) | | | met |
+| IIP3 at 0.9 GHz on the model (stretch) | at least -10 dBm | -13.10 dBm (model, pin low) | | | missed (stretch) |
 | NF at 0.9 GHz at tt (stretch) | at most 3.5 dB | 2.89 / 2.42 dB | | 3.56 dB (tt, pin low) | met on the extracted core (stretch) |
 
 The coils are fitted on the extracted core, where signoff simulates each transistor with `pre_layout=0` (see Blocks), so the schematic sits about 10% low in frequency. Its second-band S11 minimum is at 1.425 and 1.745 GHz at tt, and its pin contrast falls to 1.95 dB with the pin low, which is why its tone margin is negative. The extracted core's minimum is at 1.575 and 1.885 GHz at tt (0% and +0.27%), and within 2.4% of its centre at every corner (ss_cold, pin high, 1.835 GHz). The tone run's pin contrast on the extracted core is 12.1 dB or more at every corner. The power row is stated on the schematic, and the extracted core draws 13.22 mW.
@@ -56,15 +56,15 @@ Over the five corners of the extracted core, M1, M2 and M3 keep 0.171 V or more 
 
 The short benches' times are the wall times of each run in `make test`, where every ngspice run has one thread, so each is close to its CPU time. The concurrent run's CPU time is the user time of `signoff sim signoff/homing_band.toml concurrent --corner tt` with no other long run beside it. In CI its five corners share the 8 cores with the other benches, and each took 564 to 625 s, so the run's time-out in `signoff/homing_band.toml` is 20 minutes. The whole CI run (`bash .ci/run` on a fresh clone with an empty HOME) took 19.8 minutes and 64.1 minutes of CPU on 8 cores. A 2-core machine would need roughly half the CPU time in wall time, about 35 minutes, inside CI's 120-minute limit. That figure is an estimate, and no 2-core run was made.
 
-The plots below were made by `make plots` (generator `doc/plots.py`) from `signoff sim` runs of the sp and nf benches at tt on the extracted core.
+The plots below were made by `make plots` (generator `doc/plots.py`), each from its own `signoff sim` run on the extracted core, which its footer names. The datasheet holds the rest.
 
-![S-parameters at tt](doc/sparameters_tt.png)
+![S-parameters over the five corners](doc/sparameters.png)
 
-![Noise figure at tt](doc/noise_figure_tt.png)
+![Noise figure over the five corners](doc/noise_figure.png)
 
 ## Getting started
 
-You need ngspice 45 with OSDI, the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, Magic and Netgen, Python 3 with pip and the klayout module, GNU make, and `signoff`, the project's sign-off command. `signoff` is a tool that the project needs but does not contain: it judges every row of the specification at every corner, and for the drawn core also DRC, LVS and the extraction. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+You need ngspice 45 with OSDI, OpenVAF, the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, Magic and Netgen, Python 3 with pip and the klayout module, GNU make, and `signoff`, the project's sign-off command. `signoff` is a tool that the project needs but does not contain: it judges every row of the specification at every corner, and for the drawn core also DRC, LVS and the extraction. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
 Each command installs the Python packages in `requirements.txt` first.
 
@@ -74,7 +74,12 @@ Each command installs the Python packages in `requirements.txt` first.
 | `make layout` | Magic draws lna_core from `layout/lna_core.tcl`, and `layout/extblock.py` adds EXTBlock over the rppd, giving `build/gds/lna_core.gds` |
 | `make sim` | The concurrent three-tone bench at tt (`BENCH=` and `CORNER=` pick another) |
 | `make crossings` | sp, nf and loop at the thirteen crossings in `crossings/crossings.toml`, outside CI |
-| `make plots`, `make layout-plot` | The PNG figures of this page, from fresh runs at tt and from the GDS |
+| `make model` | OpenVAF compiles `model/homing_band.va` into `build/model/homing_band.osdi` |
+| `make check-model` | The model bench at tt, then a check that the model's S21 at 0.9 GHz is at least 10 dB in both pin settings |
+| `make touchstone` | The sp bench at the five corners, one Touchstone file for every corner and pin setting in `build/touchstone/` |
+| `make two-tone` | Two tones through the transistor LNA at tt, outside CI (about 10 minutes of CPU) |
+| `make plots`, `make layout-plot` | The PNG figures of this page and the datasheet, from fresh runs and from the GDS |
+| `make datasheet` | The datasheet's table, from the last `make test`, `make touchstone` and a schematic power run |
 
 `make test` is the test command that CI runs. Its reports are left in `build/signoff/homing_band/` and `build/signoff/lna_core/`, and `spec/table.md` in each holds its table of rows.
 
@@ -119,11 +124,13 @@ The benches in `benches/` are plain ngspice decks that `signoff` runs at each co
 
 | Bench | Analysis | Script | Figures |
 |---|---|---|---|
-| sp | operating point, then two AC runs, 0.1 to 10 GHz on a 5 MHz grid, each port driven in turn through 50 ohm | `rfmeasure.sparams` | S11, S21, S12, S22 at each band centre, least Rollett K and mu, the frequency of the least S11 between 1.2 and 2.4 GHz and its offset from the band centre, the branch currents, a Touchstone file |
+| sp | operating point, then two AC runs, 0.1 to 10 GHz on a 5 MHz grid, each port driven in turn through 50 ohm | `rfmeasure.sparams` | S11, S21, S12, S22 at each band centre, least Rollett K (scikit-rf's `Network.stability`) and mu (computed in the script, because scikit-rf 2.3 has no mu), the frequency of the least S11 between 1.2 and 2.4 GHz and its offset from the band centre, the branch currents, a Touchstone file |
 | nf | `.noise` with both 50 ohm terminations noiseless, and an AC run | `rfmeasure.noise` | NF at each band centre, referred to a 290 K source |
 | power | operating point, then a transient from a supply ramp at 0 V, averaged from 1.5 to 2 us | `rfmeasure.power` | power, and a check that the averaged current equals the operating point within 1% |
 | concurrent | transient to 1.04 us with -40 dBm tones at 0.9, 1.575 and 1.88 GHz, pin low then high at 0.64 us, 200 ns windows at 0.42 and 0.84 us | `rfmeasure.tones` | each tone's gain and S11 in its own pin setting, the pin contrast, and the least margin |
 | loop | command bench: an operating point, then the open-loop gain of the M3 replica loop in its own copy of the simulated netlist | `rfmeasure.loop` | phase margin, unity-gain frequency, gain margin, and the headroom and current of M1, M2 and M3 |
+| model | command bench: AC runs of the core's blocks and of the transistor LNA, DC sweeps of M1 and M3, the fit, then the model in AC and in a two-tone transient | `rfmeasure.model` | the largest S21 difference in the second band, the model's IIP3 at 0.9 GHz, the model's and the transistors' S21 at each band centre, the fit errors |
+| two_tone | transient of two LNAs from the operating point, tones at 0.895 and 0.905 GHz at -40 and -30 dBm, a 200 ns window after 200 ns (no row, `make two-tone`) | `rfmeasure.two_tone` | IIP3 of the transistor LNA and the slopes of both products |
 
 The concurrent figure is the least of these margins: each tone's gain over its limit (10 dB at 0.9 GHz, 7 dB in the second band) and its S11 under -6 dB, in its own pin setting, and the pin contrast over 3 dB. The pin contrast is how much better each second-band tone is matched in its own setting than in the other. 3 dB is half of the specified 6 dB of return loss, a dead pin gives 0 dB, and the mismatch spread of S11 at a band centre is about 0.2 dB, so a working band select cannot be confused with a pin that does nothing.
 
@@ -133,8 +140,27 @@ The loop bench breaks the loop at XMR3's gate, found by its shape (an NMOS refer
 
 ## Open items
 
-Whatever is not met or not built stands in `signoff/pending` with its reason, and CI prints that list. Today it holds the Verilog-A model with its agreement row (and the stretch IIP3 row that uses it) and the planted fault `c1_model`, which needs the model. Design failures met so far are kept in `doc/design_notes.md` with their causes and fixes, the crossing record among them, and the design review table in `doc/design_review.rst`.
+Whatever is not met or not built stands in `signoff/pending` with its reason, and CI prints that list. Every part of the specification is built and every binding row is met on the extracted core. The stretch row iip3_fixed is missed: the model gives -13.10 dBm at 0.9 GHz against the stretch goal of -10 dBm, and a two-tone run of the transistor LNA gives -15.9 dBm (see the Model section). A stretch row gates nothing, so signoff prints it as missed, and `signoff/pending` lists it under the project's own key `stretch:iip3_fixed`. Design failures met so far are kept in `doc/design_notes.md` with their causes and fixes, the crossing record among them, and the design review table in `doc/design_review.rst`.
 
-## Model (not built yet)
+## Model
 
-The model will be Verilog-A compiled with OpenVAF, fitted by one command at each corner on the extracted lna_core: the tank at p1, p2 and sec, and the active path from gate to rf_out through the labelled nets g1, m1d, drain and out. Its error figure is the largest absolute difference from the transistors in the second band over both pin settings.
+`model/homing_band.va` is one Verilog-A module with the ports of homing_band, written as its equations: the transformer, Lg, Ls and Lpk with the same losses as `circuit/coils.spice`, C1 and the plates of the tank, the varactor as a capacitor and its series loss chosen by the band pin, M1 as C_in, its gate capacitance behind its gate resistance and a transconductance with a first-order lag and second- and third-order terms, the cascode as a transconductance into the capacitance at its source, the load with R_L, the drain's own admittance and the peaking coil, and the buffer as a transconductance with second- and third-order terms, its output conductance and capacitance, its feedback capacitance and C_out. It uses continuous-time constructs only. `make model` compiles it with OpenVAF into `build/`.
+
+The model bench (`rfmeasure.model`, a command bench on lna_core) fits it at the bench's corner on the core that signoff simulates, extracted in `signoff run`. One ngspice run holds a copy of the core for each block drive and the transistor LNA with its coils:
+
+| Block | Drive | What is fitted |
+|---|---|---|
+| Tank | each of p1, p2 and sec in turn, the others at 0 V, in both pin settings | C1 with its loss, p1's and p2's capacitance to ground, the varactor and its loss in each setting |
+| Input stage | the gate with src grounded, then src with the gate grounded | C_in and its bottom plate, the bias conductance at g1, M1's gate capacitance to src and to ground, its gate resistance, transconductance and lag, src's capacitance |
+| Cascode | the gate, as above, read at m1d and drain | the cascode's transconductance and the capacitance at m1d |
+| Load | pk, with the gate grounded | R_L, pk's capacitance, the drain's own conductance and capacitance |
+| Buffer | pk, and rf_out through 50 ohm | the buffer's transconductance, its output conductance and capacitance, its feedback capacitance, C_out and its bottom plate |
+| Third-order terms | DC sweeps of g1 (drain held by the cascode) and of g3 (out held at its bias) | the polynomial of each drain current to the third order, within 50 mV of the bias point |
+
+Each fit is a least-squares fit (numpy or scipy) of the block's own equations to its AC response from 0.5 to 2.5 GHz, and fails on a value that cannot be physical. The bench then runs the compiled model between 50 ohm ports in both pin settings and prints s21_second_error_db, the largest absolute difference between the model's and the transistors' S21 over each second band (the centre and 2% either side), in both pin settings. The model's own figures carry the prefix `model_`. A test in `tests/test_model.py` compiles the model and compares it with the same equations written as ideal SPICE elements (`tests/cases/model_twin.cir`), because OpenVAF once dropped a capacitance without a message.
+
+At tt the model is within 0.24 dB of the transistors in the second band, and its S21 at 0.9 GHz is 21.93 and 22.42 dB against the transistors' 21.69 and 22.18 dB (`signoff sim signoff/homing_band.toml model --corner tt`). The bench takes about 100 s of CPU.
+
+iip3_fixed_dbm comes from a transient of the model with two tones 10 MHz apart around 0.9 GHz, at -40 and -30 dBm a tone, each read from one DFT bin of a 400 ns Hann-windowed record. The script fails unless the fundamental rises 1 dB/dB within 0.1 and the third-order products 3 dB/dB within 0.3. The model gives -13.10 dBm, set mostly by the buffer's third-order term, and a two-tone run of the transistor LNA (`make two-tone`) gives -15.9 dBm, so the model's linearity is optimistic by about 3 dB.
+
+The planted fault `c1_model` sizes C1 for two MIMs in series but draws it as one, in the schematic and the layout script alike, so C1 doubles to 3.58 pF. `make check-model`, which fits the model at tt and fails when the model's S21 at 0.9 GHz is under the specification's 10 dB, passes on the design and fails on the fault (7.82 dB on the model, 7.33 dB on the transistors, with the pin low). A tenfold slip in C1 would not do: C1 sets the trap between the bands, not the fixed band, and the model's S21 at 0.9 GHz stays at 20.2 dB with C1 ten times larger and 22.5 dB with it ten times smaller (`doc/design_notes.md`).

@@ -174,3 +174,17 @@ p1 carries 20 fF and p2 13 fF. The RF nets stayed within the room that the match
 **The concurrent bench took 390 s of CPU at tt, against a plan budget of 180 s.** Sixteen varactor cells on the NQS model and about forty PSP instances cost about 1 ms a time step, and the 5 ps step cap forced 300,000 steps. The cap is now 10 ps, 53 points a cycle at 1.88 GHz, which moved the tone gains by under 0.05 dB and halved the run (202 s at tt, hand run of the bench deck). The run is still about 10% over the plan budget. CI still fits in its time, because the five corner runs go in parallel.
 
 **The tones test took 30 s for nine cases.** Loading scipy's cubic spline in every script call and slow text parsing were the cause. The script now resamples with `np.interp` and parses with a fast path that falls back to a line-by-line scan only to name a fault.
+
+## Model
+
+**The model's S21 was 0.8 dB low across the band, growing to 4.8 dB at 2.2 GHz, while its S11 matched a netlist of ideal elements with the same values.** OpenVAF compiled the drain's capacitance to vss, `I(drain, vss) <+ ddt(cd * V(drain, vss))`, into nothing: 10 pF there moved no node voltage. Written to vdd, which is the same node at RF, the capacitance takes effect, and the model then equals the ideal netlist within 1e-8. `tests/test_model.py` now runs the compiled model against that netlist (`tests/cases/model_twin.cir`) in both pin settings, so that a contribution lost in compilation fails a test. The cause inside OpenVAF was not found.
+
+**Each transformer winding first lost its shunt loss in the model.** A voltage contribution (the leakage inductance) and a current contribution (its shunt resistor) on one pair of nodes make one branch, and the resistor did not act. The leakage and its shunt are now two named branches between the same nodes.
+
+**The first fit left the model 0.79 dB from the transistors in the second band, and the match at 1.88 GHz at -18 dB against -40 dB.** M1 was fitted with src grounded, so the whole of the admittance at g1 (Cgs, C_ex, the Miller part of Cgd and g1's wiring to vss) sat between the gate and src, and all of it saw the degeneration. M1 is now fitted from two drives, at the gate and at src, which splits the gate capacitance into 0.94 pF to src and 0.25 pF to ground and adds src's own 0.3 pF. The error fell to 0.24 dB (`signoff sim signoff/homing_band.toml model --corner tt`).
+
+**A tenfold slip in C1 does not move the fixed band.** With C1 at 0.18 pF the model's S21 at 0.9 GHz is 22.5 dB, and with 17.9 pF 20.2 dB, against 21.9 dB as designed (model card of the tt run above, C1 changed by hand). C1 and L1 form a trap between the bands near 1.2 GHz, where S21 falls to 10 dB, while the gate loop sets the fixed band. A C1 of 3.6 to 3.9 pF moves the trap onto 0.9 GHz. The planted fault `c1_model` is therefore C1 sized for two MIMs in series but drawn as one, which doubles it to 3.58 pF. The transistors then give 7.33 dB at 0.9 GHz with the pin low and the model 7.82 dB, and `make check-model` fails on the model's figure.
+
+**The model's two-tone run expanded by 4 dB at -20 dBm a tone.** The model's polynomial terms have no limit, and at -20 dBm the output swing would exceed the supply of the transistor LNA. The run now drives -40 and -30 dBm a tone, where the fundamental rises 1.02 dB/dB and the third-order products 2.90 dB/dB.
+
+**IIP3 at 0.9 GHz misses the stretch goal of -10 dBm.** With M1's third-order term alone the model read -0.42 dBm. M3 sees the signal after the gain of the input network and of M1, so its third-order term, added from a sweep of its gate with its drain held, sets the intercept at -13.1 dBm (`signoff sim signoff/homing_band.toml model --corner tt`). The row is a stretch row and gates nothing.

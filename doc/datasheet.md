@@ -1,0 +1,86 @@
+# homing-band datasheet
+
+homing-band is a concurrent dual-band low-noise amplifier for IHP SG13G2, built from sg13_lv transistors on a 1.2 V supply. One 50 ohm input receives a fixed band at 0.9 GHz and, at the same time, a second band at 1.575 GHz or 1.88 GHz, chosen by the band pin. No switch sits in the signal path, so both bands are amplified at once and the pin only moves the second band.
+
+The input network is a double-tuned transformer in series with the gate of an inductively degenerated cascode. C1 across the primary places a trap between the two bands, and a MOS varactor across the secondary moves the second pole and its matching zero when the pin changes the varactor's bias. A resistively loaded common-source buffer with shunt peaking drives the 50 ohm output.
+
+The IP is delivered as lna_core, a drawn cell of 279.3 by 377.9 um, and homing_band, the level above it with the five coils as lumped models. A Verilog-A model of the whole amplifier, fitted on the extracted core, is included for system simulation.
+
+## Block diagram
+
+```
+                 off-core coils                         lna_core (drawn)
+ rf_in ==p1==+=== primary L1 ===+==p2== Lg ==gate==[C_in]==g1== M1 gate, C_ex to src
+             +------[ C1 ]------+                              |   M1 src ==src== Ls == vss
+                k (L1 : L2)                                    |   g1 <- R_b <- M1 reference <- iref
+ vss == secondary L2 ==sec==+--[varactor C2]--vctl--[C_byp]--vss
+                                                  vctl <- TG <- rppd taps <- band
+                                                  M2 cascode on m1d, gate vcas from the replica bias
+ vdd == Lpk ==pk==[R_L]== drain ==[C_c]== g3, M3 (out), R_O to vdd ==[C_out]== rf_out
+```
+
+`==` marks a net that leaves lna_core.
+
+## Ports
+
+| Port of homing_band | Direction | Function |
+|---|---|---|
+| rf_in | input | 50 ohm RF input, DC at 0 V through the coils |
+| rf_out | output | 50 ohm RF output, DC-blocked inside |
+| band | input | band select, CMOS level: low selects 1.575 GHz, high 1.88 GHz |
+| iref | input | 100 uA reference current into the bias, drawn from vdd |
+| vdd, vss | supply | 1.2 V nominal |
+
+lna_core has the ports p1, p2, sec, gate, src, pk, rf_out, band, iref, vdd and vss, in that order. You connect the transformer's primary between p1 and p2, its secondary from sec to vss, Lg from p2 to gate, Ls from src to vss and Lpk from vdd to pk, as `circuit/homing_band.spice` does.
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply voltage vdd | 1.08 | 1.2 | 1.32 | V |
+| Temperature | -40 | 27 | 85 | C |
+| Reference current into iref | | 100 | | uA |
+| Source and load impedance | | 50 | | ohm |
+| Band pin, low (1.575 GHz) | | 0 | | V |
+| Band pin, high (1.88 GHz) | | vdd | | V |
+
+The figures below hold with the coils of `circuit/homing_band.spice`: L1 7.22 nH and L2 14.2 nH with a coupling of 0.555, Lg 12.6 nH, Ls 0.55 nH and Lpk 2 nH, each with a Q of 10 at 0.9 and 1.88 GHz. The band pin is driven to 0 V or vdd through 1 kohm in every bench, and no other level was simulated.
+
+## Electrical characteristics
+
+Every figure is simulated on lna_core drawn in Magic and extracted (capacitance only), with the coils outside, unless its conditions say otherwise. Min and max are taken over the five corners of the sign-off: tt (27 C, 1.2 V), ss_hot (85 C, 1.08 V), ss_cold (-40 C, 1.08 V), ff_cold (-40 C, 1.32 V) and ff_hot_low (85 C, 1.08 V), each with the rppd and MIM corners paired the harsh way for this amplifier. Typ is the tt corner. The run column names the command that made each figure: `signoff run` is `signoff run signoff/homing_band.toml` as `make test` runs it, `make touchstone` is the sp bench at the five corners, and a row marked model comes from the Verilog-A model fitted at tt, not from the transistors. The table is written by `make datasheet` (generator `doc/datasheet.py`).
+
+<!-- table begin: written by doc/datasheet.py, do not edit by hand -->
+<!-- table end -->
+
+A two-tone run of the transistor LNA at tt (`make two-tone`, tones at 0.895 and 0.905 GHz at -40 and -30 dBm) gives an IIP3 of -15.9 dBm, 2.8 dB below the model's figure. The model's linearity holds only the third-order terms of M1 and M3, taken from DC sweeps, so use its IIP3 as an optimistic estimate.
+
+## Typical performance
+
+![S21 and S11 over the five corners](sparameters.png)
+
+![Noise figure over the five corners](noise_figure.png)
+
+![Rollett K and mu](stability.png)
+
+![Output spectrum with three tones](spectrum_tt.png)
+
+![Model against the transistors](model_s21_tt.png)
+
+Each figure's footer names the run that drew it. They are redrawn by `make plots`.
+
+## Switching bands
+
+The band pin moves the varactor's bias between two taps of an rppd string, at 0.9 and 0.1 of vdd, through transmission gates. The fixed band is not interrupted. In the three-tone run the pin rises at 0.64 us and every tone meets its gain and match limits in the window that starts 200 ns later.
+
+## Verilog-A model
+
+`model/homing_band.va` is a model of homing_band with the same ports. It contains the coils with their losses, C1 and the plate capacitances, the varactor as a capacitor and its loss for each pin setting, M1 as its gate capacitance behind its gate resistance and its transconductance with third-order terms, the cascode, the shunt-peaked load, and the buffer as a transconductance with third-order terms, its output conductance and C_out. Compile it with `make model`, which runs OpenVAF into `build/model/homing_band.osdi`, and load it in ngspice with `pre_osdi`.
+
+The parameters come from block simulations of the extracted core at one corner, which the model bench (`signoff sim signoff/homing_band.toml model --corner C`) runs and fits. It writes the fitted card to `model_card.spice` in its run folder. The fit covers 0.5 to 2.5 GHz. The model has no noise and no bias behaviour beyond a fixed supply current, so use the transistors for noise, start-up and power.
+
+## Layout
+
+![lna_core layout](lna_core_layout.png)
+
+lna_core measures 279.3 by 377.9 um (105,551 um2), from `signoff run signoff/lna_core.toml`, and is clean in the kit's DRC and LVS decks. Every port is a labelled metal pin on the cell's edge.
