@@ -57,7 +57,7 @@ module homing_band(rf_in, rf_out, band, iref, vdd, vss);
     parameter real cm = 0.5e-12 from [0:inf);
     parameter real rl = 51 from (0:inf);
     parameter real cpk = 10e-15 from [0:inf);
-    parameter real gd = 0.1e-3 from [0:inf);
+    parameter real gd = 0.1e-3 from (-inf:inf);
     parameter real cd = 0.3e-12 from [0:inf);
 
     // Buffer: coupling, transconductance, output node and C_out

@@ -25,8 +25,8 @@ SWEEP_VOLTS = (0.3, 0.8, 0.005)
 FIT_HALF_WIDTH = 0.05
 FIT_ORDER = 5
 
-# The buffer's coupling capacitor and gate feed are DC blocks in the model, so they keep
-# their design values, and the little gain they lose is folded into the buffer's transconductance.
+# The buffer's coupling capacitor and gate feed keep their design values, and the little gain
+# lost across C_c is folded into the buffer's transconductance.
 COUPLING_FARAD = 5e-12
 BUFFER_FEED_OHMS = 5e3
 
@@ -250,8 +250,13 @@ def fit_load(omega, load, buffer):
     feed = 1 / (1 / (1j * omega * COUPLING_FARAD) + BUFFER_FEED_OHMS)
     own = shunt - 1j * omega * buffer["cf"] * (1 - load["out"] / load["drain"]) - feed
     drain, error_drain = linear_fit([np.ones_like(omega), 1j * omega], own, ["gd", "cd"], "drain")
+
+    # The drawn feed loads the drain less than its design value at the cold corners, so gd may
+    # fall a little below zero, but the drain's whole conductance to ground must not.
+    positive({"rl": 1 / values["gl"], "cpk": values["cpk"], "cd": drain["cd"],
+              "drain conductance": drain["gd"] + 1 / BUFFER_FEED_OHMS}, "load")
     result = {"rl": 1 / values["gl"], "cpk": values["cpk"], "gd": drain["gd"], "cd": drain["cd"]}
-    return positive(result, "load"), max(error_rl, error_drain), shunt + values["gl"]
+    return result, max(error_rl, error_drain), shunt + values["gl"]
 
 
 def fit_stage(omega, stage, gate, drain_admittance):

@@ -185,6 +185,29 @@ def test_tank_fit_rejects_negative_capacitance():
         model.fit_tank(omega, admittance)
 
 
+@pytest.mark.parametrize("gd, passes", [(0.5e-3, True), (-0.05e-3, True), (-0.5e-3, False)])
+def test_load_fit_holds_the_drain_conductance(gd, passes):
+    omega = 2 * np.pi * GRID_HZ
+    rl, cpk, cd, cf = 51.4, 27e-15, 0.23e-12, 0.18e-12
+
+    # Drive pk with 1 V and let the drain settle on R_L, its own admittance, Cf and the feed
+    out_ratio = -1.2 + 0.3j
+    feed = 1 / (1 / (1j * omega * model.COUPLING_FARAD) + model.BUFFER_FEED_OHMS)
+    shunt = gd + 1j * omega * cd + 1j * omega * cf * (1 - out_ratio) + feed
+    drain = (1 / rl) / (1 / rl + shunt)
+    load = {"drain": drain, "out": out_ratio * drain,
+            "pk_current": 1j * omega * cpk + (1 - drain) / rl}
+    if not passes:
+        with pytest.raises(MeasureError, match="drain conductance"):
+            model.fit_load(omega, load, {"cf": cf})
+        return
+    values, error, _ = model.fit_load(omega, load, {"cf": cf})
+    assert values["rl"] == pytest.approx(rl, rel=1e-6)
+    assert values["gd"] == pytest.approx(gd, rel=1e-4)
+    assert values["cd"] == pytest.approx(cd, rel=1e-4)
+    assert error < 1e-6
+
+
 def test_third_order_of_a_cubic():
     volts = np.arange(0.3, 0.8001, 0.005)
     bias = 0.48

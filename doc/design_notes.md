@@ -188,3 +188,5 @@ p1 carries 20 fF and p2 13 fF. The RF nets stayed within the room that the match
 **The model's two-tone run expanded by 4 dB at -20 dBm a tone.** The model's polynomial terms have no limit, and at -20 dBm the output swing would exceed the supply of the transistor LNA. The run now drives -40 and -30 dBm a tone, where the fundamental rises 1.02 dB/dB and the third-order products 2.90 dB/dB.
 
 **IIP3 at 0.9 GHz misses the stretch goal of -10 dBm.** With M1's third-order term alone the model read -0.42 dBm. M3 sees the signal after the gain of the input network and of M1, so its third-order term, added from a sweep of its gate with its drain held, sets the intercept at -13.1 dBm (`signoff sim signoff/homing_band.toml model --corner tt`). The row is a stretch row and gates nothing.
+
+**The fit failed at ss_cold and ff_cold with a negative drain conductance (-45 and -37 uS).** The model gives the buffer's gate feed its design value of 5 kohm, and the fitted conductance of the drain is what is left after that feed. At the cold corners the drawn feed, an rppd at wcs to a bypassed node, loads the drain less than 5 kohm would. A feed of 1 Mohm in the model removed the sign problem but left g3's DC point to settle for 5 us, longer than the two-tone run, and the third-order products rose only 2.58 dB/dB at ff_cold. The feed keeps 5 kohm, gd may be a little negative, and the fit fails only when the drain's whole conductance to ground is negative. The model is then within 0.20 to 0.24 dB of the transistors in the second band at every corner, and its IIP3 lies between -14.8 dBm (ss_cold) and -12.7 dBm (ff_cold) (`signoff sim signoff/homing_band.toml model` at the five corners).
