@@ -87,18 +87,12 @@ def table(rows, networks, power):
              "|---|---|---|---|---|---|---|"]
 
     # Gain, match and noise, extracted core at the five corners
-    for band in PIN:
-        lines.append(line("S21, fixed band", f"0.9 GHz, {PIN[band]}",
-                          *row_values(rows, "s21_fixed", band), "dB", run))
-    for band in PIN:
-        lines.append(line("S21, second band", f"{SECOND_GHZ[band]} GHz, {PIN[band]}",
-                          *row_values(rows, "s21_second", band), "dB", run))
-    for band in PIN:
-        lines.append(line("S11, fixed band", f"0.9 GHz, {PIN[band]}",
-                          *row_values(rows, "s11_fixed", band), "dB", run))
-    for band in PIN:
-        lines.append(line("S11, second band", f"{SECOND_GHZ[band]} GHz, {PIN[band]}",
-                          *row_values(rows, "s11_second", band), "dB", run))
+    for parameter, row in (("S21", "s21"), ("S11", "s11"), ("NF", "nf")):
+        for band_name in ("fixed", "second"):
+            for band in PIN:
+                ghz = 0.9 if band_name == "fixed" else SECOND_GHZ[band]
+                lines.append(line(f"{parameter}, {band_name} band", f"{ghz} GHz, {PIN[band]}",
+                                  *row_values(rows, f"{row}_{band_name}", band), "dB", run))
     for band in PIN:
         for name, ghz in (("fixed band", 0.9), ("second band", SECOND_GHZ[band])):
             s22 = {corner: at(networks[corner, band], ghz, 1, 1) for corner in CORNERS}
@@ -108,12 +102,6 @@ def table(rows, networks, power):
         s12 = {corner: at(networks[corner, band], SECOND_GHZ[band], 0, 1) for corner in CORNERS}
         lines.append(line("S12, second band", f"{SECOND_GHZ[band]} GHz, {PIN[band]}",
                           *spread(s12, "S12"), "dB", sheet))
-    for band in PIN:
-        lines.append(line("NF, fixed band", f"0.9 GHz, {PIN[band]}",
-                          *row_values(rows, "nf_fixed", band), "dB", run))
-    for band in PIN:
-        lines.append(line("NF, second band", f"{SECOND_GHZ[band]} GHz, {PIN[band]}",
-                          *row_values(rows, "nf_second", band), "dB", run))
 
     # Stability and bias
     for band in PIN:

@@ -1,7 +1,6 @@
 # Model fit and model bench tests
 
 import math
-import shutil
 from pathlib import Path
 
 import numpy as np
@@ -264,7 +263,6 @@ def test_check_model_fails_on_bad_input(tmp_path, measure):
     assert result.returncode != 0 and "expected one row" in result.stderr
 
 
-@pytest.mark.skipif(shutil.which("openvaf") is None, reason="openvaf is not installed")
 @pytest.mark.parametrize("band", [0, 1])
 def test_model_equals_its_ideal_netlist(band, tmp_path, simulate, progress):
     # Compile the model and run it between 50 ohm ports

@@ -19,7 +19,7 @@ homing-band is a concurrent dual-band receive LNA for IHP SG13G2, built from sg1
 
 ## Results
 
-The extracted columns come from `signoff run signoff/homing_band.toml` (its last line is `SIGNOFF OPEN`, with only the model's row open) and the drawn core's row from `signoff run signoff/lna_core.toml` (`SIGNOFF PASS`), both run by `make test`, the test command that CI runs. Every extracted figure is simulated on lna_core drawn and extracted (capacitance only) with the coils lumped outside. The schematic column comes from `signoff sim signoff/homing_band.toml sp nf power loop concurrent --schematic` on the same circuit files. A worst value is taken over the five corners of the locked configuration and both pin settings, and the specification's limits hold on the extracted core.
+The extracted columns come from `signoff run signoff/homing_band.toml --release` and the drawn core's row from `signoff run signoff/lna_core.toml --release`. Both ended `SIGNOFF PASS`, with nothing open, and `make test`, the test command that CI runs, runs the same checks without `--release`. Among the release run's notes, the stretch row iip3_fixed is reported missed, and it gates nothing. Every extracted figure is simulated on lna_core drawn and extracted (capacitance only) with the coils lumped outside. The schematic column comes from `signoff sim signoff/homing_band.toml sp nf power loop concurrent --schematic` on the same circuit files. A worst value is taken over the five corners of the locked configuration and both pin settings, and the specification's limits hold on the extracted core.
 
 | Row | Limit | Extracted, tt, pin low / high | Extracted, worst (where) | Schematic, worst (where) | Status |
 |---|---|---|---|---|---|
@@ -42,7 +42,7 @@ The extracted columns come from `signoff run signoff/homing_band.toml` (its last
 
 The coils are fitted on the extracted core, where signoff simulates each transistor with `pre_layout=0` (see Blocks), so the schematic sits about 10% low in frequency. Its second-band S11 minimum is at 1.425 and 1.745 GHz at tt, and its pin contrast falls to 1.95 dB with the pin low, which is why its tone margin is negative. The extracted core's minimum is at 1.575 and 1.885 GHz at tt (0% and +0.27%), and within 2.4% of its centre at every corner (ss_cold, pin high, 1.835 GHz). The tone run's pin contrast on the extracted core is 12.1 dB or more at every corner. The power row is stated on the schematic, and the extracted core draws 13.22 mW.
 
-The drawn core passes DRC with no error in the kit's KLayout deck, and its LVS matches. It measures 105,551 um2, inside the area budget of 0.12 mm2, with lna_core.wiring_fF of 2310 fF. Its three planted faults are caught: `tap_swap` (the tap selection swapped in lna_control and its drawing) takes S11 in the second band to -2.37 dB at ff_hot_low with the pin low, `dead_pin` (the band input tied to vss inside the core) takes the tone margin to -3.00 dB at tt, and `layout_slip` (a via left out under the cascode drain wire) fails LVS.
+The drawn core passes DRC with no error in the kit's KLayout deck, and its LVS matches. It measures 105,551 um2, inside the area budget of 0.12 mm2, with lna_core.wiring_fF of 2310 fF. Its four planted faults are caught in the same runs: `tap_swap` (the tap selection swapped in lna_control and its drawing) takes S11 in the second band to -2.37 dB at ff_hot_low with the pin low, `dead_pin` (the band input tied to vss inside the core) takes the tone margin to -3.00 dB at tt, `c1_model` (C1 doubled in the schematic and its drawing) makes `make check-model` fail on the model's S21 at 0.9 GHz, and `layout_slip` (a via left out under the cascode drain wire) fails LVS.
 
 Over the five corners of the extracted core, M1, M2 and M3 keep 0.171 V or more above Vdsat (M1 at ss_hot), from the loop bench. Over 30 mismatch samples at tt on the extracted core (`signoff sim signoff/homing_band.toml sp --corner tt --samples 30`), M1's current spreads 2.17% and M3's 2.87% one sigma.
 
@@ -53,8 +53,10 @@ Over the five corners of the extracted core, M1, M2 and M3 keep 0.171 V or more 
 | power | 8 s |
 | loop | 3 s or less |
 | concurrent | 8.3 minutes of CPU at tt, 9.4 to 10.4 minutes of wall time in CI |
+| model | 124 s of CPU at tt, extraction and fit included |
+| two_tone (outside CI) | about 10 minutes of wall time at tt |
 
-The short benches' times are the wall times of each run in `make test`, where every ngspice run has one thread, so each is close to its CPU time. The concurrent run's CPU time is the user time of `signoff sim signoff/homing_band.toml concurrent --corner tt` with no other long run beside it. In CI its five corners share the 8 cores with the other benches, and each took 564 to 625 s, so the run's time-out in `signoff/homing_band.toml` is 20 minutes. The whole CI run (`bash .ci/run` on a fresh clone with an empty HOME) took 19.8 minutes and 64.1 minutes of CPU on 8 cores. A 2-core machine would need roughly half the CPU time in wall time, about 35 minutes, inside CI's 120-minute limit. That figure is an estimate, and no 2-core run was made.
+The short benches' times are the wall times of each run in `make test`, where every ngspice run has one thread, so each is close to its CPU time. The model bench's time is the user time of `signoff sim signoff/homing_band.toml model --corner tt` while a sign-off ran beside it. The concurrent run's CPU time is the user time of `signoff sim signoff/homing_band.toml concurrent --corner tt` with no other long run beside it. In CI its five corners share the 8 cores with the other benches, and each took 564 to 625 s, so the run's time-out in `signoff/homing_band.toml` is 20 minutes. The whole CI run (`bash .ci/run` on a fresh clone with an empty HOME) took 19.8 minutes and 64.1 minutes of CPU on 8 cores. A 2-core machine would need roughly half the CPU time in wall time, about 35 minutes, inside CI's 120-minute limit. That figure is an estimate, and no 2-core run was made.
 
 The plots below were made by `make plots` (generator `doc/plots.py`), each from its own `signoff sim` run on the extracted core, which its footer names. The datasheet holds the rest.
 
@@ -77,7 +79,7 @@ Each command installs the Python packages in `requirements.txt` first.
 | `make model` | OpenVAF compiles `model/homing_band.va` into `build/model/homing_band.osdi` |
 | `make check-model` | The model bench at tt, then a check that the model's S21 at 0.9 GHz is at least 10 dB in both pin settings |
 | `make touchstone` | The sp bench at the five corners, one Touchstone file for every corner and pin setting in `build/touchstone/` |
-| `make two-tone` | Two tones through the transistor LNA at tt, outside CI (about 10 minutes of CPU) |
+| `make two-tone` | Two tones through the transistor LNA at tt, outside CI |
 | `make plots`, `make layout-plot` | The PNG figures of this page and the datasheet, from fresh runs and from the GDS |
 | `make datasheet` | The datasheet's table, from the last `make test`, `make touchstone` and a schematic power run |
 

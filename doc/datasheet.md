@@ -48,9 +48,40 @@ The figures below hold with the coils of `circuit/homing_band.spice`: L1 7.22 nH
 
 ## Electrical characteristics
 
-Every figure is simulated on lna_core drawn in Magic and extracted (capacitance only), with the coils outside, unless its conditions say otherwise. Min and max are taken over the five corners of the sign-off: tt (27 C, 1.2 V), ss_hot (85 C, 1.08 V), ss_cold (-40 C, 1.08 V), ff_cold (-40 C, 1.32 V) and ff_hot_low (85 C, 1.08 V), each with the rppd and MIM corners paired the harsh way for this amplifier. Typ is the tt corner. The run column names the command that made each figure: `signoff run` is `signoff run signoff/homing_band.toml` as `make test` runs it, `make touchstone` is the sp bench at the five corners, and a row marked model comes from the Verilog-A model fitted at tt, not from the transistors. The table is written by `make datasheet` (generator `doc/datasheet.py`).
+Every figure is simulated on lna_core drawn in Magic and extracted (capacitance only), with the coils outside, unless its conditions say otherwise. Min and max are taken over the five corners of the sign-off: tt (27 C, 1.2 V), ss_hot (85 C, 1.08 V), ss_cold (-40 C, 1.08 V), ff_cold (-40 C, 1.32 V) and ff_hot_low (85 C, 1.08 V), each with the rppd and MIM corners paired the harsh way for this amplifier. Typ is the tt corner. The run column names the command that made each figure: `signoff run` is `signoff run signoff/homing_band.toml --release`, which ended `SIGNOFF PASS` and judges the same rows as `make test`, `make touchstone` is the sp bench at the five corners, and a row marked model comes from the Verilog-A model fitted at tt, not from the transistors. The table is written by `make datasheet` (generator `doc/datasheet.py`).
 
 <!-- table begin: written by doc/datasheet.py, do not edit by hand -->
+| Parameter | Conditions | Min | Typ | Max | Unit | Run |
+|---|---|---|---|---|---|---|
+| S21, fixed band | 0.9 GHz, pin low | 19.40 | 21.69 | 23.92 | dB | signoff run |
+| S21, fixed band | 0.9 GHz, pin high | 20.07 | 22.18 | 24.31 | dB | signoff run |
+| S21, second band | 1.575 GHz, pin low | 15.68 | 17.18 | 19.00 | dB | signoff run |
+| S21, second band | 1.88 GHz, pin high | 15.85 | 17.41 | 19.00 | dB | signoff run |
+| S11, fixed band | 0.9 GHz, pin low | -21.64 | -19.14 | -12.95 | dB | signoff run |
+| S11, fixed band | 0.9 GHz, pin high | -23.63 | -16.64 | -12.81 | dB | signoff run |
+| S11, second band | 1.575 GHz, pin low | -18.17 | -16.62 | -14.85 | dB | signoff run |
+| S11, second band | 1.88 GHz, pin high | -40.10 | -40.10 | -19.39 | dB | signoff run |
+| NF, fixed band | 0.9 GHz, pin low | 2.15 | 2.89 | 3.65 | dB | signoff run |
+| NF, fixed band | 0.9 GHz, pin high | 1.81 | 2.42 | 3.04 | dB | signoff run |
+| NF, second band | 1.575 GHz, pin low | 2.86 | 3.69 | 4.33 | dB | signoff run |
+| NF, second band | 1.88 GHz, pin high | 2.21 | 2.89 | 3.50 | dB | signoff run |
+| S22, fixed band | 0.9 GHz, pin low | -11.67 | -10.60 | -9.63 | dB | make touchstone |
+| S22, second band | 1.575 GHz, pin low | -11.34 | -10.34 | -9.45 | dB | make touchstone |
+| S22, fixed band | 0.9 GHz, pin high | -11.67 | -10.59 | -9.63 | dB | make touchstone |
+| S22, second band | 1.88 GHz, pin high | -11.04 | -10.11 | -9.27 | dB | make touchstone |
+| S12, second band | 1.575 GHz, pin low | -73.11 | -72.74 | -69.88 | dB | make touchstone |
+| S12, second band | 1.88 GHz, pin high | -69.53 | -69.02 | -66.32 | dB | make touchstone |
+| Least Rollett K | 0.1 to 10 GHz, pin low | 102.9 | 112.6 |  |  | signoff run |
+| Least Rollett K | 0.1 to 10 GHz, pin high | 106.6 | 115.2 |  |  | signoff run |
+| Least mu | 0.1 to 10 GHz, pin low | 1.453 | 1.519 |  |  | make touchstone |
+| Least mu | 0.1 to 10 GHz, pin high | 1.453 | 1.519 |  |  | make touchstone |
+| Phase margin of the M3 bias loop |  | 81.1 | 88.4 | 95.7 | degrees | signoff run |
+| Least margin of three concurrent tones | tt |  | 10.10 |  | dB | signoff run |
+| Least margin of three concurrent tones | five corners | 6.72 | 10.10 | 10.10 | dB | signoff run |
+| Supply power, reference included | tt, pin low, schematic |  | 13.30 |  | mW | signoff sim power --schematic |
+| Supply power, reference included | tt, pin high, schematic |  | 13.30 |  | mW | signoff sim power --schematic |
+| Model S21 against the transistors | second band, both pin settings, tt |  | 0.24 |  | dB | signoff run, model |
+| IIP3 at 0.9 GHz | tones 10 MHz apart, pin low, tt |  | -13.10 |  | dBm | signoff run, model |
 <!-- table end -->
 
 A two-tone run of the transistor LNA at tt (`make two-tone`, tones at 0.895 and 0.905 GHz at -40 and -30 dBm) gives an IIP3 of -15.9 dBm, 2.8 dB below the model's figure. The model's linearity holds only the third-order terms of M1 and M3, taken from DC sweeps, so use its IIP3 as an optimistic estimate.
