@@ -56,7 +56,7 @@ Over the five corners of the extracted core, M1, M2 and M3 keep 0.171 V or more 
 | model | 124 s of CPU at tt, extraction and fit included |
 | two_tone (outside CI) | about 10 minutes of wall time at tt |
 
-The short benches' times are the wall times of each run in `make test`, where every ngspice run has one thread, so each is close to its CPU time. The model bench's time is the user time of `signoff sim signoff/homing_band.toml model --corner tt` while a sign-off ran beside it. The concurrent run's CPU time is the user time of `signoff sim signoff/homing_band.toml concurrent --corner tt` with no other long run beside it. In CI its five corners share the 8 cores with the other benches, and each took 564 to 625 s, so the run's time-out in `signoff/homing_band.toml` is 20 minutes. The whole CI run (`bash .ci/run` on a fresh clone with an empty HOME) took 19.8 minutes and 64.1 minutes of CPU on 8 cores. A 2-core machine would need roughly half the CPU time in wall time, about 35 minutes, inside CI's 120-minute limit. That figure is an estimate, and no 2-core run was made.
+The short benches' times are the wall times of each run in `make test`, where every ngspice run has one thread, so each is close to its CPU time. The model bench's time is the user time of `signoff sim signoff/homing_band.toml model --corner tt` while a sign-off ran beside it. The concurrent run's CPU time is the user time of `signoff sim signoff/homing_band.toml concurrent --corner tt` with no other long run beside it. In CI its five corners share the 8 cores with the other benches, and each took 564 to 625 s, so the run's time-out in `signoff/homing_band.toml` is 20 minutes. The whole CI run (`bash .ci/run` on a fresh clone of commit 63c0d17 with an empty HOME) took 17.6 minutes and 61.5 minutes of CPU on 8 cores, with both configurations ending `SIGNOFF PASS`. A 2-core machine would need roughly half the CPU time in wall time, about 31 minutes, inside CI's 120-minute limit. That figure is an estimate, and no 2-core run was made.
 
 The plots below were made by `make plots` (generator `doc/plots.py`), each from its own `signoff sim` run on the extracted core, which its footer names. The datasheet holds the rest.
 
