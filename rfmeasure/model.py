@@ -1,14 +1,14 @@
 # Verilog-A model fitted on the simulated core
 
 import math
-import os
 import re
 import subprocess
 
 import numpy as np
 from scipy import optimize
 
-from rfmeasure import FIXED_HZ, SECOND_HZ, MeasureError, report, run, wrdata
+from rfmeasure import (FIXED_HZ, SECOND_HZ, MeasureError, grid_index, number_setting, report,
+                       run, wrdata)
 from rfmeasure import corebench
 
 MODEL_SOURCE = corebench.ROOT / "model" / "homing_band.va"
@@ -482,7 +482,6 @@ def read_blocks(folder, name):
         "output": {"port": complex_vector("v(o_out)"), "out": complex_vector("v(xo.out)"),
                    "drain": complex_vector("v(xo.drain)")},
         "s21": 2 * complex_vector("v(lna_out)"),
-        "s11": 2 * complex_vector("v(lna_in)") - 1,
     }
     return blocks
 
@@ -545,9 +544,9 @@ def fit(folder, printed, vdd):
 
 def measure():
     header, netlist, folder = corebench.inputs()
-    vdd = float(os.environ.get("SIGNOFF_VDD") or 0)
+    vdd = number_setting(None, "SIGNOFF_VDD", "the supply voltage")
     if not vdd > 0:
-        raise MeasureError("no supply voltage: set SIGNOFF_VDD")
+        raise MeasureError(f"the supply voltage must be positive, not {vdd:g}")
 
     # Simulate the blocks of the core and the transistor LNA
     print("simulating the core's blocks and the transistor LNA")
@@ -584,9 +583,9 @@ def measure():
 
     figures = {"s21_second_error_db": second_band_error(frequency, transistor_db, model_db)}
     figures.update(measure_tones(folder / "tones.txt", TONE_STEP, TONE_SETTLE, TONE_WINDOW))
-    fixed = int(np.argmin(np.abs(frequency - FIXED_HZ)))
+    fixed = grid_index(frequency, FIXED_HZ, folder / "model_low.txt")
     for band, setting in ((0, "low"), (1, "high")):
-        second = int(np.argmin(np.abs(frequency - SECOND_HZ[band])))
+        second = grid_index(frequency, SECOND_HZ[band], folder / "model_low.txt")
         figures[f"model_s21_fixed_{setting}_db"] = float(model_db[band][fixed])
         figures[f"model_s21_second_{setting}_db"] = float(model_db[band][second])
         figures[f"transistor_s21_fixed_{setting}_db"] = float(transistor_db[band][fixed])
