@@ -6,7 +6,7 @@ CORNER ?= tt
 PYTHON ?= python3
 
 .PHONY: all deps pytest signoff test sim touchstone plots plot-sparameters plot-noise plot-spectrum \
-	plot-model crossings layout layout-plot model check-model two-tone datasheet clean
+	plot-model crossings layout extract layout-plot model check-model two-tone datasheet clean
 
 all: test
 
@@ -26,7 +26,7 @@ pytest: deps
 # Run the drawn core even when the whole LNA fails, so that one log holds both verdicts.
 CONFIGS := signoff/homing_band.toml signoff/lna_core.toml
 
-signoff: deps layout
+signoff: deps extract
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 test: pytest signoff
@@ -46,7 +46,7 @@ RUNS := build/runs
 NO_CORNERS := echo "error: no [[corner]] names found in signoff/homing_band.limits.toml" >&2; exit 1
 
 # Touchstone files of every corner and pin setting, from fresh sp runs
-touchstone: deps layout
+touchstone: deps extract
 	@test -n "$(CORNERS)" || { $(NO_CORNERS); }
 	signoff sim $(CONFIG) sp --corner $(CORNER_LIST) --samples 0 -j $(JOBS) --out $(RUNS)/sp
 	rm -rf build/touchstone
@@ -64,16 +64,16 @@ plot-sparameters: touchstone
 	$(PYTHON) doc/plots.py sparameters build/touchstone doc
 	$(PYTHON) doc/plots.py stability build/touchstone doc
 
-plot-noise: deps layout
+plot-noise: deps extract
 	@test -n "$(CORNERS)" || { $(NO_CORNERS); }
 	signoff sim $(CONFIG) nf --corner $(CORNER_LIST) -j $(JOBS) --out $(RUNS)/nf
 	$(PYTHON) doc/plots.py noise $(RUNS)/nf/spec/nf doc
 
-plot-spectrum: deps layout
+plot-spectrum: deps extract
 	signoff sim $(CONFIG) concurrent --corner tt -j 1 --out $(RUNS)/concurrent
 	$(PYTHON) doc/plots.py spectrum $(RUNS)/concurrent/spec/concurrent/tt doc
 
-plot-model: deps layout
+plot-model: deps extract
 	signoff sim $(CONFIG) model --corner tt -j 1 --out $(RUNS)/model
 	$(PYTHON) doc/plots.py model $(RUNS)/model/spec/model/tt doc
 
@@ -85,13 +85,13 @@ build/model/homing_band.osdi: model/homing_band.va
 	openvaf $< -o $@
 
 # Fit the model at tt and require its fixed band to meet the specification
-check-model: deps layout
+check-model: deps extract
 	rm -rf build/check-model
 	signoff sim $(CONFIG) model --corner tt -j 1 --out build/check-model
 	$(PYTHON) -m rfmeasure.check_model --dir build/check-model/spec/model/tt
 
 # Two tones through the transistor LNA at tt, a linearity record outside CI
-two-tone: deps layout
+two-tone: deps extract
 	signoff sim $(CONFIG) two_tone --corner tt -j 1 --out $(RUNS)/two_tone
 
 # Datasheet table from the last make test, the Touchstone files and the schematic's power
@@ -114,6 +114,24 @@ build/gds/$(LAYOUT_CELL).gds: layout/lna_core.tcl layout/extblock.py
 	rm -f build/gds/*.mag build/gds/$(LAYOUT_CELL)_raw.gds
 	cd build/gds && LAYOUT_CELL=$(LAYOUT_CELL) magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/lna_core.tcl </dev/null
 	$(KLAYOUT_PYTHON) layout/extblock.py build/gds/$(LAYOUT_CELL)_raw.gds $@
+
+# Sign-off views of the drawn core: capacitance only, and with the wiring's resistance
+# signoff simulates an extracted MOS with pre_layout=0, which expects the extraction to hold
+# the gate-to-contact capacitance. Magic extracts none inside a device, so every MOS of
+# each view is switched to the kit's own estimate, pre_layout=1.
+VIEWS := build/views/$(LAYOUT_CELL)_c.spice build/views/$(LAYOUT_CELL)_rc.spice
+
+extract: $(VIEWS)
+
+build/views/$(LAYOUT_CELL)_%.spice: build/gds/$(LAYOUT_CELL).gds layout/extract_%.toml circuit/*.spice
+	@mkdir -p build/views
+	rm -f build/extracted/$(LAYOUT_CELL).spice
+	signoff extract layout/extract_$*.toml $(LAYOUT_CELL)
+	@count=$$(grep -c 'pre_layout=0' build/extracted/$(LAYOUT_CELL).spice); \
+	if [ "$$count" -eq 0 ]; then \
+		echo "error: no pre_layout=0 in the $* extraction, so the view cannot be set" >&2; exit 1; fi; \
+	sed 's/pre_layout=0/pre_layout=1/' build/extracted/$(LAYOUT_CELL).spice > $@; \
+	echo "extract: $@ with pre_layout=1 on $$count devices"
 
 # Picture of the drawn core for the documents
 layout-plot: build/gds/lna_core.gds
