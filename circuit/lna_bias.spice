@@ -1,6 +1,6 @@
 * LNA bias generator
 
-.subckt lna_bias iref g1 vcas g3 vdd vss
+.subckt lna_bias iref g1 vcas g3 src vdd vss
 * Change rb_ohms alone to trade start-up time (7 R_b C at g1) against R_b noise.
 .param rb_ohms = 3.3k
 .param rb_length = {(rb_ohms - 70) / 256.9 * 1u}
@@ -19,15 +19,18 @@ XMPR ref1 pgate vdd vdd sg13_lv_pmos w=766u l=1u ng=77       ; 786 uA into the M
 XMPV vcas pgate vdd vdd sg13_lv_pmos w=196u l=1u ng=20       ; 196 uA into the cascode replica
 
 * M1 reference, low-voltage cascode
+* Its source is tied to M1's source strap, so that the ratio holds whatever the drop to vss.
 * Fingers of M1's own width, because a narrower finger carries a density that drifts by
 * 10% against M1's over the corners. Four of them average the length mismatch, which
 * dominates at 0.13 um, enough for 2.3% one sigma in M1.
-XMB1_1 x1 ref1 vss vss sg13_lv_nmos w=25u l=0.13u ng=1        ; 1:7 of M1
-XMB1_2 x1 ref1 vss vss sg13_lv_nmos w=25u l=0.13u ng=1
-XMB1_3 x1 ref1 vss vss sg13_lv_nmos w=25u l=0.13u ng=1
-XMB1_4 x1 ref1 vss vss sg13_lv_nmos w=25u l=0.13u ng=1
-XMB2_1 ref1 vcas x1 vss sg13_lv_nmos w=25u l=0.13u ng=1       ; 1:7 of M2, so x1 sits at M1's Vds
-XMB2_2 ref1 vcas x1 vss sg13_lv_nmos w=25u l=0.13u ng=1
+XMB1_1 x1 ref1 src vss sg13_lv_nmos w=25u l=0.13u ng=1        ; 1:7 of M1
+XMB1_2 x1 ref1 src vss sg13_lv_nmos w=25u l=0.13u ng=1
+XMB1_3 x1 ref1 src vss sg13_lv_nmos w=25u l=0.13u ng=1
+XMB1_4 x1 ref1 src vss sg13_lv_nmos w=25u l=0.13u ng=1
+XMB2_1 ref1 vcas x1 vss sg13_lv_nmos w=12.5u l=0.13u ng=1       ; 1:7 of M2, so x1 sits at M1's Vds
+XMB2_2 ref1 vcas x1 vss sg13_lv_nmos w=12.5u l=0.13u ng=1
+XMB2_3 ref1 vcas x1 vss sg13_lv_nmos w=12.5u l=0.13u ng=1
+XMB2_4 ref1 vcas x1 vss sg13_lv_nmos w=12.5u l=0.13u ng=1
 XCREF ref1 vss cap_cmim w=36u l=36u                          ; 2 pF, holds the mirror node quiet
 XRB ref1 g1 vss rppd w=1u l={rb_length} b=0                  ; R_b
 
@@ -50,7 +53,9 @@ XRREP3 vdd zrep vss rppd w=1u l=12.82u b=0
 XRREP4 vdd zrep vss rppd w=1u l=12.82u b=0
 XRREP5 vdd zrep vss rppd w=1u l=12.82u b=0
 XMPA mirror3 pcomp zrep zrep sg13_lv_pmos w=100u l=0.5u ng=10 ; matches XMPB
-XMR3 zrep mirror3 vss vss sg13_lv_nmos w=30u l=0.13u ng=1    ; one finger of M3, 1:7, 500 uA
+XMR3_1 zrep mirror3 vss vss sg13_lv_nmos w=10u l=0.13u ng=1  ; three fingers of M3, 1:7, 500 uA
+XMR3_2 zrep mirror3 vss vss sg13_lv_nmos w=10u l=0.13u ng=1
+XMR3_3 zrep mirror3 vss vss sg13_lv_nmos w=10u l=0.13u ng=1
 XCM3 mirror3 vss cap_cmim w=58u l=58u                        ; 5 pF, bypass and loop compensation
 XRG3 mirror3 g3 vss rppd w=1u l=19.19u b=0                   ; 5 kohm feed, light load on the stage output
 .ends lna_bias

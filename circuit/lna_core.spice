@@ -14,6 +14,6 @@ xcontrol band vctl vdd vss lna_control
 * Amplifier path
 xstage gate g1 src m1d drain vcas pk vss lna_stage
 xbuffer drain g3 out rf_out vdd vss lna_buffer
-xbias iref g1 vcas g3 vdd vss lna_bias
+xbias iref g1 vcas g3 src vdd vss lna_bias
 
 .ends lna_core

@@ -37,20 +37,34 @@ XM1_28 m1d g1 src vss sg13_lv_nmos w=25u l=0.13u ng=1 rfmode=1
 XCEX g1 src cap_cmim w=10.3u l=10.3u                      ; 0.16 pF, trims the gate loop for the match, bottom plate on src
 
 * Cascode
-XM2_01 drain vcas m1d vss sg13_lv_nmos w=25u l=0.13u ng=1 rfmode=1   ; half of M1, less capacitance on m1d at 1.88 GHz
-XM2_02 drain vcas m1d vss sg13_lv_nmos w=25u l=0.13u ng=1 rfmode=1
-XM2_03 drain vcas m1d vss sg13_lv_nmos w=25u l=0.13u ng=1 rfmode=1
-XM2_04 drain vcas m1d vss sg13_lv_nmos w=25u l=0.13u ng=1 rfmode=1
-XM2_05 drain vcas m1d vss sg13_lv_nmos w=25u l=0.13u ng=1 rfmode=1
-XM2_06 drain vcas m1d vss sg13_lv_nmos w=25u l=0.13u ng=1 rfmode=1
-XM2_07 drain vcas m1d vss sg13_lv_nmos w=25u l=0.13u ng=1 rfmode=1
-XM2_08 drain vcas m1d vss sg13_lv_nmos w=25u l=0.13u ng=1 rfmode=1
-XM2_09 drain vcas m1d vss sg13_lv_nmos w=25u l=0.13u ng=1 rfmode=1
-XM2_10 drain vcas m1d vss sg13_lv_nmos w=25u l=0.13u ng=1 rfmode=1
-XM2_11 drain vcas m1d vss sg13_lv_nmos w=25u l=0.13u ng=1 rfmode=1
-XM2_12 drain vcas m1d vss sg13_lv_nmos w=25u l=0.13u ng=1 rfmode=1
-XM2_13 drain vcas m1d vss sg13_lv_nmos w=25u l=0.13u ng=1 rfmode=1
-XM2_14 drain vcas m1d vss sg13_lv_nmos w=25u l=0.13u ng=1 rfmode=1
+XM2_01 drain vcas m1d vss sg13_lv_nmos w=12.5u l=0.13u ng=1 rfmode=1   ; half of M1, in M1's finger count so that a strip carries 0.4 mA
+XM2_02 drain vcas m1d vss sg13_lv_nmos w=12.5u l=0.13u ng=1 rfmode=1
+XM2_03 drain vcas m1d vss sg13_lv_nmos w=12.5u l=0.13u ng=1 rfmode=1
+XM2_04 drain vcas m1d vss sg13_lv_nmos w=12.5u l=0.13u ng=1 rfmode=1
+XM2_05 drain vcas m1d vss sg13_lv_nmos w=12.5u l=0.13u ng=1 rfmode=1
+XM2_06 drain vcas m1d vss sg13_lv_nmos w=12.5u l=0.13u ng=1 rfmode=1
+XM2_07 drain vcas m1d vss sg13_lv_nmos w=12.5u l=0.13u ng=1 rfmode=1
+XM2_08 drain vcas m1d vss sg13_lv_nmos w=12.5u l=0.13u ng=1 rfmode=1
+XM2_09 drain vcas m1d vss sg13_lv_nmos w=12.5u l=0.13u ng=1 rfmode=1
+XM2_10 drain vcas m1d vss sg13_lv_nmos w=12.5u l=0.13u ng=1 rfmode=1
+XM2_11 drain vcas m1d vss sg13_lv_nmos w=12.5u l=0.13u ng=1 rfmode=1
+XM2_12 drain vcas m1d vss sg13_lv_nmos w=12.5u l=0.13u ng=1 rfmode=1
+XM2_13 drain vcas m1d vss sg13_lv_nmos w=12.5u l=0.13u ng=1 rfmode=1
+XM2_14 drain vcas m1d vss sg13_lv_nmos w=12.5u l=0.13u ng=1 rfmode=1
+XM2_15 drain vcas m1d vss sg13_lv_nmos w=12.5u l=0.13u ng=1 rfmode=1
+XM2_16 drain vcas m1d vss sg13_lv_nmos w=12.5u l=0.13u ng=1 rfmode=1
+XM2_17 drain vcas m1d vss sg13_lv_nmos w=12.5u l=0.13u ng=1 rfmode=1
+XM2_18 drain vcas m1d vss sg13_lv_nmos w=12.5u l=0.13u ng=1 rfmode=1
+XM2_19 drain vcas m1d vss sg13_lv_nmos w=12.5u l=0.13u ng=1 rfmode=1
+XM2_20 drain vcas m1d vss sg13_lv_nmos w=12.5u l=0.13u ng=1 rfmode=1
+XM2_21 drain vcas m1d vss sg13_lv_nmos w=12.5u l=0.13u ng=1 rfmode=1
+XM2_22 drain vcas m1d vss sg13_lv_nmos w=12.5u l=0.13u ng=1 rfmode=1
+XM2_23 drain vcas m1d vss sg13_lv_nmos w=12.5u l=0.13u ng=1 rfmode=1
+XM2_24 drain vcas m1d vss sg13_lv_nmos w=12.5u l=0.13u ng=1 rfmode=1
+XM2_25 drain vcas m1d vss sg13_lv_nmos w=12.5u l=0.13u ng=1 rfmode=1
+XM2_26 drain vcas m1d vss sg13_lv_nmos w=12.5u l=0.13u ng=1 rfmode=1
+XM2_27 drain vcas m1d vss sg13_lv_nmos w=12.5u l=0.13u ng=1 rfmode=1
+XM2_28 drain vcas m1d vss sg13_lv_nmos w=12.5u l=0.13u ng=1 rfmode=1
 
 * Load
 XRL pk drain vss rppd w=10u l=1.71u b=0                   ; 51 ohm, leaves M2 0.15 V above Vdsat at ff_hot_low with M1 at 5.5 mA

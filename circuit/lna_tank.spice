@@ -30,6 +30,6 @@ XVAR17 vctl sec vctl vctl sg13_lv_pmos w=16u l=0.28u ng=1 rfmode=1
 XVAR18 vctl sec vctl vctl sg13_lv_pmos w=16u l=0.28u ng=1 rfmode=1
 
 * Hold vctl at AC ground
-XCBYP vctl vss cap_cmim w=90u l=90u       ; 12.2 pF, 8.8 times the varactor's 1.24 pF (ff_cold) at cmim bcs
+XCBYP vss vctl cap_cmim w=90u l=90u       ; 12.2 pF, 8.8 times the varactor's 1.24 pF (ff_cold) at cmim bcs, top plate on vss as the tank's ground return
 
 .ends lna_tank

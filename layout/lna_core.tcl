@@ -11,10 +11,10 @@ array set size {
     XCIN      {w 81.4 l 81.4}
     XM1       {w 25 l 0.13 nf 28}
     XCEX      {w 10.3 l 10.3}
-    XM2       {w 25 l 0.13 nf 14}
+    XM2       {w 12.5 l 0.13 nf 28}
     XRL       {w 10 l 1.71}
     XMB1      {w 25 l 0.13 nf 4}
-    XMB2      {w 25 l 0.13 nf 2}
+    XMB2      {w 12.5 l 0.13 nf 4}
     XMBDUMMY  {w 25 l 0.13 nf 1}
     XRB       {w 1 l 12.575}
 
@@ -51,9 +51,9 @@ array set size {
     XCM3      {w 58 l 58}
 
     XCC       {w 58 l 58}
-    XM3       {w 30 l 0.13 nf 7}
-    XMR3      {w 30 l 0.13 nf 1}
-    XM3DUMMY  {w 30 l 0.13 nf 1}
+    XM3       {w 10 l 0.13 nf 21}
+    XMR3      {w 10 l 0.13 nf 3}
+    XM3DUMMY  {w 10 l 0.13 nf 1}
     XRG3      {w 1 l 19.19}
     XRO       {w 10 l 3.58}
     XCOUT     {w 100 l 100}
@@ -63,6 +63,7 @@ array set size {
 # is split, kept under the deck's 5625 um2 (MIM.g)
 set gap 2.0
 set mim_gap 3.0
+set supply_track 0.6
 set mim_area_max 5600.0
 
 # Geometry helpers
@@ -186,6 +187,8 @@ proc ring {name} {
 # so Metal1 and Metal2 bars join every pad of a row.
 proc mos {name device x y sizes {busw 0.6} {flip 0}} {
     global term
+    set rf [info exists ::rf_device($name)]
+    set dummy [string match *DUMMY* $name]
     set w [dict get $sizes w]
     set l [dict get $sizes l]
     set nf [dict get $sizes nf]
@@ -197,7 +200,7 @@ proc mos {name device x y sizes {busw 0.6} {flip 0}} {
     if {$l >= 0.42} {
         set cover [expr {int(floor(100.0 * ($w - 0.36) / ($w - 0.15)))}]
         lappend params viasrc $cover viadrn $cover
-    } elseif {$w >= 4} {
+    } elseif {$w >= 4 && !$rf} {
         # Keep the drain vias at the end of the finger where the drains leave and the
         # source vias at the other, so that drain and source Metal2 never run side by side.
         set part 35
@@ -236,15 +239,21 @@ proc mos {name device x y sizes {busw 0.6} {flip 0}} {
     set xfirst [expr {$xd + $pitch / 2.0 - 0.145}]
     set xlast [expr {$xd + ($nf - 0.5) * $pitch + 0.145}]
 
-    # Join the gate pads, then both rows on the left
+    # Join the gate pads, then both rows on the left, and on the right too for a gate fed
+    # at both ends
     set xg [expr {$bx1 - 0.2}]
+    set xr [expr {[info exists ::both_ends($name)] ? $bx2 + 0.6 : $xlast}]
     foreach side {1 -1} {
         set yrow [expr {$cy + $side * $yg}]
         rect m1 $xfirst [expr {$yrow - 0.105}] $xlast [expr {$yrow + 0.105}]
-        rect m2 [expr {$xg - 0.4}] [expr {$yrow - 0.145}] $xlast [expr {$yrow + 0.145}]
+        rect m2 [expr {$xg - 0.4}] [expr {$yrow - 0.145}] $xr [expr {$yrow + 0.145}]
     }
     set gate [list [expr {$xg - 0.4}] [expr {$cy - $yg - 0.145}] $xg [expr {$cy + $yg + 0.145}]]
     rect m2 {*}$gate
+    if {[info exists ::both_ends($name)]} {
+        set term($name,GR) [list [expr {$bx2 + 0.2}] [expr {$cy - $yg - 0.145}] $xr [expr {$cy + $yg + 0.145}]]
+        rect m2 {*}$term($name,GR)
+    }
 
     # Drains up and sources down on Metal3
     set even [list [expr {$xd - 0.1}] [expr {$xd + $nf * $pitch + 0.1}]]
@@ -252,22 +261,36 @@ proc mos {name device x y sizes {busw 0.6} {flip 0}} {
     set odd [list [expr {$xd + $pitch - 0.1}] [expr {$xd + $nf * $pitch + 0.1}]]
     if {$nf % 2 == 0} {lset odd 1 [expr {$xd + ($nf - 1) * $pitch + 0.1}]}
     if {$flip} {lassign [list $odd $even] even odd}
-    set top [list [lindex $even 0] $by2 [lindex $even 1] [expr {$by2 + $busw}]]
-    set bottom [list [lindex $odd 0] [expr {$by1 - $busw}] [lindex $odd 1] $by1]
+    # RF devices carry up to 0.4 mA a strip, so their risers are as wide as the finger pitch
+    # allows with 0.24 um between them (M3.e), 0.3 um for 1.5 mA/um of Metal3. A shorted dummy takes every column up to one bus.
+    set hr [expr {$rf ? 0.15 : 0.1}]
+    if {$dummy} {
+        set even [list [expr {$xd - 0.1}] [expr {$xd + $nf * $pitch + 0.1}]]
+    }
+    set top [list [expr {[lindex $even 0] - $hr + 0.1}] $by2 [expr {[lindex $even 1] + $hr - 0.1}] [expr {$by2 + $busw}]]
+    set bottom [list [expr {[lindex $odd 0] - $hr + 0.1}] [expr {$by1 - $busw}] [expr {[lindex $odd 1] + $hr - 0.1}] $by1]
+    set hin $hr
     for {set k 0} {$k <= $nf} {incr k} {
         set xk [expr {$xd + $k * $pitch}]
+
+        # The end strips carry one finger's current and sit next to the gate stacks
+        set hr [expr {$k == 0 || $k == $nf ? 0.1 : $hin}]
         if {($k + $flip) % 2 == 0} {
             lassign $rise v1 v2
             rect via2 [expr {$xk - 0.1}] [expr {$cy + $v1}] [expr {$xk + 0.1}] [expr {$cy + $v2}]
-            rect m3 [expr {$xk - 0.1}] [expr {$cy + $v1 - 0.05}] [expr {$xk + 0.1}] $by2
+            rect m3 [expr {$xk - $hr}] [expr {$cy + $v1 - 0.05}] [expr {$xk + $hr}] $by2
+        } elseif {$dummy} {
+            lassign $fall v1 v2
+            rect via2 [expr {$xk - 0.1}] [expr {$cy + $v1}] [expr {$xk + 0.1}] [expr {$cy + $v2}]
+            rect m3 [expr {$xk - $hr}] [expr {$cy + $v1 - 0.05}] [expr {$xk + $hr}] $by2
         } else {
             lassign $fall v1 v2
             rect via2 [expr {$xk - 0.1}] [expr {$cy + $v1}] [expr {$xk + 0.1}] [expr {$cy + $v2}]
-            rect m3 [expr {$xk - 0.1}] $by1 [expr {$xk + 0.1}] [expr {$cy + $v2 + 0.05}]
+            rect m3 [expr {$xk - $hr}] $by1 [expr {$xk + $hr}] [expr {$cy + $v2 + 0.05}]
         }
     }
     rect m3 {*}$top
-    rect m3 {*}$bottom
+    if {!$dummy} {rect m3 {*}$bottom}
 
     # Widen the outer source and drain strips of a narrow device for the Metal2 area (M2.d)
     if {0.4 * $hm2 < 0.15} {
@@ -277,11 +300,12 @@ proc mos {name device x y sizes {busw 0.6} {flip 0}} {
     }
 
     set term($name,D) [expr {$flip ? $bottom : $top}]
-    set term($name,S) [expr {$flip ? $top : $bottom}]
+    set term($name,S) [expr {$flip || $dummy ? $top : $bottom}]
     set term($name,G) $gate
     set ring [ring $name]
-    set term($name,B) [list [expr {[lindex $ring 2] - 0.1}] [expr {[lindex $ring 1] + 0.3}] \
-        [expr {[lindex $ring 2] + 0.1}] [expr {[lindex $ring 3] - 0.3}]]
+    set clear [expr {[info exists ::both_ends($name)] ? 0.9 : 0.3}]
+    set term($name,B) [list [expr {[lindex $ring 2] - 0.1}] [expr {[lindex $ring 1] + $clear}] \
+        [expr {[lindex $ring 2] + 0.1}] [expr {[lindex $ring 3] - $clear}]]
     return $box
 }
 
@@ -388,8 +412,38 @@ proc bus_riser {net name terminal {rw 0.4}} {
 proc gate_riser {net name} {
     global term
     lassign $term($name,G) x1 y1 x2 y2
+
+    # An RF gate takes a via array along its whole strip and a wider riser, set off to the
+    # left to keep 0.24 um from the first source or drain riser (M3.e)
+    if {[info exists ::rf_device($name)]} {
+        global tracks
+        stack [list $x1 [expr {$y1 + 0.6}] $x2 $y2] 2 3
+        set x [expr {($x1 + $x2) / 2.0 - 0.1}]
+        riser $net $x [expr {$y2 - 0.3}] 0.6
+        set ty [dict get $tracks($net) y]
+        set tw [dict get $tracks($net) w]
+        stack [list [expr {$x - 0.3}] [expr {$ty - $tw / 2.0 + 0.1}] [expr {$x + 0.3}] [expr {$ty + $tw / 2.0 - 0.1}]] 3 4
+        return
+    }
     stack [list $x1 [expr {$y2 - 0.3}] $x2 $y2] 2 3
     riser $net [expr {($x1 + $x2) / 2.0}] [expr {$y2 - 0.3}]
+}
+
+# Run a riser as wide as a device bus or resistor head to the net's track, with a via
+# array over the whole crossing, for the branches that carry the amplifier's current
+proc wide_riser {net name terminal} {
+    global term tracks
+    set r $term($name,$terminal)
+    set ty [dict get $tracks($net) y]
+    set tw [dict get $tracks($net) w]
+    lassign $r x1 y1 x2 y2
+    set y0 [expr {$ty > $y2 ? $y1 : $y2}]
+    set far [expr {$ty > $y0 ? $ty + $tw / 2.0 : $ty - $tw / 2.0}]
+    rect m3 $x1 $y0 $x2 $far
+    stack [list [expr {$x1 + 0.1}] [expr {$ty - $tw / 2.0 + 0.1}] [expr {$x2 - 0.1}] \
+        [expr {$ty + $tw / 2.0 - 0.1}]] 3 4
+    reach $net [expr {$x1 + 0.3}]
+    reach $net [expr {$x2 - 0.3}]
 }
 
 # Tie a guard ring and bring it to the net's track
@@ -413,12 +467,26 @@ proc finish_tracks {} {
 }
 
 # Join two tracks of one net with a Metal3 riser at x
+# Supply tracks are joined by a riser as wide as the narrower track, with via arrays at both
 proc join_tracks {low high x} {
     global tracks
     set y0 [dict get $tracks($low) y]
-    stack [list [expr {$x - 0.2}] [expr {$y0 - 0.15}] [expr {$x + 0.2}] [expr {$y0 + 0.15}]] 3 4
-    reach $low $x
-    riser $high $x [expr {$y0 - 0.2}]
+    set w [expr {min([dict get $tracks($low) w], [dict get $tracks($high) w])}]
+    if {$w < 1.0} {
+        stack [list [expr {$x - 0.2}] [expr {$y0 - 0.15}] [expr {$x + 0.2}] [expr {$y0 + 0.15}]] 3 4
+        reach $low $x
+        riser $high $x [expr {$y0 - 0.2}]
+        return
+    }
+    set y1 [dict get $tracks($high) y]
+    set h [expr {$w / 2.0}]
+    foreach y [list $y0 $y1] track [list $low $high] {
+        set tw [dict get $tracks($track) w]
+        stack [list [expr {$x - $h + 0.1}] [expr {$y - $tw / 2.0 + 0.1}] [expr {$x + $h - 0.1}] [expr {$y + $tw / 2.0 - 0.1}]] 3 4
+        reach $track [expr {$x - $h + 0.3}]
+        reach $track [expr {$x + $h - 0.3}]
+    }
+    rect m3 [expr {$x - $h}] [expr {min($y0, $y1)}] [expr {$x + $h}] [expr {max($y0, $y1)}]
 }
 
 # Block helpers
@@ -487,7 +555,11 @@ proc row {x y items} {
             set flip [expr {[info exists ::flipped($name)]}]
             set box [mos $name $kind [expr {$x + 0.6}] $y $sizes $busw $flip]
         }
-        set x [expr {[lindex $box 2] + ($name in $tight ? 1.0 : $gap)}]
+        if {[info exists ::gap_after($name)]} {
+            set x [expr {[lindex $box 2] + $::gap_after($name)}]
+        } else {
+            set x [expr {[lindex $box 2] + ($name in $tight ? 1.0 : $gap)}]
+        }
     }
     return $x
 }
@@ -663,60 +735,91 @@ proc mim_west {name plate y x {tw 2.0}} {
 
 # Transformer tank
 proc draw_tank {} {
-    global size term gap tracks mim_gap
+    global size term gap tracks mim_gap blockpin
     block lna_tank
     set var $size(XVAR)
     set cells [dict get $var cells]
 
-    # Place the varactor cells in one row
+    # Place the varactor cells in one row, each gate fed at both ends
     set items {}
     set names {}
     for {set k 1} {$k <= $cells} {incr k} {
         set name [format XVAR%02d $k]
+        set ::both_ends($name) 1
+        set ::rf_device($name) 1
+        set ::gap_after($name) 4.0
         lappend items $name sg13_lv_pmos $var
         lappend names $name
     }
     set right [row 0 0 $items]
 
-    # Open the channels
-    set ytop [expr {[top_of $names] + 1.5}]
-    track vctl@top $ytop
-    track sec@top [expr {$ytop + 1.3}] 1.0
-    track vss@top [expr {$ytop + 2.6}]
-    track vctl@bottom [expr {[bottom_of $names] - 1.5}]
+    # Open the vctl plates above and below the row
+    set ytop [expr {[top_of $names] + 0.5}]
+    track vctl@top [expr {$ytop + 2.0}] 4.0
+    set ybottom [expr {[bottom_of $names] - 0.5}]
+    track vctl@bottom [expr {$ybottom - 1.5}] 3.0
 
-    # Gate on sec, source, drain and well on vctl
+    # Sources, drains and wells on vctl
     foreach name $names {
-        riser vctl@top [xmid $term($name,D)] [lindex $term($name,D) 1]
-        riser vctl@bottom [xmid $term($name,S)] [lindex $term($name,S) 3]
-        gate_riser sec@top $name
+        wide_riser vctl@top $name D
+        wide_riser vctl@bottom $name S
         bulk_riser vctl@top $name
+        lassign $term($name,D) dx1 dy1 dx2 dy2
+        rect m3 [expr {$dx2 - 0.1}] $dy1 [expr {[lindex $term($name,B) 2] + 0.2}] \
+            [expr {[dict get $tracks(vctl@top) y] + 2.0}]
     }
+    set xleft [expr {[lindex [bb [lindex $names 0]] 0] - 5.0}]
+    join_tracks vctl@bottom vctl@top $xleft
     join_tracks vctl@bottom vctl@top [expr {$right + 0.5}]
 
-    # Place C_byp above the channel and C1 beside it, so that the primary's pins leave
-    # C1 straight up
-    set ymim [expr {$ytop + 6.0}]
-    set box [mim XCBYP 0 $ymim [dict get $size(XCBYP) w] [dict get $size(XCBYP) l]]
-    set x [expr {[lindex $box 2] + $mim_gap}]
-    mim XC1 $x $ymim [dict get $size(XC1) w] [dict get $size(XC1) l]
+    # Gate stacks at both ends of every cell, dropped onto a sec bar below the row
+    set ysec [expr {$ybottom - 3.0 - 2.5}]
+    set xs {}
+    foreach name $names {
+        lassign [bb $name] bx1 by1 bx2 by2
+        lassign $term($name,G) gx1 gy1 gx2 gy2
+        foreach {x1 x2} [list [expr {$bx1 - 2.6}] [expr {$bx1 - 0.2}] [expr {$bx2 + 0.2}] [expr {$bx2 + 2.6}]] {
+            rect m2 $x1 $gy1 $x2 $gy2
+            stack [list $x1 [expr {$gy1 + 1.0}] $x2 [expr {$gy2 - 1.0}]] 2 5
+            rect m5 [expr {$x1 - 0.06}] [expr {$ysec - 1.5}] [expr {$x2 + 0.06}] [expr {$gy2 - 0.94}]
+            lappend xs $x1 $x2
+        }
+    }
+    set xsec1 [expr {min([tcl::mathfunc::min {*}$xs], $xleft) - 1.0}]
+    set xsec2 [tcl::mathfunc::max {*}$xs]
+    stack [list -2.6 [expr {$ysec - 1.6}] [expr {$xsec2 - 0.4}] [expr {$ysec + 1.6}]] 5 6
 
-    # Connect C_byp to the channel
-    set byp [bb XCBYP]
-    mim_to_track XCBYP top [expr {[lindex $byp 0] + 4.0}] vctl@top
-    mim_to_track XCBYP bottom [expr {[lindex $byp 2] - 3.0}] vss@top
-    reach sec@top -2
-    reach vctl@top -2
-    reach vss@top -2
+    # Place C_byp over the row, its bottom plate dropped onto vctl along its width and its
+    # top plate on vss, and C1 beside it
+    set ymim [expr {[dict get $tracks(vctl@top) y] + 3.0}]
+    set byp [mim XCBYP 0 $ymim [dict get $size(XCBYP) w] [dict get $size(XCBYP) l]]
+    set ty [dict get $tracks(vctl@top) y]
+    set bx1 [expr {[lindex $byp 0] + 2.0}]
+    set bx2 [expr {min([lindex $byp 2] - 2.0, [dict get $tracks(vctl@top) x2])}]
+    rect m5 $bx1 [expr {$ty - 1.9}] $bx2 [expr {[lindex [bb XCBYP_0] 1] + 1.0}]
+    stack [list [expr {$bx1 + 0.1}] [expr {$ty - 1.8}] [expr {$bx2 - 0.1}] [expr {$ty + 1.8}]] 4 5
+    reach vctl@top $bx1
+    set x [expr {[lindex $byp 2] + $mim_gap + 2.0}]
+    mim XC1 $x $ymim [dict get $size(XC1) w] [dict get $size(XC1) l]
     finish_tracks
 
     # Label the ports in the order of the schematic
     set x [xmid [bb XC1]]
     mim_port XC1 bottom [expr {$x - 6.0}] p1 1 1
     mim_port XC1 top [expr {$x + 6.0}] p2 2 1
-    block_port sec sec@top 3
-    block_port vctl vctl@top 4
-    block_port vss vss@top 5
+    set pin [list -3.0 [expr {$ysec - 1.4}] -0.2 [expr {$ysec + 1.4}]]
+    port_label sec m6 $pin 3
+    set blockpin(lna_tank,sec) [list m6 $pin]
+    dict with tracks(vctl@top) {
+        set pin [list [expr {$x2 - 1.0}] [expr {$y - $w / 2.0}] [expr {$x2 + 0.3}] [expr {$y + $w / 2.0}]]
+    }
+    port_label vctl m4 $pin 4
+    set blockpin(lna_tank,vctl) [list m4 $pin]
+    set yv [ymid [bb XCBYP_0]]
+    mim_west XCBYP top $yv -3.0 8.0
+    set pin [list -3.0 [expr {$yv - 4.0}] -0.2 [expr {$yv + 4.0}]]
+    port_label vss m6 $pin 5
+    set blockpin(lna_tank,vss) [list m6 $pin]
 }
 
 # Label a port on a plate tab that hangs below a MIM, or rises above it with north set
@@ -739,10 +842,16 @@ proc mim_port {name plate x net index {north 0}} {
 # The M3 reference XMR3 sits in M3's row, with a dummy on each side, and R_G3 beside it,
 # so that g3 stays inside this block and the bias sends mirror3 and zrep instead.
 proc draw_buffer {} {
-    global size term gap tracks mim_gap
+    global size term gap tracks mim_gap blockpin
     block lna_buffer
 
-    # Place R_G3, the reference between its dummies, M3 and R_O
+    # Place C_c at the left, so that the drain arrives from the stage in a straight line
+    set cc [mim XCC 0 0 [dict get $size(XCC) w] [dict get $size(XCC) l]]
+    set ccx2 [lindex $cc 2]
+
+    # Place R_G3, the reference between its dummies, M3 and R_O right of C_c, leaving
+    # lanes for mirror3 and zrep between them
+    set x0 [expr {$ccx2 + 9.0}]
     set names {XRG3 XM3DUMMY0 XMR3 XM3DUMMY1 XM3 XRO}
     set items [list XRG3 rppd $size(XRG3)]
     foreach name {XM3DUMMY0 XMR3 XM3DUMMY1} {
@@ -750,17 +859,19 @@ proc draw_buffer {} {
         lappend items $name sg13_lv_nmos $size($key)
     }
     lappend items XM3 sg13_lv_nmos $size(XM3) XRO rppd $size(XRO)
-    set right [row 0 0 $items]
-    set ytop [expr {[top_of $names] + 2.0}]
-    track out@top $ytop 2.0
-    track zrep@top $ytop
-    track g3@top [expr {$ytop + 2.0}] 1.0
-    track mirror3@top [expr {$ytop + 3.4}]
-    track vss@top [expr {$ytop + 5.0}] 1.5
-    set ybottom [expr {[bottom_of $names] - 1.5}]
-    track vss@bottom $ybottom 1.5
-    track vdd@bottom [expr {$ybottom - 2.0}] 1.5
-    track mirror3@bottom [expr {$ybottom - 3.6}]
+    set right [row $x0 0 $items]
+
+    # Open the channels, out nearest C_out
+    set ytop [expr {[top_of $names] + 0.5}]
+    track zrep@top [expr {$ytop + 0.8}] 0.6
+    track g3@top [expr {$ytop + 2.3}] 1.5
+    track mirror3@top [expr {$ytop + 3.75}] 0.6
+    track vss@top [expr {$ytop + 5.2}] 1.5
+    track out@top [expr {$ytop + 8.4}] 4.0
+    set ybottom [expr {[bottom_of $names] - 0.5}]
+    track vss@bottom [expr {$ybottom - 2.0}] 4.0
+    track vdd@bottom [expr {$ybottom - 6.6}] 4.0
+    track mirror3@bottom [expr {$ybottom - 9.4}] 0.6
 
     # R_G3 feeds g3 from mirror3
     bus_riser g3@top XRG3 1
@@ -770,162 +881,211 @@ proc draw_buffer {} {
     # Short the dummies to vss
     foreach name {XM3DUMMY0 XM3DUMMY1} {
         bus_riser vss@top $name D
-        bus_riser vss@bottom $name S
         gate_riser vss@top $name
         bulk_riser vss@top $name
     }
 
-    # XMR3 sinks the reference current into zrep
+    # XMR3 sinks the reference current into zrep from M3's own source strap
     bus_riser zrep@top XMR3 D
-    bus_riser vss@bottom XMR3 S
+    wide_riser vss@bottom XMR3 S
     gate_riser mirror3@top XMR3
     bulk_riser vss@top XMR3
 
     # M3 drives out, R_O pulls out to vdd
-    riser out@top [xmid $term(XM3,D)] [lindex $term(XM3,D) 1] 1.0
-    riser vss@bottom [xmid $term(XM3,S)] [lindex $term(XM3,S) 3] 1.0
+    wide_riser out@top XM3 D
+    wide_riser vss@bottom XM3 S
     gate_riser g3@top XM3
     bulk_riser vss@top XM3
-    riser out@top [xmid $term(XRO,1)] [lindex $term(XRO,1) 1] 1.0
-    riser vdd@bottom [xmid $term(XRO,2)] [lindex $term(XRO,2) 3] 1.0
+    wide_riser out@top XRO 1
+    wide_riser vdd@bottom XRO 2
     bulk_riser vss@top XRO
     join_tracks vss@bottom vss@top [expr {$right + 0.5}]
-    set xleft [expr {[lindex [bb XRG3] 0] - 1.0}]
-    join_tracks mirror3@bottom mirror3@top $xleft
+    join_tracks mirror3@bottom mirror3@top [expr {$x0 - 0.5}]
 
-    # Place C_out above the channel and C_c above C_out
-    set xl 6.0
-    set cout [mim XCOUT $xl [expr {$ytop + 9.0}] [dict get $size(XCOUT) w] [dict get $size(XCOUT) l]]
-    set cc [mim XCC $xl [expr {[lindex $cout 3] + $mim_gap}] [dict get $size(XCC) w] [dict get $size(XCC) l]]
-    mim_to_track XCOUT top [expr {[xmid $term(XM3,D)] + 2.5}] out@top
+    # Drop C_c's bottom plate onto the g3 track at its east side
+    set gy [dict get $tracks(g3@top) y]
+    rect m5 [expr {$ccx2 - 1.0}] [expr {$gy - 1.0}] [expr {$ccx2 + 1.56}] [expr {$gy + 1.0}]
+    stack [list [expr {$ccx2 + 0.5}] [expr {$gy - 0.6}] [expr {$ccx2 + 1.5}] [expr {$gy + 0.6}]] 4 5
+    reach g3@top [expr {$ccx2 + 1.0}]
+    reach zrep@top [expr {$ccx2 + 3.0}]
+    reach mirror3@top [expr {$ccx2 + 5.5}]
 
-    # Bring C_c's bottom plate down the west side to the gate track
-    set xv [expr {$xl - 3.0}]
-    set yg [expr {[lindex $cc 1] + 8.0}]
-    mim_west XCC bottom $yg [expr {$xv - 1.0}]
-    set ty [dict get $tracks(g3@top) y]
-    vwire m5 $xv [expr {$ty - 0.6}] [expr {$yg + 1.0}] 2.0
-    rect via4 [expr {$xv - 0.5}] [expr {$ty - 0.38}] [expr {$xv + 0.5}] [expr {$ty + 0.38}]
-    rect m4 [expr {$xv - 0.56}] [expr {$ty - 0.38}] [expr {$xv + 0.56}] [expr {$ty + 0.38}]
-    reach g3@top $xv
-    foreach net {vss@top vdd@bottom mirror3@top zrep@top} {reach $net -2}
+    # Place C_out above the channel and drop its top plate onto out in three places
+    set ty [dict get $tracks(out@top) y]
+    set cout [mim XCOUT $x0 [expr {$ty + 5.0}] [dict get $size(XCOUT) w] [dict get $size(XCOUT) l]]
+    set cy [lindex [bb XCOUT_0] 1]
+    dict with tracks(out@top) {set ox1 $x1; set ox2 $x2}
+    foreach share {0.0 0.5 1.0} {
+        set x [expr {$ox1 + 0.5 + $share * ($ox2 - $ox1 - 5.0)}]
+        stack [list $x [expr {$ty - 1.8}] [expr {$x + 4.0}] [expr {$ty + 1.8}]] 4 6
+        rect m6 [expr {$x - 0.4}] $ty [expr {$x + 4.4}] [expr {$cy + 2.8}]
+    }
+    set yr [ymid [bb XCOUT_0]]
+    set xedge [expr {[lindex $cout 2] + 2.0}]
+    rect m5 [expr {[lindex $cout 2] - 1.0}] [expr {$yr - 2.0}] $xedge [expr {$yr + 2.0}]
+    reach vss@bottom [expr {$ccx2 + 1.5}]
     finish_tracks
 
     # Label the ports in the order of the schematic
     block_net out out@top
     block_net g3 g3@top
-    set yd [expr {[lindex $cc 3] - 10.0}]
-    mim_west XCC top $yd -2.0
-    port_label drain m6 [list -2.0 [expr {$yd - 1.0}] 0.0 [expr {$yd + 1.0}]] 1
-    set ::blockpin(lna_buffer,drain) [list m6 [list -2.0 [expr {$yd - 1.0}] 0.0 [expr {$yd + 1.0}]]]
+    set yd [expr {[lindex $cc 1] + 6.0}]
+    mim_west XCC top $yd -4.4 4.4
+    stack [list -4.0 [expr {$yd - 1.8}] -1.0 [expr {$yd + 1.8}]] 4 6
+    set pin [list -4.06 [expr {$yd - 1.86}] -0.94 [expr {$yd + 1.86}]]
+    port_label drain m4 $pin 1
+    set blockpin(lna_buffer,drain) [list m4 $pin]
     block_port mirror3 mirror3@top 2
     block_port zrep zrep@top 3
-    mim_port XCOUT bottom [expr {[lindex $cout 2] - 4.0}] rf_out 4
-    block_port vdd vdd@bottom 5
-    block_port vss vss@top 6
+    set pin [list [expr {$xedge - 2.0}] [expr {$yr - 2.0}] $xedge [expr {$yr + 2.0}]]
+    port_label rf_out m5 $pin 4
+    set blockpin(lna_buffer,rf_out) [list m5 $pin]
+    lassign $term(XRO,2) hx1 hy1 hx2 hy2
+    dict with tracks(vdd@bottom) {
+        set pin [list $hx1 [expr {$y - $w / 2.0}] $hx2 [expr {$y + $w / 2.0}]]
+    }
+    port_label vdd m4 $pin 5
+    set blockpin(lna_buffer,vdd) [list m4 $pin]
+    dict with tracks(vss@bottom) {
+        set pin [list [expr {$x1 - 0.3}] [expr {$y - $w / 2.0}] [expr {$x1 + 5.5}] [expr {$y + $w / 2.0}]]
+    }
+    port_label vss m4 $pin 6
+    set blockpin(lna_buffer,vss) [list m4 $pin]
 }
 
 # Input stage
-array set bus_width {XM1 1.5 XM2 1.5 XM3 1.5}
-set tight {XMB2 XMBDUMMY0 XMB1 XMBDUMMY1 XM1 XMBDUMMY2 XM3DUMMY0 XMR3 XM3DUMMY1}
+# M1 sits at the core's bottom-left corner. Its gate is fed at both ends of the finger row
+# from C_in above it, and its source strap drops straight to the src pin on the bottom
+# edge. The M1 reference shares the row, the finger and the source strap (a Kelvin tie)
+# between dummies.
+array set bus_width {XM1 1.5 XM2 1.5 XM3 1.5 XMB1 1.0 XMB2 1.0 XMR3 1.0}
+array set rf_device {XM1 1 XM2 1 XM3 1 XMB1 1 XMB2 1 XMR3 1}
+array set both_ends {XM1 1}
+array set gap_after {XM1 4.0}
+set tight {XMBDUMMY0 XMB1 XMBDUMMY1 XM3DUMMY0 XMR3 XM3DUMMY1}
 array set flipped {XM2 1 XMB2 1}
 
 proc draw_stage {} {
-    global size term gap tracks mim_gap
+    global size term gap tracks mim_gap blockpin
     block lna_stage
 
-    # Place C_ex and R_b at the left, then the M1 reference between dummies, M1, a
-    # dummy, the cascode and R_L
-    # XMB1 shares M1's finger and orientation so that the 1:7 ratio holds over the
-    # corners; XMB2 is flipped like M2.
-    set cex [mim XCEX 0 0 [dict get $size(XCEX) w] [dict get $size(XCEX) l]]
-    set items [list XRB rppd $size(XRB) XMB2 sg13_lv_nmos $size(XMB2)]
-    foreach name {XMBDUMMY0 XMB1 XMBDUMMY1 XM1 XMBDUMMY2 XM2} {
+    # Place M1, the reference between dummies, its cascode, R_b, M2 and R_L
+    set names {XM1 XMBDUMMY0 XMB1 XMBDUMMY1 XMB2 XRB XM2 XRL}
+    set items {}
+    foreach name $names {
         set key [expr {[string match XMBDUMMY* $name] ? "XMBDUMMY" : $name}]
-        lappend items $name sg13_lv_nmos $size($key)
+        lappend items $name [expr {[string match XR* $name] ? "rppd" : "sg13_lv_nmos"}] $size($key)
     }
-    lappend items XRL rppd $size(XRL)
-    set right [row [expr {[lindex $cex 2] + 1.0}] 0 $items]
-    set names {XRB XMB2 XMBDUMMY0 XMB1 XMBDUMMY1 XM1 XMBDUMMY2 XM2 XRL}
-    set ytop [expr {max([top_of $names], [lindex $cex 3]) + 2.0}]
-    track m1d@top $ytop 2.0
-    track x1@top $ytop
-    track g1@top [expr {$ytop + 1.9}] 0.8
-    track ref1@top [expr {$ytop + 3.0}]
-    track vcas@top [expr {$ytop + 4.3}] 1.0
-    track pk@top [expr {$ytop + 5.8}] 1.0
-    track vss@top [expr {$ytop + 7.1}]
-    set ybottom [expr {[bottom_of $names] - 2.0}]
-    track src@bottom $ybottom 2.0
-    track drain@bottom [expr {$ybottom - 2.5}] 2.0
-    track ref1@bottom [expr {$ybottom - 4.0}]
-    track vss@bottom [expr {$ybottom - 5.2}]
+    set right [row 5.0 0 $items]
 
-    # Wire R_b, the reference and its cascode
+    # Open the channels
+    set ytop [expr {[top_of $names] + 0.5}]
+    track m1d@top [expr {$ytop + 2.0}] 4.0
+    track pk@top [expr {$ytop + 2.0}] 4.0
+    track x1@top [expr {$ytop + 4.8}] 0.6
+    track g1@top [expr {$ytop + 5.9}] 0.6
+    track ref1@top [expr {$ytop + 7.0}] 0.6
+    track vcas@top [expr {$ytop + 8.2}] 1.0
+    track vss@top [expr {$ytop + 9.7}] 1.5
+    set ybottom [expr {[bottom_of $names] - 0.5}]
+    track drain@bottom [expr {$ybottom - 2.0}] 4.0
+    track ref1@bottom [expr {$ybottom - 1.0}] 0.6
+
+    # Feed M1's gate at both ends of the row, from Metal2 up to TopMetal1
+    lassign [bb XM1] bx1 by1 bx2 by2
+    lassign $term(XM1,G) gx1 gy1 gx2 gy2
+    set left [list [expr {$bx1 - 2.6}] [expr {$gy1 + 1.0}] [expr {$bx1 - 0.2}] [expr {$gy2 - 1.0}]]
+    set right_stack [list [expr {$bx2 + 0.2}] [expr {$gy1 + 1.0}] [expr {$bx2 + 2.6}] [expr {$gy2 - 1.0}]]
+    foreach r [list $left $right_stack] {
+        rect m2 [lindex $r 0] $gy1 [lindex $r 2] $gy2
+        stack $r 2 6
+    }
+
+    # Share one source plate between M1 and its reference, and drop it on Metal5
+    set s1 $term(XM1,S)
+    set s2 $term(XMB1,S)
+    set plate [list [lindex $s1 0] [expr {$ybottom - 6.0}] [lindex $s2 2] [lindex $s1 3]]
+    rect m3 {*}$plate
+    set inner [list [expr {[lindex $plate 0] + 0.2}] [expr {[lindex $plate 1] + 0.2}] \
+        [expr {[lindex $plate 2] - 0.2}] [expr {[lindex $s1 1] - 0.2}]]
+    stack $inner 3 5
+
+    # Hang C_ex on the source strap below the plate, its top plate on the gate plane
+    set cex [mim XCEX [expr {$bx1 - 2.6}] 0 [dict get $size(XCEX) w] [dict get $size(XCEX) l]]
+    set dy [expr {[lindex $plate 1] - 1.5 - [lindex $cex 3]}]
+
+    # Move it under the plate, now that its height is known
+    select cell XCEX
+    move to [snap [lindex $cex 0]] [snap [expr {[lindex $cex 1] + $dy}]]
+    select clear
+    set cex [list [lindex $cex 0] [expr {[lindex $cex 1] + $dy}] [lindex $cex 2] [expr {[lindex $cex 3] + $dy}]]
+    set ybase [expr {[lindex $cex 1] - 1.0}]
+    rect m5 [lindex $inner 0] $ybase [lindex $inner 2] [lindex $inner 3]
+    rect m5 [expr {[lindex $cex 0] + 0.5}] [expr {[lindex $cex 1] + 0.5}] [lindex $inner 0] [expr {[lindex $cex 3] - 0.5}]
+
+    # Wire the row to its channels
+    wide_riser m1d@top XM1 D
+    wide_riser m1d@top XM2 S
+    wide_riser pk@top XRL 1
+    wide_riser drain@bottom XM2 D
+    wide_riser drain@bottom XRL 2
+    bus_riser x1@top XMB1 D
+    bus_riser x1@top XMB2 S
+    gate_riser ref1@top XMB1
+    gate_riser vcas@top XMB2
+    gate_riser vcas@top XM2
+    bus_riser ref1@bottom XMB2 D
     bus_riser g1@top XRB 1
     bus_riser ref1@bottom XRB 2
-    bulk_riser vss@top XRB
-    bus_riser x1@top XMB2 S
-    bus_riser ref1@bottom XMB2 D
-    gate_riser vcas@top XMB2
-    bulk_riser vss@top XMB2
-    bus_riser x1@top XMB1 D
-    bus_riser vss@bottom XMB1 S
-    gate_riser ref1@top XMB1
-    bulk_riser vss@top XMB1
-
-    # Short the dummies to vss
-    foreach name {XMBDUMMY0 XMBDUMMY1 XMBDUMMY2} {
+    riser g1@top [xmid $right_stack] [lindex $right_stack 3]
+    foreach name {XMBDUMMY0 XMBDUMMY1} {
         bus_riser vss@top $name D
-        bus_riser vss@bottom $name S
         gate_riser vss@top $name
-        bulk_riser vss@top $name
     }
+    foreach name $names {bulk_riser vss@top $name}
+    join_tracks ref1@bottom ref1@top [expr {[lindex [bb XRB] 2] + 1.0}]
 
-    # Wire M1, M2 and R_L
-    bus_riser m1d@top XM1 D 1.0
-    bus_riser src@bottom XM1 S 1.0
-    gate_riser g1@top XM1
-    bulk_riser vss@top XM1
-    bus_riser m1d@top XM2 S 1.0
-    bus_riser drain@bottom XM2 D 1.0
-    gate_riser vcas@top XM2
-    bulk_riser vss@top XM2
-    bus_riser pk@top XRL 1 1.0
-    bus_riser drain@bottom XRL 2 1.0
-    bulk_riser vss@top XRL
-    set xleft [expr {[lindex $cex 0] - 2.0}]
-    join_tracks ref1@bottom ref1@top $xleft
-    join_tracks vss@bottom vss@top [expr {$right + 0.5}]
+    # Take pk from R_L's head down to the bottom edge on a Metal5 strap beside R_L
+    set px [expr {[lindex [bb XRL] 2] + 3.5}]
+    set pty [dict get $tracks(pk@top) y]
+    reach pk@top [expr {$px + 2.0}]
+    stack [list [expr {$px - 2.0}] [expr {$pty - 1.8}] [expr {$px + 2.0}] [expr {$pty + 1.8}]] 4 5
+    rect m5 [expr {$px - 2.06}] $ybase [expr {$px + 2.06}] [expr {$pty + 1.86}]
+    set xright [expr {$px + 6.0}]
+    reach drain@bottom [expr {$xright - 0.3}]
+    foreach net {x1@top g1@top ref1@top vcas@top vss@top} {reach $net 0.0}
 
-    # Hang C_ex's plates on g1 above and src below
-    mim_to_track XCEX top [expr {[lindex $cex 0] + 3.0}] g1@top 1
-    mim_to_track XCEX bottom [expr {[lindex $cex 2] - 3.0}] src@bottom
-
-    # Place C_in above the channel, its top plate dropped onto g1 beside M1's gate
-    set ymim [expr {$ytop + 10.0}]
+    # Place C_in above the channel and run the gate plane from it down to C_ex
+    set ymim [expr {[dict get $tracks(vss@top) y] + 4.0}]
     set cin [mim XCIN 0 $ymim [dict get $size(XCIN) w] [dict get $size(XCIN) l]]
-    mim_to_track XCIN top [expr {[lindex $term(XM1,G) 2] + 2.0}] g1@top
-    foreach net {ref1@top vcas@top pk@top vss@top src@bottom drain@bottom} {reach $net [expr {$xleft - 1.0}]}
+    set cinbottom [lindex [bb XCIN_0] 1]
+    rect m6 [expr {$bx1 - 3.0}] [expr {[lindex $cex 1] + 1.0}] [expr {$bx2 + 3.0}] [expr {$cinbottom + 2.0}]
     finish_tracks
 
-    # Take the gate pin from C_in's bottom plate up to TopMetal1
-    set x [expr {[lindex $cin 0] + 4.0}]
-    set y [expr {$ymim - 3.0}]
-    mim_tab XCIN bottom $x 2.0 $y
-    via56 $x [expr {$y + 1.0}]
-    set pin [list [expr {$x - 1.0}] $y [expr {$x + 1.0}] [expr {$y + 2.0}]]
+    # Take the gate pin from C_in's bottom plate out on the west side, up to TopMetal1
+    set yg [expr {[ymid [bb XCIN_0]]}]
+    mim_west XCIN bottom $yg -5.0 2.4
+    stack [list -4.6 [expr {$yg - 1.0}] -2.6 [expr {$yg + 1.0}]] 5 6
+    set pin [list -5.0 [expr {$yg - 1.4}] -2.2 [expr {$yg + 1.4}]]
     port_label gate m6 $pin 1
-    set ::blockpin(lna_stage,gate) [list m6 $pin]
+    set blockpin(lna_stage,gate) [list m6 $pin]
 
     # Label the ports in the order of the schematic
     block_net m1d m1d@top
-    block_net g1 g1@top
+    set ::blockpin(lna_stage,g1) [list m6 [list [expr {$bx1 - 2.0}] [expr {$gy2 - 3.0}] [expr {$bx1 + 2.0}] [expr {$gy2 - 2.0}]]]
     block_port ref1 ref1@top 2
-    block_port src src@bottom 3
-    block_port drain drain@bottom 4
+    set pin [list [lindex $inner 0] $ybase [lindex $inner 2] [expr {$ybase + 2.0}]]
+    port_label src m5 $pin 3
+    set blockpin(lna_stage,src) [list m5 $pin]
+    dict with tracks(drain@bottom) {
+        set pin [list [expr {$x2 - 1.0}] [expr {$y - $w / 2.0}] [expr {$x2 + 0.3}] [expr {$y + $w / 2.0}]]
+    }
+    port_label drain m4 $pin 4
+    set blockpin(lna_stage,drain) [list m4 $pin]
     block_port vcas vcas@top 5
-    block_port pk pk@top 6
+    set pin [list [expr {$px - 2.06}] $ybase [expr {$px + 2.06}] [expr {$ybase + 2.0}]]
+    port_label pk m5 $pin 6
+    set blockpin(lna_stage,pk) [list m5 $pin]
     block_port vss vss@top 7
 }
 
@@ -941,7 +1101,9 @@ proc wire_row {table right {upper top} {lower bottom} {join 1}} {
             set up [expr {[info exists ::flipped($name)] ? "S" : "D"}]
             set down [expr {$up eq "D" ? "S" : "D"}]
             bus_riser [expr {$up eq "D" ? $drain : $source}]@$upper $name $up
-            bus_riser [expr {$down eq "D" ? $drain : $source}]@$lower $name $down
+            if {![string match *DUMMY* $name]} {
+                bus_riser [expr {$down eq "D" ? $drain : $source}]@$lower $name $down
+            }
             gate_riser $gate@$upper $name
             bulk_riser $bulk@$upper $name
         } else {
@@ -964,11 +1126,20 @@ proc wire_row {table right {upper top} {lower bottom} {join 1}} {
 }
 
 # Open a channel of tracks a pitch apart, upwards from y or downwards when the pitch is negative
+# Supply tracks are wider, so their neighbours step out to keep 0.4 um between tracks.
 proc channel {side y pitch nets {w 0.6}} {
+    set sign [expr {$pitch < 0 ? -1.0 : 1.0}]
+    set last {}
     foreach net $nets {
-        track $net@$side $y $w
-        set y [expr {$y + $pitch}]
+        set width [expr {$net in {vdd vss} ? $::supply_track : $w}]
+        if {$last ne {}} {
+            set step [expr {max(abs($pitch), ($last + $width) / 2.0 + 0.4)}]
+            set y [expr {$y + $sign * $step}]
+        }
+        track $net@$side $y $width
+        set last $width
     }
+    return $y
 }
 
 # Bias generator
@@ -978,6 +1149,7 @@ proc channel {side y pitch nets {w 0.6}} {
 proc draw_bias {} {
     global size term gap tracks mim_gap mim_area_max
     block lna_bias
+    set ::supply_track 3.0
 
     # Lay out the rows, bottom first, each device with its nets
     set rppd_units [list XRDUMMY0 {vss vss vss} XRW {vdd wnode vss}]
@@ -1032,8 +1204,7 @@ proc draw_bias {} {
         if {$k == 0} {
             channel ch0 [expr {$ybottom(0) - 1.5}] -1.0 [lindex $channels 0]
         }
-        channel ch[expr {$k + 1}] [expr {$ytop + 1.5}] 1.0 [lindex $channels [expr {$k + 1}]]
-        set ytop [expr {$ytop + 1.5 + ([llength [lindex $channels [expr {$k + 1}]]] - 1) * 1.0}]
+        set ytop [channel ch[expr {$k + 1}] [expr {$ytop + 1.5}] 1.0 [lindex $channels [expr {$k + 1}]]]
         wire_row $table $row_right ch[expr {$k + 1}] ch$k 0
         incr k
     }
@@ -1049,9 +1220,11 @@ proc draw_bias {} {
             }
         }
         if {$net in {ref1 vcas mirror3 vss} && 0 ni $used} {set used [linsert $used 0 0]}
+        set w [expr {$net in {vdd vss} ? $::supply_track : 0.4}]
         for {set i 1} {$i < [llength $used]} {incr i} {
-            join_tracks $net@ch[lindex $used [expr {$i - 1}]] $net@ch[lindex $used $i] $x
-            set x [expr {$x + 1.0}]
+            set xc [expr {$x + $w / 2.0 - 0.2}]
+            join_tracks $net@ch[lindex $used [expr {$i - 1}]] $net@ch[lindex $used $i] $xc
+            set x [expr {$xc + $w / 2.0 + 0.8}]
         }
     }
 
@@ -1083,6 +1256,7 @@ proc draw_bias {} {
     block_port zrep zrep@ch2 5
     block_port vdd vdd@ch1 6
     block_port vss vss@ch0 7
+    set ::supply_track 0.6
 }
 
 # Core assembly
@@ -1124,46 +1298,64 @@ proc vwire {layer x y1 y2 w} {
     rect $layer [expr {$x - $w / 2.0}] $y1 [expr {$x + $w / 2.0}] $y2
 }
 
-# Drop a Metal4 wire of width w onto a Metal5 wire at x y
-proc via45 {x y w} {
+# Drop a Metal4 wire of width w onto a Metal5 wire at x y, over a length along the wire
+proc via45 {x y w {length 0.5}} {
     set h [expr {max(0.1, $w / 2.0 - 0.06)}]
-    stack [list [expr {$x - 0.25}] [expr {$y - $h}] [expr {$x + 0.25}] [expr {$y + $h}]] 4 5
+    set l [expr {$length / 2.0}]
+    stack [list [expr {$x - $l}] [expr {$y - $h}] [expr {$x + $l}] [expr {$y + $h}]] 4 5
 }
 
-proc via56 {x y} {
-    stack [list [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}]] 5 6
+proc via56 {x y {size 1.0}} {
+    set h [expr {$size / 2.0}]
+    stack [list [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]] 5 6
 }
 
-# Run a Metal4 stub from a block port to a Metal5 spine at x, with a via there
-proc stub {cell net x} {
+# Run a Metal4 stub from a block port to a Metal5 lane at x, with a via there
+proc stub {cell net x {length 0.5}} {
     lassign [port_of $cell $net] layer r
     set y [ymid $r]
     set w [height $r]
-    hwire m4 $y $x [expr {[lindex $r 0] + 0.5}] $w
-    via45 $x $y $w
+    if {$x < [lindex $r 0]} {
+        hwire m4 $y [expr {$x - $length / 2.0 - 0.06}] [expr {[lindex $r 0] + 0.5}] $w
+    } else {
+        hwire m4 $y [expr {[lindex $r 2] - 0.5}] [expr {$x + $length / 2.0 + 0.06}] $w
+    }
+    via45 $x $y $w $length
     return $y
 }
 
-# Run a supply from the bias block's pin up a Metal5 spine at x_spine to y_top, and along a
-# strap at y_strap to a second spine at x_strap that feeds the buffer and the control.
-# Returns the pin box on the core's left edge.
-proc supply_spine {net left x_spine y_top y_strap x_strap} {
-    lassign [port_of lna_bias $net] layer r
-    set y_bias [ymid $r]
-    hwire m4 $y_bias $left [expr {[lindex $r 0] + 0.5}] [height $r]
-    via45 $x_spine $y_bias [height $r]
-    vwire m5 $x_spine [expr {$y_bias - 1.5}] $y_top 3.0
-    hwire m4 $y_strap [expr {$x_spine - 1.5}] [expr {$x_strap + 1.5}] 3.0
-    via45 $x_spine $y_strap 3.0
-    via45 $x_strap $y_strap 3.0
-    stub lna_buffer $net $x_strap
-    set y_control [stub lna_control $net $x_strap]
-    vwire m5 $x_strap [expr {$y_strap - 1.5}] [expr {$y_control + 1.0}] 3.0
-    return [list $left [lindex $r 1] [expr {$left + 2.0}] [lindex $r 3]]
+# The local bounding box of a block cell
+proc block_box {cell} {
+    load $cell
+    select top cell
+    set cb [box values]
+    select clear
+    return $cb
+}
+
+# Write a path of the current-density table: its net, DC current, resistance budget and the
+# points that the check follows through the GDS
+proc path {name net current budget points} {
+    global paths
+    lappend paths [list $name $net $current $budget $points]
+}
+
+proc write_paths {file} {
+    global paths
+    set out [open $file w]
+    puts $out "# RF and supply paths of lna_core, written by layout/lna_core.tcl"
+    foreach entry $paths {
+        lassign $entry name net current budget points
+        puts $out "path $name $net $current $budget"
+        foreach {layer x y} $points {
+            puts $out [format "point %s %.3f %.3f" $layer $x $y]
+        }
+    }
+    close $out
 }
 
 proc draw_core {} {
-    global blockat lane
+    global blockat lane term
     draw_tank
     draw_control
     draw_stage
@@ -1172,119 +1364,166 @@ proc draw_core {} {
     load lna_core
     box values 0 0 0 0
 
-    # Place the blocks: bias at the bottom, the amplifier path above it, the tank on top
-    # and its control above the buffer
-    set bias [place_block lna_bias 0 0]
-    set stage [place_block lna_stage 0 [expr {[lindex $bias 3] + [dict get $lane bias]}]]
-    set tank [place_block lna_tank 0 [expr {[lindex $stage 3] + [dict get $lane tank]}]]
-    set x0 [expr {max([lindex $stage 2], [lindex $tank 2])}]
-    set buffer [place_block lna_buffer [expr {$x0 + [dict get $lane middle]}] [lindex $stage 1]]
-    set ycontrol [expr {max([lindex $tank 1], [lindex $buffer 3] + [dict get $lane tank])}]
-    set control [place_block lna_control [expr {$x0 + [dict get $lane middle]}] $ycontrol]
-    set left -20.0
-    set right [expr {max([lindex $buffer 2], [lindex $control 2], [lindex $bias 2]) + 2.0}]
-    set top [expr {[lindex $tank 3] + 2.0}]
-
-    # Lanes between the blocks
-    set x_mirror3 [expr {$x0 + 1.0}]
-    set x_zrep [expr {$x0 + 2.5}]
-    set x_drain [expr {$x0 + 4.5}]
-    set x_vss [expr {$x0 + 7.5}]
-    set x_vdd [expr {$x0 + 11.0}]
-    set x_vctl [expr {$x0 + 13.5}]
-    set y_mirror3 [expr {[lindex $bias 3] + 2.0}]
-    set y_zrep [expr {[lindex $bias 3] + 3.5}]
-    set y_vss [expr {[lindex $bias 3] + 6.5}]
-    set y_vdd [expr {[lindex $bias 3] + 10.5}]
-
-    # Bias outputs to the stage and the buffer
-    set y1 [stub lna_bias ref1 -3.0]
-    set y2 [stub lna_stage ref1 -3.0]
-    vwire m5 -3.0 [expr {$y1 - 0.5}] [expr {$y2 + 0.5}] 1.0
-    set y1 [stub lna_bias vcas -5.0]
-    set y2 [stub lna_stage vcas -5.0]
-    vwire m5 -5.0 [expr {$y1 - 0.5}] [expr {$y2 + 0.5}] 1.0
-    net_label vcas m5 [list -5.5 [expr {$y2 - 5.0}] -4.5 [expr {$y2 - 4.0}]]
-    foreach {net xb yl xm} [list mirror3 -7.0 $y_mirror3 $x_mirror3 zrep -1.0 $y_zrep $x_zrep] {
-        set y1 [stub lna_bias $net $xb]
-        vwire m5 $xb [expr {$y1 - 0.5}] [expr {$yl + 0.5}] 1.0
-        hwire m4 $yl [expr {$xb - 0.5}] [expr {$xm + 0.5}] 1.0
-        via45 $xb $yl 1.0
-        via45 $xm $yl 1.0
-        set y2 [stub lna_buffer $net $xm]
-        vwire m5 $xm [expr {$yl - 0.5}] [expr {$y2 + 0.5}] 1.0
-    }
-
-    # Supplies: spines on the left, straps between the blocks
-    stub lna_stage vss -11.0
-    set y_tank [stub lna_tank vss -11.0]
-    set vss_pin [supply_spine vss $left -11.0 [expr {$y_tank + 1.0}] $y_vss $x_vss]
-    set vdd_pin [supply_spine vdd $left -15.5 [expr {$y_vdd + 1.5}] $y_vdd $x_vdd]
-
-    # Cascode drain to C_c
+    # Place the amplifier along the bottom edge, the stage at the left and the buffer in
+    # line with its drain, the tank over the stage, the control over the buffer and the
+    # bias across the top
+    set stage [place_block lna_stage 0 0]
     lassign [port_of lna_stage drain] layer r
     set yd [ymid $r]
-    hwire m4 $yd [expr {[lindex $r 2] - 1.0}] [expr {$x_drain + 0.75}] [height $r]
-    via45 $x_drain $yd 1.5
-    lassign [port_of lna_buffer drain] layer r
-    set yc [ymid $r]
-    vwire m5 $x_drain [expr {$yd - 0.75}] [expr {$yc + 1.0}] 1.5
-    via56 $x_drain $yc
-    hwire m6 $yc [expr {$x_drain - 0.9}] [lindex $r 2] 2.0
-    net_label drain m5 [list [expr {$x_drain - 0.5}] [expr {$yd + 5.0}] [expr {$x_drain + 0.5}] [expr {$yd + 6.0}]]
+    set cb [block_box lna_buffer]
+    load lna_core
+    lassign $::blockpin(lna_buffer,drain) layer rb
+    set yb [expr {$yd - ([ymid $rb] - [lindex $cb 1])}]
+    if {$yb < 0} {error "the buffer would start below the core's bottom edge ($yb)"}
+    set buffer [place_block lna_buffer [expr {[lindex $stage 2] + [dict get $lane middle]}] $yb]
+    set y_corridor [expr {max([lindex $stage 3], [lindex $buffer 3]) + 2.0}]
+    set tank [place_block lna_tank 0 [expr {$y_corridor + [dict get $lane corridor]}]]
+    set x_mid [expr {[lindex $tank 2] + 2.0}]
+    set control [place_block lna_control [expr {$x_mid + [dict get $lane control]}] [lindex $tank 1]]
+    set y_tank_top [expr {max([lindex $tank 3], [lindex $control 3])}]
+    set bias [place_block lna_bias 0 [expr {$y_tank_top + [dict get $lane bias]}]]
+    set left -24.0
+    set x_vdd [expr {[lindex $buffer 2] + 3.0}]
+    set right [expr {max($x_vdd + 3.0, [lindex $bias 2] + 1.0)}]
+    set top [expr {[lindex $bias 3] + 5.0}]
 
-    # Varactor control to the tank
-    lassign [port_of lna_control vctl] layer r
-    set y1 [ymid $r]
-    hwire m4 $y1 $x_vctl [expr {[lindex $r 0] + 0.5}] [height $r]
-    via45 $x_vctl $y1 [height $r]
+    # Drain from the stage to C_c, Metal3 under Metal4 across the gap
+    lassign [port_of lna_stage drain] layer r1
+    lassign [port_of lna_buffer drain] layer r2
+    set x1 [expr {[lindex $r1 0]}]
+    set x2 [expr {[lindex $r2 2]}]
+    rect m4 $x1 [lindex $r1 1] $x2 [lindex $r1 3]
+    rect m3 $x1 [lindex $r1 1] $x2 [lindex $r1 3]
+    stack [list [expr {$x1 + 0.1}] [expr {[lindex $r1 1] + 0.1}] [expr {$x2 - 0.1}] [expr {[lindex $r1 3] - 0.1}]] 3 4
+    net_label drain m4 [list [expr {$x1 + 2.0}] [lindex $r1 1] [expr {$x1 + 3.0}] [lindex $r1 3]]
+
+    # Bias lanes on the left: ref1 and vcas down to the stage
+    foreach {net x} {ref1 -3.0 vcas -5.0} {
+        set y1 [stub lna_bias $net $x]
+        set y2 [stub lna_stage $net $x]
+        vwire m5 $x [expr {$y2 - 0.5}] [expr {$y1 + 0.5}] 1.0
+    }
+    lassign [port_of lna_stage vcas] layer r
+    net_label vcas m5 [list -5.5 [expr {[ymid $r] + 2.0}] -4.5 [expr {[ymid $r] + 3.0}]]
+
+    # mirror3 and zrep down the left lane, along the corridor and down beside C_c
+    set yc [expr {$y_corridor + 1.0}]
+    foreach {net x y} [list mirror3 -7.0 [expr {$yc + 2.6}] zrep -9.0 [expr {$yc + 1.0}]] {
+        set y1 [stub lna_bias $net $x]
+        vwire m5 $x [expr {$y - 0.5}] [expr {$y1 + 0.5}] 1.0
+        lassign [port_of lna_buffer $net] layer r
+        set xb [expr {[lindex $r 0] + 0.2}]
+        hwire m4 $y [expr {$x - 0.5}] [expr {$xb + 0.5}] 1.0
+        via45 $x $y 1.0
+        via45 $xb $y 1.0
+        set y2 [stub lna_buffer $net $xb]
+        vwire m5 $xb [expr {$y2 - 0.5}] [expr {$y + 0.5}] 1.0
+    }
+
+    # Ground: the tank's own return is C_byp's top plate, whose pin is the vss pin. The
+    # buffer, the stage and the bias each reach that plate on their own path, along a
+    # TopMetal1 rail in the corridor and up a strap under C_byp.
+    lassign [port_of lna_buffer vss] layer r
+    set rail [list -17.0 $yc [lindex $r 2] [expr {$yc + 4.0}]]
+    rect m6 {*}$rail
+    set byp [bb XCBYP_0]
+    lassign $blockat(lna_tank) dx dy
+    set sx2 [expr {[lindex $byp 2] + $dx - 3.0}]
+    set sx1 [expr {$sx2 - 8.0}]
+    rect m6 $sx1 $yc $sx2 [expr {[lindex $byp 1] + $dy + 3.0}]
+    foreach {cell net x} {lna_stage vss -15.0 lna_bias vss -12.0} {
+        set y1 [stub $cell $net $x 2.0]
+        vwire m5 $x [expr {min($y1, $yc + 2.0) - 1.0}] [expr {max($y1, $yc + 2.0) + 1.0}] 2.0
+        via56 $x [expr {$yc + 2.0}] 1.8
+    }
+    lassign [port_of lna_buffer vss] layer r
+    set yv [ymid $r]
+    stack [list [expr {[lindex $r 0] + 0.4}] [expr {$yv - 1.8}] [expr {[lindex $r 2] - 0.4}] [expr {$yv + 1.8}]] 4 6
+    rect m6 [lindex $r 0] [expr {$yv - 2.2}] [lindex $r 2] [expr {$yc + 4.0}]
+
+    # Supply: the vdd pin on the right edge at R_O, a TopMetal1 spine up the right edge and
+    # a rail along the top edge down into the bias
+    lassign [port_of lna_buffer vdd] layer r
+    set yvdd [ymid $r]
+    stack [list [expr {[lindex $r 0] + 0.2}] [expr {$yvdd - 1.8}] [expr {[lindex $r 2] - 0.2}] [expr {$yvdd + 1.8}]] 4 6
+    set vdd_pin [list [lindex $r 0] [expr {$yvdd - 2.2}] [lindex $r 2] [expr {$yvdd + 2.2}]]
+    hwire m6 $yvdd [lindex $r 0] [expr {$x_vdd + 2.0}] 4.4
+    rect m6 [expr {$x_vdd - 2.0}] [expr {$yvdd - 2.2}] [expr {$x_vdd + 2.0}] $top
+    rect m6 -21.0 [expr {$top - 4.0}] [expr {$x_vdd + 2.0}] $top
+    set y1 [stub lna_bias vdd -19.0 3.0]
+    vwire m5 -19.0 [expr {$y1 - 1.5}] [expr {$top - 2.0}] 3.6
+    via56 -19.0 [expr {$top - 2.0}] 3.0
+
+    # Control: vctl across the middle lane to the tank, band, vdd and vss over it
+    set x_vctl [expr {$x_mid + 1.0}]
+    set y1 [stub lna_control vctl $x_vctl]
     lassign [port_of lna_tank vctl] layer r
     set y2 [ymid $r]
     hwire m4 $y2 [expr {[lindex $r 2] - 0.5}] [expr {$x_vctl + 0.5}] [height $r]
     via45 $x_vctl $y2 [height $r]
     vwire m5 $x_vctl [expr {min($y1, $y2) - 0.5}] [expr {max($y1, $y2) + 0.5}] 1.0
-    net_label vctl m5 [list [expr {$x_vctl - 0.5}] [expr {$y1 + 2.0}] [expr {$x_vctl + 0.5}] [expr {$y1 + 3.0}]]
+    net_label vctl m5 [list [expr {$x_vctl - 0.5}] [expr {$y1 + 1.0}] [expr {$x_vctl + 0.5}] [expr {$y1 + 2.0}]]
+    set y_over [expr {[lindex $control 3] + 2.0}]
+    foreach {net x y} [list band [expr {$x_mid + 3.0}] $y_over vdd [expr {$x_mid + 5.0}] [expr {$y_over + 2.0}]] {
+        set y0 [stub lna_control $net $x]
+        vwire m5 $x [expr {$y0 - 0.5}] [expr {$y + 0.5}] 1.0
+        via45 $x $y 1.0
+    }
+    hwire m4 $y_over [expr {$x_mid + 2.5}] $right 1.0
+    hwire m4 [expr {$y_over + 2.0}] [expr {$x_mid + 4.5}] [expr {$x_vdd + 1.0}] 1.0
+    stack [list [expr {$x_vdd - 1.0}] [expr {$y_over + 1.55}] [expr {$x_vdd + 1.0}] [expr {$y_over + 2.45}]] 4 6
+    set x [expr {$x_mid + 7.0}]
+    set y0 [stub lna_control vss $x]
+    vwire m5 $x [expr {$yc + 1.0}] [expr {$y0 + 0.5}] 1.0
+    via56 $x [expr {$yc + 2.0}] 1.0
 
     # Inner nets of the blocks
-    foreach {cell net text} {lna_stage m1d m1d lna_stage g1 g1 lna_buffer out out lna_buffer g3 g3} {
+    lassign [port_of lna_stage g1] layer r
+    net_label g1 m6 $r
+    foreach {cell net text} {lna_stage m1d m1d lna_buffer out out lna_buffer g3 g3} {
         lassign [port_of $cell $net] layer r
         net_label $text m4 [list [expr {[lindex $r 0] + 1.0}] [lindex $r 1] [expr {[lindex $r 0] + 2.0}] [lindex $r 3]]
     }
 
     # Pins on the core's edge, in the order of the schematic
-    lassign [port_of lna_tank p1] layer r
-    rect m5 [lindex $r 0] [lindex $r 1] [lindex $r 2] $top
-    port_label p1 m5 [list [lindex $r 0] [expr {$top - 2.0}] [lindex $r 2] $top] 1
-    lassign [port_of lna_tank p2] layer r
-    rect m6 [lindex $r 0] [lindex $r 1] [lindex $r 2] $top
-    port_label p2 m6 [list [lindex $r 0] [expr {$top - 2.0}] [lindex $r 2] $top] 2
+    set y_p [expr {$y_tank_top + 2.0}]
+    foreach {net index y} [list p1 1 $y_p p2 2 [expr {$y_p + 4.0}]] {
+        lassign [port_of lna_tank $net] layer r
+        set x [xmid $r]
+        if {$layer eq "m5"} {
+            rect m5 [lindex $r 0] [lindex $r 1] [lindex $r 2] [expr {$y + 0.6}]
+            via56 $x $y 1.2
+        } else {
+            rect m6 [lindex $r 0] [lindex $r 1] [lindex $r 2] [expr {$y + 1.0}]
+        }
+        hwire m6 $y $left [expr {$x + 1.0}] 2.0
+        port_label $net m6 [list $left [expr {$y - 1.0}] [expr {$left + 2.0}] [expr {$y + 1.0}]] $index
+    }
     lassign [port_of lna_tank sec] layer r
-    hwire m4 [ymid $r] $left [expr {[lindex $r 0] + 0.5}] [height $r]
-    port_label sec m4 [list $left [lindex $r 1] [expr {$left + 2.0}] [lindex $r 3]] 3
+    hwire m6 [ymid $r] $left [expr {[lindex $r 0] + 0.5}] [height $r]
+    port_label sec m6 [list $left [lindex $r 1] [expr {$left + 2.0}] [lindex $r 3]] 3
     lassign [port_of lna_stage gate] layer r
-    hwire m6 [ymid $r] $left [lindex $r 2] 2.0
+    hwire m6 [ymid $r] $left [expr {[lindex $r 0] + 0.5}] [height $r]
     port_label gate m6 [list $left [lindex $r 1] [expr {$left + 2.0}] [lindex $r 3]] 4
     lassign [port_of lna_stage src] layer r
-    hwire m4 [ymid $r] $left [expr {[lindex $r 0] + 0.5}] [height $r]
-    port_label src m4 [list $left [lindex $r 1] [expr {$left + 2.0}] [lindex $r 3]] 5
+    port_label src m5 $r 5
     lassign [port_of lna_stage pk] layer r
-    hwire m4 [ymid $r] $left [expr {[lindex $r 0] + 0.5}] [height $r]
-    port_label pk m4 [list $left [lindex $r 1] [expr {$left + 2.0}] [lindex $r 3]] 6
+    port_label pk m5 $r 6
     lassign [port_of lna_buffer rf_out] layer r
-    hwire m5 [ymid $r] [lindex $r 0] $right 2.0
+    hwire m5 [ymid $r] [lindex $r 0] $right 4.0
     port_label rf_out m5 [list [expr {$right - 2.0}] [lindex $r 1] $right [lindex $r 3]] 7
-    lassign [port_of lna_control band] layer r
-    hwire m4 [ymid $r] [expr {[lindex $r 2] - 0.5}] $right [height $r]
-    port_label band m4 [list [expr {$right - 2.0}] [lindex $r 1] $right [lindex $r 3]] 8
+    port_label band m4 [list [expr {$right - 2.0}] [expr {$y_over - 0.5}] $right [expr {$y_over + 0.5}]] 8
     lassign [port_of lna_bias iref] layer r
     hwire m4 [ymid $r] $left [expr {[lindex $r 0] + 0.5}] [height $r]
     port_label iref m4 [list $left [lindex $r 1] [expr {$left + 2.0}] [lindex $r 3]] 9
-    port_label vdd m4 $vdd_pin 10
-    port_label vss m4 $vss_pin 11
+    port_label vdd m6 $vdd_pin 10
+    lassign [port_of lna_tank vss] layer r
+    hwire m6 [ymid $r] $left [expr {[lindex $r 0] + 0.5}] [height $r]
+    port_label vss m6 [list $left [lindex $r 1] [expr {$left + 2.0}] [lindex $r 3]] 11
 }
-# Lane widths between the blocks (um): below the stage, below the tank, and between the
-# amplifier and tank column and the buffer and control column
-set lane {bias 13.0 tank 6.0 middle 15.0}
+# Lane widths between the blocks (um): between the stage and the buffer, the corridor under
+# the tank, between the middle lane and the control, and under the bias
+set lane {middle 6.0 corridor 7.0 control 10.0 bias 8.5}
 
 # Draw the cell named by LAYOUT_CELL (lna_core by default) and write its GDS here
 # The GDS still lacks EXTBlock over the rppd; layout/extblock.py adds it.

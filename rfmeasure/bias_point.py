@@ -1,7 +1,7 @@
 # Branch currents and headroom of M1, M2 and M3
 
 from rfmeasure import netlist as spice
-from rfmeasure import corebench
+from rfmeasure import corebench, drops
 
 
 def probes(devices):
@@ -34,11 +34,15 @@ def figures(devices, printed):
     return result
 
 
-def operating(header, netlist_path, folder):
+def operating(header, netlist_path, folder, checks=None):
     devices = spice.core_devices(spice.parse(netlist_path))
 
     # Run the operating point and print every probe
     lines, names = probes(devices)
+    if checks is not None:
+        more_lines, more_names = drops.probes(checks)
+        lines += more_lines
+        names += more_names
     control = "op\n" + "\n".join(lines) + "\nprint " + " ".join(names)
     text = corebench.simulate(folder, "bias_point",
                               corebench.deck("bias point of homing-band", header, netlist_path,
@@ -48,4 +52,7 @@ def operating(header, netlist_path, folder):
     result = figures(devices, printed)
     ordered = ["m1_headroom_v", "m2_headroom_v", "m3_headroom_v", "m1_ids_ma", "m2_ids_ma",
                "m3_ids_ma", "idd_total_ma", "m1_fingers", "m2_fingers", "m3_fingers"]
-    return {name: result[name] for name in ordered}
+    result = {name: result[name] for name in ordered}
+    if checks is not None:
+        result.update(drops.figures(checks, printed))
+    return result

@@ -7,6 +7,7 @@ import subprocess
 from pathlib import Path
 
 from rfmeasure import MeasureError, run_folder
+from rfmeasure import netlist as spice
 
 ROOT = Path(__file__).resolve().parents[1]
 CIRCUIT = ROOT / "circuit"
@@ -96,3 +97,32 @@ def values(text, names, source):
     if bad:
         raise MeasureError(f"{source}: {', '.join(bad)} is not finite")
     return found
+
+
+def port_nodes(netlist, cell="lna_core"):
+    # Follow each port of the core out through homing_band to the testbench net it lands on
+    ports = netlist.subcircuits[cell].ports
+    wrapper = spice.parse(CIRCUIT / "homing_band.spice").subcircuits.get("homing_band")
+    outer, inner = CORE.split(".")
+    instances = [] if wrapper is None else [
+        element for element in wrapper.elements if element.name == inner]
+    if len(instances) != 1:
+        raise MeasureError(f"homing_band has no single instance {inner} of the core")
+    if len(instances[0].nodes) != len(ports):
+        raise MeasureError(f"{netlist.path}: {cell} has {len(ports)} ports, but homing_band "
+                           f"connects {len(instances[0].nodes)}")
+    bench = [line.split() for line in TESTBENCH.splitlines()]
+    top = [words[1:-1] for words in bench if words and words[0].lower() == outer]
+    if len(top) != 1 or len(top[0]) != len(wrapper.ports):
+        raise MeasureError(f"the testbench has no instance {outer} of homing_band")
+    levels = dict(zip(wrapper.ports, [node.lower() for node in top[0]]))
+    nodes = {}
+    for port, node in zip(ports, instances[0].nodes):
+        net = levels.get(node, f"{outer}.{node}")
+        nodes[port] = "0" if net in ("0", "gnd") else net
+    return nodes
+
+
+def node_name(node, ports):
+    # A node of the core as the simulator names it, ports by the net outside
+    return ports.get(node) or f"{CORE}.{node}"

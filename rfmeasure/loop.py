@@ -6,7 +6,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from rfmeasure import MeasureError, report, run
-from rfmeasure import bias_point, corebench, wrdata
+from rfmeasure import bias_point, corebench, drops, wrdata
 from rfmeasure import netlist as spice
 
 BREAK_NODE = "loop_break"
@@ -55,7 +55,7 @@ def write_broken(netlist, loop):
     # Move every reference gate onto the break node, which keeps its DC point through a large
     # inductor and takes the AC drive through a large capacitor
     lines = list(netlist.lines)
-    local_gate = None
+    gates = []
     for device in loop.devices:
         index = device.line - 1
         words = lines[index].split()
@@ -63,9 +63,13 @@ def write_broken(netlist, loop):
             raise spice.NetlistError(
                 f"{netlist.path}: line {device.line} does not start with {device.name} and its "
                 "nodes, so its gate cannot be moved")
-        local_gate = words[2].lower()
+        gates.append(words[2].lower())
         words[2] = BREAK_NODE
         lines[index] = " ".join(words)
+
+    # Feed the break from the first finger's gate piece, which measure() reads as the return.
+    # The other fingers' gate pieces stay on the net through the extracted resistors.
+    local_gate = gates[0]
     end = _subcircuit_end(lines, loop.subcircuit, netlist.path)
     lines[end:end] = [
         f"lloop_feed {local_gate} {BREAK_NODE} {FEED_HENRY:g}",
@@ -147,11 +151,16 @@ def measure():
     netlist = spice.parse(netlist_path)
     loop = find_break(netlist)
 
+    # Run the bias point first, because its drops explain a loop that cannot be measured. It adds
+    # the headroom, branch currents, supply drops and mirror errors at every corner.
+    checks = drops.plan(netlist, spice.core_devices(netlist), loop.devices)
+    operating = bias_point.operating(header, netlist_path, folder, checks)
+
     # Write the broken copy and sweep its loop gain
     broken = folder / "cells_loop_broken.spice"
     broken.write_text(write_broken(netlist, loop))
     path = loop.devices[0].path
-    gate = ".".join([corebench.CORE] + loop.devices[0].nodes[1:2])
+    gate = corebench.node_name(loop.devices[0].piece("g"), corebench.port_nodes(netlist))
     drive = ".".join([corebench.CORE] + path + [BREAK_NODE])
     control = (f"set wr_singlescale\nset wr_vecnames\nsave v({gate}) v({drive})\n{SWEEP}\n"
                f"wrdata loop_gain.txt v({gate}) v({drive})")
@@ -161,11 +170,13 @@ def measure():
     # Loop gain, with the sign of negative feedback
     table = wrdata.read(folder / "loop_gain.txt")
     gain = -table.complex(f"v({gate})") / table.complex(f"v({drive})")
-    result = margins(table.real("frequency"), gain)
+    try:
+        result = margins(table.real("frequency"), gain)
+    except MeasureError as error:
+        shown = ", ".join(f"{name} {operating[name]:.4g}" for name in drops.FIGURES)
+        raise MeasureError(f"{error} (at the bias point: {shown})") from None
     result["reference_fingers"] = len(loop.devices)
-
-    # Add the headroom and branch currents, because this bench runs at every corner
-    result.update(bias_point.operating(header, netlist_path, folder))
+    result.update(operating)
     report(result)
 
 

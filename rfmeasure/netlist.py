@@ -54,10 +54,17 @@ class Device:
         return ".".join(self.path + [self.name])
 
     def terminal(self, role):
+        return self.nets[self._index(role)]
+
+    def piece(self, role):
+        # The node this terminal touches, which in the rc view is a piece of the net
+        return self.nodes[self._index(role)]
+
+    def _index(self, role):
         index = "dgsb".index(role)
         if index >= len(self.nets):
             raise NetlistError(f"device {self.instance} has no terminal {role}")
-        return self.nets[index]
+        return index
 
 
 @dataclass
@@ -99,7 +106,13 @@ def flat_net(path, node):
     # A net inside an instance reads as the extractor writes it, x1/n as x1_n
     if node in ("0", "gnd"):
         return "0"
-    return "_".join(path + [node])
+    return "_".join(path + [base_net(node)])
+
+
+def base_net(node):
+    # The rc view splits a net into pieces named NET__something around the port point NET
+    stem = node.split("__", 1)[0]
+    return stem or node
 
 
 def _logical_lines(text):
@@ -230,3 +243,87 @@ def operating_vector(device, prefix, quantity):
     if device.name[0] == "m":
         return f"@m.{prefix}.{device.instance}[{quantity}]"
     raise NetlistError(f"device {device.instance} ({device.model}) has no operating point vector")
+
+
+def m1_reference(devices, m1):
+    # The M1 reference is the NMOS whose gate net reaches g1 through one rppd (R_b), with M1's
+    # length and its source on vss or, when tied as a Kelvin connection, on src
+    gates = set()
+    for device in devices:
+        if device.model == "rppd" and len(device.nets) >= 2 and "g1" in device.nets[:2]:
+            gates.update(net for net in device.nets[:2] if net != "g1")
+    lengths = {value(device.params.get("l"), device, "l") for device in m1}
+    found = {}
+    for gate in sorted(gates):
+        for source in ("vss", "src"):
+            for device in mos(devices, "sg13_lv_nmos", gate=gate, source=source):
+                if value(device.params.get("l"), device, "l") in lengths:
+                    found.setdefault(device.instance, device)
+    if not found:
+        raise NetlistError(
+            "no M1 reference (an NMOS of M1's length on src or vss whose gate reaches g1 "
+            "through one rppd)")
+    drains = {device.terminal("d") for device in found.values()}
+    if len(drains) > 1:
+        raise NetlistError(f"the M1 reference is ambiguous, drains on {', '.join(sorted(drains))}")
+    return list(found.values())
+
+
+def vdd_mirror(devices):
+    # PMOS on vdd that share their gate with a diode-connected PMOS on vdd. Dummies are tied
+    # off with every terminal on vdd, so a gate on vdd is no mirror.
+    gates = {device.terminal("g") for device in mos(devices, "sg13_lv_pmos", source="vdd")
+             if device.terminal("g") == device.terminal("d") != "vdd"}
+    found = [device for gate in sorted(gates)
+             for device in mos(devices, "sg13_lv_pmos", gate=gate, source="vdd")]
+    if not found:
+        raise NetlistError("no PMOS mirror fed from vdd (a diode-connected PMOS with its source "
+                           "on vdd and the PMOS on its gate)")
+    return found
+
+
+def output_load(devices):
+    # R_O is the rppd from vdd to out
+    found = [device for device in devices
+             if device.model == "rppd" and len(device.nets) >= 2
+             and set(device.nets[:2]) == {"vdd", "out"}]
+    if not found:
+        raise NetlistError("no R_O (an rppd from vdd to out)")
+    return found
+
+
+def head(device, net):
+    # The node of a two-terminal element on the given net
+    for own, node in zip(device.nets[:2], device.nodes[:2]):
+        if own == net:
+            return node
+    raise NetlistError(f"device {device.instance} has no terminal on {net}")
+
+
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+         "p": 1e-12, "f": 1e-15}
+
+
+def value(text, device, key):
+    if text is None:
+        raise NetlistError(f"device {device.instance} has no {key}")
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*",
+                         text.strip().lower())
+    if match is None:
+        raise NetlistError(f"device {device.instance}: {key}={text} is not a number")
+    return float(match[1]) * SCALE.get(match[2], 1.0)
+
+
+def width(devices):
+    # Total drawn width, counting the multiplier
+    return sum(value(device.params.get("w"), device, "w")
+               * value(device.params.get("m", "1"), device, "m") for device in devices)
+
+
+def mirror_ratio(mirror, reference, what):
+    ratio = width(mirror) / width(reference)
+    whole = round(ratio)
+    if whole < 1 or abs(ratio - whole) > 0.01 * whole:
+        raise NetlistError(f"{what} is {ratio:.4g} times as wide as its reference, which is not "
+                           "a whole number within 1%")
+    return whole
