@@ -27,10 +27,12 @@ XMB1_1 x1 ref1 src vss sg13_lv_nmos w=25u l=0.13u ng=1        ; 1:7 of M1
 XMB1_2 x1 ref1 src vss sg13_lv_nmos w=25u l=0.13u ng=1
 XMB1_3 x1 ref1 src vss sg13_lv_nmos w=25u l=0.13u ng=1
 XMB1_4 x1 ref1 src vss sg13_lv_nmos w=25u l=0.13u ng=1
-XMB2_1 ref1 vcas x1 vss sg13_lv_nmos w=12.5u l=0.13u ng=1       ; 1:7 of M2, so x1 sits at M1's Vds
+XMB2_1 ref1 vcas x1 vss sg13_lv_nmos w=12.5u l=0.13u ng=1       ; M2's finger at two thirds of its density, so x1 sits at m1d with only 0.17 V across it
 XMB2_2 ref1 vcas x1 vss sg13_lv_nmos w=12.5u l=0.13u ng=1
 XMB2_3 ref1 vcas x1 vss sg13_lv_nmos w=12.5u l=0.13u ng=1
 XMB2_4 ref1 vcas x1 vss sg13_lv_nmos w=12.5u l=0.13u ng=1
+XMB2_5 ref1 vcas x1 vss sg13_lv_nmos w=12.5u l=0.13u ng=1
+XMB2_6 ref1 vcas x1 vss sg13_lv_nmos w=12.5u l=0.13u ng=1
 XCREF ref1 vss cap_cmim w=36u l=36u                          ; 2 pF, holds the mirror node quiet
 XRB ref1 g1 vss rppd w=1u l={rb_length} b=0                  ; R_b
 

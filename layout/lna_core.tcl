@@ -14,7 +14,7 @@ array set size {
     XM2       {w 12.5 l 0.13 nf 28}
     XRL       {w 10 l 1.71}
     XMB1      {w 25 l 0.13 nf 4}
-    XMB2      {w 12.5 l 0.13 nf 4}
+    XMB2      {w 12.5 l 0.13 nf 6}
     XMBDUMMY  {w 25 l 0.13 nf 1}
     XRB       {w 1 l 12.575}
 
@@ -64,6 +64,7 @@ array set size {
 set gap 2.0
 set mim_gap 3.0
 set supply_track 0.6
+array set wide_net {}
 set mim_area_max 5600.0
 
 # Geometry helpers
@@ -437,6 +438,10 @@ proc wide_riser {net name terminal} {
     set ty [dict get $tracks($net) y]
     set tw [dict get $tracks($net) w]
     lassign $r x1 y1 x2 y2
+    if {$x2 - $x1 < 0.6} {
+        bus_riser $net $name $terminal
+        return
+    }
     set y0 [expr {$ty > $y2 ? $y1 : $y2}]
     set far [expr {$ty > $y0 ? $ty + $tw / 2.0 : $ty - $tw / 2.0}]
     rect m3 $x1 $y0 $x2 $far
@@ -805,8 +810,8 @@ proc draw_tank {} {
 
     # Label the ports in the order of the schematic
     set x [xmid [bb XC1]]
-    mim_port XC1 bottom [expr {$x - 6.0}] p1 1 1
-    mim_port XC1 top [expr {$x + 6.0}] p2 2 1
+    mim_port XC1 bottom [expr {$x - 7.0}] p1 1 1 5.0
+    mim_port XC1 top [expr {$x + 7.0}] p2 2 1 5.0
     set pin [list -3.0 [expr {$ysec - 1.4}] -0.2 [expr {$ysec + 1.4}]]
     port_label sec m6 $pin 3
     set blockpin(lna_tank,sec) [list m6 $pin]
@@ -823,17 +828,18 @@ proc draw_tank {} {
 }
 
 # Label a port on a plate tab that hangs below a MIM, or rises above it with north set
-proc mim_port {name plate x net index {north 0}} {
+proc mim_port {name plate x net index {north 0} {width 2.0}} {
+    set h [expr {$width / 2.0}]
     set y [expr {[lindex [bb $name] 1] - 3.0}]
     set layer [expr {$plate eq "top" ? "m6" : "m5"}]
     if {$north} {
         set y [expr {[lindex [bb $name] 3] + 1.0}]
         set edge [expr {$plate eq "top" ? [lindex [bb $name] 3] - 2.0 : [lindex [bb $name] 3] - 1.0}]
-        rect $layer [expr {$x - 1.0}] $edge [expr {$x + 1.0}] [expr {$y + 2.0}]
+        rect $layer [expr {$x - $h}] $edge [expr {$x + $h}] [expr {$y + 2.0}]
     } else {
-        mim_tab $name $plate $x 2.0 $y
+        mim_tab $name $plate $x $width $y
     }
-    set r [list [expr {$x - 1.0}] $y [expr {$x + 1.0}] [expr {$y + 2.0}]]
+    set r [list [expr {$x - $h}] $y [expr {$x + $h}] [expr {$y + 2.0}]]
     port_label $net $layer $r $index
     set ::blockpin([cellname list window],$net) [list $layer $r]
 }
@@ -849,9 +855,8 @@ proc draw_buffer {} {
     set cc [mim XCC 0 0 [dict get $size(XCC) w] [dict get $size(XCC) l]]
     set ccx2 [lindex $cc 2]
 
-    # Place R_G3, the reference between its dummies, M3 and R_O right of C_c, leaving
-    # lanes for mirror3 and zrep between them
-    set x0 [expr {$ccx2 + 9.0}]
+    # Place R_G3, the reference between its dummies, M3 and R_O right of C_c
+    set x0 [expr {$ccx2 + 3.0}]
     set names {XRG3 XM3DUMMY0 XMR3 XM3DUMMY1 XM3 XRO}
     set items [list XRG3 rppd $size(XRG3)]
     foreach name {XM3DUMMY0 XMR3 XM3DUMMY1} {
@@ -863,15 +868,15 @@ proc draw_buffer {} {
 
     # Open the channels, out nearest C_out
     set ytop [expr {[top_of $names] + 0.5}]
-    track zrep@top [expr {$ytop + 0.8}] 0.6
-    track g3@top [expr {$ytop + 2.3}] 1.5
-    track mirror3@top [expr {$ytop + 3.75}] 0.6
-    track vss@top [expr {$ytop + 5.2}] 1.5
-    track out@top [expr {$ytop + 8.4}] 4.0
+    track zrep@top [expr {$ytop + 1.1}] 1.2
+    track g3@top [expr {$ytop + 2.85}] 1.5
+    track mirror3@top [expr {$ytop + 4.3}] 0.6
+    track vss@top [expr {$ytop + 5.75}] 1.5
+    track out@top [expr {$ytop + 8.95}] 4.0
     set ybottom [expr {[bottom_of $names] - 0.5}]
     track vss@bottom [expr {$ybottom - 2.0}] 4.0
-    track vdd@bottom [expr {$ybottom - 6.6}] 4.0
-    track mirror3@bottom [expr {$ybottom - 9.4}] 0.6
+    track vdd@bottom [expr {$ybottom - 8.3}] 4.0
+    track mirror3@bottom [expr {$ybottom - 11.0}] 0.6
 
     # R_G3 feeds g3 from mirror3
     bus_riser g3@top XRG3 1
@@ -886,7 +891,7 @@ proc draw_buffer {} {
     }
 
     # XMR3 sinks the reference current into zrep from M3's own source strap
-    bus_riser zrep@top XMR3 D
+    wide_riser zrep@top XMR3 D
     wide_riser vss@bottom XMR3 S
     gate_riser mirror3@top XMR3
     bulk_riser vss@top XMR3
@@ -907,12 +912,14 @@ proc draw_buffer {} {
     rect m5 [expr {$ccx2 - 1.0}] [expr {$gy - 1.0}] [expr {$ccx2 + 1.56}] [expr {$gy + 1.0}]
     stack [list [expr {$ccx2 + 0.5}] [expr {$gy - 0.6}] [expr {$ccx2 + 1.5}] [expr {$gy + 0.6}]] 4 5
     reach g3@top [expr {$ccx2 + 1.0}]
-    reach zrep@top [expr {$ccx2 + 3.0}]
-    reach mirror3@top [expr {$ccx2 + 5.5}]
+    set xlanes [expr {$right + 2.0}]
+    reach zrep@top [expr {$xlanes + 0.8}]
+    reach mirror3@top [expr {$xlanes + 2.8}]
 
-    # Place C_out above the channel and drop its top plate onto out in three places
+    # Place C_out over C_c and the channel and drop its top plate onto out in three places
     set ty [dict get $tracks(out@top) y]
-    set cout [mim XCOUT $x0 [expr {$ty + 5.0}] [dict get $size(XCOUT) w] [dict get $size(XCOUT) l]]
+    set ycout [expr {max([lindex $cc 3], $ty + 2.0) + 3.0}]
+    set cout [mim XCOUT 0 $ycout [dict get $size(XCOUT) w] [dict get $size(XCOUT) l]]
     set cy [lindex [bb XCOUT_0] 1]
     dict with tracks(out@top) {set ox1 $x1; set ox2 $x2}
     foreach share {0.0 0.5 1.0} {
@@ -920,34 +927,44 @@ proc draw_buffer {} {
         stack [list $x [expr {$ty - 1.8}] [expr {$x + 4.0}] [expr {$ty + 1.8}]] 4 6
         rect m6 [expr {$x - 0.4}] $ty [expr {$x + 4.4}] [expr {$cy + 2.8}]
     }
+    # Take rf_out from C_out's bottom plate down to Metal4, under the lanes beside it
     set yr [ymid [bb XCOUT_0]]
-    set xedge [expr {[lindex $cout 2] + 2.0}]
-    rect m5 [expr {[lindex $cout 2] - 1.0}] [expr {$yr - 2.0}] $xedge [expr {$yr + 2.0}]
-    reach vss@bottom [expr {$ccx2 + 1.5}]
+    set xedge [expr {$xlanes + 12.0}]
+    set xr [expr {[lindex $cout 2] + 1.5}]
+    rect m5 [expr {[lindex $cout 2] - 1.0}] [expr {$yr - 2.0}] [expr {$xr + 1.0}] [expr {$yr + 2.0}]
+    stack [list [expr {$xr - 1.0}] [expr {$yr - 1.9}] [expr {$xr + 0.94}] [expr {$yr + 1.9}]] 4 5
+    rect m4 [expr {$xr - 1.06}] [expr {$yr - 2.0}] $xedge [expr {$yr + 2.0}]
+    reach vss@bottom [expr {$xedge - 0.3}]
     finish_tracks
 
     # Label the ports in the order of the schematic
     block_net out out@top
     block_net g3 g3@top
-    set yd [expr {[lindex $cc 1] + 6.0}]
+    set yd [expr {[lindex $cc 1] + 3.0}]
     mim_west XCC top $yd -4.4 4.4
     stack [list -4.0 [expr {$yd - 1.8}] -1.0 [expr {$yd + 1.8}]] 4 6
     set pin [list -4.06 [expr {$yd - 1.86}] -0.94 [expr {$yd + 1.86}]]
     port_label drain m4 $pin 1
     set blockpin(lna_buffer,drain) [list m4 $pin]
-    block_port mirror3 mirror3@top 2
-    block_port zrep zrep@top 3
+    foreach {net index} {mirror3 2 zrep 3} {
+        dict with tracks($net@top) {
+            set pin [list [expr {$x2 - 1.0}] [expr {$y - $w / 2.0}] [expr {$x2 + 0.3}] [expr {$y + $w / 2.0}]]
+        }
+        port_label $net m4 $pin $index
+        set blockpin(lna_buffer,$net) [list m4 $pin]
+    }
     set pin [list [expr {$xedge - 2.0}] [expr {$yr - 2.0}] $xedge [expr {$yr + 2.0}]]
-    port_label rf_out m5 $pin 4
-    set blockpin(lna_buffer,rf_out) [list m5 $pin]
+    port_label rf_out m4 $pin 4
+    set blockpin(lna_buffer,rf_out) [list m4 $pin]
     lassign $term(XRO,2) hx1 hy1 hx2 hy2
     dict with tracks(vdd@bottom) {
         set pin [list $hx1 [expr {$y - $w / 2.0}] $hx2 [expr {$y + $w / 2.0}]]
     }
     port_label vdd m4 $pin 5
     set blockpin(lna_buffer,vdd) [list m4 $pin]
+    lassign $term(XM3,S) sx1 sy1 sx2 sy2
     dict with tracks(vss@bottom) {
-        set pin [list [expr {$x1 - 0.3}] [expr {$y - $w / 2.0}] [expr {$x1 + 5.5}] [expr {$y + $w / 2.0}]]
+        set pin [list $sx1 [expr {$y - $w / 2.0}] $sx2 [expr {$y + $w / 2.0}]]
     }
     port_label vss m4 $pin 6
     set blockpin(lna_buffer,vss) [list m4 $pin]
@@ -961,7 +978,7 @@ proc draw_buffer {} {
 array set bus_width {XM1 1.5 XM2 1.5 XM3 1.5 XMB1 1.0 XMB2 1.0 XMR3 1.0}
 array set rf_device {XM1 1 XM2 1 XM3 1 XMB1 1 XMB2 1 XMR3 1}
 array set both_ends {XM1 1}
-array set gap_after {XM1 4.0}
+array set gap_after {XM1 4.0 XMBDUMMY1 2.0}
 set tight {XMBDUMMY0 XMB1 XMBDUMMY1 XM3DUMMY0 XMR3 XM3DUMMY1}
 array set flipped {XM2 1 XMB2 1}
 
@@ -982,11 +999,12 @@ proc draw_stage {} {
     set ytop [expr {[top_of $names] + 0.5}]
     track m1d@top [expr {$ytop + 2.0}] 4.0
     track pk@top [expr {$ytop + 2.0}] 4.0
-    track x1@top [expr {$ytop + 4.8}] 0.6
+    track x1@top [expr {$ytop + 4.9}] 0.8
     track g1@top [expr {$ytop + 5.9}] 0.6
     track ref1@top [expr {$ytop + 7.0}] 0.6
-    track vcas@top [expr {$ytop + 8.2}] 1.0
-    track vss@top [expr {$ytop + 9.7}] 1.5
+    track vcas@top [expr {$ytop + 8.7}] 2.0
+    track vss@top [expr {$ytop + 10.95}] 1.5
+    track ref1@feed [expr {$ytop + 12.7}] 1.2
     set ybottom [expr {[bottom_of $names] - 0.5}]
     track drain@bottom [expr {$ybottom - 2.0}] 4.0
     track ref1@bottom [expr {$ybottom - 1.0}] 0.6
@@ -1029,12 +1047,12 @@ proc draw_stage {} {
     wide_riser pk@top XRL 1
     wide_riser drain@bottom XM2 D
     wide_riser drain@bottom XRL 2
-    bus_riser x1@top XMB1 D
-    bus_riser x1@top XMB2 S
+    wide_riser x1@top XMB1 D
+    wide_riser x1@top XMB2 S
     gate_riser ref1@top XMB1
     gate_riser vcas@top XMB2
     gate_riser vcas@top XM2
-    bus_riser ref1@bottom XMB2 D
+    wide_riser ref1@bottom XMB2 D
     bus_riser g1@top XRB 1
     bus_riser ref1@bottom XRB 2
     riser g1@top [xmid $right_stack] [lindex $right_stack 3]
@@ -1045,6 +1063,14 @@ proc draw_stage {} {
     foreach name $names {bulk_riser vss@top $name}
     join_tracks ref1@bottom ref1@top [expr {[lindex [bb XRB] 2] + 1.0}]
 
+    # Feed the reference current into ref1 just left of XMB2's drain, so that no current
+    # runs where XMB1's gates and R_b tap ref1
+    set xf [expr {[lindex [bb XMB2] 0] - 1.3}]
+    reach ref1@bottom $xf
+    riser ref1@feed $xf [expr {[dict get $tracks(ref1@bottom) y] - 0.3}]
+    stack [list [expr {$xf - 0.2}] [expr {[dict get $tracks(ref1@bottom) y] - 0.15}] \
+        [expr {$xf + 0.2}] [expr {[dict get $tracks(ref1@bottom) y] + 0.15}]] 3 4
+
     # Take pk from R_L's head down to the bottom edge on a Metal5 strap beside R_L
     set px [expr {[lindex [bb XRL] 2] + 3.5}]
     set pty [dict get $tracks(pk@top) y]
@@ -1053,10 +1079,10 @@ proc draw_stage {} {
     rect m5 [expr {$px - 2.06}] $ybase [expr {$px + 2.06}] [expr {$pty + 1.86}]
     set xright [expr {$px + 6.0}]
     reach drain@bottom [expr {$xright - 0.3}]
-    foreach net {x1@top g1@top ref1@top vcas@top vss@top} {reach $net 0.0}
+    foreach net {ref1@feed vcas@top vss@top} {reach $net 0.0}
 
     # Place C_in above the channel and run the gate plane from it down to C_ex
-    set ymim [expr {[dict get $tracks(vss@top) y] + 4.0}]
+    set ymim [expr {[dict get $tracks(ref1@feed) y] + 3.5}]
     set cin [mim XCIN 0 $ymim [dict get $size(XCIN) w] [dict get $size(XCIN) l]]
     set cinbottom [lindex [bb XCIN_0] 1]
     rect m6 [expr {$bx1 - 3.0}] [expr {[lindex $cex 1] + 1.0}] [expr {$bx2 + 3.0}] [expr {$cinbottom + 2.0}]
@@ -1073,7 +1099,7 @@ proc draw_stage {} {
     # Label the ports in the order of the schematic
     block_net m1d m1d@top
     set ::blockpin(lna_stage,g1) [list m6 [list [expr {$bx1 - 2.0}] [expr {$gy2 - 3.0}] [expr {$bx1 + 2.0}] [expr {$gy2 - 2.0}]]]
-    block_port ref1 ref1@top 2
+    block_port ref1 ref1@feed 2
     set pin [list [lindex $inner 0] $ybase [lindex $inner 2] [expr {$ybase + 2.0}]]
     port_label src m5 $pin 3
     set blockpin(lna_stage,src) [list m5 $pin]
@@ -1100,9 +1126,18 @@ proc wire_row {table right {upper top} {lower bottom} {join 1}} {
             lassign $nets drain source gate bulk
             set up [expr {[info exists ::flipped($name)] ? "S" : "D"}]
             set down [expr {$up eq "D" ? "S" : "D"}]
-            bus_riser [expr {$up eq "D" ? $drain : $source}]@$upper $name $up
-            if {![string match *DUMMY* $name]} {
-                bus_riser [expr {$down eq "D" ? $drain : $source}]@$lower $name $down
+            set net [expr {$up eq "D" ? $drain : $source}]
+            if {$net in {ref1 zrep}} {
+                wide_riser $net@$upper $name $up
+            } else {
+                bus_riser $net@$upper $name $up
+            }
+            set net [expr {$down eq "D" ? $drain : $source}]
+            if {[string match *DUMMY* $name]} {
+            } elseif {$net in {vdd vss}} {
+                wide_riser $net@$lower $name $down
+            } else {
+                bus_riser $net@$lower $name $down
             }
             gate_riser $gate@$upper $name
             bulk_riser $bulk@$upper $name
@@ -1131,7 +1166,7 @@ proc channel {side y pitch nets {w 0.6}} {
     set sign [expr {$pitch < 0 ? -1.0 : 1.0}]
     set last {}
     foreach net $nets {
-        set width [expr {$net in {vdd vss} ? $::supply_track : $w}]
+        set width [expr {[info exists ::wide_net($net)] ? $::wide_net($net) : $w}]
         if {$last ne {}} {
             set step [expr {max(abs($pitch), ($last + $width) / 2.0 + 0.4)}]
             set y [expr {$y + $sign * $step}]
@@ -1149,7 +1184,7 @@ proc channel {side y pitch nets {w 0.6}} {
 proc draw_bias {} {
     global size term gap tracks mim_gap mim_area_max
     block lna_bias
-    set ::supply_track 3.0
+    array set ::wide_net {vdd 3.0 vss 3.0 vcas 2.0 ref1 1.2 zrep 1.2}
 
     # Lay out the rows, bottom first, each device with its nets
     set rppd_units [list XRDUMMY0 {vss vss vss} XRW {vdd wnode vss}]
@@ -1220,7 +1255,7 @@ proc draw_bias {} {
             }
         }
         if {$net in {ref1 vcas mirror3 vss} && 0 ni $used} {set used [linsert $used 0 0]}
-        set w [expr {$net in {vdd vss} ? $::supply_track : 0.4}]
+        set w [expr {[info exists ::wide_net($net)] ? $::wide_net($net) : 0.4}]
         for {set i 1} {$i < [llength $used]} {incr i} {
             set xc [expr {$x + $w / 2.0 - 0.2}]
             join_tracks $net@ch[lindex $used [expr {$i - 1}]] $net@ch[lindex $used $i] $xc
@@ -1256,7 +1291,8 @@ proc draw_bias {} {
     block_port zrep zrep@ch2 5
     block_port vdd vdd@ch1 6
     block_port vss vss@ch0 7
-    set ::supply_track 0.6
+    array unset ::wide_net
+    set ::bias_vdd [list $tracks(vdd@ch1) $tracks(vdd@ch3)]
 }
 
 # Core assembly
@@ -1382,10 +1418,10 @@ proc draw_core {} {
     set control [place_block lna_control [expr {$x_mid + [dict get $lane control]}] [lindex $tank 1]]
     set y_tank_top [expr {max([lindex $tank 3], [lindex $control 3])}]
     set bias [place_block lna_bias 0 [expr {$y_tank_top + [dict get $lane bias]}]]
-    set left -24.0
-    set x_vdd [expr {[lindex $buffer 2] + 3.0}]
+    set left -21.0
+    set x_vdd [expr {max([lindex $buffer 2] + 4.5, [lindex $bias 2] + 4.5)}]
     set right [expr {max($x_vdd + 3.0, [lindex $bias 2] + 1.0)}]
-    set top [expr {[lindex $bias 3] + 5.0}]
+    set top [expr {[lindex $bias 3] + 7.0}]
 
     # Drain from the stage to C_c, Metal3 under Metal4 across the gap
     lassign [port_of lna_stage drain] layer r1
@@ -1398,61 +1434,77 @@ proc draw_core {} {
     net_label drain m4 [list [expr {$x1 + 2.0}] [lindex $r1 1] [expr {$x1 + 3.0}] [lindex $r1 3]]
 
     # Bias lanes on the left: ref1 and vcas down to the stage
-    foreach {net x} {ref1 -3.0 vcas -5.0} {
-        set y1 [stub lna_bias $net $x]
-        set y2 [stub lna_stage $net $x]
-        vwire m5 $x [expr {$y2 - 0.5}] [expr {$y1 + 0.5}] 1.0
+    foreach {net x w} {ref1 -2.5 1.0 vcas -4.75 2.5} {
+        set y1 [stub lna_bias $net $x 1.0]
+        set y2 [stub lna_stage $net $x 1.0]
+        vwire m5 $x [expr {$y2 - 1.0}] [expr {$y1 + 1.0}] $w
     }
     lassign [port_of lna_stage vcas] layer r
-    net_label vcas m5 [list -5.5 [expr {[ymid $r] + 2.0}] -4.5 [expr {[ymid $r] + 3.0}]]
+    net_label vcas m5 [list -5.25 [expr {[ymid $r] + 2.0}] -4.25 [expr {[ymid $r] + 3.0}]]
 
     # mirror3 and zrep down the left lane, along the corridor and down beside C_c
     set yc [expr {$y_corridor + 1.0}]
-    foreach {net x y} [list mirror3 -7.0 [expr {$yc + 2.6}] zrep -9.0 [expr {$yc + 1.0}]] {
-        set y1 [stub lna_bias $net $x]
-        vwire m5 $x [expr {$y - 0.5}] [expr {$y1 + 0.5}] 1.0
+    foreach {net x y} [list mirror3 -7.0 [expr {$yc + 2.6}] zrep -8.5 [expr {$yc + 1.0}]] {
+        set y1 [stub lna_bias $net $x 1.0]
+        vwire m5 $x [expr {$y - 1.0}] [expr {$y1 + 1.0}] 1.0
         lassign [port_of lna_buffer $net] layer r
-        set xb [expr {[lindex $r 0] + 0.2}]
+        set xb [expr {[lindex $r 2] + 1.5}]
         hwire m4 $y [expr {$x - 0.5}] [expr {$xb + 0.5}] 1.0
-        via45 $x $y 1.0
-        via45 $xb $y 1.0
-        set y2 [stub lna_buffer $net $xb]
-        vwire m5 $xb [expr {$y2 - 0.5}] [expr {$y + 0.5}] 1.0
+        via45 $x $y 1.0 1.0
+        via45 $xb $y 1.0 1.0
+        set y2 [stub lna_buffer $net $xb 1.0]
+        vwire m5 $xb [expr {$y2 - 1.0}] [expr {$y + 1.0}] 1.0
     }
 
     # Ground: the tank's own return is C_byp's top plate, whose pin is the vss pin. The
     # buffer, the stage and the bias each reach that plate on their own path, along a
     # TopMetal1 rail in the corridor and up a strap under C_byp.
-    lassign [port_of lna_buffer vss] layer r
-    set rail [list -17.0 $yc [lindex $r 2] [expr {$yc + 4.0}]]
+    set rail [list -15.5 [expr {$yc - 1.5}] [expr {$x_vdd - 4.5}] [expr {$yc + 4.0}]]
     rect m6 {*}$rail
     set byp [bb XCBYP_0]
     lassign $blockat(lna_tank) dx dy
     set sx2 [expr {[lindex $byp 2] + $dx - 3.0}]
     set sx1 [expr {$sx2 - 8.0}]
     rect m6 $sx1 $yc $sx2 [expr {[lindex $byp 1] + $dy + 3.0}]
-    foreach {cell net x} {lna_stage vss -15.0 lna_bias vss -12.0} {
+    foreach {cell net x} {lna_stage vss -14.0 lna_bias vss -11.0} {
         set y1 [stub $cell $net $x 2.0]
         vwire m5 $x [expr {min($y1, $yc + 2.0) - 1.0}] [expr {max($y1, $yc + 2.0) + 1.0}] 2.0
         via56 $x [expr {$yc + 2.0}] 1.8
     }
     lassign [port_of lna_buffer vss] layer r
     set yv [ymid $r]
+    set xs2 [expr {$x_vdd - 4.5}]
+    set xs1 [expr {$xs2 - 16.0}]
     stack [list [expr {[lindex $r 0] + 0.4}] [expr {$yv - 1.8}] [expr {[lindex $r 2] - 0.4}] [expr {$yv + 1.8}]] 4 6
-    rect m6 [lindex $r 0] [expr {$yv - 2.2}] [lindex $r 2] [expr {$yc + 4.0}]
+    rect m6 [lindex $r 0] [expr {$yv - 2.2}] $xs2 [expr {$yv + 2.2}]
+    rect m6 $xs1 [expr {$yv - 2.2}] $xs2 [expr {$yc + 4.0}]
 
     # Supply: the vdd pin on the right edge at R_O, a TopMetal1 spine up the right edge and
     # a rail along the top edge down into the bias
     lassign [port_of lna_buffer vdd] layer r
     set yvdd [ymid $r]
     stack [list [expr {[lindex $r 0] + 0.2}] [expr {$yvdd - 1.8}] [expr {[lindex $r 2] - 0.2}] [expr {$yvdd + 1.8}]] 4 6
-    set vdd_pin [list [lindex $r 0] [expr {$yvdd - 2.2}] [lindex $r 2] [expr {$yvdd + 2.2}]]
-    hwire m6 $yvdd [lindex $r 0] [expr {$x_vdd + 2.0}] 4.4
-    rect m6 [expr {$x_vdd - 2.0}] [expr {$yvdd - 2.2}] [expr {$x_vdd + 2.0}] $top
-    rect m6 -21.0 [expr {$top - 4.0}] [expr {$x_vdd + 2.0}] $top
-    set y1 [stub lna_bias vdd -19.0 3.0]
-    vwire m5 -19.0 [expr {$y1 - 1.5}] [expr {$top - 2.0}] 3.6
-    via56 -19.0 [expr {$top - 2.0}] 3.0
+    hwire m5 $yvdd [lindex $r 0] [expr {$x_vdd + 2.5}] 3.72
+    hwire m6 $yvdd [lindex $r 0] [expr {$x_vdd + 2.5}] 4.4
+    set vdd_pin [list [expr {$right - 2.0}] [expr {$yvdd - 2.2}] $right [expr {$yvdd + 2.2}]]
+    rect m6 [expr {$x_vdd - 2.5}] [expr {$yvdd - 2.2}] $right [expr {$yvdd + 2.2}]
+    rect m6 [expr {$x_vdd - 2.5}] [expr {$yvdd - 2.2}] [expr {$x_vdd + 2.5}] $top
+    rect m6 -19.5 [expr {$top - 6.0}] [expr {$x_vdd + 2.5}] $top
+    # Drop the top rail onto the bias's vdd tracks over the devices they feed: the PMOS
+    # mirror's sources below its row, and the rppd replicas' heads above theirs
+    lassign $blockat(lna_bias) bdx bdy
+    foreach track $::bias_vdd devices {{XMPD XMPR XMPV} {XRW XRREP3}} {
+        set ty [expr {[dict get $track y] + $bdy}]
+        foreach name $devices {
+            set x [expr {[xmid [bb $name]] + $bdx}]
+            via45 $x $ty 3.0 2.8
+            via56 $x $ty 2.8
+            vwire m6 $x [expr {$ty - 1.8}] $top 6.0
+        }
+    }
+    set y1 [stub lna_bias vdd -17.0 3.0]
+    via56 -17.0 $y1 2.8
+    rect m6 -19.5 [expr {$y1 - 1.8}] -14.5 $top
 
     # Control: vctl across the middle lane to the tank, band, vdd and vss over it
     set x_vctl [expr {$x_mid + 1.0}]
@@ -1486,18 +1538,18 @@ proc draw_core {} {
     }
 
     # Pins on the core's edge, in the order of the schematic
-    set y_p [expr {$y_tank_top + 2.0}]
-    foreach {net index y} [list p1 1 $y_p p2 2 [expr {$y_p + 4.0}]] {
+    set y_p [expr {$y_tank_top + 3.0}]
+    foreach {net index y} [list p1 1 $y_p p2 2 [expr {$y_p + 6.5}]] {
         lassign [port_of lna_tank $net] layer r
         set x [xmid $r]
         if {$layer eq "m5"} {
-            rect m5 [lindex $r 0] [lindex $r 1] [lindex $r 2] [expr {$y + 0.6}]
-            via56 $x $y 1.2
+            rect m5 [lindex $r 0] [lindex $r 1] [lindex $r 2] [expr {$y + 2.0}]
+            via56 $x $y 3.2
         } else {
-            rect m6 [lindex $r 0] [lindex $r 1] [lindex $r 2] [expr {$y + 1.0}]
+            rect m6 [lindex $r 0] [lindex $r 1] [lindex $r 2] [expr {$y + 2.0}]
         }
-        hwire m6 $y $left [expr {$x + 1.0}] 2.0
-        port_label $net m6 [list $left [expr {$y - 1.0}] [expr {$left + 2.0}] [expr {$y + 1.0}]] $index
+        hwire m6 $y $left [lindex $r 2] 4.0
+        port_label $net m6 [list $left [expr {$y - 2.0}] [expr {$left + 2.0}] [expr {$y + 2.0}]] $index
     }
     lassign [port_of lna_tank sec] layer r
     hwire m6 [ymid $r] $left [expr {[lindex $r 0] + 0.5}] [height $r]
@@ -1510,8 +1562,8 @@ proc draw_core {} {
     lassign [port_of lna_stage pk] layer r
     port_label pk m5 $r 6
     lassign [port_of lna_buffer rf_out] layer r
-    hwire m5 [ymid $r] [lindex $r 0] $right 4.0
-    port_label rf_out m5 [list [expr {$right - 2.0}] [lindex $r 1] $right [lindex $r 3]] 7
+    hwire m4 [ymid $r] [lindex $r 0] $right 4.0
+    port_label rf_out m4 [list [expr {$right - 2.0}] [lindex $r 1] $right [lindex $r 3]] 7
     port_label band m4 [list [expr {$right - 2.0}] [expr {$y_over - 0.5}] $right [expr {$y_over + 0.5}]] 8
     lassign [port_of lna_bias iref] layer r
     hwire m4 [ymid $r] $left [expr {[lindex $r 0] + 0.5}] [height $r]
@@ -1523,7 +1575,7 @@ proc draw_core {} {
 }
 # Lane widths between the blocks (um): between the stage and the buffer, the corridor under
 # the tank, between the middle lane and the control, and under the bias
-set lane {middle 6.0 corridor 7.0 control 10.0 bias 8.5}
+set lane {middle 6.0 corridor 7.0 control 10.0 bias 12.5}
 
 # Draw the cell named by LAYOUT_CELL (lna_core by default) and write its GDS here
 # The GDS still lacks EXTBlock over the rppd; layout/extblock.py adds it.

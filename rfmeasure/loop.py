@@ -21,6 +21,7 @@ class Break:
     gate: str
     drain: str
     subcircuit: str
+    feeds: list
 
 
 def find_break(netlist, cell="lna_core"):
@@ -48,7 +49,12 @@ def find_break(netlist, cell="lna_core"):
         raise spice.NetlistError(
             f"{netlist.path}: the loop's reference devices are spread over "
             f"{len(homes)} instances, so one break cannot cut them all")
-    return Break(references, gate, drain, references[0].subcircuit)
+
+    # The loop also closes through the rppd that feeds M3's gate from the reference's gate,
+    # because M3 and its reference share their source strap. Its end moves to the break too.
+    feeds = [device for device in devices if device.model == "rppd"
+             and gate in device.nets[:2] and (device.subcircuit, tuple(device.path)) in homes]
+    return Break(references, gate, drain, references[0].subcircuit, feeds)
 
 
 def write_broken(netlist, loop):
@@ -65,6 +71,16 @@ def write_broken(netlist, loop):
                 "nodes, so its gate cannot be moved")
         gates.append(words[2].lower())
         words[2] = BREAK_NODE
+        lines[index] = " ".join(words)
+    for device in loop.feeds:
+        index = device.line - 1
+        words = lines[index].split()
+        ends = [k + 1 for k in (0, 1) if device.nets[k] == loop.gate]
+        if len(words) < 4 or words[0].lower() != device.name or len(ends) != 1:
+            raise spice.NetlistError(
+                f"{netlist.path}: line {device.line} is not {device.name} with one end on "
+                f"{loop.gate}, so the feed to M3's gate cannot be moved")
+        words[ends[0]] = BREAK_NODE
         lines[index] = " ".join(words)
 
     # Feed the break from the first finger's gate piece, which measure() reads as the return.
