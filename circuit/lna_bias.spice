@@ -33,6 +33,7 @@ XMB2_3 ref1 vcas x1 vss sg13_lv_nmos w=12.5u l=0.13u ng=1
 XMB2_4 ref1 vcas x1 vss sg13_lv_nmos w=12.5u l=0.13u ng=1
 XMB2_5 ref1 vcas x1 vss sg13_lv_nmos w=12.5u l=0.13u ng=1
 XMB2_6 ref1 vcas x1 vss sg13_lv_nmos w=12.5u l=0.13u ng=1
+XMB2_7 ref1 vcas x1 vss sg13_lv_nmos w=12.5u l=0.13u ng=1
 XCREF ref1 vss cap_cmim w=36u l=36u                          ; 2 pF, holds the mirror node quiet
 XRB ref1 g1 vss rppd w=1u l={rb_length} b=0                  ; R_b
 

@@ -14,7 +14,7 @@ array set size {
     XM2       {w 12.5 l 0.13 nf 28}
     XRL       {w 10 l 1.71}
     XMB1      {w 25 l 0.13 nf 4}
-    XMB2      {w 12.5 l 0.13 nf 6}
+    XMB2      {w 12.5 l 0.13 nf 7}
     XMBDUMMY  {w 25 l 0.13 nf 1}
     XRB       {w 1 l 12.575}
 
