@@ -6,7 +6,7 @@ CORNER ?= tt
 PYTHON ?= python3
 
 .PHONY: all deps pytest signoff test sim touchstone plots plot-sparameters plot-noise plot-spectrum \
-	plot-model crossings layout extract layout-plot model check-model two-tone datasheet clean
+	plot-model crossings crossings-rc layout extract layout-plot model check-model two-tone datasheet clean
 
 all: test
 
@@ -29,7 +29,7 @@ CONFIGS := signoff/homing_band.toml signoff/lna_core.toml
 signoff: deps extract
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-test: pytest signoff
+test: pytest em-check signoff
 
 # One bench at one corner, while designing
 sim: deps
@@ -111,7 +111,7 @@ layout: build/gds/$(LAYOUT_CELL).gds
 
 build/gds/$(LAYOUT_CELL).gds: layout/lna_core.tcl layout/extblock.py
 	@mkdir -p build/gds
-	rm -f build/gds/*.mag build/gds/$(LAYOUT_CELL)_raw.gds
+	rm -f build/gds/*.mag build/gds/$(LAYOUT_CELL)_raw.gds build/gds/$(LAYOUT_CELL)_paths.txt
 	cd build/gds && LAYOUT_CELL=$(LAYOUT_CELL) magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/lna_core.tcl </dev/null
 	$(KLAYOUT_PYTHON) layout/extblock.py build/gds/$(LAYOUT_CELL)_raw.gds $@
 
@@ -133,6 +133,12 @@ build/views/$(LAYOUT_CELL)_%.spice: build/gds/$(LAYOUT_CELL).gds layout/extract_
 	sed 's/pre_layout=0/pre_layout=1/' build/extracted/$(LAYOUT_CELL).spice > $@; \
 	echo "extract: $@ with pre_layout=1 on $$count devices"
 
+# Current density and series resistance of the RF and supply paths, read from the GDS
+# The layout script writes the paths beside the GDS; the tech LEF gives the limits.
+em-check: build/gds/$(LAYOUT_CELL).gds
+	PDK_ROOT=$(PDK_ROOT) $(KLAYOUT_PYTHON) layout/em_check.py build/gds/$(LAYOUT_CELL).gds \
+		build/gds/$(LAYOUT_CELL)_paths.txt
+
 # Picture of the drawn core for the documents
 layout-plot: build/gds/lna_core.gds
 	$(KLAYOUT_PYTHON) doc/plot_layout.py build/gds/lna_core.gds doc/lna_core_layout.png
@@ -148,6 +154,23 @@ crossings: $(CROSSINGS:%=build/crossings/%.log)
 build/crossings/%.log: | deps
 	@mkdir -p build/crossings
 	signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $* --samples 0 -j 1 --out build/crossings/$* > $@ 2>&1
+
+# The same crossings on the rc view of the drawn core
+# Read the names from the [[corner]] blocks, because this file's own name also holds an underscore.
+CROSSINGS_RC := $(shell sed -n '/^\[\[corner\]\]/{n;s/^name = "\(.*\)"$$/\1/p}' crossings/crossings_rc.toml)
+
+crossings-rc: $(CROSSINGS_RC:%=build/crossings-rc/%.log)
+	@grep -H -E '^(row |[a-z_]+ [a-z0-9_]+( band=[01])?: )' $^ > build/crossings-rc/summary.txt
+	@echo "summary in build/crossings-rc/summary.txt"
+	@! grep -h '^row [a-z0-9_]*, missed:' $^
+
+# Keep the log of a run that only misses a row, so that every crossing runs and the
+# summary lists the miss. Any other failure stops make and renames the log to
+# NAME.log.failed, so that the next make runs that crossing again.
+build/crossings-rc/%.log: | deps
+	@mkdir -p build/crossings-rc
+	signoff sim crossings/crossings_rc.toml $(CROSSING_BENCHES) --corner $* --samples 0 -j 1 --out build/crossings-rc/$* > $@ 2>&1 \
+		|| grep -q '^row [a-z0-9_]*, missed:' $@ || { mv $@ $@.failed; exit 1; }
 
 clean:
 	rm -rf build spec

@@ -17,6 +17,7 @@ array set size {
     XMB2      {w 12.5 l 0.13 nf 7}
     XMBDUMMY  {w 25 l 0.13 nf 1}
     XRB       {w 1 l 12.575}
+    SRCSTRAP  {via_w 25 via_h 4}
 
     XC1       {w 34.5 l 34.5}
     XVAR      {w 16 l 0.28 nf 6 cells 3}
@@ -57,6 +58,36 @@ array set size {
     XRG3      {w 1 l 19.19}
     XRO       {w 10 l 3.58}
     XCOUT     {w 100 l 100}
+}
+
+# RF and supply paths
+# Each path runs from its pin or plate to the start of a device's own bus, drawn so that
+# its whole DC current (mA, the typical corner's with 10% margin) passes every track and via
+# array on it. The budget is the series resistance (ohm) at the tech LEF's sheet and cut
+# values. M1's gate is fed at both ends in parallel, so each end has twice the path's 1 ohm,
+# and the 1 ohm from M3's drain to rf_out is shared between C_out's two plates. make em-check
+# measures the narrowest track and the fewest cuts at each layer change from the GDS.
+#
+# path         current  budget  narrowest track           fewest cuts at a layer change
+# src            6.9     0.5    Metal5 strap 16 um          Via3 and Via4 arrays under M1
+# g1_left        0       2.0    Metal2 strip 2.4 um         TopVia1 to Via2 stacks 2.4 x 24 um
+# g1_right       0       2.0    Metal2 strip 2.4 um         TopVia1 to Via2 stacks 2.4 x 24 um
+# pk             6.1     -      Metal4 track 4 um           Via3 row on R_L's head
+# m1d            6.1     -      Metal4 track 4 um           Via3 arrays across both buses
+# drain          6.1     -      Metal4 track 4 um           Via3 arrays across both buses
+# drain_to_cc    0       1.0    Metal4 and Metal3 4 um      Via4 and TopVia1 stacks 3 x 3.6 um
+# out            4.0     -      Metal4 track 4 um           Via3 arrays across R_O and M3
+# out_to_cout    0       0.5    Metal4 track 4 um           Via4 and TopVia1 stacks 4 x 3.6 um
+# rf_out         0       0.5    Metal4 strap 4 um           Via4 array 2 x 3.8 um
+# vss_buffer     4.5     -      TopMetal1 rail 5.5 um       Via3 to TopVia1 under M3
+# vdd_buffer     4.0     -      TopMetal1 strap 4.4 um      Via3 to TopVia1 at R_O
+# vdd_bias       2.2     -      TopMetal1 spine 5 um        Via4 and TopVia1 2.8 um drops
+# sec            0       1.0    TopMetal1 bar 3.2 um        Via2 to Via4 stacks 2.4 um wide
+# tank_return    5.3     0.5    TopMetal1 tab 8 um          none, C_byp's top plate itself
+set path_table {
+    src {6.9 0.5} g1_left {0 2.0} g1_right {0 2.0} pk {6.1 -} m1d {6.1 -} drain {6.1 -}
+    drain_to_cc {0 1.0} out {4.0 -} out_to_cout {0 0.5} rf_out {0 0.5} vss_buffer {4.5 -}
+    vdd_buffer {4.0 -} vdd_bias {2.2 -} sec {0 1.0} tank_return {5.3 0.5}
 }
 
 # Spacing between devices in a row and between MIMs (um), and the area above which a MIM
@@ -785,8 +816,9 @@ proc draw_tank {} {
         lassign $term($name,G) gx1 gy1 gx2 gy2
         foreach {x1 x2} [list [expr {$bx1 - 2.6}] [expr {$bx1 - 0.2}] [expr {$bx2 + 0.2}] [expr {$bx2 + 2.6}]] {
             rect m2 $x1 $gy1 $x2 $gy2
-            stack [list $x1 [expr {$gy1 + 1.0}] $x2 [expr {$gy2 - 1.0}]] 2 5
+            stack [list $x1 [expr {$gy1 + 1.0}] $x2 [expr {$gy2 - 1.0}]] 2 6
             rect m5 [expr {$x1 - 0.06}] [expr {$ysec - 1.5}] [expr {$x2 + 0.06}] [expr {$gy2 - 0.94}]
+            rect m6 [expr {$x1 - 0.4}] $ysec [expr {$x2 + 0.4}] [expr {$gy2 - 0.6}]
             lappend xs $x1 $x2
         }
     }
@@ -825,6 +857,8 @@ proc draw_tank {} {
     set pin [list -3.0 [expr {$yv - 4.0}] -0.2 [expr {$yv + 4.0}]]
     port_label vss m6 $pin 5
     set blockpin(lna_tank,vss) [list m6 $pin]
+    lassign [lrange $xs end-1 end] sx1 sx2
+    set ::geometry(lna_tank) [dict create ysec $ysec stack [list $sx1 [expr {[lindex $term(XVAR03,G) 1] + 1.0}] $sx2 [expr {[lindex $term(XVAR03,G) 3] - 1.0}]] yv $yv]
 }
 
 # Label a port on a plate tab that hangs below a MIM, or rises above it with north set
@@ -852,7 +886,7 @@ proc draw_buffer {} {
     block lna_buffer
 
     # Place C_c at the left, so that the drain arrives from the stage in a straight line
-    set cc [mim XCC 0 0 [dict get $size(XCC) w] [dict get $size(XCC) l]]
+    set cc [mim XCC 0 -6.0 [dict get $size(XCC) w] [dict get $size(XCC) l]]
     set ccx2 [lindex $cc 2]
 
     # Place R_G3, the reference between its dummies, M3 and R_O right of C_c
@@ -922,30 +956,31 @@ proc draw_buffer {} {
     set cout [mim XCOUT 0 $ycout [dict get $size(XCOUT) w] [dict get $size(XCOUT) l]]
     set cy [lindex [bb XCOUT_0] 1]
     dict with tracks(out@top) {set ox1 $x1; set ox2 $x2}
-    foreach share {0.0 0.5 1.0} {
-        set x [expr {$ox1 + 0.5 + $share * ($ox2 - $ox1 - 5.0)}]
-        stack [list $x [expr {$ty - 1.8}] [expr {$x + 4.0}] [expr {$ty + 1.8}]] 4 6
-        rect m6 [expr {$x - 0.4}] $ty [expr {$x + 4.4}] [expr {$cy + 2.8}]
-    }
+    set x [expr {[xmid $term(XM3,D)] - 4.0}]
+    stack [list $x [expr {$ty - 1.8}] [expr {$x + 8.0}] [expr {$ty + 1.8}]] 4 6
+    rect m6 [expr {$x - 0.4}] $ty [expr {$x + 8.4}] [expr {$cy + 2.8}]
     # Take rf_out from C_out's bottom plate down to Metal4, under the lanes beside it
     set yr [ymid [bb XCOUT_0]]
     set xedge [expr {$xlanes + 12.0}]
     set xr [expr {[lindex $cout 2] + 1.5}]
-    rect m5 [expr {[lindex $cout 2] - 1.0}] [expr {$yr - 2.0}] [expr {$xr + 1.0}] [expr {$yr + 2.0}]
-    stack [list [expr {$xr - 1.0}] [expr {$yr - 1.9}] [expr {$xr + 0.94}] [expr {$yr + 1.9}]] 4 5
-    rect m4 [expr {$xr - 1.06}] [expr {$yr - 2.0}] $xedge [expr {$yr + 2.0}]
+    rect m5 [expr {[lindex $cout 2] - 1.0}] [expr {$yr - 9.0}] [expr {$xr + 1.56}] [expr {$yr + 9.0}]
+    stack [list [expr {$xr - 1.5}] [expr {$yr - 8.9}] [expr {$xr + 1.5}] [expr {$yr + 8.9}]] 4 5
+    rect m4 [expr {$xr - 1.56}] [expr {$yr - 9.0}] $xedge [expr {$yr + 9.0}]
     reach vss@bottom [expr {$xedge - 0.3}]
     finish_tracks
 
     # Label the ports in the order of the schematic
     block_net out out@top
     block_net g3 g3@top
-    set yd [expr {[lindex $cc 1] + 3.0}]
-    mim_west XCC top $yd -4.4 4.4
-    stack [list -4.0 [expr {$yd - 1.8}] -1.0 [expr {$yd + 1.8}]] 4 6
-    set pin [list -4.06 [expr {$yd - 1.86}] -0.94 [expr {$yd + 1.86}]]
+    set ::geometry(lna_buffer) [dict create yd 0 xdrop [xmid $term(XM3,D)] ycout [expr {$cy + 2.0}] \
+        xr $xr yr $yr cc $cc tracks [array get tracks]]
+    set yd [expr {[lindex $cc 1] + 5.0}]
+    mim_west XCC top $yd -4.4 8.4
+    stack [list -4.0 [expr {$yd - 3.8}] -1.0 [expr {$yd + 3.8}]] 4 6
+    set pin [list -4.06 [expr {$yd - 3.86}] -0.94 [expr {$yd + 3.86}]]
     port_label drain m4 $pin 1
     set blockpin(lna_buffer,drain) [list m4 $pin]
+    dict set ::geometry(lna_buffer) yd $yd
     foreach {net index} {mirror3 2 zrep 3} {
         dict with tracks($net@top) {
             set pin [list [expr {$x2 - 1.0}] [expr {$y - $w / 2.0}] [expr {$x2 + 0.3}] [expr {$y + $w / 2.0}]]
@@ -953,7 +988,7 @@ proc draw_buffer {} {
         port_label $net m4 $pin $index
         set blockpin(lna_buffer,$net) [list m4 $pin]
     }
-    set pin [list [expr {$xedge - 2.0}] [expr {$yr - 2.0}] $xedge [expr {$yr + 2.0}]]
+    set pin [list [expr {$xedge - 2.0}] [expr {$yr - 9.0}] $xedge [expr {$yr + 9.0}]]
     port_label rf_out m4 $pin 4
     set blockpin(lna_buffer,rf_out) [list m4 $pin]
     lassign $term(XRO,2) hx1 hy1 hx2 hy2
@@ -997,8 +1032,8 @@ proc draw_stage {} {
 
     # Open the channels
     set ytop [expr {[top_of $names] + 0.5}]
-    track m1d@top [expr {$ytop + 2.0}] 4.0
-    track pk@top [expr {$ytop + 2.0}] 4.0
+    track m1d@top [expr {$ytop + 2.0}] 4.4
+    track pk@top [expr {$ytop + 2.0}] 4.4
     track x1@top [expr {$ytop + 4.9}] 0.8
     track g1@top [expr {$ytop + 5.9}] 0.6
     track ref1@top [expr {$ytop + 7.0}] 0.6
@@ -1006,7 +1041,7 @@ proc draw_stage {} {
     track vss@top [expr {$ytop + 10.95}] 1.5
     track ref1@feed [expr {$ytop + 12.7}] 1.2
     set ybottom [expr {[bottom_of $names] - 0.5}]
-    track drain@bottom [expr {$ybottom - 2.0}] 4.0
+    track drain@bottom [expr {$ybottom - 4.0}] 8.0
     track ref1@bottom [expr {$ybottom - 1.0}] 0.6
 
     # Feed M1's gate at both ends of the row, from Metal2 up to TopMetal1
@@ -1026,7 +1061,15 @@ proc draw_stage {} {
     rect m3 {*}$plate
     set inner [list [expr {[lindex $plate 0] + 0.2}] [expr {[lindex $plate 1] + 0.2}] \
         [expr {[lindex $plate 2] - 0.2}] [expr {[lindex $s1 1] - 0.2}]]
-    stack $inner 3 5
+    rect m4 {*}[grown $inner 0.06]
+
+    # Size the Via3 and Via4 arrays of the strap from the table, within the plate
+    lassign $inner ix1 iy1 ix2 iy2
+    set vw [expr {min([dict get $size(SRCSTRAP) via_w], $ix2 - $ix1) / 2.0}]
+    set vh [expr {min([dict get $size(SRCSTRAP) via_h], $iy2 - $iy1) / 2.0}]
+    set vx [xmid $inner]
+    set vy [ymid $inner]
+    stack [list [expr {$vx - $vw}] [expr {$vy - $vh}] [expr {$vx + $vw}] [expr {$vy + $vh}]] 3 5
 
     # Hang C_ex on the source strap below the plate, its top plate on the gate plane
     set cex [mim XCEX [expr {$bx1 - 2.6}] 0 [dict get $size(XCEX) w] [dict get $size(XCEX) l]]
@@ -1075,7 +1118,7 @@ proc draw_stage {} {
     set px [expr {[lindex [bb XRL] 2] + 3.5}]
     set pty [dict get $tracks(pk@top) y]
     reach pk@top [expr {$px + 2.0}]
-    stack [list [expr {$px - 2.0}] [expr {$pty - 1.8}] [expr {$px + 2.0}] [expr {$pty + 1.8}]] 4 5
+    stack [list [expr {$px - 2.0}] [expr {$pty - 2.0}] [expr {$px + 2.0}] [expr {$pty + 2.0}]] 4 5
     rect m5 [expr {$px - 2.06}] $ybase [expr {$px + 2.06}] [expr {$pty + 1.86}]
     set xright [expr {$px + 6.0}]
     reach drain@bottom [expr {$xright - 0.3}]
@@ -1113,6 +1156,8 @@ proc draw_stage {} {
     port_label pk m5 $pin 6
     set blockpin(lna_stage,pk) [list m5 $pin]
     block_port vss vss@top 7
+    set ::geometry(lna_stage) [dict create inner $inner ybase $ybase px $px pty $pty left $left \
+        cin [expr {$cinbottom + 1.5}] tracks [array get tracks]]
 }
 
 # Wire a row of devices to its two channels from a table of name and nets
@@ -1371,9 +1416,9 @@ proc block_box {cell} {
 
 # Write a path of the current-density table: its net, DC current, resistance budget and the
 # points that the check follows through the GDS
-proc path {name net current budget points} {
+proc path {name net entry points} {
     global paths
-    lappend paths [list $name $net $current $budget $points]
+    lappend paths [list $name $net {*}$entry $points]
 }
 
 proc write_paths {file} {
@@ -1562,7 +1607,7 @@ proc draw_core {} {
     lassign [port_of lna_stage pk] layer r
     port_label pk m5 $r 6
     lassign [port_of lna_buffer rf_out] layer r
-    hwire m4 [ymid $r] [lindex $r 0] $right 4.0
+    hwire m4 [ymid $r] [lindex $r 0] $right [height $r]
     port_label rf_out m4 [list [expr {$right - 2.0}] [lindex $r 1] $right [lindex $r 3]] 7
     port_label band m4 [list [expr {$right - 2.0}] [expr {$y_over - 0.5}] $right [expr {$y_over + 0.5}]] 8
     lassign [port_of lna_bias iref] layer r
@@ -1572,6 +1617,103 @@ proc draw_core {} {
     lassign [port_of lna_tank vss] layer r
     hwire m6 [ymid $r] $left [expr {[lindex $r 0] + 0.5}] [height $r]
     port_label vss m6 [list $left [lindex $r 1] [expr {$left + 2.0}] [lindex $r 3]] 11
+    # Record the RF and supply paths for the current-density check
+    set paths {}
+    lassign $blockat(lna_stage) sdx sdy
+    lassign $blockat(lna_buffer) bdx bdy
+    lassign $blockat(lna_tank) tdx tdy
+    set sg $::geometry(lna_stage)
+    set bg $::geometry(lna_buffer)
+    set tg $::geometry(lna_tank)
+    array set st [dict get $sg tracks]
+    array set bt [dict get $bg tracks]
+    proc ys {y} {upvar sdy d; return [expr {$y + $d}]}
+    proc xs {x} {upvar sdx d; return [expr {$x + $d}]}
+    proc yb {y} {upvar bdy d; return [expr {$y + $d}]}
+    proc xb {x} {upvar bdx d; return [expr {$x + $d}]}
+
+    # Source strap, from the src pin up to M1's source bus
+    set inner [dict get $sg inner]
+    set xm [xs [xmid $term(XM1,S)]]
+    set yi [ys [ymid $inner]]
+    path src src [dict get $::path_table src] [list \
+        metal5 $xm [ys [expr {[dict get $sg ybase] + 1.0}]] metal5 $xm $yi metal4 $xm $yi \
+        metal3 $xm $yi metal3 $xm [ys [ymid $term(XM1,S)]]]
+
+    # Gate feed, from C_in's top plate down each end of the gate row
+    lassign $term(XM1,G) gx1 gy1 gx2 gy2
+    lassign [bb XM1] bx1 by1 bx2 by2
+    set yg [ys [expr {($gy1 + $gy2) / 2.0}]]
+    foreach {name x} [list g1_left [expr {$bx1 - 1.4}] g1_right [expr {$bx2 + 1.4}]] {
+        set x [xs $x]
+        path $name g1 [dict get $::path_table $name] [list topmetal1 $x [ys [dict get $sg cin]] \
+            topmetal1 $x $yg metal5 $x $yg metal4 $x $yg metal3 $x $yg metal2 $x $yg]
+    }
+
+    # Load and cascode branch
+    set ypk [ys [dict get $sg pty]]
+    set xp [xs [dict get $sg px]]
+    set xl [xs [xmid $term(XRL,1)]]
+    path pk pk [dict get $::path_table pk] [list metal5 $xp [ys [expr {[dict get $sg ybase] + 1.0}]] \
+        metal5 $xp $ypk metal4 $xp $ypk metal4 $xl $ypk metal3 $xl $ypk metal3 $xl [ys [ymid $term(XRL,1)]]]
+    set ym [ys [dict get $st(m1d@top) y]]
+    set xa [xs [xmid $term(XM1,D)]]
+    set xc [xs [xmid $term(XM2,S)]]
+    path m1d m1d [dict get $::path_table m1d] [list metal3 $xa [ys [ymid $term(XM1,D)]] metal3 $xa $ym \
+        metal4 $xa $ym metal4 $xc $ym metal3 $xc $ym metal3 $xc [ys [ymid $term(XM2,S)]]]
+    set yd [ys [dict get $st(drain@bottom) y]]
+    set xd [xs [xmid $term(XM2,D)]]
+    set xl [xs [xmid $term(XRL,2)]]
+    path drain drain [dict get $::path_table drain] [list metal3 $xl [ys [ymid $term(XRL,2)]] \
+        metal3 $xl $yd metal4 $xl $yd metal4 $xd $yd metal3 $xd $yd metal3 $xd [ys [ymid $term(XM2,D)]]]
+    set xk [xb -2.5]
+    set xcc [xb [expr {[lindex [dict get $bg cc] 0] + 2.0}]]
+    path drain_to_cc drain [dict get $::path_table drain_to_cc] [list metal4 $xd $yd metal4 $xk $yd \
+        metal5 $xk $yd topmetal1 $xk $yd topmetal1 $xcc $yd]
+
+    # Buffer branch, its output and its supplies
+    set yo [yb [dict get $bt(out@top) y]]
+    set xr [xb [xmid $term(XRO,1)]]
+    set x3 [xb [xmid $term(XM3,D)]]
+    path out out [dict get $::path_table out] [list metal3 $xr [yb [ymid $term(XRO,1)]] metal3 $xr $yo \
+        metal4 $xr $yo metal4 $x3 $yo metal3 $x3 $yo metal3 $x3 [yb [ymid $term(XM3,D)]]]
+    set xo [xb [dict get $bg xdrop]]
+    path out_to_cout out [dict get $::path_table out_to_cout] [list metal4 $x3 $yo metal4 $xo $yo \
+        metal5 $xo $yo topmetal1 $xo $yo topmetal1 $xo [yb [dict get $bg ycout]]]
+    set yr [yb [dict get $bg yr]]
+    set xq [xb [dict get $bg xr]]
+    path rf_out rf_out [dict get $::path_table rf_out] [list metal5 [expr {$xq - 2.0}] $yr metal5 $xq $yr \
+        metal4 $xq $yr metal4 [expr {$right - 1.0}] $yr]
+    set xv [xb [xmid $term(XM3,S)]]
+    set xs2 [expr {$x_vdd - 4.5}]
+    set xsm [expr {$xs2 - 8.0}]
+    set ysp [expr {$yc + 2.0}]
+    set xbm [expr {($sx1 + $sx2) / 2.0}]
+    set ytv [expr {[dict get $tg yv] + $tdy}]
+    path vss_buffer vss [dict get $::path_table vss_buffer] [list topmetal1 [expr {$left + 1.0}] $ytv \
+        topmetal1 $xbm $ytv topmetal1 $xbm $ysp topmetal1 $xsm $ysp topmetal1 $xsm $yv \
+        topmetal1 $xv $yv metal5 $xv $yv metal4 $xv $yv metal3 $xv $yv metal3 $xv [yb [ymid $term(XM3,S)]]]
+    set xo1 [xb [xmid $term(XRO,2)]]
+    path vdd_buffer vdd [dict get $::path_table vdd_buffer] [list topmetal1 [expr {$right - 1.0}] $yvdd \
+        topmetal1 $xo1 $yvdd metal5 $xo1 $yvdd metal4 $xo1 $yvdd metal3 $xo1 $yvdd \
+        metal3 $xo1 [yb [ymid $term(XRO,2)]]]
+    set ty [expr {[dict get [lindex $::bias_vdd 0] y] + [lindex $blockat(lna_bias) 1]}]
+    set xdp [expr {[xmid [bb XMPR]] + [lindex $blockat(lna_bias) 0]}]
+    path vdd_bias vdd [dict get $::path_table vdd_bias] [list topmetal1 [expr {$right - 1.0}] $yvdd \
+        topmetal1 $x_vdd $yvdd topmetal1 $x_vdd [expr {$top - 3.0}] topmetal1 $xdp [expr {$top - 3.0}] \
+        topmetal1 $xdp $ty metal5 $xdp $ty metal4 $xdp $ty]
+
+    # Tank: sec to the farthest varactor gate, and the tank's own ground return
+    set ysec [expr {[dict get $tg ysec] + $tdy}]
+    lassign [dict get $tg stack] vx1 vy1 vx2 vy2
+    set xvg [expr {($vx1 + $vx2) / 2.0 + $tdx}]
+    set yvg [expr {($vy1 + $vy2) / 2.0 + $tdy}]
+    path sec sec [dict get $::path_table sec] [list topmetal1 [expr {$left + 1.0}] $ysec \
+        topmetal1 $xvg $ysec topmetal1 $xvg $yvg metal5 $xvg $yvg metal4 $xvg $yvg metal3 $xvg $yvg \
+        metal2 $xvg $yvg]
+    set xbp [expr {[lindex [bb XCBYP_0] 0] + $tdx + 6.0}]
+    path tank_return vss [dict get $::path_table tank_return] [list topmetal1 [expr {$left + 1.0}] $ytv \
+        topmetal1 $xbp $ytv]
 }
 # Lane widths between the blocks (um): between the stage and the buffer, the corridor under
 # the tank, between the middle lane and the control, and under the bias
@@ -1595,5 +1737,9 @@ if {[catch {[dict get $drawers $cell]} message]} {
 }
 load $cell
 gds write ${cell}_raw.gds
+if {$cell eq "lna_core"} {
+    write_paths ${cell}_paths.txt
+    puts "layout: wrote ${cell}_paths.txt"
+}
 puts "layout: wrote ${cell}_raw.gds"
 quit -noprompt

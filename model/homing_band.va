@@ -6,7 +6,7 @@
 module homing_band(rf_in, rf_out, band, iref, vdd, vss);
     inout rf_in, rf_out, band, iref, vdd, vss;
     electrical rf_in, rf_out, band, iref, vdd, vss;
-    electrical p2, sec, gate, g1, gi, src, m1d, drain, pk, g3, out;
+    electrical p2, sec, gate, g1, gi, src, m1d, drain, pk, g3, out, ref;
     electrical pa, pb, sa, sb, lg_mid, ls_mid, lpk_mid, varactor, lag;
 
     // Each leakage inductance and its shunt loss are parallel branches on one pair of nodes
@@ -43,12 +43,15 @@ module homing_band(rf_in, rf_out, band, iref, vdd, vss);
     parameter real cbp = 60e-15 from [0:inf);
     parameter real cin = 10e-12 from (0:inf);
     parameter real gb = 0.3e-3 from [0:inf);
+    parameter real cref = 3.5e-12 from [0:inf);
+    parameter real gref = 12e-3 from (0:inf);
     parameter real cg = 1.2e-12 from (0:inf);
     parameter real rg = 5 from [0:inf);
     parameter real cgx = 0.1e-12 from [0:inf);
     parameter real csrc = 0.1e-12 from [0:inf);
     parameter real gm = 78e-3 from (0:inf);
     parameter real tau = 1e-12 from [0:inf);
+    parameter real gmbs = 13e-3 from [0:inf);
     parameter real gm2 = 0 from (-inf:inf);
     parameter real gm3 = 0 from (-inf:inf);
 
@@ -120,17 +123,24 @@ module homing_band(rf_in, rf_out, band, iref, vdd, vss);
         // Input stage
         I(gate, vss) <+ ddt(cbp * V(gate, vss));
         I(gate, g1) <+ ddt(cin * V(gate, g1));
-        I(g1, vss) <+ gb * V(g1, vss);
         I(g1, vss) <+ ddt(cgx * V(g1, vss));
         I(g1, gi) <+ V(g1, gi) / rg;
         I(gi, src) <+ ddt(cg * V(gi, src));
         I(src, vss) <+ ddt(csrc * V(src, vss));
 
+        // Bias feed into the M1 reference, whose source is on src
+        I(g1, ref) <+ gb * V(g1, ref);
+        I(ref, vss) <+ ddt(cref * V(ref, vss));
+        I(ref, src) <+ gref * V(ref, src);
+
         // Transconductance with a first-order lag and its second- and third-order terms
         I(lag, vss) <+ V(lag, vss) - V(gi, src) + tau * ddt(V(lag, vss));
         vgs = V(lag, vss);
         id = gm * vgs + gm2 * vgs * vgs + gm3 * vgs * vgs * vgs;
-        I(m1d, src) <+ id;
+
+        // Body transconductance, with the bulk on vss. It shares one contribution with the
+        // channel current, because OpenVAF lost part of the output path when it was a second one.
+        I(m1d, src) <+ id - gmbs * V(src, vss);
 
         // Cascode, its source node and the load
         I(m1d, vss) <+ ddt(cm * V(m1d, vss));

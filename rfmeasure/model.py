@@ -173,6 +173,10 @@ def fit_tank(omega, admittance):
 
 
 def fit_input(omega, gate_drive, source_drive):
+    for name, drive in (("gate", gate_drive), ("src", source_drive)):
+        if not all(np.all(np.isfinite(values)) for values in drive.values()):
+            raise MeasureError(f"input stage: the {name} drive holds values that are not finite")
+
     # C_in and its bottom plate from the gate current
     g1 = gate_drive["g1"]
     plates, error_plates = linear_fit([1j * omega * np.ones_like(g1), 1j * omega * (1 - g1)],
@@ -186,13 +190,19 @@ def fit_input(omega, gate_drive, source_drive):
                source_drive["src_current"])]
 
     def currents(x, g1_volts, src_volts):
-        gb, cgx, cg, rg, gm, tau, csrc = (x[0] * 1e-3, x[1] * 1e-12, x[2] * 1e-12, x[3],
-                                          x[4] * 1e-3, x[5] * 1e-12, x[6] * 1e-12)
+        gb, cgx, cg, rg, gm, tau, csrc, gmbs, cref, gref = (
+            x[0] * 1e-3, x[1] * 1e-12, x[2] * 1e-12, x[3], x[4] * 1e-3, x[5] * 1e-12,
+            x[6] * 1e-12, x[7] * 1e-3, x[8] * 1e-12, x[9] * 1e-3)
         inner_gate = (g1_volts / rg + 1j * omega * cg * src_volts) / (1 / rg + 1j * omega * cg)
-        into_g1 = (gb + 1j * omega * cgx) * g1_volts + (g1_volts - inner_gate) / rg
-        drain_current = gm * (inner_gate - src_volts) / (1 + 1j * omega * tau)
+
+        # The M1 reference hangs between R_b from g1 and its own source on src
+        reference = (gb * g1_volts + gref * src_volts) / (gb + gref + 1j * omega * cref)
+        into_g1 = (gb * (g1_volts - reference) + 1j * omega * cgx * g1_volts
+                   + (g1_volts - inner_gate) / rg)
+        drain_current = (gm * (inner_gate - src_volts) / (1 + 1j * omega * tau)
+                         - gmbs * src_volts)
         out_of_src = (drain_current + 1j * omega * cg * (inner_gate - src_volts)
-                      - 1j * omega * csrc * src_volts)
+                      - 1j * omega * csrc * src_volts + gref * (reference - src_volts))
         return into_g1, out_of_src
 
     def residual(x):
@@ -202,14 +212,16 @@ def fit_input(omega, gate_drive, source_drive):
             parts += [relative(model_g1, into_g1), relative(model_src, out_of_src)]
         return np.concatenate(parts)
 
-    start = [0.3, 0.1, 1.0, 5.0, 80.0, 1.0, 0.1]
-    result = optimize.least_squares(residual, start, bounds=([0] * 7, [np.inf] * 7))
+    start = [0.3, 0.1, 1.0, 5.0, 80.0, 1.0, 0.1, 10.0, 2.0, 10.0]
+    result = optimize.least_squares(residual, start,
+                                    bounds=([0] * len(start), [np.inf] * len(start)))
     if not result.success:
         raise MeasureError(f"input stage: the fit of M1 failed ({result.message})")
     x = result.x
     values = dict(plates)
     values.update({"gb": x[0] * 1e-3, "cgx": x[1] * 1e-12, "cg": x[2] * 1e-12, "rg": x[3],
-                   "gm": x[4] * 1e-3, "tau": x[5] * 1e-12, "csrc": x[6] * 1e-12})
+                   "gm": x[4] * 1e-3, "tau": x[5] * 1e-12, "csrc": x[6] * 1e-12,
+                   "gmbs": x[7] * 1e-3, "cref": x[8] * 1e-12, "gref": x[9] * 1e-3})
     error = float(np.sqrt(np.mean(result.fun ** 2)))
     return positive(values, "input stage"), max(error_plates, error)
 
@@ -528,7 +540,7 @@ def fit(folder, printed, vdd):
         "r2_low": tank_low["r2"], "r2_high": tank_high["r2"],
         "cbp": gate["cbp"], "cin": gate["cin"], "gb": gate["gb"], "cg": gate["cg"],
         "rg": gate["rg"], "cgx": gate["cgx"], "csrc": gate["csrc"], "gm": gate["gm"],
-        "tau": gate["tau"],
+        "tau": gate["tau"], "gmbs": gate["gmbs"], "cref": gate["cref"], "gref": gate["gref"],
         "gm2": terms["gm2"], "gm3": terms["gm3"],
         "gmc": stage["gmc"], "cm": stage["cm"], "rl": load["rl"], "cpk": load["cpk"],
         "gd": load["gd"], "cd": load["cd"], "cc": COUPLING_FARAD, "rb3": BUFFER_FEED_OHMS,
@@ -592,6 +604,7 @@ def measure():
         figures[f"transistor_s21_second_{setting}_db"] = float(transistor_db[band][second])
     figures.update({f"fit_error_{name}_pct": 100 * value for name, value in errors.items()})
     figures.update({"gm_ms": 1e3 * parameters["gm"], "gm_dc_ms": 1e3 * terms["gm_dc"],
+                    "gmbs_ms": 1e3 * parameters["gmbs"], "gref_ms": 1e3 * parameters["gref"],
                     "gm3_ma_per_v3": 1e3 * parameters["gm3"],
                     "gmb_ms": 1e3 * parameters["gmb"], "gmb_dc_ms": 1e3 * terms["gmb_dc"],
                     "gmb3_ma_per_v3": 1e3 * parameters["gmb3"], "c1_pf": 1e12 * parameters["c1"],

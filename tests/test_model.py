@@ -18,6 +18,7 @@ PARAMETERS = {
     "c1": 1.79e-12, "cp1": 17e-15, "cp2": 10e-15, "c2_low": 0.9e-12, "c2_high": 0.38e-12,
     "r2_low": 5.8, "r2_high": 5.7, "cbp": 24e-15, "cin": 10.4e-12, "gb": 0.36e-3,
     "cg": 0.94e-12, "rg": 6.9, "cgx": 0.25e-12, "csrc": 0.3e-12, "gm": 80e-3, "tau": 2.3e-12,
+    "gmbs": 13e-3, "cref": 3.5e-12, "gref": 12e-3,
     "gm2": 0.35, "gm3": 0.49, "gmc": 61e-3, "cm": 0.61e-12, "rl": 51.4, "cpk": 27e-15,
     "gd": 0.13e-3, "cd": 0.23e-12, "cc": 5e-12, "rb3": 5e3, "gmb": 39e-3, "gout": 12.2e-3,
     "co": 27e-15, "cf": 0.18e-12, "cout": 15e-12, "crf": 82e-15, "band_threshold": 0.6,
@@ -182,6 +183,69 @@ def test_tank_fit_rejects_negative_capacitance():
     admittance[:, 2, 2] = 1 / (5 + 1 / (1j * omega * 1e-12))
     with pytest.raises(MeasureError, match="cannot be physical"):
         model.fit_tank(omega, admittance)
+
+
+INPUT_STAGE = {"cbp": 24e-15, "cin": 10.2e-12, "gb": 0.42e-3, "cgx": 0.37e-12, "cg": 1.35e-12,
+               "rg": 8.3, "gm": 72e-3, "tau": 6.4e-12, "csrc": 0.65e-12, "gmbs": 12.8e-3,
+               "cref": 3.5e-12, "gref": 12e-3}
+
+
+def input_drives(omega, values):
+    # Solve g1, the reference node and the inner gate for a 1 V drive at the gate, then at src
+    v = values
+    ones = np.ones_like(omega)
+    conductance = {"g1": v["gb"] + 1j * omega * (v["cgx"] + v["cin"]) + 1 / v["rg"],
+                   "inner": 1 / v["rg"] + 1j * omega * v["cg"],
+                   "reference": v["gb"] + v["gref"] + 1j * omega * v["cref"]}
+    drives = {}
+    for name, gate, src in (("gate_drive", ones, 0 * ones), ("source_drive", 0 * ones, ones)):
+        # Nodal equations in g1, inner gate and reference, with gate and src forced
+        matrix = np.zeros((len(omega), 3, 3), dtype=complex)
+        vector = np.zeros((len(omega), 3), dtype=complex)
+        matrix[:, 0, 0] = conductance["g1"]
+        matrix[:, 0, 1] = -1 / v["rg"]
+        matrix[:, 0, 2] = -v["gb"]
+        matrix[:, 1, 0] = -1 / v["rg"]
+        matrix[:, 1, 1] = conductance["inner"]
+        matrix[:, 2, 0] = -v["gb"]
+        matrix[:, 2, 2] = conductance["reference"]
+        vector[:, 0] = 1j * omega * v["cin"] * gate
+        vector[:, 1] = 1j * omega * v["cg"] * src
+        vector[:, 2] = v["gref"] * src
+        g1, inner, reference = np.linalg.solve(matrix, vector[..., None])[..., 0].T
+        drain = v["gm"] * (inner - src) / (1 + 1j * omega * v["tau"]) - v["gmbs"] * src
+        out_of_src = (drain + 1j * omega * v["cg"] * (inner - src)
+                      - 1j * omega * v["csrc"] * src + v["gref"] * (reference - src))
+        drives[name] = {"g1": g1, "src_current": out_of_src,
+                        "gate_current": 1j * omega * v["cbp"] * gate
+                        + 1j * omega * v["cin"] * (gate - g1)}
+    return drives["gate_drive"], drives["source_drive"]
+
+
+def test_input_fit_recovers_known_values(progress):
+    omega = 2 * np.pi * GRID_HZ
+    gate_drive, source_drive = input_drives(omega, INPUT_STAGE)
+    values, error = model.fit_input(omega, gate_drive, source_drive)
+    progress(f"input stage: gmbs {values['gmbs'] * 1e3:.3f} mS, cref "
+             f"{values['cref'] * 1e12:.3f} pF, gref {values['gref'] * 1e3:.3f} mS, "
+             f"error {error:.2e}")
+    for name, expected in INPUT_STAGE.items():
+        assert values[name] == pytest.approx(expected, rel=1e-3), name
+    assert error < 1e-6
+
+
+def test_input_fit_fails_on_garbled_drive():
+    omega = 2 * np.pi * GRID_HZ
+    gate_drive, source_drive = input_drives(omega, INPUT_STAGE)
+    source_drive["src_current"][5] = np.nan
+    with pytest.raises(MeasureError, match="not finite"):
+        model.fit_input(omega, gate_drive, source_drive)
+
+    # A gate drive that draws no current leaves C_in undetermined
+    gate_drive, source_drive = input_drives(omega, INPUT_STAGE)
+    gate_drive["gate_current"] = np.zeros_like(gate_drive["gate_current"])
+    with pytest.raises(MeasureError, match="no usable data"):
+        model.fit_input(omega, gate_drive, source_drive)
 
 
 @pytest.mark.parametrize("gd, passes", [(0.5e-3, True), (-0.05e-3, True), (-0.5e-3, False)])

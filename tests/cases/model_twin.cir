@@ -23,7 +23,9 @@ c2 varactor 0 {c2}
 * Input stage
 cbp gate 0 {cbp}
 cin gate g1 {cin}
-rgb g1 0 {1/gb}
+rgb g1 ref {1/gb}
+cref ref 0 {cref}
+rref ref src {1/gref}
 cgx g1 0 {cgx}
 rg g1 gi {rg}
 cg gi src {cg}
@@ -32,6 +34,7 @@ elag lag_drive 0 gi src 1
 rlag lag_drive lag 1
 clag lag 0 {tau}
 gm m1d src lag 0 {gm}
+gbody src m1d src 0 {gmbs}
 
 * Cascode and load
 cm m1d 0 {cm}

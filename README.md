@@ -76,6 +76,7 @@ Each command installs the Python packages in `requirements.txt` first.
 | `make layout` | Magic draws lna_core from `layout/lna_core.tcl`, and `layout/extblock.py` adds EXTBlock over the rppd, giving `build/gds/lna_core.gds` |
 | `make sim` | The concurrent three-tone bench at tt (`BENCH=` and `CORNER=` pick another) |
 | `make crossings` | sp, nf and loop at the thirteen crossings in `crossings/crossings.toml`, outside CI |
+| `make crossings-rc` | The same benches at the same crossings on the rc view of lna_core, from `crossings/crossings_rc.toml`, outside CI |
 | `make model` | OpenVAF compiles `model/homing_band.va` into `build/model/homing_band.osdi` |
 | `make check-model` | The model bench at tt, then a check that the model's S21 at 0.9 GHz is at least 10 dB in both pin settings |
 | `make touchstone` | The sp bench at the five corners, one Touchstone file for every corner and pin setting in `build/touchstone/` |
