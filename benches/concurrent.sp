@@ -32,9 +32,9 @@ save v(source) v(rf_in) v(rf_out) v(band) v(gate)
 * The windows hold a whole number of cycles of every tone (5 MHz apart). The first starts
 * once the M3 replica loop has slewed out of its start-up overshoot (0.4 us at tt), the second
 * 200 ns after the pin edge, which is longer than vctl's 1% settling.
-* The step is capped at 10 ps, 53 points a cycle at 1.88 GHz. Against 5 ps the
-* tone gains moved by under 0.05 dB, and the run took half the time.
-tran 10p 1.04u 0 10p
+* The step is capped at 15 ps, 35 points a cycle at 1.88 GHz. Against 10 ps the
+* tone gains moved by under 0.1 dB, and the run took a quarter less time.
+tran 15p 1.04u 0 15p
 wrdata tones.txt v(source) v(rf_in) v(rf_out) v(band) v(gate)
 .endc
 .end

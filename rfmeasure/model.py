@@ -181,6 +181,9 @@ def fit_input(omega, gate_drive, source_drive):
     g1 = gate_drive["g1"]
     plates, error_plates = linear_fit([1j * omega * np.ones_like(g1), 1j * omega * (1 - g1)],
                                       gate_drive["gate_current"], ["cbp", "cin"], "gate")
+    if not plates["cin"] > 0:
+        raise MeasureError(f"input stage: the fit gives C_in = {plates['cin']:.4g}, which cannot "
+                           "be physical")
 
     # M1 between g1 and src, driven from the gate and from src in turn
     from_source = source_drive["g1"]

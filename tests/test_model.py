@@ -244,7 +244,7 @@ def test_input_fit_fails_on_garbled_drive():
     # A gate drive that draws no current leaves C_in undetermined
     gate_drive, source_drive = input_drives(omega, INPUT_STAGE)
     gate_drive["gate_current"] = np.zeros_like(gate_drive["gate_current"])
-    with pytest.raises(MeasureError, match="no usable data"):
+    with pytest.raises(MeasureError, match="cannot be physical"):
         model.fit_input(omega, gate_drive, source_drive)
 
 

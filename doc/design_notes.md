@@ -190,3 +190,38 @@ p1 carries 20 fF and p2 13 fF. The RF nets stayed within the room that the match
 **IIP3 at 0.9 GHz misses the stretch goal of -10 dBm.** With M1's third-order term alone the model read -0.42 dBm. M3 sees the signal after the gain of the input network and of M1, so its third-order term, added from a sweep of its gate with its drain held, sets the intercept at -13.1 dBm (`signoff sim signoff/homing_band.toml model --corner tt`). The row is a stretch row and gates nothing.
 
 **The fit failed at ss_cold and ff_cold with a negative drain conductance (-45 and -37 uS).** The model gives the buffer's gate feed its design value of 5 kohm, and the fitted conductance of the drain is what is left after that feed. At the cold corners the drawn feed, an rppd at wcs to a bypassed node, loads the drain less than 5 kohm would. A feed of 1 Mohm in the model removed the sign problem but left g3's DC point to settle for 5 us, longer than the two-tone run, and the third-order products rose only 2.58 dB/dB at ff_cold. The feed keeps 5 kohm, gd may be a little negative, and the fit fails only when the drain's whole conductance to ground is negative. The model is then within 0.20 to 0.24 dB of the transistors in the second band at every corner, and its IIP3 lies between -14.8 dBm (ss_cold) and -12.7 dBm (ff_cold) (`signoff sim signoff/homing_band.toml model` at the five corners).
+
+## Sign-off view and RF layout
+
+**The released view left out the gate-to-contact capacitance and every wiring resistance.** signoff simulates each extracted MOS with `pre_layout=0`, which expects the extraction to hold the capacitance between gate and contacts, and Magic extracts none inside a device. The capacitance-only extraction also holds no series resistance, while the core drawn for that release fed M1's gate and source, the varactor and both supplies through single via cuts. `make extract` now builds two views of lna_core from the GDS with `pre_layout=1` on every MOS: the capacitance view (`layout/extract_c.toml`), which `signoff/homing_band.toml` names through the cell's extracted key, and the rc view (`layout/extract_rc.toml`), which `signoff/lna_core.toml` names. The landed layout and coils gave the figures below on the three views. The released column is `signoff sim build/x/released.toml sp nf --corner tt,ss_hot --samples 0`, where `build/x/released.toml` is `signoff/homing_band.toml` of the release (no extracted key), the capacitance column `signoff sim signoff/homing_band.toml sp nf --corner tt,ss_hot --samples 0` and the rc column `signoff sim signoff/lna_core.toml sp nf --corner tt,ss_hot --samples 0`, both on the views that `make extract` built from the landed GDS. These figures are superseded by the redrawn core below.
+
+| View | Corner | Pin | S21 0.9 GHz (dB) | S21 second (dB) | S11 0.9 GHz (dB) | S11 second (dB) | NF 0.9 GHz (dB) | NF second (dB) | Second-band S11 minimum (GHz) |
+|---|---|---|---|---|---|---|---|---|---|
+| released | tt | low | 21.69 | 17.18 | -19.14 | -16.62 | 2.89 | 3.69 | 1.575 |
+| released | tt | high | 22.18 | 17.41 | -16.64 | -40.10 | 2.42 | 2.89 | 1.885 |
+| released | ss_hot | low | 19.39 | 15.68 | -15.88 | -18.17 | 3.65 | 4.08 | 1.590 |
+| released | ss_hot | high | 20.07 | 15.85 | -18.66 | -23.21 | 3.04 | 3.33 | 1.850 |
+| capacitance | tt | low | 17.37 | 13.05 | -6.18 | -7.74 | 3.76 | 4.98 | 1.395 |
+| capacitance | tt | high | 19.43 | 13.57 | -10.56 | -8.22 | 2.68 | 4.02 | 1.700 |
+| capacitance | ss_hot | low | 14.90 | 11.68 | -5.56 | -8.58 | 4.78 | 5.57 | 1.410 |
+| capacitance | ss_hot | high | 17.24 | 12.12 | -9.59 | -7.57 | 3.40 | 4.61 | 1.680 |
+| rc | tt | low | 6.52 | -3.16 | -12.28 | -6.20 | 6.34 | 11.14 | 1.950 |
+| rc | tt | high | 7.33 | -2.43 | -14.70 | -8.66 | 5.37 | 10.12 | 1.740 |
+| rc | ss_hot | low | 4.44 | -3.55 | -10.91 | -7.20 | 7.55 | 11.63 | 1.825 |
+| rc | ss_hot | high | 5.47 | -3.18 | -12.97 | -8.79 | 6.41 | 10.95 | 1.705 |
+
+On the capacitance view the second band sat 10 to 11% low and S11 at 0.9 GHz missed at ss_hot. On the rc view S21 at 0.9 GHz fell to 4.4 dB at ss_hot and the second band lost all its gain. A scratch extraction with the wiring resistance of one net at a time showed where the loss came from. The resistance from a net's label to its devices, with the devices' terminals shorted together, was 24.7 ohm on g1, 8.0 ohm on src, 9.6 ohm on sec, 73.7 ohm on vctl, 60 ohm from vss to M3's sources and 11.9 ohm on drain.
+
+**The RF devices could not carry their current through one riser a strip.** M2's 14 fingers of 25 um put 0.79 mA on each shared drain and source strip, and M3's 7 of 30 um 1.0 mA, while a Metal3 riser between fingers at 0.54 um pitch can be at most 0.3 um wide (M3.e asks 0.24 um between wide lines), which carries 0.45 mA at 75% of the tech LEF's 2 mA/um. M2 is now 28 fingers of 12.5 um and M3 21 of 10 um, with their references in the same fingers (M1's cascode 7 of 12.5 um, M3's reference 3 of 10 um), so a strip carries 0.4 mA or less. The RF devices have full-length vias on every strip, so the current leaves the finger where it enters, and 0.3 um risers between the end strips. The RF instance count rose from 70 to 100.
+
+**The redrawn core.** M1 sits at the core's bottom edge. Its gate is fed at both ends of the finger row by Metal2 to TopMetal1 stacks from a TopMetal1 plane that comes down from C_in, and its source bus and the M1 reference's join one Metal3 and Metal4 plate, which drops through Via3 and Via4 arrays onto a 26 um Metal5 strap to the src pin. C_ex hangs on that strap. pk leaves R_L on a Metal5 strap to the bottom edge, and drain runs on an 8 um Metal4 and Metal3 track to a via stack beside C_c. C_out now lies over C_c, and rf_out leaves C_out on an 18 um Metal4 strap. The varactor cells are fed at both ends of their gate rows from a sec bar of Metal5 and TopMetal1, and C_byp lies over the row with its bottom plate dropped onto vctl along its width and its top plate on vss. That plate is the vss pin's metal, so the tank's return is C_byp itself. Every other ground reaches that plate on its own TopMetal1 path, and vdd enters at R_O and runs up a TopMetal1 spine and across the top into the bias. The core measures 128,250 um2.
+
+**The vss drop to M3's sources kept the replica loop from measuring.** With the vss pin away from M3, M3 and its reference shared about 2 ohm of ground, and M3's current lifted the reference's source. Broken at the reference's gate alone, the bench then measured the loop's inner path through R_G3, M3 and the shared ground, which feeds back positively, and reported the loop gain at 180 degrees. The loop closes through both paths, so the bench now moves R_G3's end to the break as well, and the rc view gives 81 degrees of phase margin at tt. M3's source strap, not the corridor, now carries M3's and its reference's current to the vss plate through a stack under M3, and the drop from the pin to M3's sources is 6.5 mV (loop bench on the rc view at tt).
+
+**M1 drew 30% less on the rc view than on the capacitance view.** Its reference current fed ref1 at the bias's end, so 0.78 mA ran past the point where XMB1's gates and R_b tap ref1, and M1's gate sat 21 mV below the reference's. The feed now enters ref1 beside the cascode's drain, where no gate taps it. The PMOS mirror in the bias works in weak inversion, so the few mV that its single-cut risers and thin vdd tracks dropped moved its copies by several percent: supply risers in the bias are now as wide as their buses, its supply tracks 3 um, and TopMetal1 drops feed its vdd tracks over the devices they supply. The drop from the vdd pin to the PMOS sources fell from 15.7 to 7.4 mV.
+
+**M1's mirror was 2.9% off its ratio on the capacitance view.** The M1 reference's cascode runs with 0.17 V across it, so at M2's density it needed a larger gate voltage than M2 and left x1 28 mV below m1d. With seven fingers in place of four, at half of M2's density, x1 follows m1d, and the error is 0.5% at tt and 2.5% at worst over the five corners on the rc view (loop bench).
+
+**The cascode gate cost 0.7 dB of second-band NF on the rc view.** C_ccas, M2's RF ground, sits in the bias, and its Metal4 and Metal5 path to M2's gates read 110 ohm. Wider vcas tracks in the bias and the stage and a 2.5 um lane bring that down to about 20 ohm. One net at a time, the next largest costs were p1 (0.5 dB with the pin high), then vss, vdd and sec at 0.1 to 0.2 dB each; p1 and p2 now leave C1 on 5 um tabs and 4 um TopMetal1 rails.
+
+**On the rc view the second band sits 1 to 1.5% below the capacitance view's.** L2 was trimmed from 11.5 to 11.1 nH, so that both views centre within 2% at tt and 5% at every corner.
