@@ -252,10 +252,115 @@ transistors before they were recorded.
      - The CPU time of each bench on the extracted netlist, recorded in the
        README with the CI time.
 
+Review after the core was drawn
+-------------------------------
+
+A reviewer read the landed design after the core was drawn and the model built,
+with runs on its extracted netlist. Findings 19 and 20 were run again
+independently. A last reading of the revised plan for the sign-off view and the
+movable first band gave findings 24 to 26, of which only the port table is
+built now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 19
+     - signoff simulates each extracted MOS with ``pre_layout=0``, which
+       expects the extraction to supply the gate-to-contact capacitance, and
+       Magic supplies none. With ``pre_layout=1`` on the landed netlist the
+       second-band S11 minimum sat 10 to 11% low, S11 at 0.9 GHz read
+       -5.56 dB and second-band NF 5.57 dB at ss_hot.
+     - high
+     - The sign-off view is the extracted core with ``pre_layout=1`` on every
+       MOS, built by ``make extract`` and named by the cell's extracted key,
+       and the coils were refitted on it (L1 6 nH, L2 11.1 nH, k 0.57, Lg
+       10 nH, Ls 0.5 nH, Lpk 2.4 nH).
+     - Now: every row of both configurations; the three-view record of the
+       landed and redrawn core in the design notes.
+   * - 20
+     - The capacitance-only extraction holds no wiring resistance. On the rc
+       extraction of the landed core, with ``pre_layout=1``, S21 at 0.9 GHz
+       fell to 4.4 dB at ss_hot and second-band NF reached 11.6 dB, through
+       single via cuts and long, narrow tracks on g1, src and the supplies.
+     - high
+     - lna_core redrawn as an RF layout: via arrays at every layer change of
+       the RF and supply paths, M1 at the bottom edge with its gate fed at
+       both ends and a wide source strap to the src pin, wide tracks on m1d,
+       drain, pk, out and rf_out, and series resistance budgeted per path.
+     - Now: the rc view's rows in ``signoff/lna_core.toml`` (S21 in the
+       second band, S11, NF, Rollett K at five corners), the series
+       resistance of each path in ``make em-check``, and the planted fault
+       ``via_starve``.
+   * - 21
+     - C_byp's bottom plate, the varactor's only AC ground, reached vss
+       through about 39 ohm of thin wiring, which moved the second-band match
+       6% and cost 2.3 dB of second-band S21.
+     - high
+     - C_byp lies over the varactor row with its bottom plate dropped onto
+       vctl along its width and its top plate on vss. That plate is the vss
+       pin's metal, so the tank's return is the capacitor itself (0.07 ohm
+       at the tech LEF's values).
+     - Now: ``s11_second_rc`` and ``nf_second_rc``; the path
+       ``tank_return`` in ``make em-check``.
+   * - 22
+     - Single Via4 cuts carried 3.6 to 5 mA on the supplies and two Via3
+       cuts 5.5 mA in the cascode, past the tech LEF's 0.4 mA a cut, and on
+       the rc view the M1 mirror drew 6.4 mA in place of 5.5 mA, because its
+       two sources saw opposite IR drops.
+     - high
+     - Every path sized for its current at 75% of the tech LEF's limits,
+       M2 and M3 redrawn with shorter fingers so that a strip carries
+       0.4 mA or less, the M1 reference's source tied to M1's source strap,
+       the reference current fed into ref1 where no gate taps it, and every
+       ground on its own path to the vss plate.
+     - Now: ``make em-check`` on the GDS, and the rc view's rows
+       ``ir_drop_src``, ``ir_drop_vss``, ``ir_drop_vdd`` (10 mV) and
+       ``mirror_m1``, ``mirror_m3`` (3%).
+   * - 23
+     - The model's IIP3 is 2.8 dB better than the transistors', because its
+       nonlinearity holds only DC polynomials of M1 and M3.
+     - medium
+     - Not built yet. A third-order fit at RF belongs with the movable first
+       band.
+     - Not yet: listed in ``signoff/pending``.
+   * - 24
+     - With the first band moved by C1, the pin-high second-band minimum sits
+       about 10% low, and no C2 within reach brings it back.
+     - high
+     - Not built yet. The tuning element and the coils are to be chosen
+       together by a sweep on the sign-off view, favouring the gate loop.
+     - Not yet: listed in ``signoff/pending``.
+   * - 25
+     - Four settings, more RF fingers and the rc view would take the
+       concurrent run past its 10 minutes of CPU.
+     - high
+     - The transient rows stay on the capacitance view. With 100 RF
+       instances the step cap went from 10 to 15 ps, which moved the tone
+       figures by under 0.1 dB and brought the run at tt from 12.2 to
+       9.4 minutes of CPU. The band_first-high pair is not built yet.
+     - Now: each bench's CPU time in the README. Not yet: the second
+       concurrent bench, listed in ``signoff/pending``.
+   * - 26
+     - rf_in has no DC path inside the IP, but the port table said that it
+       sat at 0 V through the coils.
+     - high
+     - The port table states that the source sets rf_in's DC level. The
+       on-chip return for a varactor across the primary is not built yet.
+     - Now: the port table in the README. Not yet: the sp case with a series
+       DC block, listed in ``signoff/pending``.
+
 Changes since the plan
 ----------------------
 
 The M3 mirror holds its reference device at M3's Vds with a small loop (a
 PMOS common-gate pair on a replica of R_O), a feedback loop that the plan did
 not have. Its stability is now the locked row ``bias_loop_stability``, judged
-by the loop bench at every corner.
+by the loop bench at every corner. On the rc view that loop also closes through
+R_G3, M3 and the ground that M3 shares with its reference, so the loop bench
+breaks both paths at the reference's gate node.

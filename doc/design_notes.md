@@ -225,3 +225,5 @@ On the capacitance view the second band sat 10 to 11% low and S11 at 0.9 GHz mis
 **The cascode gate cost 0.7 dB of second-band NF on the rc view.** C_ccas, M2's RF ground, sits in the bias, and its Metal4 and Metal5 path to M2's gates read 110 ohm. Wider vcas tracks in the bias and the stage and a 2.5 um lane bring that down to about 20 ohm. One net at a time, the next largest costs were p1 (0.5 dB with the pin high), then vss, vdd and sec at 0.1 to 0.2 dB each; p1 and p2 now leave C1 on 5 um tabs and 4 um TopMetal1 rails.
 
 **On the rc view the second band sits 1 to 1.5% below the capacitance view's.** L2 was trimmed from 11.5 to 11.1 nH, so that both views centre within 2% at tt and 5% at every corner.
+
+**The schematic sat 3.8 and 4.3% above the drawn core's second band.** With the same device model on both, the difference is the drawn core's wiring on its input nets: 92 fF on sec (68 fF of it to vctl), 48 and 36 fF on p1 and p2, and 74 fF on gate (capacitance view at tt; dropping those capacitors from a scratch copy of the view moved its minima from 1.565 and 1.880 GHz to 1.630 and 1.965 GHz, the schematic's). A wire load cannot sit in lna_core's schematic, because LVS refuses its ideal elements, so homing_band instantiates `lna_core_wiring`, a subcircuit beside lna_core that holds those loads as kit parasitic capacitors. `make extract` appends an empty `lna_core_wiring` to each sign-off view, which carries Magic's own wiring. The schematic's minima then sit at 1.575 and 1.895 GHz at tt, 0.6% and 0.8% above the capacitance view's.
