@@ -62,9 +62,23 @@ def wrapper():
     return "\n".join(lines) + "\n"
 
 
+def wiring(netlist):
+    # The sign-off views define lna_core_wiring empty; a schematic netlist may lack it, so
+    # take the schematic's estimated wire loads from circuit/lna_core.spice
+    if re.search(r"^\s*\.subckt\s+lna_core_wiring\b", Path(netlist).read_text(), re.I | re.M):
+        return ""
+    text = (CIRCUIT / "lna_core.spice").read_text()
+    match = re.search(r"^\s*\.subckt\s+lna_core_wiring\b.*?^\s*\.ends\b[^\n]*\n", text,
+                      re.I | re.M | re.S)
+    if match is None:
+        raise MeasureError(f"{CIRCUIT / 'lna_core.spice'} has no subcircuit lna_core_wiring")
+    return match[0]
+
+
 def deck(title, header, netlist, body, control):
     return (f"* {title}\n.include {header}\n.param band=0\n.include {netlist}\n"
-            f"{wrapper()}{body}\n.control\nset num_threads=1\n{control}\n.endc\n.end\n")
+            f"{wiring(netlist)}{wrapper()}{body}\n"
+            f".control\nset num_threads=1\n{control}\n.endc\n.end\n")
 
 
 def simulate(folder, name, text):
