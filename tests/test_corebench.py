@@ -2,7 +2,7 @@
 
 import pytest
 
-from rfmeasure import MeasureError, corebench
+from rfmeasure import corebench
 
 
 def test_view_keeps_its_own_wiring(tmp_path, progress):
