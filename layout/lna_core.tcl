@@ -1133,9 +1133,9 @@ proc draw_stage {} {
 
     # Take the gate pin from C_in's bottom plate out on the west side, up to TopMetal1
     set yg [expr {[ymid [bb XCIN_0]]}]
-    mim_west XCIN bottom $yg -5.0 2.4
-    stack [list -4.6 [expr {$yg - 1.0}] -2.6 [expr {$yg + 1.0}]] 5 6
-    set pin [list -5.0 [expr {$yg - 1.4}] -2.2 [expr {$yg + 1.4}]]
+    mim_west XCIN bottom $yg -7.0 6.0
+    stack [list -6.6 [expr {$yg - 2.8}] -2.6 [expr {$yg + 2.8}]] 5 6
+    set pin [list -7.0 [expr {$yg - 3.2}] -2.2 [expr {$yg + 3.2}]]
     port_label gate m6 $pin 1
     set blockpin(lna_stage,gate) [list m6 $pin]
 
