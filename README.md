@@ -19,46 +19,53 @@ homing-band is a concurrent dual-band receive LNA for IHP SG13G2, built from sg1
 
 ## Results
 
-The extracted columns come from `signoff run signoff/homing_band.toml --release` and the drawn core's row from `signoff run signoff/lna_core.toml --release`. Both ended `SIGNOFF PASS`, with nothing open, and `make test`, the test command that CI runs, runs the same checks without `--release`. Among the release run's notes, the stretch row iip3_fixed is reported missed, and it gates nothing. Every extracted figure is simulated on lna_core drawn and extracted (capacitance only) with the coils lumped outside. The schematic column comes from `signoff sim signoff/homing_band.toml sp nf power loop concurrent --schematic` on the same circuit files. A worst value is taken over the five corners of the locked configuration and both pin settings, and the specification's limits hold on the extracted core.
+Every row is judged on two sign-off views of lna_core, each extracted from its drawn GDS by `make extract` with `pre_layout=1` on every MOS, with the coils lumped outside. The capacitance view (Magic's wiring capacitance) carries every row of `signoff/homing_band.toml`. The rc view (Magic's wiring resistance as well) carries S21, S11, NF, Rollett K, the IR drops and the mirror ratios again in `signoff/lna_core.toml`. A worst value is taken over the five corners of the locked configuration and both pin settings.
 
-| Row | Limit | Extracted, tt, pin low / high | Extracted, worst (where) | Schematic, worst (where) | Status |
-|---|---|---|---|---|---|
-| S21 at 0.9 GHz | at least 10 dB | 21.69 / 22.18 dB | 19.40 dB (ss_hot, pin low) | 16.19 dB (ss_hot, pin low) | met |
-| S21 in the second band (1.575 / 1.88 GHz) | at least 7 dB | 17.18 / 17.41 dB | 15.68 dB (ss_hot, pin low) | 12.64 dB (ss_hot, pin low) | met |
-| S11 at 0.9 GHz | at most -6 dB | -19.14 / -16.64 dB | -12.81 dB (ff_hot_low, pin high) | -6.06 dB (ss_cold, pin low) | met |
-| S11 at the second band centre | at most -6 dB | -16.62 / -40.10 dB | -14.85 dB (ff_cold, pin low) | -7.91 dB (ff_cold, pin low) | met |
-| NF at 0.9 GHz | at most 4.5 dB | 2.89 / 2.42 dB | 3.65 dB (ss_hot, pin low) | 4.49 dB (ss_hot, pin low) | met |
-| NF in the second band | at most 5.5 dB | 3.69 / 2.89 dB | 4.33 dB (ff_hot_low, pin low) | 5.28 dB (ff_hot_low, pin low) | met |
-| Least Rollett K, 0.1 to 10 GHz | above 1 | 112.6 / 115.2 | 102.9 (ff_hot_low, pin low) | 95.2 (ff_hot_low, pin low) | met |
-| Phase margin of the M3 replica loop | at least 60 degrees | 88.4 | 81.1 (ff_cold) | 80.5 (ff_cold) | met |
-| Power, reference included, at tt | at most 14 mW | 13.22 mW | | 13.30 mW | met on the schematic |
-| Three concurrent tones, least margin, at tt | at least 0 dB | 10.10 dB | | -1.05 dB | met |
-| The same at every corner | at least 0 dB | | 6.72 dB (ss_cold) | -3.57 dB (ss_cold) | met |
-| S21 in the second band over mismatch (10 samples) | at least 7 dB | | 16.96 dB (tt, pin low) | 13.83 dB (tt, pin low) | met |
-| S21 at 0.9 GHz, lna_core's own row | at least 10 dB | 21.69 / 22.18 dB | 19.40 dB (ss_hot, pin low) | | met |
-| Model S21 against the extracted transistors, second band | within 1 dB at tt | 0.24 dB (model) | | | met |
-| IIP3 at 0.9 GHz on the model (stretch) | at least -10 dBm | -13.10 dBm (model, pin low) | | | missed (stretch) |
-| NF at 0.9 GHz at tt (stretch) | at most 3.5 dB | 2.89 / 2.42 dB | | 3.56 dB (tt, pin low) | met on the extracted core (stretch) |
+The capacitance view's columns come from `make touchstone` and `make plot-noise` (sp and nf), `signoff sim signoff/homing_band.toml loop power --samples 0` at the five corners, and `make plot-spectrum` and `make plot-model` (concurrent and model at tt). The rc view's column comes from `signoff sim signoff/lna_core.toml sp nf loop --samples 0` at the five corners, and the schematic's from `signoff sim signoff/homing_band.toml sp nf loop power --schematic --samples 0` and `signoff sim signoff/homing_band.toml concurrent --schematic --corner tt`. The rows that only the whole sign-off runs (function_corners, mismatch_second) and the faults come from `make test` in the CI run named below the table.
 
-The coils are fitted on the extracted core, where signoff simulates each transistor with `pre_layout=0` (see Blocks), so the schematic sits about 10% low in frequency. Its second-band S11 minimum is at 1.425 and 1.745 GHz at tt, and its pin contrast falls to 1.95 dB with the pin low, which is why its tone margin is negative. The extracted core's minimum is at 1.575 and 1.885 GHz at tt (0% and +0.27%), and within 2.4% of its centre at every corner (ss_cold, pin high, 1.835 GHz). The tone run's pin contrast on the extracted core is 12.1 dB or more at every corner. The power row is stated on the schematic, and the extracted core draws 13.22 mW.
+| Row | Limit | Capacitance view, tt, pin low / high | Capacitance view, worst (where) | rc view, worst (where) | Schematic, worst (where) | Status |
+|---|---|---|---|---|---|---|
+| S21 at 0.9 GHz | at least 10 dB | 19.69 / 20.14 dB | 17.66 dB (ss_hot, pin low) | 17.38 dB (ss_hot, pin low) | 18.31 dB (ss_hot, pin low) | met |
+| S21 in the second band (1.575 / 1.88 GHz) | at least 7 dB | 14.66 / 14.78 dB | 13.27 dB (ss_hot, pin low) | 12.18 dB (ss_hot, pin high) | 13.88 dB (ss_hot, pin low) | met |
+| S11 at 0.9 GHz | at most -6 dB | -17.15 / -16.09 dB | -13.74 dB (ss_cold, pin low) | -12.95 dB (ff_hot_low, pin high) | -12.43 dB (ff_hot_low, pin high) | met |
+| S11 at the second band centre | at most -6 dB | -24.04 / -23.30 dB | -18.55 dB (ss_cold, pin high) | -16.33 dB (ss_cold, pin high) | -18.57 dB (ff_cold, pin low) | met |
+| NF at 0.9 GHz | at most 4.5 dB | 2.40 / 2.09 dB | 3.00 dB (ss_hot, pin low) | 3.43 dB (ss_hot, pin low) | 2.97 dB (ss_hot, pin low) | met |
+| NF in the second band | at most 5.5 dB | 3.97 / 3.44 dB | 4.64 dB (ff_hot_low, pin low) | 5.32 dB (ff_hot_low, pin low) | 4.49 dB (ff_hot_low, pin low) | met |
+| Least Rollett K, 0.1 to 10 GHz | above 1 | 72.2 / 76.5 | 70.2 (ff_cold, pin low) | 50.3 (ss_cold, pin high) | 75.1 (ff_hot_low, pin low) | met |
+| Phase margin of the M3 replica loop | at least 60 degrees | 77.4 degrees | 73.3 degrees (ff_cold) |  | 72.3 degrees (ff_cold) | met |
+| Power, reference included, at tt | at most 14 mW | 13.12 mW | | | 13.19 mW | met on the schematic |
+| Three concurrent tones, least margin, at tt | at least 0 dB | 7.54 dB | | | 8.24 dB | met |
+| The same at every corner | at least 0 dB | | CI_FUNCTION | | | met |
+| S21 in the second band over mismatch (10 samples) | at least 7 dB | | CI_MISMATCH | | | met |
+| IR drop, src pin to M1's sources | at most 10 mV | | | 2.51 mV (ff_cold) | | met |
+| IR drop, vss pin to M3's and the references' sources | at most 10 mV | | | 6.49 mV (ff_cold) | | met |
+| IR drop, vdd pin to R_O and the PMOS mirror | at most 10 mV | | | 7.49 mV (ff_cold) | | met |
+| M1 mirror against its ratio of 7 | within 3% | 0.52% | 2.25% (ff_hot_low) | 2.51% (ff_hot_low) | | met |
+| M3 mirror against its ratio of 7 | within 3% | 0.10% | 0.10% (ss_hot) | 1.68% (ff_hot_low) | | met |
+| Model S21 against the transistors, second band | within 1 dB at tt | 0.48 dB (model) | | | | met |
+| IIP3 at 0.9 GHz on the model (stretch) | at least -10 dBm | -12.69 dBm (model) | | | | missed (stretch) |
+| NF at 0.9 GHz at tt (stretch) | at most 3.5 dB | 2.40 / 2.09 dB | | 2.77 / 2.41 dB (rc view, tt) | | met (stretch) |
 
-The drawn core passes DRC with no error in the kit's KLayout deck, and its LVS matches. It measures 105,551 um2, inside the area budget of 0.12 mm2, with lna_core.wiring_fF of 2310 fF. Its four planted faults are caught in the same runs: `tap_swap` (the tap selection swapped in lna_control and its drawing) takes S11 in the second band to -2.37 dB at ff_hot_low with the pin low, `dead_pin` (the band input tied to vss inside the core) takes the tone margin to -3.00 dB at tt, `c1_model` (C1 doubled in the schematic and its drawing) makes `make check-model` fail on the model's S21 at 0.9 GHz, and `layout_slip` (a via left out under the cascode drain wire) fails LVS.
+The capacitance view's second-band S11 minimum sits at 1.565 and 1.880 GHz at tt (-0.63% and 0%), and within 2.9% of its centre at every corner. The rc view's sits 1 to 1.5% lower (1.545 and 1.855 GHz at tt, within 4% at every corner), and the schematic's 0.6 to 0.8% higher (1.575 and 1.895 GHz), because the schematic carries the drawn core's input wiring as estimated loads (see Blocks). Power is 13.19 mW on the schematic at tt, inside the 14 mW limit but 0.69 mW over the plan's 12.5 mW. The M1 and M3 mirror rows on the capacitance view are figures of the loop bench, judged only on the rc view.
 
-Over the five corners of the extracted core, M1, M2 and M3 keep 0.171 V or more above Vdsat (M1 at ss_hot), from the loop bench. Over 30 mismatch samples at tt on the extracted core (`signoff sim signoff/homing_band.toml sp --corner tt --samples 30`), M1's current spreads 2.17% and M3's 2.87% one sigma.
+The drawn core passes DRC with no error in the kit's KLayout deck and its LVS matches, in both configurations. It measures 128,250 um2, inside the area budget of 0.13 mm2. `make em-check` reads the GDS and finds every path of the current-density table within 75% of the tech LEF's limits and within its resistance budget (Layout). The five planted faults are caught in the same runs: `tap_swap` (the tap selection swapped in lna_control and its drawing) fails s11_second, `dead_pin` (the band input tied to vss inside the core) fails function_typical, `c1_model` (C1's side mistyped as 54.5 um for 34.5 um) makes `make check-model` fail on the model's S21 at 0.9 GHz (5.93 and 7.23 dB with the pin low and high), `layout_slip` (the via stack from the drain wire to C_c's plate left out) fails LVS, and `via_starve` (M1's source strap given one Via3 and one Via4 cut in the size table) fails nf_second_rc on the rc view (6.67 dB at ss_hot, pin low, from a planted copy run by hand).
 
-| Bench, one run on the extracted core | Time |
-|---|---|
-| sp | 5 s |
-| nf | 2 s |
-| power | 8 s |
-| loop | 3 s or less |
-| concurrent | 8.3 minutes of CPU at tt, 9.4 to 10.4 minutes of wall time in CI |
-| model | 124 s of CPU at tt, extraction and fit included |
-| two_tone (outside CI) | about 10 minutes of wall time at tt |
+CI_RUN
 
-The short benches' times are the wall times of each run in `make test`, where every ngspice run has one thread, so each is close to its CPU time. The model bench's time is the user time of `signoff sim signoff/homing_band.toml model --corner tt` while a sign-off ran beside it. The concurrent run's CPU time is the user time of `signoff sim signoff/homing_band.toml concurrent --corner tt` with no other long run beside it. In CI its five corners share the 8 cores with the other benches, and each took 564 to 625 s, so the run's time-out in `signoff/homing_band.toml` is 20 minutes. The whole CI run (`bash .ci/run` on a fresh clone of commit 63c0d17 with an empty HOME) took 17.6 minutes and 61.5 minutes of CPU on 8 cores, with both configurations ending `SIGNOFF PASS`. A 2-core machine would need roughly half the CPU time in wall time, about 31 minutes, inside CI's 120-minute limit. That figure is an estimate, and no 2-core run was made.
+| Bench, one run | View | CPU time |
+|---|---|---|
+| sp | capacitance / rc | 6 s / 11 s |
+| nf | capacitance / rc | 3 s / 8 s |
+| power | capacitance | 9 s |
+| loop | capacitance / rc | 7 s / 9 s |
+| concurrent | capacitance | 9.4 minutes at tt |
+| model | capacitance | 153 s at tt, fit included |
+| em-check | GDS | under 1 s |
+| two_tone (outside CI) | capacitance | not rerun on this core |
 
-The plots below were made by `make plots` (generator `doc/plots.py`), each from its own `signoff sim` run on the extracted core, which its footer names. The datasheet holds the rest.
+The concurrent run's CPU time is the user time of `signoff sim signoff/homing_band.toml concurrent --corner tt` with its 15 ps step cap, the model's that of the model bench at tt, and the short benches' the wall times of single-thread runs at tt.
+
+The plots below were made by `make plots` (generator `doc/plots.py`), each from its own `signoff sim` run on the capacitance view, which its footer names. The datasheet holds the rest.
 
 ![S-parameters over the five corners](doc/sparameters.png)
 
@@ -72,8 +79,10 @@ Each command installs the Python packages in `requirements.txt` first.
 
 | Command | What it runs |
 |---|---|
-| `make test` | The tests of the measurement scripts (pytest), then `make layout`, then `signoff run` on `signoff/homing_band.toml` and on `signoff/lna_core.toml` |
-| `make layout` | Magic draws lna_core from `layout/lna_core.tcl`, and `layout/extblock.py` adds EXTBlock over the rppd, giving `build/gds/lna_core.gds` |
+| `make test` | The tests of the measurement scripts (pytest), `make em-check`, then `make extract` and `signoff run` on `signoff/homing_band.toml` and on `signoff/lna_core.toml` |
+| `make extract` | The capacitance and rc views of lna_core, `build/views/lna_core_c.spice` and `build/views/lna_core_rc.spice`, from `signoff extract` with `pre_layout=1` written on every MOS |
+| `make em-check` | `layout/em_check.py` reads the GDS and checks every path of the layout's current-density table against the tech LEF |
+| `make layout` | Magic draws lna_core from `layout/lna_core.tcl`, and `layout/extblock.py` adds EXTBlock over the rppd, giving `build/gds/lna_core.gds` and the path table `build/gds/lna_core_paths.txt` |
 | `make sim` | The concurrent three-tone bench at tt (`BENCH=` and `CORNER=` pick another) |
 | `make crossings` | sp, nf and loop at the thirteen crossings in `crossings/crossings.toml`, outside CI |
 | `make crossings-rc` | The same benches at the same crossings on the rc view of lna_core, from `crossings/crossings_rc.toml`, outside CI |
@@ -90,7 +99,7 @@ Each command installs the Python packages in `requirements.txt` first.
 
 | Port | Direction | Function |
 |---|---|---|
-| rf_in | input | 50 ohm RF input, DC at 0 V through the coils |
+| rf_in | input | 50 ohm RF input. It has no DC path inside the IP, so the source sets its DC level |
 | rf_out | output | 50 ohm RF output, DC-blocked inside |
 | band | input | band select, CMOS level: low 1.575 GHz, high 1.88 GHz |
 | iref | input | 100 uA reference current into the bias, drawn from vdd |
@@ -102,52 +111,71 @@ lna_core, the drawn cell, has the ports p1 and p2 (the primary, with C1 between 
 
 | File | Contents |
 |---|---|
-| `circuit/lna_stage.spice` | C_in (9.95 pF), M1 (28 fingers of 25/0.13 um, 5.5 mA), C_ex (0.16 pF), cascode M2 (14 fingers of 25 um), load R_L (51 ohm) |
-| `circuit/lna_tank.spice` | C1 (1.79 pF), the varactor (18 sg13_lv_pmos fingers of 16/0.28 um, 1.2 pF to 0.52 pF at tt on the schematic model), C_byp (12.2 pF) |
+| `circuit/lna_stage.spice` | C_in (9.95 pF), M1 (28 fingers of 25/0.13 um, 5.5 mA), C_ex (0.16 pF), cascode M2 (28 fingers of 12.5 um), load R_L (51 ohm) |
+| `circuit/lna_tank.spice` | C1 (1.79 pF), the varactor (18 sg13_lv_pmos fingers of 16/0.28 um, 1.2 pF to 0.52 pF at tt on the schematic model), C_byp (12.2 pF, top plate on vss) |
 | `circuit/lna_control.spice` | rppd string with taps at 0.1 and 0.9 vdd, two transmission gates, inverter |
-| `circuit/lna_bias.spice` | Long-channel copies of iref, a PMOS mirror into the M1 reference (four 25 um fingers, 1:7 of M1) through R_b (3.3 kohm), the cascode replica for M2's gate, and the M3 replica loop (one 30 um finger, 1:7 of M3, held at M3's Vds by a PMOS pair on copies of R_O) |
-| `circuit/lna_buffer.spice` | C_c, M3 (7 fingers of 30/0.13 um, 3.5 mA), R_O (100 ohm), C_out |
-| `circuit/lna_core.spice` | The five blocks, the drawn cell |
+| `circuit/lna_bias.spice` | Long-channel copies of iref, a PMOS mirror into the M1 reference (four 25 um fingers, 1:7 of M1, source on src) through R_b (3.3 kohm), the reference's cascode (seven 12.5 um fingers), the cascode replica for M2's gate, and the M3 replica loop (three 10 um fingers, 1:7 of M3, held at M3's Vds by a PMOS pair on copies of R_O) |
+| `circuit/lna_buffer.spice` | C_c, M3 (21 fingers of 10/0.13 um, 3.5 mA), R_O (100 ohm), C_out |
+| `circuit/lna_core.spice` | The five blocks, the drawn cell, and `lna_core_wiring`, the estimated wire loads of its input nets |
 | `circuit/coils.spice` | Lossy coil and transformer models |
-| `circuit/homing_band.spice` | lna_core with its coils (L1 7.22 nH, L2 14.2 nH, k 0.555, Lg 12.6 nH, Ls 0.55 nH, Lpk 2 nH), the level that every bench includes |
+| `circuit/homing_band.spice` | lna_core with its coils (L1 6 nH, L2 11.1 nH, k 0.57, Lg 10 nH, Ls 0.5 nH, Lpk 2.4 nH) and its wire loads, the level that every bench includes |
 
-M1, M2, M3 and the varactor run on the kit's RF model (`rfmode=1`), written as one ng=1 instance for each drawn finger, because the model adds its gate resistance offset once per instance and the extracted device is simulated finger by finger. Junction areas are left at zero in the circuit files, so the model computes them from w and ng, and the extracted netlist carries the drawn ones.
+M1, M2, M3 and the varactor run on the kit's RF model (`rfmode=1`), written as one ng=1 instance for each drawn finger, because the model adds its gate resistance offset once per instance and the extracted device is simulated finger by finger. M2 and M3 have shorter fingers than their gate resistance would allow, so that each source or drain strip carries 0.4 mA or less through its 0.3 um riser (Layout). Junction areas are left at zero in the circuit files, so the model computes them from w and ng, and the extracted netlist carries the drawn ones.
 
-The coils were fitted on the extracted core. signoff simulates each extracted transistor with `pre_layout=0`, which leaves out the gate capacitance that the kit's schematic model (`pre_layout=1`) adds as an estimate of layout parasitics, so the schematic with the same coils sits about 10% lower in frequency.
+The coils are fitted on the capacitance view. The schematic uses the same device model (`pre_layout=1`), and `lna_core_wiring` adds the drawn core's wiring capacitance on p1, p2, sec and gate as kit parasitic capacitors (40, 25 and 11 fF on the primary, 90 fF on sec, 64 fF on gate, from the capacitance extraction), so that the schematic predicts the drawn core. LVS refuses those loads inside lna_core, so they sit in a subcircuit beside it, and `make extract` defines that subcircuit empty in each sign-off view.
 
 ## Layout
 
-`layout/lna_core.tcl` draws lna_core in Magic from the kit's device generators, with every wire painted as an explicit box, and keeps every device size in one table at its top. The RF path runs from C_in through M1 and M2 to C_c, M3 and C_out, and C1 sits over the tank's varactor row beside sec. M1's gate is contacted at both ends. The M1 reference shares M1's row, finger width and orientation between shorted dummies, as does M3's reference in M3's row. The loop pair is drawn in A B B A order with dummies at both ends, and the rppd units of the string and of the M3 replica are alike with dummies at both ends. Every port is a labelled pin on the core's edge. The core measures 279.3 by 377.9 um.
+`layout/lna_core.tcl` draws lna_core in Magic from the kit's device generators, with every wire painted as an explicit box, and keeps every device size in one table at its top, followed by the table of RF and supply paths. The amplifier runs along the core's bottom edge: M1 with its reference, M2 and R_L at the left, C_c, M3, R_O and C_out over C_c at the right, with src and pk leaving on straps straight down to pins on the bottom edge. The tank sits over the stage, its control over the buffer, and the bias across the top. The core measures 128,250 um2.
+
+| Path | DC current (mA) | Budget (ohm) | Narrowest track | Fewest cuts at a layer change |
+|---|---|---|---|---|
+| src: pin to M1's source bus | 6.9 | 0.5 | 25.8 um Metal5 | 416 Via4 |
+| g1, each end of the gate row, C_in to the gates | 0 | 2.0 | 22 um TopMetal1 | 84 TopVia1 |
+| pk: pin to R_L | 6.1 | | 4 um Metal4 | 64 Via4 |
+| m1d: M1 to M2 | 6.1 | | 4.4 um Metal4 | 224 Via3 |
+| drain: R_L to M2 | 6.1 | | 8 um Metal4 | 160 Via3 |
+| drain to C_c's plate | 0 | 1.0 | 8 um Metal4 | TopVia1 stack 3 by 7.6 um |
+| out: R_O to M3 | 4.0 | | 4 um Metal4 | 160 Via3 |
+| out to C_out's plate, and C_out to rf_out | 0 | 0.5 each | 8.8 um TopMetal1, 18 um Metal4 | 36 TopVia1, Via4 3 by 17.8 um |
+| vss: pin to M3's sources | 4.5 | | 10.5 um Metal3 | 44 TopVia1 |
+| vdd: pin to R_O, and to the bias | 4.0, 2.2 | | 9.6 um Metal3, 5 um TopMetal1 | 152 Via4, 9 TopVia1 |
+| sec: pin to the farthest varactor gate | 0 | 1.0 | 2.8 um TopMetal1 | 155 Via4 |
+| tank return: C_byp's plate to the vss pin | 5.3 | 0.5 | 8 um TopMetal1 | none (the plate itself) |
+
+The currents are the typical corner's with 10% margin, and `make em-check` reads every path from the GDS (tracks and cuts as measured, from `make em-check`). M1's gate is fed at both ends in parallel, so each end has twice the path's 1 ohm, and the 1 ohm from M3's drain to rf_out is shared between C_out's two plates. The check fails beyond 75% of the tech LEF's limits (0.3 mA a Via1 to Via4 cut, 1.05 mA a TopVia1 cut, 0.75 mA/um of Metal1, 1.5 mA/um of Metal2 to Metal5), over a budget at the LEF's 20 ohm a cut, on a missing net, and on a path that it cannot trace. Its test cases build small GDS files of their own (`tests/cases/em_strap.py`).
+
+M1's gate is contacted at both ends of every finger and fed at both ends of the row. The M1 reference shares M1's row, finger width and source strap between shorted dummies, as M3's reference shares M3's row and source strap. The loop pair is drawn in A B B A order with dummies at both ends, and the rppd units of the string and of the M3 replica are alike with dummies at both ends. C_byp lies over the varactor row, so that sec, the varactor and C_byp form one tight loop whose return is C_byp's TopMetal1 plate, which is also the vss pin. Every port is a labelled pin on the core's edge.
 
 ![lna_core layout](doc/lna_core_layout.png)
 
 ## Benches and measurement
 
-The benches in `benches/` are plain ngspice decks that `signoff` runs at each corner on the extracted core, with the deck parameter `band` driving the band pin through 1 kohm. The scripts in `rfmeasure/` turn what a deck writes into figures.
+The benches in `benches/` are plain ngspice decks that `signoff` runs at each corner on the simulated view, with the deck parameter `band` driving the band pin through 1 kohm. The scripts in `rfmeasure/` turn what a deck writes into figures.
 
 | Bench | Analysis | Script | Figures |
 |---|---|---|---|
 | sp | operating point, then two AC runs, 0.1 to 10 GHz on a 5 MHz grid, each port driven in turn through 50 ohm | `rfmeasure.sparams` | S11, S21, S12, S22 at each band centre, least Rollett K (scikit-rf's `Network.stability`) and mu (computed in the script, because scikit-rf 2.3 has no mu), the frequency of the least S11 between 1.2 and 2.4 GHz and its offset from the band centre, the branch currents, a Touchstone file |
 | nf | `.noise` with both 50 ohm terminations noiseless, and an AC run | `rfmeasure.noise` | NF at each band centre, referred to a 290 K source |
 | power | operating point, then a transient from a supply ramp at 0 V, averaged from 1.5 to 2 us | `rfmeasure.power` | power, and a check that the averaged current equals the operating point within 1% |
-| concurrent | transient to 1.04 us with -40 dBm tones at 0.9, 1.575 and 1.88 GHz, pin low then high at 0.64 us, 200 ns windows at 0.42 and 0.84 us | `rfmeasure.tones` | each tone's gain and S11 in its own pin setting, the pin contrast, and the least margin |
-| loop | command bench: an operating point, then the open-loop gain of the M3 replica loop in its own copy of the simulated netlist | `rfmeasure.loop` | phase margin, unity-gain frequency, gain margin, and the headroom and current of M1, M2 and M3 |
+| concurrent | transient to 1.04 us with -40 dBm tones at 0.9, 1.575 and 1.88 GHz, pin low then high at 0.64 us, 200 ns windows at 0.42 and 0.84 us, step cap 15 ps | `rfmeasure.tones` | each tone's gain and S11 in its own pin setting, the pin contrast, and the least margin |
+| loop | command bench: an operating point, then the open-loop gain of the M3 replica loop in its own copy of the simulated netlist | `rfmeasure.loop` | phase margin, unity-gain frequency, gain margin, the headroom and current of M1, M2 and M3, the IR drops from the src, vss and vdd pins, and the M1 and M3 mirrors' errors against their ratio |
 | model | command bench: AC runs of the core's blocks and of the transistor LNA, DC sweeps of M1 and M3, the fit, then the model in AC and in a two-tone transient | `rfmeasure.model` | the largest S21 difference in the second band, the model's IIP3 at 0.9 GHz, the model's and the transistors' S21 at each band centre, the fit errors |
 | two_tone | transient of two LNAs from the operating point, tones at 0.895 and 0.905 GHz at -40 and -30 dBm, a 200 ns window after 200 ns (no row, `make two-tone`) | `rfmeasure.two_tone` | IIP3 of the transistor LNA and the slopes of both products |
 
 The concurrent figure is the least of these margins: each tone's gain over its limit (10 dB at 0.9 GHz, 7 dB in the second band) and its S11 under -6 dB, in its own pin setting, and the pin contrast over 3 dB. The pin contrast is how much better each second-band tone is matched in its own setting than in the other. 3 dB is half of the specified 6 dB of return loss, a dead pin gives 0 dB, and the mismatch spread of S11 at a band centre is about 0.2 dB, so a working band select cannot be confused with a pin that does nothing.
 
-The branch currents in the sp and power benches come from the DC currents of the off-core coils Ls and Lpk (M1 and M2) and from a copy of R_O in the bench held across R_O's drop (M3), so they read the same on the schematic and the extracted core. The loop bench finds M1, M2 and M3 by model and terminal nets in the netlist that signoff simulates, reads each finger's own Vds, Vdsat and current, and fails when a device or net is missing. Its headroom figures are printed at every corner on the extracted core. The specification has no row for them, so the 0.15 V that the design keeps above Vdsat is read from these figures and from the crossing record in `doc/design_notes.md`, not judged by signoff.
+The branch currents in the sp and power benches come from the DC currents of the off-core coils Ls and Lpk and from a copy of R_O in the bench held across R_O's drop (M3), so they read the same on the schematic and the extracted core. Ls carries M1's current and its reference's, because the reference's source is tied to M1's source strap. The loop bench finds M1, M2, M3, the references, the PMOS mirror and R_O by model and terminal nets in the netlist that signoff simulates, reads each finger's own Vds, Vdsat and current, and fails when a device or net is missing. On the rc view each terminal sits on its own piece of its net (`NET__...`), and the IR drops are the largest differences between those pieces and the pin's node. The specification has no row for headroom, so the 0.15 V that the design keeps above Vdsat is read from these figures and from the crossing record in `doc/design_notes.md`, not judged by signoff.
 
-The loop bench breaks the loop at XMR3's gate, found by its shape (an NMOS reference whose drain feeds the source of a PMOS that drives its gate), keeps the DC point through 1 kH and injects through 1 F. It fails when it finds no such loop or more than one. The M3 loop overshoots at start-up, and its 20 uA sensing pair slews it back within 0.4 us at tt, so no tone window starts earlier.
+The loop bench breaks the loop at XMR3's gate node, found by its shape (an NMOS reference whose drain feeds the source of a PMOS that drives its gate), and moves R_G3's end there as well, because the loop also closes through R_G3, M3 and the source strap that M3 shares with its reference. It keeps the DC point through 1 kH and injects through 1 F, and fails when it finds no such loop or more than one. The M3 loop overshoots at start-up, and its 20 uA sensing pair slews it back within 0.4 us at tt, so no tone window starts earlier.
 
 ## Open items
 
-Whatever is not met or not built stands in `signoff/pending` with its reason, and CI prints that list. Every part of the specification is built and every binding row is met on the extracted core. The stretch row iip3_fixed is missed: the model gives -13.10 dBm at 0.9 GHz against the stretch goal of -10 dBm, and a two-tone run of the transistor LNA gives -15.9 dBm (see the Model section). A stretch row gates nothing, so signoff prints it as missed, and `signoff/pending` lists it under the project's own key `stretch:iip3_fixed`. Design failures met so far are kept in `doc/design_notes.md` with their causes and fixes, the crossing record among them, and the design review table in `doc/design_review.rst`.
+Whatever is not met or not built stands in `signoff/pending` with its reason, and CI prints that list. Every binding row is met on both sign-off views. The stretch row iip3_fixed is missed: the model gives -12.69 dBm at 0.9 GHz against the stretch goal of -10 dBm. A stretch row gates nothing, so signoff prints it as missed, and `signoff/pending` lists it under the project's own key `stretch:iip3_fixed`. The movable first band and the parts that come with it (findings 23 to 26 of the design review, except the port table) are not built yet and are listed there too. Design failures met so far are kept in `doc/design_notes.md` with their causes and fixes, the crossing record among them, and the design review table in `doc/design_review.rst`.
 
 ## Model
 
-`model/homing_band.va` is one Verilog-A module with the ports of homing_band, written as its equations: the transformer, Lg, Ls and Lpk with the same losses as `circuit/coils.spice`, C1 and the plates of the tank, the varactor as a capacitor and its series loss chosen by the band pin, M1 as C_in, its gate capacitance behind its gate resistance and a transconductance with a first-order lag and second- and third-order terms, the cascode as a transconductance into the capacitance at its source, the load with R_L, the drain's own admittance and the peaking coil, and the buffer as a transconductance with second- and third-order terms, its output conductance and capacitance, its feedback capacitance and C_out. It uses continuous-time constructs only. `make model` compiles it with OpenVAF into `build/`.
+`model/homing_band.va` is one Verilog-A module with the ports of homing_band, written as its equations: the transformer, Lg, Ls and Lpk with the same losses as `circuit/coils.spice`, C1 and the plates of the tank, the varactor as a capacitor and its series loss chosen by the band pin, M1 as C_in, its gate capacitance behind its gate resistance, a transconductance with a first-order lag and second- and third-order terms and a body transconductance, its reference's branch from src through R_b to g1, the cascode as a transconductance into the capacitance at its source, the load with R_L, the drain's own admittance and the peaking coil, and the buffer as a transconductance with second- and third-order terms, its output conductance and capacitance, its feedback capacitance and C_out. It uses continuous-time constructs only. `make model` compiles it with OpenVAF into `build/`.
 
 The model bench (`rfmeasure.model`, a command bench on lna_core) fits it at the bench's corner on the core that signoff simulates, extracted in `signoff run`. One ngspice run holds a copy of the core for each block drive and the transistor LNA with its coils:
 
@@ -162,8 +190,8 @@ The model bench (`rfmeasure.model`, a command bench on lna_core) fits it at the 
 
 Each fit is a least-squares fit (numpy or scipy) of the block's own equations to its AC response from 0.5 to 2.5 GHz, and fails on a value that cannot be physical. The bench then runs the compiled model between 50 ohm ports in both pin settings and prints s21_second_error_db, the largest absolute difference between the model's and the transistors' S21 over each second band (the centre and 2% either side), in both pin settings. The model's own figures carry the prefix `model_`. A test in `tests/test_model.py` compiles the model and compares it with the same equations written as ideal SPICE elements (`tests/cases/model_twin.cir`), because OpenVAF once dropped a capacitance without a message.
 
-At tt the model is within 0.24 dB of the transistors in the second band, and its S21 at 0.9 GHz is 21.93 and 22.42 dB against the transistors' 21.69 and 22.18 dB (`signoff sim signoff/homing_band.toml model --corner tt`). The bench takes about 100 s of CPU.
+At tt the model is within 0.48 dB of the transistors in the second band, and its S21 at 0.9 GHz is 19.36 and 19.79 dB against the transistors' 19.70 and 20.15 dB (`make plot-model`, which runs `signoff sim signoff/homing_band.toml model --corner tt`). The bench takes about 150 s of CPU.
 
-iip3_fixed_dbm comes from a transient of the model with two tones 10 MHz apart around 0.9 GHz, at -40 and -30 dBm a tone, each read from one DFT bin of a 400 ns Hann-windowed record. The script fails unless the fundamental rises 1 dB/dB within 0.1 and the third-order products 3 dB/dB within 0.3. The model gives -13.10 dBm, set mostly by the buffer's third-order term, and a two-tone run of the transistor LNA (`make two-tone`) gives -15.9 dBm, so the model's linearity is optimistic by about 3 dB.
+iip3_fixed_dbm comes from a transient of the model with two tones 10 MHz apart around 0.9 GHz, at -40 and -30 dBm a tone, each read from one DFT bin of a 400 ns Hann-windowed record. The script fails unless the fundamental rises 1 dB/dB within 0.1 and the third-order products 3 dB/dB within 0.3. The model gives -12.69 dBm, set mostly by the buffer's third-order term. A two-tone run of the transistor LNA (`make two-tone`) gave -15.9 dBm on the core drawn before this one and was not rerun on the redrawn core, so the model's linearity is taken to be optimistic by about 3 dB until finding 23 is built.
 
-The planted fault `c1_model` sizes C1 for two MIMs in series but draws it as one, in the schematic and the layout script alike, so C1 doubles to 3.58 pF. `make check-model`, which fits the model at tt and fails when the model's S21 at 0.9 GHz is under the specification's 10 dB, passes on the design and fails on the fault (7.82 dB on the model, 7.33 dB on the transistors, with the pin low). A tenfold slip in C1 would not do: C1 sets the trap between the bands, not the fixed band, and the model's S21 at 0.9 GHz stays at 20.2 dB with C1 ten times larger and 22.5 dB with it ten times smaller (`doc/design_notes.md`).
+The planted fault `c1_model` mistypes C1's side as 54.5 um for 34.5 um, in the schematic and the layout script alike, so C1 grows 2.5 times to 4.5 pF and its trap with the primary lands on 0.9 GHz. `make check-model`, which fits the model at tt and fails when the model's S21 at 0.9 GHz is under the specification's 10 dB, passes on the design and fails on the fault (5.93 and 7.23 dB on the model with the pin low and high, from the fault planted in a copy of the project by hand). With the refitted primary of 6 nH a doubled C1 no longer does: the model then still gives 10.7 dB at 0.9 GHz with the pin low, and a tenfold slip leaves the trap away from the fixed band too (`doc/design_notes.md`).

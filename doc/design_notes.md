@@ -142,7 +142,7 @@ p1 carries 20 fF and p2 13 fF. The RF nets stayed within the room that the match
 
 ## Crossings
 
-`make crossings` runs sp, nf and loop on the extracted core at thirteen crossings of the specification's ranges that the five locked corners leave out (`crossings/crossings.toml`: slow and cold with low rppd, low cmim or high supply, slow and hot and fast and hot at low supply with the passives both ways, fast and cold with high cmim or low supply, and sf and fs at both temperature ends). Each figure is the worse of the two pin settings. Every binding row of the specification holds at every crossing, so no case was added as a row. The stretch row for NF at 0.9 GHz (3.5 dB, stated at tt) reads 3.60 to 3.72 dB at ff_hot_low_cwcs, sf_hot and fs_hot, which is expected away from tt.
+The record below is of the core drawn before the sign-off view changed (pre_layout=0, capacitance only), and is superseded by the crossings of the redrawn core under "Sign-off view and RF layout". `make crossings` runs sp, nf and loop on the extracted core at thirteen crossings of the specification's ranges that the five locked corners leave out (`crossings/crossings.toml`: slow and cold with low rppd, low cmim or high supply, slow and hot and fast and hot at low supply with the passives both ways, fast and cold with high cmim or low supply, and sf and fs at both temperature ends). Each figure is the worse of the two pin settings. Every binding row of the specification holds at every crossing, so no case was added as a row. The stretch row for NF at 0.9 GHz (3.5 dB, stated at tt) reads 3.60 to 3.72 dB at ff_hot_low_cwcs, sf_hot and fs_hot, which is expected away from tt.
 
 | Crossing | S21 0.9 GHz (dB) | S21 second (dB) | Worst S11 at a centre (dB) | Worst match offset (%) | NF 0.9 GHz (dB) | NF second (dB) | Least K | Least headroom (V) | Phase margin (deg) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -227,3 +227,31 @@ On the capacitance view the second band sat 10 to 11% low and S11 at 0.9 GHz mis
 **On the rc view the second band sits 1 to 1.5% below the capacitance view's.** L2 was trimmed from 11.5 to 11.1 nH, so that both views centre within 2% at tt and 5% at every corner.
 
 **The schematic sat 3.8 and 4.3% above the drawn core's second band.** With the same device model on both, the difference is the drawn core's wiring on its input nets: 92 fF on sec (68 fF of it to vctl), 48 and 36 fF on p1 and p2, and 74 fF on gate (capacitance view at tt; dropping those capacitors from a scratch copy of the view moved its minima from 1.565 and 1.880 GHz to 1.630 and 1.965 GHz, the schematic's). A wire load cannot sit in lna_core's schematic, because LVS refuses its ideal elements, so homing_band instantiates `lna_core_wiring`, a subcircuit beside lna_core that holds those loads as kit parasitic capacitors. `make extract` appends an empty `lna_core_wiring` to each sign-off view, which carries Magic's own wiring. The schematic's minima then sit at 1.575 and 1.895 GHz at tt, 0.6% and 0.8% above the capacitance view's.
+
+**Doubling C1 no longer caught the model's fixed band.** With L1 refitted to 6 nH, the trap of L1 with twice C1 sits near 1.05 GHz, and the model still gave 10.70 dB at 0.9 GHz with the pin low (10.93 dB on the transistors), so `make check-model` passed on the planted fault. A scan of C1 on the model card put the trap on 0.9 GHz near 2.5 times the design value. The fault `c1_model` is now C1's side mistyped as 54.5 um for 34.5 um, 2.5 times the area, and the model gives 5.93 and 7.23 dB with the pin low and high (the fault planted by hand in a copy of the project, then `make check-model`).
+
+**M1's body transconductance was missing from the model, and OpenVAF lost a second contribution on one branch.** With the M1 reference's source on src, the model's input needed the reference's branch (R_b to a node held by C_ref and fed from src) and M1's body term. Written as a second `<+` on the branch from m1d to src, the body term made OpenVAF drop part of the output path (S21 off by up to 139% against the ideal netlist of `tests/cases/model_twin.cir`), so it shares one contribution with the channel current. The agreement is 0.48 dB at tt (`make plot-model`).
+
+**The concurrent run took 12.2 minutes of CPU at tt with 100 RF instances.** The step cap went from 10 to 15 ps, which moved the tone gains by under 0.1 dB and the tone margin from 7.62 to 7.55 dB, and brought the run to 9.4 minutes (`signoff sim signoff/homing_band.toml concurrent --corner tt`, both caps).
+
+**One crossing missed second-band NF on the rc view.** At ff_hot_low_rbcs (low rppd with fast hot transistors at 1.08 V) the rc view gave 5.524 dB with the pin low against 5.5 dB, and ss_hot_cbcs 5.488 dB. One group of nets at a time, the rc view's resistance there cost 0.17 dB on vss, 0.13 dB on gate, g1 and src, and 0.12 dB on sec and vctl. The gate pin's Metal5 tab and TopVia1 stack were 2 by 2 um and read 0.82 ohm; at 6 by 5.6 um they read 0.21 ohm, and the crossing gives 5.49 dB (`signoff sim crossings/crossings_rc.toml nf --corner ff_hot_low_rbcs,ss_hot_cbcs`). The crossing is met with 0.01 dB to spare, so it is kept in the crossing record rather than made a row.
+
+The crossings on the redrawn core, from `make -j 4 crossings` (capacitance view) and `make -j 4 crossings-rc` (rc view) before the gate pin was widened, give the worse of the two pin settings as capacitance / rc. After the widening, ff_hot_low_rbcs reads 5.49 dB and ss_hot_cbcs 5.46 dB on the rc view; the other crossings were not rerun.
+
+| Crossing | S21 0.9 GHz (dB) | S21 second (dB) | S11 0.9 GHz (dB) | S11 second (dB) | NF 0.9 GHz (dB) | NF second (dB) | Least K | Phase margin (deg) | Match offset (%) | Least headroom (V) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ss_cold_rbcs | 19.59 / 19.15 | 15.25 / 13.96 | -14.09 / -13.94 | -18.55 / -16.79 | 2.11 / 2.50 | 3.20 / 3.80 | 71.2 / 53.6 | 77.9 / 82.5 | -1.86 / -3.19 | 0.166 / 0.167 |
+| ss_cold_cbcs | 21.64 / 21.16 | 15.86 / 14.19 | -15.14 / -13.93 | -19.57 / -21.00 | 1.77 / 2.09 | 3.33 / 3.93 | 73.4 / 55.7 | 75.8 / 82.0 | +2.13 / -0.95 | 0.182 / 0.180 |
+| ss_cold_high | 21.83 / 21.26 | 17.06 / 15.37 | -14.03 / -13.63 | -19.17 / -16.84 | 2.00 / 2.38 | 3.04 / 3.63 | 68.4 / 48.4 | 75.2 / 80.2 | -1.86 / -3.46 | 0.224 / 0.234 |
+| ss_hot_rwcs | 19.34 / 18.85 | 14.52 / 12.94 | -16.29 / -15.94 | -18.92 / -17.96 | 2.86 / 3.33 | 4.32 / 5.02 | 76.0 / 60.1 | 80.2 / 84.5 | -1.33 / -2.66 | 0.173 / 0.171 |
+| ss_hot_cbcs | 18.00 / 17.77 | 12.76 / 11.56 | -12.91 / -12.47 | -17.49 / -21.90 | 2.69 / 3.09 | 4.79 / 5.49 | 80.1 / 69.3 | 79.6 / 82.9 | +2.66 / +1.60 | 0.157 / 0.158 |
+| ff_hot_low_rbcs | 17.83 / 17.58 | 12.61 / 11.34 | -13.74 / -13.17 | -22.50 / -21.15 | 2.73 / 3.15 | 4.81 / 5.52 | 76.3 / 66.8 | 79.0 / 82.3 | +1.33 / -1.27 | 0.156 / 0.162 |
+| ff_hot_low_cwcs | 19.09 / 18.58 | 14.29 / 12.65 | -14.03 / -13.80 | -17.12 / -15.53 | 2.93 / 3.42 | 4.39 / 5.11 | 70.9 / 57.6 | 78.6 / 82.3 | -2.66 / -3.99 | 0.179 / 0.173 |
+| ff_cold_cwcs | 21.24 / 20.64 | 16.53 / 14.78 | -12.11 / -11.86 | -16.80 / -14.67 | 2.07 / 2.48 | 3.16 / 3.78 | 67.1 / 48.7 | 74.9 / 79.8 | -3.17 / -4.52 | 0.221 / 0.231 |
+| ff_cold_low | 21.21 / 20.70 | 15.47 / 13.72 | -15.56 / -14.05 | -19.28 / -17.43 | 1.81 / 2.16 | 3.39 / 4.01 | 71.1 / 54.8 | 73.9 / 78.5 | -1.90 / -2.86 | 0.194 / 0.200 |
+| sf_hot | 17.50 / 17.16 | 13.12 / 11.99 | -15.78 / -15.81 | -17.98 / -16.83 | 3.05 / 3.53 | 4.52 / 5.23 | 76.4 / 64.0 | 97.3 / 84.0 | -1.86 / -3.19 | 0.158 / 0.161 |
+| fs_hot | 17.34 / 17.01 | 12.97 / 11.79 | -15.22 / -15.16 | -17.69 / -16.84 | 3.04 / 3.52 | 4.53 / 5.25 | 75.7 / 63.9 | 80.7 / 84.1 | -1.86 / -3.19 | 0.155 / 0.161 |
+| sf_cold | 21.45 / 20.97 | 15.70 / 14.03 | -15.30 / -14.01 | -20.39 / -18.87 | 1.80 / 2.12 | 3.35 / 3.95 | 72.6 / 56.2 | 74.6 / 79.7 | +1.60 / -2.22 | 0.186 / 0.186 |
+| fs_cold | 21.16 / 20.68 | 15.39 / 13.66 | -15.28 / -13.92 | -21.40 / -20.00 | 1.79 / 2.13 | 3.39 / 4.01 | 72.8 / 55.3 | 74.4 / 79.1 | +1.60 / -1.59 | 0.190 / 0.195 |
+
+On the rc view the IR drops stay at 2.51 (src), 6.53 (vss) and 7.52 mV (vdd) or less at every crossing, and the mirrors within 2.51% (M1) and 1.65% (M3), both at ff_hot_low_cwcs. The stretch row for NF at 0.9 GHz reads 3.05 dB at worst on the capacitance view.
