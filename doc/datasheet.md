@@ -4,7 +4,7 @@ homing-band is a concurrent dual-band low-noise amplifier for IHP SG13G2, built 
 
 The input network is a double-tuned transformer in series with the gate of an inductively degenerated cascode. C1 across the primary places a trap between the two bands, and a MOS varactor across the secondary moves the second pole and its matching zero when the pin changes the varactor's bias. A resistively loaded common-source buffer with shunt peaking drives the 50 ohm output.
 
-The IP is delivered as lna_core, a drawn cell of 279.3 by 377.9 um, and homing_band, the level above it with the five coils as lumped models. A Verilog-A model of the whole amplifier, fitted on the extracted core, is included for system simulation.
+The IP is delivered as lna_core, a drawn cell of 283.7 by 452.1 um, and homing_band, the level above it with the five coils as lumped models. A Verilog-A model of the whole amplifier, fitted on the extracted core, is included for system simulation.
 
 ## Block diagram
 
@@ -25,7 +25,7 @@ The IP is delivered as lna_core, a drawn cell of 279.3 by 377.9 um, and homing_b
 
 | Port of homing_band | Direction | Function |
 |---|---|---|
-| rf_in | input | 50 ohm RF input, DC at 0 V through the coils |
+| rf_in | input | 50 ohm RF input. It has no DC path inside the IP, so the source sets its DC level |
 | rf_out | output | 50 ohm RF output, DC-blocked inside |
 | band | input | band select, CMOS level: low selects 1.575 GHz, high 1.88 GHz |
 | iref | input | 100 uA reference current into the bias, drawn from vdd |
@@ -44,11 +44,11 @@ lna_core has the ports p1, p2, sec, gate, src, pk, rf_out, band, iref, vdd and v
 | Band pin, low (1.575 GHz) | | 0 | | V |
 | Band pin, high (1.88 GHz) | | vdd | | V |
 
-The figures below hold with the coils of `circuit/homing_band.spice`: L1 7.22 nH and L2 14.2 nH with a coupling of 0.555, Lg 12.6 nH, Ls 0.55 nH and Lpk 2 nH, each with a Q of 10 at 0.9 and 1.88 GHz. The band pin is driven to 0 V or vdd through 1 kohm in every bench, and no other level was simulated.
+The figures below hold with the coils of `circuit/homing_band.spice`: L1 6 nH and L2 11.1 nH with a coupling of 0.57, Lg 10 nH, Ls 0.5 nH and Lpk 2.4 nH, each with a Q of 10 at 0.9 and 1.88 GHz. The band pin is driven to 0 V or vdd through 1 kohm in every bench, and no other level was simulated.
 
 ## Electrical characteristics
 
-Every figure is simulated on lna_core drawn in Magic and extracted (capacitance only), with the coils outside, unless its conditions say otherwise. Min and max are taken over the five corners of the sign-off: tt (27 C, 1.2 V), ss_hot (85 C, 1.08 V), ss_cold (-40 C, 1.08 V), ff_cold (-40 C, 1.32 V) and ff_hot_low (85 C, 1.08 V), each with the rppd and MIM corners paired the harsh way for this amplifier. Typ is the tt corner. The run column names the command that made each figure: `signoff run` is `signoff run signoff/homing_band.toml --release`, which ended `SIGNOFF PASS` and judges the same rows as `make test`, `make touchstone` is the sp bench at the five corners, and a row marked model comes from the Verilog-A model fitted at tt, not from the transistors. The table is written by `make datasheet` (generator `doc/datasheet.py`).
+Every figure is simulated on the capacitance view of lna_core, drawn in Magic and extracted with the kit's own estimate of each transistor's gate-to-contact capacitance (`pre_layout=1`), with the coils outside, unless its conditions say otherwise. The same AC and noise figures hold on the rc view, which adds the wiring's resistance, with the margins given in the README. Min and max are taken over the five corners of the sign-off: tt (27 C, 1.2 V), ss_hot (85 C, 1.08 V), ss_cold (-40 C, 1.08 V), ff_cold (-40 C, 1.32 V) and ff_hot_low (85 C, 1.08 V), each with the rppd and MIM corners paired the harsh way for this amplifier. Typ is the tt corner. The run column names the command that made each figure: `signoff run` is `signoff run signoff/homing_band.toml` in the CI run that the README names, `make touchstone` is the sp bench at the five corners, and a row marked model comes from the Verilog-A model fitted at tt, not from the transistors. The table is written by `make datasheet` (generator `doc/datasheet.py`).
 
 <!-- table begin: written by doc/datasheet.py, do not edit by hand -->
 | Parameter | Conditions | Min | Typ | Max | Unit | Run |
@@ -106,7 +106,7 @@ The band pin moves the varactor's bias between two taps of an rppd string, at 0.
 
 ## Verilog-A model
 
-`model/homing_band.va` is a model of homing_band with the same ports. It contains the coils with their losses, C1 and the plate capacitances, the varactor as a capacitor and its loss for each pin setting, M1 as its gate capacitance behind its gate resistance and its transconductance with third-order terms, the cascode, the shunt-peaked load, and the buffer as a transconductance with third-order terms, its output conductance and C_out. Compile it with `make model`, which runs OpenVAF into `build/model/homing_band.osdi`, and load it in ngspice with `pre_osdi`.
+`model/homing_band.va` is a model of homing_band with the same ports. It contains the coils with their losses, C1 and the plate capacitances, the varactor as a capacitor and its loss for each pin setting, M1 as its gate capacitance behind its gate resistance, its transconductance with third-order terms, its body transconductance and its reference's branch, the cascode, the shunt-peaked load, and the buffer as a transconductance with third-order terms, its output conductance and C_out. Compile it with `make model`, which runs OpenVAF into `build/model/homing_band.osdi`, and load it in ngspice with `pre_osdi`.
 
 The parameters come from block simulations of the extracted core at one corner, which the model bench (`signoff sim signoff/homing_band.toml model --corner C`) runs and fits. It writes the fitted card to `model_card.spice` in its run folder. The fit covers 0.5 to 2.5 GHz. The model has no noise and no bias behaviour beyond a fixed supply current, so use the transistors for noise, start-up and power.
 
@@ -114,4 +114,4 @@ The parameters come from block simulations of the extracted core at one corner, 
 
 ![lna_core layout](lna_core_layout.png)
 
-lna_core measures 279.3 by 377.9 um (105,551 um2), from `signoff run signoff/lna_core.toml`, and is clean in the kit's DRC and LVS decks. Every port is a labelled metal pin on the cell's edge.
+lna_core measures 283.7 by 452.1 um (128,250 um2 of drawn area, from `signoff run signoff/lna_core.toml`), and is clean in the kit's DRC and LVS decks. Every port is a labelled metal pin on the cell's edge: src and pk on the bottom edge under M1 and R_L, rf_out and vdd on the right, and p1, p2, sec, gate, vss and iref on the left. The DC paths are sized for their current at 75% of the tech LEF's limits (`make em-check`).
