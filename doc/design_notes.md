@@ -255,3 +255,20 @@ The crossings on the redrawn core, from `make -j 4 crossings` (capacitance view)
 | fs_cold | 21.16 / 20.68 | 15.39 / 13.66 | -15.28 / -13.92 | -21.40 / -20.00 | 1.79 / 2.13 | 3.39 / 4.01 | 72.8 / 55.3 | 74.4 / 79.1 | +1.60 / -1.59 | 0.190 / 0.195 |
 
 On the rc view the IR drops stay at 2.51 (src), 6.53 (vss) and 7.52 mV (vdd) or less at every crossing, and the mirrors within 2.51% (M1) and 1.65% (M3), both at ff_hot_low_cwcs. The stretch row for NF at 0.9 GHz reads 3.05 dB at worst on the capacitance view.
+
+**Three views of the redrawn core.** With the coils refitted on the capacitance view, the redrawn core gives the figures below at tt and ss_hot. The pre_layout=0 column is the view that the release was judged on, `signoff sim build/x/prelayout0.toml sp nf --corner tt,ss_hot --samples 0`, where `build/x/prelayout0.toml` is `signoff/homing_band.toml` without its extracted key, so that signoff extracts the GDS itself. The capacitance and rc columns come from the same commands on `signoff/homing_band.toml` and `signoff/lna_core.toml` as for the landed core. On the pre_layout=0 view the second band sits 8 to 9% high and S11 at 0.9 GHz reaches -8.8 dB with the pin high, which is the gate capacitance that view leaves out.
+
+| View | Corner | Pin | S21 0.9 GHz (dB) | S21 second (dB) | S11 0.9 GHz (dB) | S11 second (dB) | NF 0.9 GHz (dB) | NF second (dB) | Second-band S11 minimum (GHz) |
+|---|---|---|---|---|---|---|---|---|---|
+| pre_layout=0 | tt | low | 21.73 | 16.85 | -11.92 | -10.56 | 2.16 | 3.49 | 1.700 |
+| pre_layout=0 | tt | high | 21.70 | 17.02 | -8.76 | -11.29 | 1.98 | 2.98 | 2.000 |
+| pre_layout=0 | ss_hot | low | 19.67 | 15.31 | -13.39 | -10.29 | 2.69 | 3.90 | 1.710 |
+| pre_layout=0 | ss_hot | high | 19.70 | 15.71 | -9.45 | -13.58 | 2.46 | 3.33 | 1.970 |
+| capacitance | tt | low | 19.69 | 14.66 | -17.15 | -24.04 | 2.40 | 3.97 | 1.565 |
+| capacitance | tt | high | 20.14 | 14.78 | -16.09 | -23.30 | 2.09 | 3.44 | 1.880 |
+| capacitance | ss_hot | low | 17.66 | 13.27 | -16.50 | -30.98 | 3.00 | 4.47 | 1.575 |
+| capacitance | ss_hot | high | 18.19 | 13.50 | -16.97 | -18.57 | 2.61 | 3.89 | 1.855 |
+| rc | tt | low | 19.35 | 13.74 | -15.92 | -21.89 | 2.77 | 4.61 | 1.545 |
+| rc | tt | high | 19.88 | 13.30 | -14.57 | -22.39 | 2.41 | 4.41 | 1.855 |
+| rc | ss_hot | low | 17.38 | 12.52 | -16.17 | -28.86 | 3.43 | 5.14 | 1.560 |
+| rc | ss_hot | high | 17.99 | 12.18 | -15.78 | -17.60 | 2.98 | 4.94 | 1.830 |
