@@ -35,8 +35,8 @@ The capacitance view's columns come from `make touchstone` and `make plot-noise`
 | Phase margin of the M3 replica loop | at least 60 degrees | 77.4 degrees | 73.3 degrees (ff_cold) |  | 72.3 degrees (ff_cold) | met |
 | Power, reference included, at tt | at most 14 mW | 13.12 mW | | | 13.19 mW | met on the schematic |
 | Three concurrent tones, least margin, at tt | at least 0 dB | 7.54 dB | | | 8.24 dB | met |
-| The same at every corner | at least 0 dB | | CI_FUNCTION | | | met |
-| S21 in the second band over mismatch (10 samples) | at least 7 dB | | CI_MISMATCH | | | met |
+| The same at every corner | at least 0 dB | | 6.16 dB (ss_hot) | | | met |
+| S21 in the second band over mismatch (10 samples) | at least 7 dB | | 14.62 dB (tt, pin low, sample 6) | | | met |
 | IR drop, src pin to M1's sources | at most 10 mV | | | 2.51 mV (ff_cold) | | met |
 | IR drop, vss pin to M3's and the references' sources | at most 10 mV | | | 6.49 mV (ff_cold) | | met |
 | IR drop, vdd pin to R_O and the PMOS mirror | at most 10 mV | | | 7.49 mV (ff_cold) | | met |
@@ -48,9 +48,9 @@ The capacitance view's columns come from `make touchstone` and `make plot-noise`
 
 The capacitance view's second-band S11 minimum sits at 1.565 and 1.880 GHz at tt (-0.63% and 0%), and within 2.9% of its centre at every corner. The rc view's sits 1 to 1.5% lower (1.545 and 1.855 GHz at tt, within 4% at every corner), and the schematic's 0.6 to 0.8% higher (1.575 and 1.895 GHz), because the schematic carries the drawn core's input wiring as estimated loads (see Blocks). Power is 13.19 mW on the schematic at tt, inside the 14 mW limit but 0.69 mW over the plan's 12.5 mW. The M1 and M3 mirror rows on the capacitance view are figures of the loop bench, judged only on the rc view.
 
-The drawn core passes DRC with no error in the kit's KLayout deck and its LVS matches, in both configurations. It measures 128,250 um2, inside the area budget of 0.13 mm2. `make em-check` reads the GDS and finds every path of the current-density table within 75% of the tech LEF's limits and within its resistance budget (Layout). The five planted faults are caught in the same runs: `tap_swap` (the tap selection swapped in lna_control and its drawing) fails s11_second, `dead_pin` (the band input tied to vss inside the core) fails function_typical, `c1_model` (C1's side mistyped as 54.5 um for 34.5 um) makes `make check-model` fail on the model's S21 at 0.9 GHz (5.93 and 7.23 dB with the pin low and high), `layout_slip` (the via stack from the drain wire to C_c's plate left out) fails LVS, and `via_starve` (M1's source strap given one Via3 and one Via4 cut in the size table) fails nf_second_rc on the rc view (6.67 dB at ss_hot, pin low, from a planted copy run by hand).
+The drawn core passes DRC with no error in the kit's KLayout deck and its LVS matches, in both configurations. It measures 128,250 um2, inside the area budget of 0.13 mm2. `make em-check` reads the GDS and finds every path of the current-density table within 75% of the tech LEF's limits and within its resistance budget (Layout). The five planted faults are caught in the same runs: `tap_swap` (the tap selection swapped in lna_control and its drawing) fails s11_second (-2.52 dB at ff_hot_low, pin low), `dead_pin` (the band input tied to vss inside the core) fails function_typical (-3.00 dB at tt), `c1_model` (C1's side mistyped as 54.5 um for 34.5 um) makes `make check-model` fail on the model's S21 at 0.9 GHz (5.93 and 7.23 dB with the pin low and high), `layout_slip` (the via stack from the drain wire to C_c's plate left out) makes `make extract` refuse the layout, whose match with the schematic fails, and `via_starve` (M1's source strap given one Via3 and one Via4 cut in the size table) fails nf_second_rc on the rc view (6.83 dB at ff_hot_low, pin high).
 
-CI_RUN
+The figures of the faults, function_corners and mismatch_second come from `make test` in a fresh-clone run of `bash .ci/run` with an empty HOME on commit 5861f89, where `signoff/homing_band.toml` ended `SIGNOFF PASS`. That run took 22.7 minutes of wall time and 82 minutes of CPU on 8 cores, and its lna_core configuration failed, because the layout_slip fault was then given as a build that fails, which signoff counts as no catch. The fault is now given as the command `make extract`, which must print the match's refusal. lna_core.wiring_fF is 3433 fF. A 2-core machine would need roughly half the CPU time in wall time, about 41 minutes, inside CI's 120-minute limit. That figure is an estimate, and no 2-core run was made.
 
 | Bench, one run | View | CPU time |
 |---|---|---|

@@ -48,40 +48,40 @@ The figures below hold with the coils of `circuit/homing_band.spice`: L1 6 nH an
 
 ## Electrical characteristics
 
-Every figure is simulated on the capacitance view of lna_core, drawn in Magic and extracted with the kit's own estimate of each transistor's gate-to-contact capacitance (`pre_layout=1`), with the coils outside, unless its conditions say otherwise. The same AC and noise figures hold on the rc view, which adds the wiring's resistance, with the margins given in the README. Min and max are taken over the five corners of the sign-off: tt (27 C, 1.2 V), ss_hot (85 C, 1.08 V), ss_cold (-40 C, 1.08 V), ff_cold (-40 C, 1.32 V) and ff_hot_low (85 C, 1.08 V), each with the rppd and MIM corners paired the harsh way for this amplifier. Typ is the tt corner. The run column names the command that made each figure: `signoff run` is `signoff run signoff/homing_band.toml` in the CI run that the README names, `make touchstone` is the sp bench at the five corners, and a row marked model comes from the Verilog-A model fitted at tt, not from the transistors. The table is written by `make datasheet` (generator `doc/datasheet.py`).
+Every figure is simulated on the capacitance view of lna_core, drawn in Magic and extracted with the kit's own estimate of each transistor's gate-to-contact capacitance (`pre_layout=1`), with the coils outside, unless its conditions say otherwise. The same AC and noise figures hold on the rc view, which adds the wiring's resistance, with the margins given in the README. Min and max are taken over the five corners of the sign-off: tt (27 C, 1.2 V), ss_hot (85 C, 1.08 V), ss_cold (-40 C, 1.08 V), ff_cold (-40 C, 1.32 V) and ff_hot_low (85 C, 1.08 V), each with the rppd and MIM corners paired the harsh way for this amplifier. Typ is the tt corner. The run column names the command that made each figure: `signoff run` is `signoff run signoff/homing_band.toml` in the fresh-clone CI run of commit 5861f89 that the README names, `make touchstone` is the sp bench at the five corners, and a row marked model comes from the Verilog-A model fitted at tt, not from the transistors. The table is written by `make datasheet` (generator `doc/datasheet.py`).
 
 <!-- table begin: written by doc/datasheet.py, do not edit by hand -->
 | Parameter | Conditions | Min | Typ | Max | Unit | Run |
 |---|---|---|---|---|---|---|
-| S21, fixed band | 0.9 GHz, pin low | 19.40 | 21.69 | 23.92 | dB | signoff run |
-| S21, fixed band | 0.9 GHz, pin high | 20.07 | 22.18 | 24.31 | dB | signoff run |
-| S21, second band | 1.575 GHz, pin low | 15.68 | 17.18 | 19.00 | dB | signoff run |
-| S21, second band | 1.88 GHz, pin high | 15.85 | 17.41 | 19.00 | dB | signoff run |
-| S11, fixed band | 0.9 GHz, pin low | -21.64 | -19.14 | -12.95 | dB | signoff run |
-| S11, fixed band | 0.9 GHz, pin high | -23.63 | -16.64 | -12.81 | dB | signoff run |
-| S11, second band | 1.575 GHz, pin low | -18.17 | -16.62 | -14.85 | dB | signoff run |
-| S11, second band | 1.88 GHz, pin high | -40.10 | -40.10 | -19.39 | dB | signoff run |
-| NF, fixed band | 0.9 GHz, pin low | 2.15 | 2.89 | 3.65 | dB | signoff run |
-| NF, fixed band | 0.9 GHz, pin high | 1.81 | 2.42 | 3.04 | dB | signoff run |
-| NF, second band | 1.575 GHz, pin low | 2.86 | 3.69 | 4.33 | dB | signoff run |
-| NF, second band | 1.88 GHz, pin high | 2.21 | 2.89 | 3.50 | dB | signoff run |
-| S22, fixed band | 0.9 GHz, pin low | -11.67 | -10.60 | -9.63 | dB | make touchstone |
-| S22, second band | 1.575 GHz, pin low | -11.34 | -10.34 | -9.45 | dB | make touchstone |
-| S22, fixed band | 0.9 GHz, pin high | -11.67 | -10.59 | -9.63 | dB | make touchstone |
-| S22, second band | 1.88 GHz, pin high | -11.04 | -10.11 | -9.27 | dB | make touchstone |
-| S12, second band | 1.575 GHz, pin low | -73.11 | -72.74 | -69.88 | dB | make touchstone |
-| S12, second band | 1.88 GHz, pin high | -69.53 | -69.02 | -66.32 | dB | make touchstone |
-| Least Rollett K | 0.1 to 10 GHz, pin low | 102.9 | 112.6 |  |  | signoff run |
-| Least Rollett K | 0.1 to 10 GHz, pin high | 106.6 | 115.2 |  |  | signoff run |
-| Least mu | 0.1 to 10 GHz, pin low | 1.453 | 1.519 |  |  | make touchstone |
-| Least mu | 0.1 to 10 GHz, pin high | 1.453 | 1.519 |  |  | make touchstone |
-| Phase margin of the M3 bias loop |  | 81.1 | 88.4 | 95.7 | degrees | signoff run |
-| Least margin of three concurrent tones | tt |  | 10.10 |  | dB | signoff run |
-| Least margin of three concurrent tones | five corners | 6.72 | 10.10 | 10.10 | dB | signoff run |
-| Supply power, reference included | tt, pin low, schematic |  | 13.30 |  | mW | signoff sim power --schematic |
-| Supply power, reference included | tt, pin high, schematic |  | 13.30 |  | mW | signoff sim power --schematic |
-| Model S21 against the transistors | second band, both pin settings, tt |  | 0.24 |  | dB | signoff run, model |
-| IIP3 at 0.9 GHz | tones 10 MHz apart, pin low, tt |  | -13.10 |  | dBm | signoff run, model |
+| S21, fixed band | 0.9 GHz, pin low | 17.66 | 19.69 | 21.74 | dB | signoff run |
+| S21, fixed band | 0.9 GHz, pin high | 18.19 | 20.14 | 22.13 | dB | signoff run |
+| S21, second band | 1.575 GHz, pin low | 13.27 | 14.66 | 16.46 | dB | signoff run |
+| S21, second band | 1.88 GHz, pin high | 13.50 | 14.78 | 16.44 | dB | signoff run |
+| S11, fixed band | 0.9 GHz, pin low | -17.91 | -17.15 | -13.74 | dB | signoff run |
+| S11, fixed band | 0.9 GHz, pin high | -17.23 | -16.09 | -13.91 | dB | signoff run |
+| S11, second band | 1.575 GHz, pin low | -30.98 | -24.04 | -19.45 | dB | signoff run |
+| S11, second band | 1.88 GHz, pin high | -25.25 | -23.30 | -18.55 | dB | signoff run |
+| NF, fixed band | 0.9 GHz, pin low | 1.80 | 2.40 | 3.00 | dB | signoff run |
+| NF, fixed band | 0.9 GHz, pin high | 1.57 | 2.09 | 2.61 | dB | signoff run |
+| NF, second band | 1.575 GHz, pin low | 3.10 | 3.97 | 4.64 | dB | signoff run |
+| NF, second band | 1.88 GHz, pin high | 2.60 | 3.44 | 4.22 | dB | signoff run |
+| S22, fixed band | 0.9 GHz, pin low | -11.20 | -10.22 | -9.33 | dB | make touchstone |
+| S22, second band | 1.575 GHz, pin low | -10.35 | -9.54 | -8.80 | dB | make touchstone |
+| S22, fixed band | 0.9 GHz, pin high | -11.19 | -10.22 | -9.33 | dB | make touchstone |
+| S22, second band | 1.88 GHz, pin high | -9.83 | -9.12 | -8.47 | dB | make touchstone |
+| S12, second band | 1.575 GHz, pin low | -66.51 | -66.19 | -63.82 | dB | make touchstone |
+| S12, second band | 1.88 GHz, pin high | -62.92 | -62.47 | -60.47 | dB | make touchstone |
+| Least Rollett K | 0.1 to 10 GHz, pin low | 70.2 | 72.2 |  |  | signoff run |
+| Least Rollett K | 0.1 to 10 GHz, pin high | 75.1 | 76.5 |  |  | signoff run |
+| Least mu | 0.1 to 10 GHz, pin low | 1.440 | 1.506 |  |  | make touchstone |
+| Least mu | 0.1 to 10 GHz, pin high | 1.440 | 1.506 |  |  | make touchstone |
+| Phase margin of the M3 bias loop |  | 73.3 | 77.4 | 80.9 | degrees | signoff run |
+| Least margin of three concurrent tones | tt |  | 7.54 |  | dB | signoff run |
+| Least margin of three concurrent tones | five corners | 6.16 | 7.54 | 8.87 | dB | signoff run |
+| Supply power, reference included | tt, pin low, schematic |  | 13.19 |  | mW | signoff sim power --schematic |
+| Supply power, reference included | tt, pin high, schematic |  | 13.19 |  | mW | signoff sim power --schematic |
+| Model S21 against the transistors | second band, both pin settings, tt |  | 0.48 |  | dB | signoff run, model |
+| IIP3 at 0.9 GHz | tones 10 MHz apart, pin low, tt |  | -12.69 |  | dBm | signoff run, model |
 <!-- table end -->
 
 A two-tone run of the transistor LNA at tt (`make two-tone`, tones at 0.895 and 0.905 GHz at -40 and -30 dBm) gives an IIP3 of -15.9 dBm, 2.8 dB below the model's figure. The model's linearity holds only the third-order terms of M1 and M3, taken from DC sweeps, so use its IIP3 as an optimistic estimate.
