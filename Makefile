@@ -6,7 +6,7 @@ CORNER ?= tt
 PYTHON ?= python3
 
 .PHONY: all deps pytest signoff test sim touchstone plots plot-sparameters plot-noise plot-spectrum \
-	plot-model crossings crossings-rc layout extract layout-plot model check-model two-tone datasheet clean
+	plot-model crossings crossings-rc wiring-cost layout extract layout-plot model check-model two-tone datasheet clean
 
 all: test
 
@@ -133,6 +133,10 @@ build/views/$(LAYOUT_CELL)_%.spice: build/gds/$(LAYOUT_CELL).gds layout/extract_
 	sed 's/pre_layout=0/pre_layout=1/' build/extracted/$(LAYOUT_CELL).spice > $@; \
 	printf '\n* No estimated wire loads: this view carries its own wiring\n.subckt $(LAYOUT_CELL)_wiring p1 p2 sec gate vss\n.ends $(LAYOUT_CELL)_wiring\n' >> $@; \
 	echo "extract: $@ with pre_layout=1 on $$count devices"
+
+# NF cost of each net's wiring on the rc view, one net at a time near zero, outside CI
+wiring-cost: deps extract
+	$(PYTHON) -m rfmeasure.wiring_cost --dir build/wiring-cost
 
 # Current density and series resistance of the RF and supply paths, read from the GDS
 # The layout script writes the paths beside the GDS; the tech LEF gives the limits.

@@ -38,9 +38,14 @@ def band_setting(value):
         value = os.environ.get("SIGNOFF_BAND")
     if value is None or value == "":
         raise MeasureError("no band setting: give --band or set SIGNOFF_BAND")
-    if value.strip() not in ("0", "1"):
+    # signoff sim --at passes a swept value as a float ("1.0")
+    try:
+        number = float(value)
+    except ValueError:
+        number = None
+    if number not in (0.0, 1.0):
         raise MeasureError(f"band setting must be 0 or 1, not {value!r}")
-    return int(value)
+    return int(number)
 
 
 def number_setting(value, variable, option):

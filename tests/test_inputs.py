@@ -168,3 +168,13 @@ def test_missing_folder(measure, progress):
     progress(f"power without a run folder: exit {result.returncode}, {result.stderr.strip()}")
     assert result.returncode != 0
     assert "SIGNOFF_DIR" in result.stderr
+
+
+@pytest.mark.parametrize("setting, accepted", [("1", True), ("1.0", True), ("0.0", True),
+                                               ("0.5", False), ("2", False), ("high", False)])
+def test_band_setting(setting, accepted, good_inputs, measure, progress):
+    result = measure("noise", good_inputs["noise"], "--band", setting)
+    progress(f"noise with --band {setting}: exit {result.returncode}")
+    assert (result.returncode == 0) == accepted
+    if not accepted:
+        assert "band setting must be 0 or 1" in result.stderr
