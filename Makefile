@@ -6,7 +6,7 @@ CORNER ?= tt
 PYTHON ?= python3
 
 .PHONY: all deps pytest signoff test sim touchstone plots plot-sparameters plot-noise plot-spectrum \
-	plot-model crossings crossings-rc layout extract layout-plot model check-model two-tone datasheet clean
+	plot-model crossings crossings-rc layout extract em-check layout-plot model check-model two-tone datasheet clean
 
 all: test
 
@@ -109,7 +109,7 @@ LAYOUT_CELL ?= lna_core
 
 layout: build/gds/$(LAYOUT_CELL).gds
 
-build/gds/$(LAYOUT_CELL).gds: layout/lna_core.tcl layout/extblock.py
+build/gds/$(LAYOUT_CELL).gds: $(wildcard layout/*.tcl) layout/extblock.py
 	@mkdir -p build/gds
 	rm -f build/gds/*.mag build/gds/$(LAYOUT_CELL)_raw.gds build/gds/$(LAYOUT_CELL)_paths.txt
 	cd build/gds && LAYOUT_CELL=$(LAYOUT_CELL) magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/lna_core.tcl </dev/null

@@ -82,7 +82,7 @@ Each command installs the Python packages in `requirements.txt` first.
 | `make test` | The tests of the measurement scripts (pytest), `make em-check`, then `make extract` and `signoff run` on `signoff/homing_band.toml` and on `signoff/lna_core.toml` |
 | `make extract` | The capacitance and rc views of lna_core, `build/views/lna_core_c.spice` and `build/views/lna_core_rc.spice`, from `signoff extract` with `pre_layout=1` written on every MOS |
 | `make em-check` | `layout/em_check.py` reads the GDS and checks every path of the layout's current-density table against the tech LEF |
-| `make layout` | Magic draws lna_core from `layout/lna_core.tcl`, and `layout/extblock.py` adds EXTBlock over the rppd, giving `build/gds/lna_core.gds` and the path table `build/gds/lna_core_paths.txt` |
+| `make layout` | Magic draws lna_core from `layout/lna_core.tcl`, which keeps the size and path tables and sources the shared helpers in `layout/geometry.tcl` and the blocks' files (`layout/stage.tcl`, `tank.tcl`, `control.tcl`, `bias.tcl` and `buffer.tcl`), and `layout/extblock.py` adds EXTBlock over the rppd, giving `build/gds/lna_core.gds` and the path table `build/gds/lna_core_paths.txt` |
 | `make sim` | The concurrent three-tone bench at tt (`BENCH=` and `CORNER=` pick another) |
 | `make crossings` | sp, nf and loop at the thirteen crossings in `crossings/crossings.toml`, outside CI |
 | `make crossings-rc` | The same benches at the same crossings on the rc view of lna_core, from `crossings/crossings_rc.toml`, outside CI |
@@ -126,7 +126,7 @@ The coils are fitted on the capacitance view. The schematic uses the same device
 
 ## Layout
 
-`layout/lna_core.tcl` draws lna_core in Magic from the kit's device generators, with every wire painted as an explicit box, and keeps every device size in one table at its top, followed by the table of RF and supply paths. The amplifier runs along the core's bottom edge: M1 with its reference, M2 and R_L at the left, C_c, M3, R_O and C_out over C_c at the right, with src and pk leaving on straps straight down to pins on the bottom edge. The tank sits over the stage, its control over the buffer, and the bias across the top. The core measures 128,250 um2.
+lna_core is drawn in Magic from the kit's device generators, with every wire painted as an explicit box. Each block is drawn by its own file (`layout/stage.tcl`, `layout/tank.tcl`, `layout/control.tcl`, `layout/bias.tcl` and `layout/buffer.tcl`), and the placement and wiring helpers that the blocks share are in `layout/geometry.tcl`. `layout/lna_core.tcl` keeps every device size in one table at its top, followed by the table of RF and supply paths, and places the blocks and wires them into the core. The amplifier runs along the core's bottom edge: M1 with its reference, M2 and R_L at the left, C_c, M3, R_O and C_out over C_c at the right, with src and pk leaving on straps straight down to pins on the bottom edge. The tank sits over the stage, its control over the buffer, and the bias across the top. The core measures 128,250 um2.
 
 | Path | DC current (mA) | Budget (ohm) | Narrowest track | Fewest cuts at a layer change |
 |---|---|---|---|---|
