@@ -18,8 +18,8 @@ build/deps.stamp: requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	@touch $@
 
-# Unit tests of the measurement scripts
-pytest: deps
+# Unit tests of the measurement scripts, some of which read the sign-off views' runs
+pytest: deps extract
 	$(PYTHON) -m pytest -q tests
 
 # Whole sign-off of both configurations at every corner

@@ -54,6 +54,12 @@ def find_break(netlist, cell="lna_core"):
     # because M3 and its reference share their source strap. Its end moves to the break too.
     feeds = [device for device in devices if device.model == "rppd"
              and gate in device.nets[:2] and (device.subcircuit, tuple(device.path)) in homes]
+
+    # Refuse a loop without R_G3, because a break that leaves it closed measures another loop
+    if not feeds:
+        raise spice.NetlistError(
+            f"{netlist.path}: no R_G3 in {cell} (an rppd with one end on {gate}, the gate net "
+            "of the replica loop's reference), so the break cannot cut the loop through M3's gate")
     return Break(references, gate, drain, references[0].subcircuit, feeds)
 
 

@@ -27,6 +27,8 @@ class Subcircuit:
     name: str
     ports: list
     elements: list = field(default_factory=list)
+    source: Path = None
+    line: int = 0
 
 
 @dataclass
@@ -190,6 +192,109 @@ def parse(path):
     if current is not None:
         raise NetlistError(f"{path}: subcircuit {current.name} has no .ends")
     return Netlist(path, text.splitlines(), subcircuits)
+
+
+def deck_lines(path):
+    # Logical lines of a deck in the order ngspice reads them, with every .include and .lib
+    # read in place. The deck's first line is its title, which ngspice never reads as a card.
+    lines = []
+    _read_into(Path(path), None, lines, "", [], title=True)
+    return lines
+
+
+def _read_into(path, section, lines, where, ancestors, title=False):
+    if not path.is_file():
+        raise NetlistError(f"{where}{path} is missing")
+    key = (path.resolve(), section)
+    if key in ancestors:
+        raise NetlistError(f"{where}{path} includes itself")
+    text = path.read_text(errors="replace")
+    if title:
+        text = "\n" + text.split("\n", 1)[1] if "\n" in text else ""
+
+    # Take the lines outside every section for an .include, and one section's for a .lib
+    inside, found, control = None, section is None, False
+    for number, line in _logical_lines(text):
+        tokens = _tokens(line)
+        keyword = tokens[0].lower()
+        if keyword == ".lib" and len(tokens) == 2:
+            inside = tokens[1].lower()
+            found = found or inside == section
+        elif keyword == ".endl":
+            inside = None
+        elif inside != section:
+            continue
+        elif keyword in (".control", ".endc"):
+            control = keyword == ".control"
+        elif control:
+            continue
+        elif keyword == ".end":
+            break
+        elif keyword in (".include", ".inc", ".lib"):
+            wanted = 3 if keyword == ".lib" else 2
+            if len(tokens) != wanted:
+                raise NetlistError(f"{path}: line {number}: {keyword} needs "
+                                   f"{'a file and a section' if wanted == 3 else 'a file'}")
+            target = path.parent / tokens[1].strip("\"'")
+            part = tokens[2].lower() if wanted == 3 else None
+            _read_into(target, part, lines, f"{path}: line {number}: ", ancestors + [key])
+        else:
+            lines.append((path, number, line))
+    if not found:
+        raise NetlistError(f"{where}{path} has no section {section}")
+
+
+def definitions(lines, name):
+    # Every definition of a subcircuit at the deck's top level, in reading order. ngspice keeps
+    # the first and warns that it ignores each later one.
+    name = name.lower()
+    found, current, depth = [], None, 0
+    for source, number, line in lines:
+        tokens = _tokens(line)
+        keyword = tokens[0].lower()
+        if keyword == ".subckt":
+            depth += 1
+            if depth == 1 and len(tokens) > 1 and tokens[1].lower() == name:
+                ports = [token.lower() for token in tokens[2:]
+                         if "=" not in token and token.lower() != "params:"]
+                current = Subcircuit(name, ports, source=source, line=number)
+        elif keyword == ".ends":
+            if depth == 0:
+                raise NetlistError(f"{source}: line {number}: .ends without .subckt")
+            depth -= 1
+            if depth == 0 and current is not None:
+                found.append(current)
+                current = None
+        elif current is not None and depth == 1 and not keyword.startswith("."):
+            current.elements.append(_element(number, tokens))
+    if depth:
+        raise NetlistError("a .subckt of the deck has no .ends")
+    return found
+
+
+def require_empty(deck, name):
+    # The definition that ngspice keeps must hold no element
+    found = definitions(deck_lines(deck), name)
+    if not found:
+        raise NetlistError(f"{deck}: no definition of subcircuit {name} in the deck or its "
+                           "includes")
+    first = found[0]
+    if first.elements:
+        names = ", ".join(element.name for element in first.elements)
+        raise NetlistError(
+            f"{deck}: the first definition of {name}, which ngspice keeps, is at "
+            f"{first.source} line {first.line} and holds {len(first.elements)} elements "
+            f"({names})")
+    return found
+
+
+def ignored_definitions(log, name):
+    # Count the later definitions of a subcircuit that ngspice's log says it ignored
+    path = Path(log)
+    if not path.is_file():
+        raise NetlistError(f"{path}: ngspice log is missing")
+    warning = re.compile(rf"redefinition of \.subckt {re.escape(name.lower())}, ignored", re.I)
+    return len(warning.findall(path.read_text(errors="replace")))
 
 
 def mos(devices, model, gate=None, source=None, drain=None):

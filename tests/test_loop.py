@@ -41,6 +41,61 @@ def test_finds_break_point(case, fingers, subcircuit, tmp_path, progress):
     assert len(devices) == len(netlist.flatten("lna_core")) + 3
 
 
+@pytest.mark.parametrize("case, name", [
+    ("core_hierarchy.spice", "xbias.xrg3"),
+    ("core_extracted.spice", "x20"),
+    ("core_rc_src.spice", "x27"),
+    ("core_rc_vss.spice", "x27"),
+])
+def test_break_moves_r_g3(case, name, tmp_path, progress):
+    netlist = spice.parse(CASES / case)
+    found = loop.find_break(netlist)
+    assert [device.instance for device in found.feeds] == [name]
+
+    # Read every rppd back from the broken copy
+    path = tmp_path / "broken.spice"
+    path.write_text(loop.write_broken(netlist, found))
+    before = {device.instance: device for device in netlist.flatten("lna_core")
+              if device.model == "rppd"}
+    after = {device.instance: device for device in spice.parse(path).flatten("lna_core")
+             if device.model == "rppd"}
+    assert sorted(after) == sorted(before)
+
+    # Move R_G3's end on the reference gate to the break, and keep its end on g3
+    feed, moved = before[name], after[name]
+    end = feed.nets[:2].index(found.gate)
+    other = 1 - end
+    progress(f"{case}: {name} from {feed.nodes[end]}, {feed.nodes[other]} to "
+             f"{moved.nodes[end]}, {moved.nodes[other]}")
+    assert moved.nets[end] == spice.flat_net(feed.path, loop.BREAK_NODE)
+    assert moved.nodes[end] == ".".join(feed.path + [loop.BREAK_NODE])
+    assert moved.nets[other] == feed.nets[other] == "g3"
+    assert moved.nodes[other] == feed.nodes[other]
+    assert moved.nodes[2:] == feed.nodes[2:]
+
+    # Leave every other rppd where it was
+    still = [instance for instance in before
+             if instance != name and after[instance].nodes == before[instance].nodes]
+    assert len(still) == len(before) - 1
+
+
+def test_missing_r_g3_fails(tmp_path, measure, progress):
+    with pytest.raises(spice.NetlistError) as error:
+        loop.find_break(spice.parse(CASES / "core_no_feed.spice"))
+    progress(f"no R_G3: {error.value}")
+    assert "no R_G3" in str(error.value) and "xbias_mirror3" in str(error.value)
+
+    # The bench stops on it before it simulates anything
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    result = measure("loop", None, env={"SIGNOFF_DIR": str(tmp_path),
+                                        "SIGNOFF_HEADER": str(header),
+                                        "SIGNOFF_NETLIST": str(CASES / "core_no_feed.spice")})
+    progress(f"loop bench: {result.stderr.strip()}")
+    assert result.returncode == 1 and "no R_G3" in result.stderr
+    assert not list(tmp_path.glob("*.sp"))
+
+
 def test_missing_break_point_fails(progress):
     with pytest.raises(spice.NetlistError) as error:
         loop.find_break(spice.parse(CASES / "core_no_loop.spice"))

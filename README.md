@@ -79,7 +79,7 @@ Each command installs the Python packages in `requirements.txt` first.
 
 | Command | What it runs |
 |---|---|
-| `make test` | The tests of the measurement scripts (pytest), `make em-check`, then `make extract` and `signoff run` on `signoff/homing_band.toml` and on `signoff/lna_core.toml` |
+| `make test` | `make extract`, the tests of the measurement scripts (pytest, some of which run a bench on each view), `make em-check`, then `signoff run` on `signoff/homing_band.toml` and on `signoff/lna_core.toml` |
 | `make extract` | The capacitance and rc views of lna_core, `build/views/lna_core_c.spice` and `build/views/lna_core_rc.spice`, from `signoff extract` with `pre_layout=1` written on every MOS |
 | `make em-check` | `layout/em_check.py` reads the GDS and checks every path of the layout's current-density table against the tech LEF |
 | `make layout` | Magic draws lna_core from `layout/lna_core.tcl`, and `layout/extblock.py` adds EXTBlock over the rppd, giving `build/gds/lna_core.gds` and the path table `build/gds/lna_core_paths.txt` |
@@ -122,7 +122,7 @@ lna_core, the drawn cell, has the ports p1 and p2 (the primary, with C1 between 
 
 M1, M2, M3 and the varactor run on the kit's RF model (`rfmode=1`), written as one ng=1 instance for each drawn finger, because the model adds its gate resistance offset once per instance and the extracted device is simulated finger by finger. M2 and M3 have shorter fingers than their gate resistance would allow, so that each source or drain strip carries 0.4 mA or less through its 0.3 um riser (Layout). Junction areas are left at zero in the circuit files, so the model computes them from w and ng, and the extracted netlist carries the drawn ones.
 
-The coils are fitted on the capacitance view. The schematic uses the same device model (`pre_layout=1`), and `lna_core_wiring` adds the drawn core's wiring capacitance on p1, p2, sec and gate as kit parasitic capacitors (40, 25 and 11 fF on the primary, 90 fF on sec, 64 fF on gate, from the capacitance extraction), so that the schematic predicts the drawn core. LVS refuses those loads inside lna_core, so they sit in a subcircuit beside it, and `make extract` defines that subcircuit empty in each sign-off view.
+The coils are fitted on the capacitance view. The schematic uses the same device model (`pre_layout=1`), and `lna_core_wiring` adds the drawn core's wiring capacitance on p1, p2, sec and gate as kit parasitic capacitors (40, 25 and 11 fF on the primary, 90 fF on sec, 64 fF on gate, from the capacitance extraction), so that the schematic predicts the drawn core. LVS refuses those loads inside lna_core, so they sit in a subcircuit beside it, and `make extract` defines that subcircuit empty in each sign-off view. ngspice keeps the first definition of a subcircuit and ignores a later one, and signoff places the view ahead of the deck's own includes, so the empty definition wins. `tests/test_wiring.py` runs the nf bench through signoff on each view and fails if the definition that ngspice keeps holds any load.
 
 ## Layout
 
