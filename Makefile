@@ -6,7 +6,8 @@ CORNER ?= tt
 PYTHON ?= python3
 
 .PHONY: all deps pytest signoff test sim touchstone plots plot-sparameters plot-noise plot-spectrum \
-	plot-model crossings crossings-rc layout extract layout-plot model check-model two-tone datasheet clean
+	plot-model crossings crossings-rc layout extract layout-plot model check-model two-tone datasheet \
+	varactor clean
 
 all: test
 
@@ -93,6 +94,15 @@ check-model: deps extract
 # Two tones through the transistor LNA at tt, a linearity record outside CI
 two-tone: deps extract
 	signoff sim $(CONFIG) two_tone --corner tt -j 1 --out $(RUNS)/two_tone
+
+# Varactor cells for the first band at the five corners, a feasibility record outside CI
+# VARACTOR_AT passes deck parameters, for example VARACTOR_AT="--at fingers=1,18".
+VARACTOR_AT ?=
+
+varactor: deps
+	@test -n "$(CORNERS)" || { $(NO_CORNERS); }
+	signoff sim feasibility/varactor.toml varactor --corner $(CORNER_LIST) --samples 0 -j 2 \
+		$(VARACTOR_AT) --out $(RUNS)/varactor
 
 # Datasheet table from the last make test, the Touchstone files and the schematic's power
 datasheet: touchstone
