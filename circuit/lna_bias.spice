@@ -42,7 +42,6 @@ XRB ref1 g1 vss rppd w=1u l={rb_length} b=0                  ; R_b
 * The transistor part tracks the corners, so rppd moves only half of the window.
 XMC2 vcas vcas ycas vss sg13_lv_nmos w=3u l=0.13u ng=1
 XRC ycas vss vss rppd w=1u l=2.95u b=0                       ; 0.83 kohm
-XCCAS vcas vss cap_cmim w=80u l=80u                          ; 9.6 pF, RF ground for M2's gate
 
 * Reference drop for the M3 replica loop
 XRW vdd wnode vss rppd w=1u l=12.82u b=0                     ; 3.36 kohm, drop equals R_O x 3.5 mA

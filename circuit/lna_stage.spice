@@ -66,6 +66,12 @@ XM2_26 drain vcas m1d vss sg13_lv_nmos w=12.5u l=0.13u ng=1 rfmode=1
 XM2_27 drain vcas m1d vss sg13_lv_nmos w=12.5u l=0.13u ng=1 rfmode=1
 XM2_28 drain vcas m1d vss sg13_lv_nmos w=12.5u l=0.13u ng=1 rfmode=1
 
+* Cascode gate bypass
+* It lies over M2 and is strapped to both ends of its gate rows, because through the bias
+* block's wiring the gate was no AC ground. The bias reaches it only through its own high
+* impedance, so no resistive path is left in parallel with the bypass.
+XCCAS vss vcas cap_cmim w=47u l=59u                       ; 4.2 pF, 20 ohm at 1.88 GHz against M2's 240 ohm gate, bottom plate on vcas
+
 * Load
 XRL pk drain vss rppd w=10u l=1.71u b=0                   ; 51 ohm, leaves M2 0.15 V above Vdsat at ff_hot_low with M1 at 5.5 mA
 .ends lna_stage

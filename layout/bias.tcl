@@ -57,7 +57,7 @@ proc draw_bias {} {
     # In a shared channel the lower row's nets lie below the upper row's, so that risers
     # from the two rows never overlap.
     set channels {
-        {vss ycas ref1 vcas mirror3}
+        {vss ycas ref1 mirror3}
         {iref pgate wnode pcomp mirror3 vcas vss vdd}
         {pgate ref1 vcas vdd vss wnode zrep}
         {vdd vss mirror3 pcomp zrep wnode}
@@ -102,7 +102,7 @@ proc draw_bias {} {
                 lappend used $c
             }
         }
-        if {$net in {ref1 vcas mirror3 vss} && 0 ni $used} {set used [linsert $used 0 0]}
+        if {$net in {ref1 mirror3 vss} && 0 ni $used} {set used [linsert $used 0 0]}
         set w [expr {[info exists ::wide_net($net)] ? $::wide_net($net) : 0.4}]
         for {set i 1} {$i < [llength $used]} {incr i} {
             set xc [expr {$x + $w / 2.0 - 0.2}]
@@ -116,7 +116,7 @@ proc draw_bias {} {
     set ybase [expr {[dict get $tracks(vss@ch0) y] + 1.5}]
     set height [expr {floor($ytop + 0.5 - $ybase)}]
     set x [expr {$x + 1.0}]
-    foreach {name net} {XCCAS vcas XCM3 mirror3 XCREF ref1} {
+    foreach {name net} {XCM3 mirror3 XCREF ref1} {
         set area [expr {[dict get $size($name) w] * [dict get $size($name) l]}]
         set parts [expr {int(ceil($area / $mim_area_max))}]
         set width [expr {round($area / $height / $parts * 200.0) / 200.0}]

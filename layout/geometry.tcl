@@ -11,8 +11,8 @@ set mim_area_max 5600.0
 # Drawing options of the stage's and the buffer's devices
 array set bus_width {XM1 1.5 XM2 1.5 XM3 1.5 XMB1 1.0 XMB2 1.0 XMR3 1.0}
 array set rf_device {XM1 1 XM2 1 XM3 1 XMB1 1 XMB2 1 XMR3 1}
-array set both_ends {XM1 1}
-array set gap_after {XM1 4.0 XMBDUMMY1 2.0}
+array set both_ends {XM1 1 XM2 1}
+array set gap_after {XM1 4.0 XMBDUMMY1 2.0 XRB 4.0 XM2 4.0}
 set tight {XMBDUMMY0 XMB1 XMBDUMMY1 XM3DUMMY0 XMR3 XM3DUMMY1}
 array set flipped {XM2 1 XMB2 1}
 

@@ -18,6 +18,7 @@ array set size {
     XMBDUMMY  {w 25 l 0.13 nf 1}
     XRB       {w 1 l 12.575}
     SRCSTRAP  {via_w 25 via_h 4}
+    XCCAS     {w 47 l 59}
 
     XC1       {w 34.5 l 34.5}
     XVAR      {w 16 l 0.28 nf 6 cells 3}
@@ -48,7 +49,6 @@ array set size {
     XRREP     {w 1 l 12.82 count 5}
     XRDUMMY   {w 1 l 12.82}
     XCREF     {w 36 l 36}
-    XCCAS     {w 80 l 80}
     XCM3      {w 58 l 58}
 
     XCC       {w 58 l 58}
@@ -282,6 +282,24 @@ proc draw_core {} {
     rect m6 [lindex $r 0] [expr {$yv - 2.2}] $xs2 [expr {$yv + 2.2}]
     rect m6 $xs1 [expr {$yv - 2.2}] $xs2 [expr {$yc + 4.0}]
 
+    # Return the cascode's bypass to C_byp's plate on TopMetal2, over C_in and the corridor
+    # rail, so that M2's gate reaches the tank's ground through no thin wiring
+    lassign $blockat(lna_stage) sdx sdy
+    lassign [dict get $::geometry(lna_stage) ccas] cx1 cy1 cx2 cy2
+    set tx1 [expr {$cx1 + $sdx + 1.0}]
+    set tx2 [expr {$tx1 + 20.0}]
+    lassign [grown [bb XCBYP_0] -0.8] px1 py1 px2 py2
+    set py1 [expr {$py1 + $dy}]
+    if {$tx1 < $px1 + $dx + 1.0 || $tx2 > $px2 + $dx - 1.0} {
+        error "the bypass return at $tx1 to $tx2 misses C_byp's plate"
+    }
+    set yb1 [expr {$cy1 + $sdy + 1.0}]
+    set yb2 [expr {$py1 + 21.0}]
+    stack [list $tx1 $yb1 $tx2 [expr {$yb1 + 20.0}]] 6 7
+    stack [list $tx1 [expr {$yc - 1.0}] $tx2 [expr {$yc + 3.5}]] 6 7
+    stack [list $tx1 [expr {$py1 + 1.0}] $tx2 $yb2] 6 7
+    rect m7 [expr {$tx1 - 0.1}] [expr {$yb1 - 0.1}] [expr {$tx2 + 0.1}] [expr {$yb2 + 0.1}]
+
     # Supply: the vdd pin on the right edge at R_O, a TopMetal1 spine up the right edge and
     # a rail along the top edge down into the bias
     lassign [port_of lna_buffer vdd] layer r
@@ -341,17 +359,21 @@ proc draw_core {} {
     }
 
     # Pins on the core's edge, in the order of the schematic
-    set y_p [expr {$y_tank_top + 3.0}]
-    foreach {net index y} [list p1 1 $y_p p2 2 [expr {$y_p + 6.5}]] {
+    # C1's plates leave on 12 um tabs and the primary runs on 10 um TopMetal1 lines, because
+    # above the L1-C1 resonance C1 carries most of the input current. The bottom plate's tab
+    # goes up to TopMetal1 just clear of C1's top plate.
+    set y_p [expr {$y_tank_top + 6.5}]
+    foreach {net index y} [list p1 1 $y_p p2 2 [expr {$y_p + 12.0}]] {
         lassign [port_of lna_tank $net] layer r
-        set x [xmid $r]
         if {$layer eq "m5"} {
-            rect m5 [lindex $r 0] [lindex $r 1] [lindex $r 2] [expr {$y + 2.0}]
-            via56 $x $y 3.2
+            set via [list [lindex $r 0] [expr {[lindex $r 1] + 1.0}] [lindex $r 2] [expr {[lindex $r 3] + 2.0}]]
+            rect m5 [lindex $r 0] [lindex $r 1] [lindex $r 2] [lindex $via 3]
+            stack $via 5 6
+            rect m6 [lindex $via 0] [lindex $via 1] [lindex $via 2] [expr {$y + 5.0}]
         } else {
-            rect m6 [lindex $r 0] [lindex $r 1] [lindex $r 2] [expr {$y + 2.0}]
+            rect m6 [lindex $r 0] [lindex $r 1] [lindex $r 2] [expr {$y + 5.0}]
         }
-        hwire m6 $y $left [lindex $r 2] 4.0
+        hwire m6 $y $left [lindex $r 2] 10.0
         port_label $net m6 [list $left [expr {$y - 2.0}] [expr {$left + 2.0}] [expr {$y + 2.0}]] $index
     }
     lassign [port_of lna_tank sec] layer r
@@ -476,7 +498,7 @@ proc draw_core {} {
 
 # Lane widths between the blocks (um): between the stage and the buffer, the corridor under
 # the tank, between the middle lane and the control, and under the bias
-set lane {middle 6.0 corridor 7.0 control 10.0 bias 12.5}
+set lane {middle 6.0 corridor 7.0 control 10.0 bias 26.0}
 
 # Draw the cell named by LAYOUT_CELL (lna_core by default) and write its GDS here
 # The GDS still lacks EXTBlock over the rppd; layout/extblock.py adds it.

@@ -83,6 +83,14 @@ proc draw_stage {} {
     gate_riser ref1@top XMB1
     gate_riser vcas@top XMB2
     gate_riser vcas@top XM2
+
+    # Stack both ends of M2's gate rows up to Metal5, where the bypass plate takes them
+    lassign [bb XM2] mx1 my1 mx2 my2
+    lassign $term(XM2,G) qx1 qy1 qx2 qy2
+    foreach {x1 x2} [list [expr {$mx1 - 2.6}] [expr {$mx1 - 0.2}] [expr {$mx2 + 0.2}] [expr {$mx2 + 2.6}]] {
+        rect m2 $x1 $qy1 $x2 $qy2
+        stack [list $x1 [expr {$qy1 + 1.0}] $x2 [expr {$qy2 - 1.0}]] 2 5
+    }
     wide_riser ref1@bottom XMB2 D
     bus_riser g1@top XRB 1
     bus_riser ref1@bottom XRB 2
@@ -117,6 +125,16 @@ proc draw_stage {} {
     set cin [mim XCIN 0 $ymim [dict get $size(XCIN) w] [dict get $size(XCIN) l]]
     set cinbottom [lindex [bb XCIN_0] 1]
     rect m6 [expr {$bx1 - 3.0}] [expr {[lindex $cex 1] + 1.0}] [expr {$bx2 + 3.0}] [expr {$cinbottom + 2.0}]
+
+    # Lay the cascode's bypass over M2, between the source and pk straps and under C_in,
+    # its bottom plate dropped onto the vcas track where the track runs under it
+    set xc1 [expr {[lindex $inner 2] + 1.5}]
+    set ccas [mim XCCAS $xc1 [expr {$ybase + 1.0}] [dict get $size(XCCAS) w] [dict get $size(XCCAS) l]]
+    if {[lindex $ccas 2] > $px - 3.06 || [lindex $ccas 3] > $cinbottom - $mim_gap} {
+        error "XCCAS at $ccas runs into the pk strap or C_in"
+    }
+    set ty [dict get $tracks(vcas@top) y]
+    stack [list [expr {$xc1 + 1.0}] [expr {$ty - 0.8}] [expr {$mx1 - 3.5}] [expr {$ty + 0.8}]] 4 5
     finish_tracks
 
     # Take the gate pin from C_in's bottom plate out on the west side, up to TopMetal1
@@ -145,5 +163,5 @@ proc draw_stage {} {
     set blockpin(lna_stage,pk) [list m5 $pin]
     block_port vss vss@top 7
     set ::geometry(lna_stage) [dict create inner $inner ybase $ybase px $px pty $pty left $left \
-        cin [expr {$cinbottom + 1.5}] tracks [array get tracks]]
+        cin [expr {$cinbottom + 1.5}] ccas $term(XCCAS,top) tracks [array get tracks]]
 }

@@ -72,8 +72,8 @@ proc draw_tank {} {
 
     # Label the ports in the order of the schematic
     set x [xmid [bb XC1]]
-    mim_port XC1 bottom [expr {$x - 7.0}] p1 1 1 5.0
-    mim_port XC1 top [expr {$x + 7.0}] p2 2 1 5.0
+    mim_port XC1 bottom [expr {$x - 11.35}] p1 1 1 12.0
+    mim_port XC1 top [expr {$x + 11.35}] p2 2 1 12.0
     set pin [list -3.0 [expr {$ysec - 1.4}] -0.2 [expr {$ysec + 1.4}]]
     port_label sec m6 $pin 3
     set blockpin(lna_tank,sec) [list m6 $pin]
