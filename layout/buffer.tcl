@@ -25,10 +25,10 @@ proc draw_buffer {} {
     # Open the channels, out nearest C_out
     set ytop [expr {[top_of $names] + 0.5}]
     track zrep@top [expr {$ytop + 1.1}] 1.2
-    track g3@top [expr {$ytop + 2.85}] 1.5
-    track mirror3@top [expr {$ytop + 4.3}] 0.6
-    track vss@top [expr {$ytop + 5.75}] 1.5
-    track out@top [expr {$ytop + 8.95}] 4.0
+    track g3@top [expr {$ytop + 3.05}] 2.2
+    track mirror3@top [expr {$ytop + 4.85}] 0.6
+    track vss@top [expr {$ytop + 6.3}] 1.5
+    track out@top [expr {$ytop + 9.5}] 4.0
     set ybottom [expr {[bottom_of $names] - 0.5}]
     track vss@bottom [expr {$ybottom - 2.0}] 4.0
     track vdd@bottom [expr {$ybottom - 8.3}] 4.0
@@ -56,6 +56,7 @@ proc draw_buffer {} {
     wide_riser out@top XM3 D
     wide_riser vss@bottom XM3 S
     gate_riser g3@top XM3
+    gate_riser g3@top XM3 right
     bulk_riser vss@top XM3
     wide_riser out@top XRO 1
     wide_riser vdd@bottom XRO 2
@@ -63,11 +64,12 @@ proc draw_buffer {} {
     join_tracks vss@bottom vss@top [expr {$right + 0.5}]
     join_tracks mirror3@bottom mirror3@top [expr {$x0 - 0.5}]
 
-    # Drop C_c's bottom plate onto the g3 track at its east side
+    # Drop C_c's bottom plate onto the g3 track along its east side and under the plate,
+    # because M3's gate noise reaches the second band's NF through every ohm there
     set gy [dict get $tracks(g3@top) y]
-    rect m5 [expr {$ccx2 - 1.0}] [expr {$gy - 1.0}] [expr {$ccx2 + 1.56}] [expr {$gy + 1.0}]
-    stack [list [expr {$ccx2 + 0.5}] [expr {$gy - 0.6}] [expr {$ccx2 + 1.5}] [expr {$gy + 0.6}]] 4 5
-    reach g3@top [expr {$ccx2 + 1.0}]
+    rect m5 [expr {$ccx2 - 1.0}] [expr {$gy - 1.1}] [expr {$ccx2 + 1.56}] [expr {$gy + 1.1}]
+    stack [list [expr {$ccx2 - 12.0}] [expr {$gy - 0.8}] [expr {$ccx2 + 1.5}] [expr {$gy + 0.8}]] 4 5
+    reach g3@top [expr {$ccx2 - 12.0}]
     set xlanes [expr {$right + 2.0}]
     reach zrep@top [expr {$xlanes + 0.8}]
     reach mirror3@top [expr {$xlanes + 2.8}]

@@ -11,8 +11,8 @@ set mim_area_max 5600.0
 # Drawing options of the stage's and the buffer's devices
 array set bus_width {XM1 1.5 XM2 1.5 XM3 1.5 XMB1 1.0 XMB2 1.0 XMR3 1.0}
 array set rf_device {XM1 1 XM2 1 XM3 1 XMB1 1 XMB2 1 XMR3 1}
-array set both_ends {XM1 1 XM2 1}
-array set gap_after {XM1 4.0 XMBDUMMY1 2.0 XRB 4.0 XM2 4.0}
+array set both_ends {XM1 1 XM2 1 XM3 1}
+array set gap_after {XM1 4.0 XMBDUMMY1 2.0 XRB 4.0 XM2 4.0 XM3 4.0}
 set tight {XMBDUMMY0 XMB1 XMBDUMMY1 XM3DUMMY0 XMR3 XM3DUMMY1}
 array set flipped {XM2 1 XMB2 1}
 
@@ -385,16 +385,17 @@ proc bus_riser {net name terminal {rw 0.4}} {
 }
 
 # Bring a Metal2 gate strip up to Metal3 at its top end and on to the net's track
-proc gate_riser {net name} {
+# With side right, the strip that joins the gate rows at the device's right end is used.
+proc gate_riser {net name {side left}} {
     global term
-    lassign $term($name,G) x1 y1 x2 y2
+    lassign $term($name,[expr {$side eq "right" ? "GR" : "G"}]) x1 y1 x2 y2
 
-    # An RF gate takes a via array along its whole strip and a wider riser, set off to the
-    # left to keep 0.24 um from the first source or drain riser (M3.e)
+    # An RF gate takes a via array along its whole strip and a wider riser, set off
+    # outwards to keep 0.24 um from the first source or drain riser (M3.e)
     if {[info exists ::rf_device($name)]} {
         global tracks
         stack [list $x1 [expr {$y1 + 0.6}] $x2 $y2] 2 3
-        set x [expr {($x1 + $x2) / 2.0 - 0.1}]
+        set x [expr {$side eq "right" ? $x2 + 0.1 : ($x1 + $x2) / 2.0 - 0.1}]
         riser $net $x [expr {$y2 - 0.3}] 0.6
         set ty [dict get $tracks($net) y]
         set tw [dict get $tracks($net) w]

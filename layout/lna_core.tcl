@@ -282,6 +282,17 @@ proc draw_core {} {
     rect m6 [lindex $r 0] [expr {$yv - 2.2}] $xs2 [expr {$yv + 2.2}]
     rect m6 $xs1 [expr {$yv - 2.2}] $xs2 [expr {$yc + 4.0}]
 
+    # Double the buffer's return on TopMetal2, from C_byp's plate down to the corridor, along
+    # it and down to M3's sources, because M3's source wiring sets part of the second band's NF
+    set yp [expr {[lindex $byp 1] + $dy}]
+    stack [list [expr {$sx1 + 0.5}] [expr {$yp + 2.0}] [expr {$sx2 - 0.5}] [expr {$yp + 14.0}]] 6 7
+    stack [list [expr {$sx1 + 0.5}] [expr {$yc - 1.0}] [expr {$sx2 - 0.5}] [expr {$yc + 3.5}]] 6 7
+    stack [list [expr {$xs1 + 0.5}] [expr {$yc - 1.0}] [expr {$xs2 - 0.5}] [expr {$yc + 3.5}]] 6 7
+    stack [list [expr {$xs1 + 0.5}] [expr {$yv - 1.7}] [expr {$xs2 - 0.5}] [expr {$yv + 1.7}]] 6 7
+    rect m7 [expr {$sx1 + 0.4}] [expr {$yc - 1.1}] [expr {$sx2 - 0.4}] [expr {$yp + 14.1}]
+    rect m7 [expr {$sx1 + 0.4}] [expr {$yc - 1.1}] [expr {$xs2 - 0.4}] [expr {$yc + 3.6}]
+    rect m7 [expr {$xs1 + 0.4}] [expr {$yv - 1.8}] [expr {$xs2 - 0.4}] [expr {$yc + 3.6}]
+
     # Return the cascode's bypass to C_byp's plate on TopMetal2, over C_in and the corridor
     # rail, so that M2's gate reaches the tank's ground through no thin wiring
     lassign $blockat(lna_stage) sdx sdy
@@ -359,21 +370,31 @@ proc draw_core {} {
     }
 
     # Pins on the core's edge, in the order of the schematic
-    # C1's plates leave on 12 um tabs and the primary runs on 10 um TopMetal1 lines, because
-    # above the L1-C1 resonance C1 carries most of the input current. The bottom plate's tab
-    # goes up to TopMetal1 just clear of C1's top plate.
+    # C1's plates leave on 12 um tabs and the primary runs on 10 um TopMetal1 and TopMetal2
+    # lines, because above the L1-C1 resonance C1 carries most of the input current. The
+    # bottom plate's tab goes up to TopMetal1 just clear of C1's top plate.
     set y_p [expr {$y_tank_top + 6.5}]
     foreach {net index y} [list p1 1 $y_p p2 2 [expr {$y_p + 12.0}]] {
         lassign [port_of lna_tank $net] layer r
+        set ytab [lindex $r 1]
         if {$layer eq "m5"} {
             set via [list [lindex $r 0] [expr {[lindex $r 1] + 1.0}] [lindex $r 2] [expr {[lindex $r 3] + 2.0}]]
             rect m5 [lindex $r 0] [lindex $r 1] [lindex $r 2] [lindex $via 3]
             stack $via 5 6
-            rect m6 [lindex $via 0] [lindex $via 1] [lindex $via 2] [expr {$y + 5.0}]
-        } else {
-            rect m6 [lindex $r 0] [lindex $r 1] [lindex $r 2] [expr {$y + 5.0}]
+            set ytab [lindex $via 1]
         }
+        rect m6 [lindex $r 0] $ytab [lindex $r 2] [expr {$y + 5.0}]
         hwire m6 $y $left [lindex $r 2] 10.0
+
+        # Double the tab and the line on TopMetal2
+        set xa [expr {$left + 0.5}]
+        set xt1 [expr {[lindex $r 0] + 0.5}]
+        set xt2 [expr {[lindex $r 2] - 0.5}]
+        stack [list $xa [expr {$y - 4.5}] [expr {$xa + 6.0}] [expr {$y + 4.5}]] 6 7
+        stack [list $xt1 $ytab $xt2 [expr {$ytab + 6.0}]] 6 7
+        stack [list $xt1 [expr {$y - 4.5}] $xt2 [expr {$y + 4.5}]] 6 7
+        rect m7 [expr {$xa - 0.1}] [expr {$y - 4.6}] [expr {$xt2 + 0.1}] [expr {$y + 4.6}]
+        rect m7 [expr {$xt1 - 0.1}] [expr {$ytab - 0.1}] [expr {$xt2 + 0.1}] [expr {$y + 4.6}]
         port_label $net m6 [list $left [expr {$y - 2.0}] [expr {$left + 2.0}] [expr {$y + 2.0}]] $index
     }
     lassign [port_of lna_tank sec] layer r
