@@ -135,6 +135,15 @@ proc draw_stage {} {
     }
     set ty [dict get $tracks(vcas@top) y]
     stack [list [expr {$xc1 + 1.0}] [expr {$ty - 0.8}] [expr {$mx1 - 3.5}] [expr {$ty + 0.8}]] 4 5
+
+    # Tie the rings' vss track to the bypass's TopMetal2 return beside it, so that M1's and
+    # M2's bodies see no long ground lane
+    set ty [dict get $tracks(vss@top) y]
+    set sx1 [expr {$bx2 + 6.0}]
+    set sx2 [expr {$xc1 - 2.2}]
+    stack [list $sx1 [expr {$ty - 0.65}] $sx2 [expr {$ty + 0.65}]] 4 5
+    stack [list $sx1 [expr {$ty - 1.2}] $sx2 [expr {$ty + 1.2}]] 5 7
+    rect m7 [expr {$sx1 - 0.1}] [expr {$ty - 1.3}] [expr {$xc1 + 4.0}] [expr {$ty + 1.3}]
     finish_tracks
 
     # Take the gate pin from C_in's bottom plate out on the west side, up to TopMetal1
