@@ -138,9 +138,13 @@ def measure():
         margins.append(away - own - PIN_CONTRAST_DB)
     figures["tone_margin_db"] = min(margins)
 
-    # Compare the gate bias at the first window with its final value
-    start = float(np.interp(args.first, time, gate))
-    final = float(gate[-1])
+    # Compare the gate bias in the first window with its final value
+    # g1 carries the tones as well as its bias, so take the mean over a window's length, which
+    # holds whole cycles of every tone, in the first window and at the end of the run.
+    start = float(np.mean(np.interp(uniform_grid(table.path, time, args.first, args.length),
+                                    time, gate)))
+    ending = uniform_grid(table.path, time, time[-1] - args.length, args.length)
+    final = float(np.mean(np.interp(ending, time, gate)))
     figures["gate_bias_start_v"] = start
     figures["gate_bias_final_v"] = final
     figures["gate_bias_error_pct"] = (100 * abs(start - final) / abs(final) if final != 0

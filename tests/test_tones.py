@@ -17,6 +17,8 @@ FIRST = 10e-9
 SWITCH = 217.5e-9
 SECOND = 225e-9
 END = 430e-9
+WINDOW = 200e-9
+GATE_SETTLING = 40e-9
 
 # Gain and s11 (dB) of each tone with the pin low and high
 # A tone out of its own setting keeps most of its gain and a fair match, as on the
@@ -43,7 +45,13 @@ def time_grid():
 
 
 def gate_bias(time):
-    return 0.55 - 0.02 * np.exp(-time / 40e-9)
+    return 0.55 - 0.02 * np.exp(-time / GATE_SETTLING)
+
+
+def mean_gate_bias(start):
+    # Integrate the settling gate over one window from its start
+    decay = np.exp(-start / GATE_SETTLING) * (1 - np.exp(-WINDOW / GATE_SETTLING))
+    return 0.55 - 0.02 * GATE_SETTLING / WINDOW * decay
 
 
 def write_tones(path, wrdata_file, first_half, second_half, pin_first_high=False,
@@ -69,9 +77,12 @@ def write_tones(path, wrdata_file, first_half, second_half, pin_first_high=False
     # Switch the band pin with a 100 ps edge
     edge = np.clip((time - SWITCH) / 100e-12, 0, 1)
     band = VDD * (1 - edge if pin_first_high else edge)
+
+    # Put the tones on the gate as well, as the input network does
+    gate = gate_bias(time) + 3 * rf_in
     wrdata_file(path, "time", time, [("v(source)", source), ("v(rf_in)", rf_in),
                                      ("v(rf_out)", rf_out), ("v(band)", band),
-                                     ("v(gate)", gate_bias(time))])
+                                     ("v(gate)", gate)])
 
 
 def run_tones(measure, folder):
@@ -90,8 +101,8 @@ def test_pin_low_first(tmp_path, wrdata_file, measure, figures, progress):
     progress(f"pin low first: tone_margin_db {result['tone_margin_db']:.4f}")
     check_figures(result, EXPECTED)
 
-    # Check the gate bias against its closed form
-    start, final = gate_bias(np.array([FIRST, END]))
+    # Check the mean gate bias of the first and last windows against its closed form
+    start, final = mean_gate_bias(FIRST), mean_gate_bias(END - WINDOW)
     assert result["gate_bias_start_v"] == pytest.approx(start, abs=1e-6)
     assert result["gate_bias_final_v"] == pytest.approx(final, abs=1e-6)
     assert result["gate_bias_error_pct"] == pytest.approx(100 * abs(start - final) / final,

@@ -58,7 +58,7 @@ The figures of the faults, function_corners and mismatch_second come from `make 
 | nf | capacitance / rc | 3 s / 8 s |
 | power | capacitance | 9 s |
 | loop | capacitance / rc | 7 s / 9 s |
-| concurrent | capacitance | 9.4 minutes at tt |
+| concurrent | capacitance | 5.5 minutes at tt |
 | model | capacitance | 153 s at tt, fit included |
 | em-check | GDS | under 1 s |
 | two_tone (outside CI) | capacitance | not rerun on this core |
@@ -158,16 +158,16 @@ The benches in `benches/` are plain ngspice decks that `signoff` runs at each co
 | sp | operating point, then two AC runs, 0.1 to 10 GHz on a 5 MHz grid, each port driven in turn through 50 ohm | `rfmeasure.sparams` | S11, S21, S12, S22 at each band centre, least Rollett K (scikit-rf's `Network.stability`) and mu (computed in the script, because scikit-rf 2.3 has no mu), the frequency of the least S11 between 1.2 and 2.4 GHz and its offset from the band centre, the branch currents, a Touchstone file |
 | nf | `.noise` with both 50 ohm terminations noiseless, and an AC run | `rfmeasure.noise` | NF at each band centre, referred to a 290 K source |
 | power | operating point, then a transient from a supply ramp at 0 V, averaged from 1.5 to 2 us | `rfmeasure.power` | power, and a check that the averaged current equals the operating point within 1% |
-| concurrent | transient to 1.04 us with -40 dBm tones at 0.9, 1.575 and 1.88 GHz, pin low then high at 0.64 us, 200 ns windows at 0.42 and 0.84 us, step cap 15 ps | `rfmeasure.tones` | each tone's gain and S11 in its own pin setting, the pin contrast, and the least margin |
+| concurrent | transient from the operating point to 0.57 us with -40 dBm tones at 0.9, 1.575 and 1.88 GHz, pin low then high at 0.22 us, 200 ns windows at 0.02 and 0.37 us, step cap 15 ps | `rfmeasure.tones` | each tone's gain and S11 in its own pin setting, the pin contrast, the least margin, and the gate bias in the first window against its final value |
 | loop | command bench: an operating point, then the open-loop gain of the M3 replica loop in its own copy of the simulated netlist | `rfmeasure.loop` | phase margin, unity-gain frequency, gain margin, the headroom and current of M1, M2 and M3, the IR drops from the src, vss and vdd pins, and the M1 and M3 mirrors' errors against their ratio |
 | model | command bench: AC runs of the core's blocks and of the transistor LNA, DC sweeps of M1 and M3, the fit, then the model in AC and in a two-tone transient | `rfmeasure.model` | the largest S21 difference in the second band, the model's IIP3 at 0.9 GHz, the model's and the transistors' S21 at each band centre, the fit errors |
 | two_tone | transient of two LNAs from the operating point, tones at 0.895 and 0.905 GHz at -40 and -30 dBm, a 200 ns window after 200 ns (no row, `make two-tone`) | `rfmeasure.two_tone` | IIP3 of the transistor LNA and the slopes of both products |
 
-The concurrent figure is the least of these margins: each tone's gain over its limit (10 dB at 0.9 GHz, 7 dB in the second band) and its S11 under -6 dB, in its own pin setting, and the pin contrast over 3 dB. The pin contrast is how much better each second-band tone is matched in its own setting than in the other. 3 dB is half of the specified 6 dB of return loss, a dead pin gives 0 dB, and the mismatch spread of S11 at a band centre is about 0.2 dB, so a working band select cannot be confused with a pin that does nothing.
+The concurrent figure is the least of these margins: each tone's gain over its limit (10 dB at 0.9 GHz, 7 dB in the second band) and its S11 under -6 dB, in its own pin setting, and the pin contrast over 3 dB. The pin contrast is how much better each second-band tone is matched in its own setting than in the other. 3 dB is half of the specified 6 dB of return loss, a dead pin gives 0 dB, and the mismatch spread of S11 at a band centre is about 0.2 dB, so a working band select cannot be confused with a pin that does nothing. The gate bias is the mean of g1 over the first window and over the run's last 200 ns, because g1 also carries about 6 mV rms of the tones.
 
 The branch currents in the sp and power benches come from the DC currents of the off-core coils Ls and Lpk and from a copy of R_O in the bench held across R_O's drop (M3), so they read the same on the schematic and the extracted core. Ls carries M1's current and its reference's, because the reference's source is tied to M1's source strap. The loop bench finds M1, M2, M3, the references, the PMOS mirror and R_O by model and terminal nets in the netlist that signoff simulates, reads each finger's own Vds, Vdsat and current, and fails when a device or net is missing. On the rc view each terminal sits on its own piece of its net (`NET__...`), and the IR drops are the largest differences between those pieces and the pin's node. The specification has no row for headroom, so the 0.15 V that the design keeps above Vdsat is read from these figures and from the crossing record in `doc/design_notes.md`, not judged by signoff.
 
-The loop bench breaks the loop at XMR3's gate node, found by its shape (an NMOS reference whose drain feeds the source of a PMOS that drives its gate), and moves R_G3's end there as well, because the loop also closes through R_G3, M3 and the source strap that M3 shares with its reference. It keeps the DC point through 1 kH and injects through 1 F, and fails when it finds no such loop or more than one. The M3 loop overshoots at start-up, and its 20 uA sensing pair slews it back within 0.4 us at tt, so no tone window starts earlier.
+The loop bench breaks the loop at XMR3's gate node, found by its shape (an NMOS reference whose drain feeds the source of a PMOS that drives its gate), and moves R_G3's end there as well, because the loop also closes through R_G3, M3 and the source strap that M3 shares with its reference. It keeps the DC point through 1 kH and injects through 1 F, and fails when it finds no such loop or more than one. The M3 loop overshoots at start-up, and its 20 uA sensing pair slews it back within 0.4 us at tt. The power bench ramps the supply from 0 V and checks that the current reaches the operating point at every corner, so the concurrent bench starts from the operating point and its first window starts at 20 ns.
 
 ## Open items
 

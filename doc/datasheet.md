@@ -102,7 +102,7 @@ Each figure's footer names the run that drew it. They are redrawn by `make plots
 
 ## Switching bands
 
-The band pin moves the varactor's bias between two taps of an rppd string, at 0.9 and 0.1 of vdd, through transmission gates. The fixed band is not interrupted. In the three-tone run the pin rises at 0.64 us and every tone meets its gain and match limits in the window that starts 200 ns later.
+The band pin moves the varactor's bias between two taps of an rppd string, at 0.9 and 0.1 of vdd, through transmission gates. The fixed band is not interrupted. In the three-tone run the pin rises at 0.22 us and every tone meets its gain and match limits in the window that starts 150 ns later.
 
 ## Verilog-A model
 

@@ -175,6 +175,10 @@ The record below is of the core drawn before the sign-off view changed (pre_layo
 
 **The tones test took 30 s for nine cases.** Loading scipy's cubic spline in every script call and slow text parsing were the cause. The script now resamples with `np.interp` and parses with a fast path that falls back to a line-by-line scan only to name a fault.
 
+**The concurrent run spent 0.42 us of its 1.04 us waiting for start-up.** The supply ramp from zero left the M3 replica loop in its start-up tail until about 0.4 us, and the first window at 0.42 us still saw it, with gains about 0.01 dB above their settled values. The run now starts from the operating point with the supply, the reference and the band pin at their initial values, and the power bench alone shows start-up at every corner. The tones ring up in the coils within 5 ns, and vctl is within 0.53% of its step 150 ns after the pin edge at ss_cold and 0.14% at tt (scratch copies of the deck that also saved vctl, at tt, ss_hot and ss_cold). The windows therefore start at 0.02 and 0.37 us, the pin rises at 0.22 us and the run ends at 0.57 us. At tt every figure moved by 0.011 dB or less, the tone margin from 7.54 to 7.53 dB, and the run took 5.5 minutes of CPU against 8.8 (`signoff sim signoff/homing_band.toml concurrent --corner tt`, old and new bench).
+
+**The gate-bias print read the tones rather than the bias.** g1 carries about 6 mV rms of the three tones, and the script compared one sample at the first window's start with the run's last sample, so it read 1.58% at tt and 1.75% at ss_hot on a gate that had settled. It now compares the mean of g1 over the first window with its mean over the run's last 200 ns, and the same two runs read 0.0024% and 0.0026% (`python3 -m rfmeasure.tones` on the old bench's runs).
+
 ## Model
 
 **The model's S21 was 0.8 dB low across the band, growing to 4.8 dB at 2.2 GHz, while its S11 matched a netlist of ideal elements with the same values.** OpenVAF compiled the drain's capacitance to vss, `I(drain, vss) <+ ddt(cd * V(drain, vss))`, into nothing: 10 pF there moved no node voltage. Written to vdd, which is the same node at RF, the capacitance takes effect, and the model then equals the ideal netlist within 1e-8. `tests/test_model.py` now runs the compiled model against that netlist (`tests/cases/model_twin.cir`) in both pin settings, so that a contribution lost in compilation fails a test. The cause inside OpenVAF was not found.
