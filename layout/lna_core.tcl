@@ -399,6 +399,12 @@ proc draw_core {} {
     }
     lassign [port_of lna_tank sec] layer r
     hwire m6 [ymid $r] $left [expr {[lindex $r 0] + 0.5}] [height $r]
+
+    # Double sec on TopMetal2 from the pin to the last varactor gate stack
+    lassign $blockat(lna_tank) tdx tdy
+    set ysec [expr {[dict get $::geometry(lna_tank) ysec] + $tdy}]
+    set xsec [expr {[lindex [dict get $::geometry(lna_tank) stack] 2] + $tdx - 0.5}]
+    stack [list [expr {$left + 0.5}] [expr {$ysec - 1.0}] $xsec [expr {$ysec + 1.0}]] 6 7
     port_label sec m6 [list $left [lindex $r 1] [expr {$left + 2.0}] [lindex $r 3]] 3
     lassign [port_of lna_stage gate] layer r
     hwire m6 [ymid $r] $left [expr {[lindex $r 0] + 0.5}] [height $r]
