@@ -22,6 +22,7 @@ METALS = [
     ("metal4", "Metal4", (50, 0)),
     ("metal5", "Metal5", (67, 0)),
     ("topmetal1", "TopMetal1", (126, 0)),
+    ("topmetal2", "TopMetal2", (134, 0)),
 ]
 VIAS = [
     ("Via1", (19, 0)),
@@ -29,6 +30,7 @@ VIAS = [
     ("Via3", (49, 0)),
     ("Via4", (66, 0)),
     ("TopVia1", (125, 0)),
+    ("TopVia2", (133, 0)),
 ]
 LAYER_INDEX = {name: index for index, (name, _, _) in enumerate(METALS)}
 

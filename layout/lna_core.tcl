@@ -84,10 +84,15 @@ array set size {
 # vdd_bias       2.2     -      TopMetal1 spine 5 um        Via4 and TopVia1 2.8 um drops
 # sec            0       1.0    TopMetal1 bar 3.2 um        Via2 to Via4 stacks 2.4 um wide
 # tank_return    5.3     0.5    TopMetal1 tab 8 um          none, C_byp's top plate itself
+# vcas_bypass    0       1.0    Metal5 plate                Via2 to Via4 stacks 2.4 um at M2's gate
+# bypass_return  0       0.5    TopMetal2 strap 20 um       TopVia2 arrays 20 um at both plates
+# c1_p1          0       0.5    TopMetal1 line 10 um        TopVia1 array 12 by 3 um at C1's tab
+# c1_p2          0       0.5    TopMetal1 line 10 um        none, C1's top plate itself
 set path_table {
     src {6.9 0.5} g1_left {0 2.0} g1_right {0 2.0} pk {6.1 -} m1d {6.1 -} drain {6.1 -}
     drain_to_cc {0 1.0} out {4.0 -} out_to_cout {0 0.5} rf_out {0 0.5} vss_buffer {4.5 -}
     vdd_buffer {4.0 -} vdd_bias {2.2 -} sec {0 1.0} tank_return {5.3 0.5}
+    vcas_bypass {0 1.0} bypass_return {0 0.5} c1_p1 {0 0.5} c1_p2 {0 0.5}
 }
 
 # Load the helpers and the blocks
@@ -385,6 +390,7 @@ proc draw_core {} {
         }
         rect m6 [lindex $r 0] $ytab [lindex $r 2] [expr {$y + 5.0}]
         hwire m6 $y $left [lindex $r 2] 10.0
+        set primary($net) [list [xmid $r] $y [lindex $r 1]]
 
         # Double the tab and the line on TopMetal2
         set xa [expr {$left + 0.5}]
@@ -521,6 +527,24 @@ proc draw_core {} {
     set xbp [expr {[lindex [bb XCBYP_0] 0] + $tdx + 6.0}]
     path tank_return vss [dict get $::path_table tank_return] [list topmetal1 [expr {$left + 1.0}] $ytv \
         topmetal1 $xbp $ytv]
+
+    # Cascode bypass: its plate down the stack at M2's gate, and its return to C_byp's plate
+    lassign [dict get $sg vcas_stack] vx1 vy1 vx2 vy2
+    set xv [xs [expr {($vx1 + $vx2) / 2.0}]]
+    set yv2 [ys [expr {($vy1 + $vy2) / 2.0}]]
+    path vcas_bypass vcas [dict get $::path_table vcas_bypass] [list metal5 [expr {$xv + 4.0}] $yv2 \
+        metal5 $xv $yv2 metal4 $xv $yv2 metal3 $xv $yv2 metal2 $xv $yv2]
+    set xr2 [expr {($tx1 + $tx2) / 2.0}]
+    path bypass_return vss [dict get $::path_table bypass_return] [list topmetal1 $xr2 [expr {$yb1 + 10.0}] \
+        topmetal2 $xr2 [expr {$yb1 + 10.0}] topmetal2 $xr2 [expr {$yb2 - 10.0}] topmetal1 $xr2 [expr {$yb2 - 10.0}]]
+
+    # Primary: each pin along its line and down its tab to C1's plate
+    lassign $primary(p1) x y ytab
+    path c1_p1 p1 [dict get $::path_table c1_p1] [list topmetal1 [expr {$left + 1.0}] $y \
+        topmetal1 $x $y topmetal1 $x [expr {$ytab + 2.5}] metal5 $x [expr {$ytab + 2.5}] metal5 $x [expr {$ytab - 1.5}]]
+    lassign $primary(p2) x y ytab
+    path c1_p2 p2 [dict get $::path_table c1_p2] [list topmetal1 [expr {$left + 1.0}] $y \
+        topmetal1 $x $y topmetal1 $x [expr {$ytab - 3.0}]]
 }
 
 # Lane widths between the blocks (um): between the stage and the buffer, the corridor under

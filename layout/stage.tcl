@@ -172,5 +172,7 @@ proc draw_stage {} {
     set blockpin(lna_stage,pk) [list m5 $pin]
     block_port vss vss@top 7
     set ::geometry(lna_stage) [dict create inner $inner ybase $ybase px $px pty $pty left $left \
-        cin [expr {$cinbottom + 1.5}] ccas $term(XCCAS,top) tracks [array get tracks]]
+        cin [expr {$cinbottom + 1.5}] ccas $term(XCCAS,top) \
+        vcas_stack [list [expr {$mx1 - 2.6}] [expr {$qy1 + 1.0}] [expr {$mx1 - 0.2}] [expr {$qy2 - 1.0}]] \
+        tracks [array get tracks]]
 }
