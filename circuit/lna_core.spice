@@ -22,9 +22,9 @@ xbias iref g1 vcas g3 src vdd vss lna_bias
 * The values come from the capacitance extraction of the drawn core, so that the schematic
 * predicts it. The sign-off views carry Magic's own wiring and define this subcircuit empty.
 .subckt lna_core_wiring p1 p2 sec gate vss
-xwire_p1 p1 vss cparasitic c=40f
-xwire_p2 p2 vss cparasitic c=25f
-xwire_primary p1 p2 cparasitic c=11f
-xwire_sec sec vss cparasitic c=90f
-xwire_gate gate vss cparasitic c=64f
+xwire_p1 p1 vss cparasitic c=47f
+xwire_p2 p2 vss cparasitic c=37f
+xwire_primary p1 p2 cparasitic c=21f
+xwire_sec sec vss cparasitic c=93f
+xwire_gate gate vss cparasitic c=68f
 .ends lna_core_wiring

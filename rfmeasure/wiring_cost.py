@@ -100,7 +100,7 @@ def measure():
     options.add_argument("--corners", default="ff_hot_low,ss_hot")
     options.add_argument("--nets", default="",
                          help="nets with commas between them (default: every net with wiring)")
-    options.add_argument("--least", type=int, default=4,
+    options.add_argument("--least", type=int, default=1,
                          help="leave out nets with fewer wiring resistors than this")
     options.add_argument("--jobs", type=int, default=2)
     args = options.parse_args()
