@@ -12,13 +12,13 @@ array set size {
     XM1       {w 25 l 0.13 nf 28}
     XCEX      {w 10.3 l 10.3}
     XM2       {w 12.5 l 0.13 nf 28}
+    XCCAS     {w 47 l 59}
     XRL       {w 10 l 1.71}
     XMB1      {w 25 l 0.13 nf 4}
     XMB2      {w 12.5 l 0.13 nf 7}
     XMBDUMMY  {w 25 l 0.13 nf 1}
     XRB       {w 1 l 12.575}
     SRCSTRAP  {via_w 25 via_h 4}
-    XCCAS     {w 47 l 59}
 
     XC1       {w 34.5 l 34.5}
     XVAR      {w 16 l 0.28 nf 6 cells 3}
