@@ -355,6 +355,111 @@ built now.
      - Now: the port table in the README. Not yet: the sp case with a series
        DC block, listed in ``signoff/pending``.
 
+Review after the sign-off views landed
+--------------------------------------
+
+A reviewer read the redrawn core, both sign-off views and the concurrent run,
+with runs of the landed design (findings 27 to 31). A last reading of the plan
+for the movable first band gave findings 32 to 36. Only the margin step and
+the feasibility sweep of the movable first band are built so far.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 27
+     - The wiring cost 0.66 to 1.03 dB of second-band NF on the rc view at
+       ff_hot_low and ss_hot, most of it at M2's gate, whose bypass sat
+       21.8 ohm away in the bias, then vss and C1's plate to p1.
+     - high
+     - The cascode's bypass lies over M2 and takes both ends of its gate
+       rows, and returns to C_byp's plate on TopMetal2. C1's plates leave on
+       12 um tabs and 10 um TopMetal1 and TopMetal2 lines. M3's gate is fed
+       at both ends, and the buffer's return, the input rings' vss track and
+       sec are doubled on TopMetal2. The wiring's cost is now 0.27 to
+       0.34 dB, over the 0.3 dB budget by 0.04 dB at the hot corners with
+       the pin high after four recorded attempts.
+     - Now: ``nf_second_rc`` at the five corners, and the new paths in
+       ``make em-check``. Not yet: the 0.3 dB budget, listed in
+       ``signoff/pending``. The per-net record is ``make wiring-cost``, in the
+       design notes.
+   * - 28
+     - A capacitance in the gate loop moves the first band but lowers M1's
+       effective fT: 0.4 pF takes the rc view's second-band NF to 5.99 dB.
+     - high
+     - The first band's varactor goes in C1's place. The gate loop is tried
+       only if C1's place misses a row after three recorded attempts.
+     - The feasibility record in the design notes (four attempts in C1's
+       place, none in the gate loop).
+   * - 29
+     - The fixed band's skirt already gives -6.1 to -8.2 dB of S11 at
+       0.8 GHz, so a -6 dB row there cannot see the first band move.
+     - high
+     - Offset rows for each band's S11 minimum, within 5% of its selected
+       centre in all four settings.
+     - Not yet: listed in ``signoff/pending`` with the movable first band.
+   * - 30
+     - No cross-band linearity figure, while the fixed band's harmonic lands
+       in the 1.88 GHz band.
+     - medium
+     - A transistor linearity bench outside CI with the cross-band products.
+     - Not yet: listed in ``signoff/pending``.
+   * - 31
+     - The sign-off views relied on ngspice keeping the first definition of
+       ``lna_core_wiring``; a change in order would add the schematic's wire
+       loads to the views unseen.
+     - low
+     - A test runs one bench through each configuration and fails if the
+       first definition that ngspice reads holds any element, cross-checked
+       against ngspice's own warnings.
+     - Now: ``tests/test_wiring.py``, with cases where the loads come first
+       and where no definition is found, which must fail.
+   * - 32
+     - A varactor straight across p1 and p2 has no bias, because L1 joins
+       them at DC.
+     - high
+     - The feasibility sweep chose an array behind a MIM block with its own
+       biased node (14 fingers of 16/1.0 um behind 8.4 pF), which needs the
+       fewest fingers.
+     - The feasibility record and the kit's varactor cells measured at the
+       five corners (``make varactor``). Not yet: the circuit.
+   * - 33
+     - The varactor's loss and well junction sit in the branch that carries
+       the second band's input current in band_first low.
+     - high
+     - Measured in the feasibility sweep: the well junction costs at most
+       0.02 dB and the bias and DC returns 0.10 to 0.13 dB at 1.575 GHz, but
+       the refitted match raises the second band's NF by 0.25 to 0.56 dB.
+     - Not yet: ``nf_second_rc`` in all four settings comes with the
+       circuit.
+   * - 34
+     - The new cells would take the concurrent run and CI past their CPU
+       budgets, and dead_pin reruns a whole transient.
+     - high
+     - The concurrent run starts from its operating point and ends at
+       0.57 us, 5.5 minutes of CPU at tt against 8.8. The power bench keeps
+       the supply ramp. dead_pin moves to an offset row with the movable
+       first band.
+     - Now: the CPU times in the README. Not yet: dead_pin's new aim.
+   * - 35
+     - No C2 tap re-centres the band_first-high, band-high setting.
+     - high
+     - Refitting L1, L2, k and Lg for the four settings brings that setting
+       from 11% to 2.1 to 2.7% low. What is left at tt is the band pin
+       moving the first band by 3.8 to 5.5%.
+     - The feasibility record. Not yet: the function row of the
+       band_first-high pair.
+   * - 36
+     - A band_first edge kicks M1's gate when the source is AC-coupled.
+     - medium
+     - A short transient that toggles band_first with an AC-coupled source.
+     - Not yet: listed in ``signoff/pending``.
+
 Changes since the plan
 ----------------------
 

@@ -1,26 +1,14 @@
 # Settings shared by the first-band scratch scripts
 
-import os
-
 import numpy as np
 
-from rfmeasure import MeasureError
+from rfmeasure import MeasureError, pin_setting
 
 FIRST_HZ = {0: 0.9e9, 1: 0.8e9}
 
 
 def first_setting(value):
-    if value is None:
-        value = os.environ.get("SIGNOFF_BAND_FIRST")
-    if value is None or value == "":
-        raise MeasureError("no first band setting: give --band-first or set SIGNOFF_BAND_FIRST")
-    try:
-        number = float(value)
-    except ValueError:
-        number = None
-    if number not in (0.0, 1.0):
-        raise MeasureError(f"first band setting must be 0 or 1, not {value!r}")
-    return int(number)
+    return pin_setting(value, "SIGNOFF_BAND_FIRST", "--band-first", "first band setting")
 
 
 def least_point(values, frequency, name, refine=True):

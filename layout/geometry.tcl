@@ -511,6 +511,16 @@ proc block_port {net track index} {
     }
 }
 
+# Label a block port on its track, at the track's right end
+proc block_port_east {net track index} {
+    global tracks blockpin
+    dict with tracks($track) {
+        set r [list [expr {$x2 - 1.0}] [expr {$y - $w / 2.0}] [expr {$x2 + 0.3}] [expr {$y + $w / 2.0}]]
+    }
+    port_label $net m4 $r $index
+    set blockpin([cellname list window],$net) [list m4 $r]
+}
+
 # Keep an inner net's track so that the core can label it
 proc block_net {net track} {
     global tracks blockpin

@@ -161,11 +161,7 @@ proc draw_stage {} {
     set pin [list [lindex $inner 0] $ybase [lindex $inner 2] [expr {$ybase + 2.0}]]
     port_label src m5 $pin 3
     set blockpin(lna_stage,src) [list m5 $pin]
-    dict with tracks(drain@bottom) {
-        set pin [list [expr {$x2 - 1.0}] [expr {$y - $w / 2.0}] [expr {$x2 + 0.3}] [expr {$y + $w / 2.0}]]
-    }
-    port_label drain m4 $pin 4
-    set blockpin(lna_stage,drain) [list m4 $pin]
+    block_port_east drain drain@bottom 4
     block_port vcas vcas@top 5
     set pin [list [expr {$px - 2.06}] $ybase [expr {$px + 2.06}] [expr {$ybase + 2.0}]]
     port_label pk m5 $pin 6

@@ -77,11 +77,7 @@ proc draw_tank {} {
     set pin [list -3.0 [expr {$ysec - 1.4}] -0.2 [expr {$ysec + 1.4}]]
     port_label sec m6 $pin 3
     set blockpin(lna_tank,sec) [list m6 $pin]
-    dict with tracks(vctl@top) {
-        set pin [list [expr {$x2 - 1.0}] [expr {$y - $w / 2.0}] [expr {$x2 + 0.3}] [expr {$y + $w / 2.0}]]
-    }
-    port_label vctl m4 $pin 4
-    set blockpin(lna_tank,vctl) [list m4 $pin]
+    block_port_east vctl vctl@top 4
     set yv [ymid [bb XCBYP_0]]
     mim_west XCBYP top $yv -3.0 8.0
     set pin [list -3.0 [expr {$yv - 4.0}] -0.2 [expr {$yv + 4.0}]]

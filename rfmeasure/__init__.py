@@ -34,17 +34,22 @@ def run_folder(value):
 
 
 def band_setting(value):
+    return pin_setting(value, "SIGNOFF_BAND", "--band", "band setting")
+
+
+def pin_setting(value, variable, option, what):
     if value is None:
-        value = os.environ.get("SIGNOFF_BAND")
+        value = os.environ.get(variable)
     if value is None or value == "":
-        raise MeasureError("no band setting: give --band or set SIGNOFF_BAND")
+        raise MeasureError(f"no {what}: give {option} or set {variable}")
+
     # signoff sim --at passes a swept value as a float ("1.0")
     try:
         number = float(value)
     except ValueError:
         number = None
     if number not in (0.0, 1.0):
-        raise MeasureError(f"band setting must be 0 or 1, not {value!r}")
+        raise MeasureError(f"{what} must be 0 or 1, not {value!r}")
     return int(number)
 
 

@@ -11,7 +11,8 @@ homing-band is a concurrent dual-band receive LNA for IHP SG13G2, built from sg1
                 k (L1 : L2)                                    |   g1 <- R_b <- M1 reference <- iref
  vss == secondary L2 ==sec==+--[varactor C2]--vctl--[C_byp]--vss
                                                   vctl <- TG <- rppd taps <- band
-                                                  M2 cascode on m1d, gate vcas from the replica bias
+                                                  M2 cascode on m1d, gate vcas from the replica bias,
+                                                  bypassed by C_ccas over M2
  vdd == Lpk ==pk==[R_L]== drain ==[C_c]== g3, M3 (out), R_O to vdd ==[C_out]== rf_out
 ```
 
@@ -21,36 +22,36 @@ homing-band is a concurrent dual-band receive LNA for IHP SG13G2, built from sg1
 
 Every row is judged on two sign-off views of lna_core, each extracted from its drawn GDS by `make extract` with `pre_layout=1` on every MOS, with the coils lumped outside. The capacitance view (Magic's wiring capacitance) carries every row of `signoff/homing_band.toml`. The rc view (Magic's wiring resistance as well) carries S21, S11, NF, Rollett K, the IR drops and the mirror ratios again in `signoff/lna_core.toml`. A worst value is taken over the five corners of the locked configuration and both pin settings.
 
-The capacitance view's columns come from `make touchstone` and `make plot-noise` (sp and nf), `signoff sim signoff/homing_band.toml loop power --samples 0` at the five corners, and `make plot-spectrum` and `make plot-model` (concurrent and model at tt). The rc view's column comes from `signoff sim signoff/lna_core.toml sp nf loop --samples 0` at the five corners, and the schematic's from `signoff sim signoff/homing_band.toml sp nf loop power --schematic --samples 0` and `signoff sim signoff/homing_band.toml concurrent --schematic --corner tt`. The rows that only the whole sign-off runs (function_corners, mismatch_second) and the faults come from `make test` in the CI run named below the table.
+The capacitance and rc views' columns and the faults come from one `make test` run in the working tree on commit 022d78b, whose circuits, layout and benches are those of this page (`build/signoff/homing_band/spec/values.csv` and `build/signoff/lna_core/spec/values.csv`). The schematic's column comes from `signoff sim signoff/homing_band.toml sp nf loop power --schematic --samples 0` at the five corners and `signoff sim signoff/homing_band.toml concurrent --schematic --corner tt` on the same commit.
 
 | Row | Limit | Capacitance view, tt, pin low / high | Capacitance view, worst (where) | rc view, worst (where) | Schematic, worst (where) | Status |
 |---|---|---|---|---|---|---|
-| S21 at 0.9 GHz | at least 10 dB | 19.69 / 20.14 dB | 17.66 dB (ss_hot, pin low) | 17.38 dB (ss_hot, pin low) | 18.31 dB (ss_hot, pin low) | met |
-| S21 in the second band (1.575 / 1.88 GHz) | at least 7 dB | 14.66 / 14.78 dB | 13.27 dB (ss_hot, pin low) | 12.18 dB (ss_hot, pin high) | 13.88 dB (ss_hot, pin low) | met |
-| S11 at 0.9 GHz | at most -6 dB | -17.15 / -16.09 dB | -13.74 dB (ss_cold, pin low) | -12.95 dB (ff_hot_low, pin high) | -12.43 dB (ff_hot_low, pin high) | met |
-| S11 at the second band centre | at most -6 dB | -24.04 / -23.30 dB | -18.55 dB (ss_cold, pin high) | -16.33 dB (ss_cold, pin high) | -18.57 dB (ff_cold, pin low) | met |
-| NF at 0.9 GHz | at most 4.5 dB | 2.40 / 2.09 dB | 3.00 dB (ss_hot, pin low) | 3.43 dB (ss_hot, pin low) | 2.97 dB (ss_hot, pin low) | met |
-| NF in the second band | at most 5.5 dB | 3.97 / 3.44 dB | 4.64 dB (ff_hot_low, pin low) | 5.32 dB (ff_hot_low, pin low) | 4.49 dB (ff_hot_low, pin low) | met |
-| Least Rollett K, 0.1 to 10 GHz | above 1 | 72.2 / 76.5 | 70.2 (ff_cold, pin low) | 50.3 (ss_cold, pin high) | 75.1 (ff_hot_low, pin low) | met |
-| Phase margin of the M3 replica loop | at least 60 degrees | 77.4 degrees | 73.3 degrees (ff_cold) |  | 72.3 degrees (ff_cold) | met |
+| S21 at 0.9 GHz | at least 10 dB | 19.23 / 19.75 dB | 17.24 dB (ss_hot, pin low) | 17.05 dB (ss_hot, pin low) | 18.08 dB (ss_hot, pin low) | met |
+| S21 in the second band (1.575 / 1.88 GHz) | at least 7 dB | 14.25 / 14.36 dB | 12.93 dB (ss_hot, pin low) | 12.42 dB (ss_hot, pin low) | 13.70 dB (ss_hot, pin low) | met |
+| S11 at 0.9 GHz | at most -6 dB | -14.83 / -15.69 dB | -12.09 dB (ss_cold, pin low) | -12.38 dB (ss_cold, pin low) | -13.26 dB (ff_hot_low, pin high) | met |
+| S11 at the second band centre | at most -6 dB | -22.64 / -23.03 dB | -17.40 dB (ss_cold, pin high) | -16.69 dB (ff_cold, pin low) | -18.23 dB (ff_cold, pin low) | met |
+| NF at 0.9 GHz | at most 4.5 dB | 2.44 / 2.12 dB | 3.04 dB (ss_hot, pin low) | 3.19 dB (ss_hot, pin low) | 3.01 dB (ss_hot, pin low) | met |
+| NF in the second band | at most 5.5 dB | 4.04 / 3.52 dB | 4.71 dB (ff_hot_low, pin low) | 5.01 dB (ff_hot_low, pin low) | 4.52 dB (ff_hot_low, pin low) | met |
+| Least Rollett K, 0.1 to 10 GHz | above 1 | 66.9 / 71.0 | 62.9 (ff_cold, pin low) | 71.0 (ss_cold, pin high) | 62.9 (ff_cold, pin low) | met |
+| Phase margin of the M3 replica loop | at least 60 degrees | 74.7 degrees | 72.0 degrees (ss_hot) | | 72.3 degrees (ff_cold) | met |
 | Power, reference included, at tt | at most 14 mW | 13.12 mW | | | 13.19 mW | met on the schematic |
-| Three concurrent tones, least margin, at tt | at least 0 dB | 7.54 dB | | | 8.24 dB | met |
-| The same at every corner | at least 0 dB | | 6.16 dB (ss_hot) | | | met |
-| S21 in the second band over mismatch (10 samples) | at least 7 dB | | 14.62 dB (tt, pin low, sample 6) | | | met |
-| IR drop, src pin to M1's sources | at most 10 mV | | | 2.51 mV (ff_cold) | | met |
-| IR drop, vss pin to M3's and the references' sources | at most 10 mV | | | 6.49 mV (ff_cold) | | met |
-| IR drop, vdd pin to R_O and the PMOS mirror | at most 10 mV | | | 7.49 mV (ff_cold) | | met |
-| M1 mirror against its ratio of 7 | within 3% | 0.52% | 2.25% (ff_hot_low) | 2.51% (ff_hot_low) | | met |
-| M3 mirror against its ratio of 7 | within 3% | 0.10% | 0.10% (ss_hot) | 1.68% (ff_hot_low) | | met |
-| Model S21 against the transistors, second band | within 1 dB at tt | 0.48 dB (model) | | | | met |
-| IIP3 at 0.9 GHz on the model (stretch) | at least -10 dBm | -12.69 dBm (model) | | | | missed (stretch) |
-| NF at 0.9 GHz at tt (stretch) | at most 3.5 dB | 2.40 / 2.09 dB | | 2.77 / 2.41 dB (rc view, tt) | | met (stretch) |
+| Three concurrent tones, least margin, at tt | at least 0 dB | 7.12 dB | | | 8.00 dB | met |
+| The same at every corner | at least 0 dB | | 5.80 dB (ss_cold) | | | met |
+| S21 in the second band over mismatch (10 samples) | at least 7 dB | | 13.85 dB (tt, pin low, sample 6) | | | met |
+| IR drop, src pin to M1's sources | at most 10 mV | | | 2.50 mV (ff_cold) | | met |
+| IR drop, vss pin to M3's and the references' sources | at most 10 mV | | | 4.51 mV (ff_cold) | | met |
+| IR drop, vdd pin to R_O and the PMOS mirror | at most 10 mV | | | 7.23 mV (ff_cold) | | met |
+| M1 mirror against its ratio of 7 | within 3% | 0.52% | 2.25% (ff_hot_low) | 2.47% (ff_hot_low) | | met |
+| M3 mirror against its ratio of 7 | within 3% | 0.10% | 0.10% (ss_hot) | 1.73% (ff_hot_low) | | met |
+| Model S21 against the transistors, second band | within 1 dB at tt | 0.57 dB (model) | | | | met |
+| IIP3 at 0.9 GHz on the model (stretch) | at least -10 dBm | -12.47 dBm (model) | | | | missed (stretch) |
+| NF at 0.9 GHz at tt (stretch) | at most 3.5 dB | 2.44 / 2.12 dB | | 2.57 / 2.24 dB (rc view, tt) | | met (stretch) |
 
-The capacitance view's second-band S11 minimum sits at 1.565 and 1.880 GHz at tt (-0.63% and 0%), and within 2.9% of its centre at every corner. The rc view's sits 1 to 1.5% lower (1.545 and 1.855 GHz at tt, within 4% at every corner), and the schematic's 0.6 to 0.8% higher (1.575 and 1.895 GHz), because the schematic carries the drawn core's input wiring as estimated loads (see Blocks). Power is 13.19 mW on the schematic at tt, inside the 14 mW limit but 0.69 mW over the plan's 12.5 mW. The M1 and M3 mirror rows on the capacitance view are figures of the loop bench, judged only on the rc view.
+The rc view's second-band NF lies 0.23 to 0.34 dB above the capacitance view's over the five corners, over the wiring budget of 0.3 dB at ff_hot_low and ss_hot with the pin high (Open items). The capacitance view's second-band S11 minimum sits at 1.555 and 1.865 GHz at tt (-1.27% and -0.80%), and within 2.7% of its centre at every corner. The rc view's sits 0.3% lower (within 3.2% at every corner), and the schematic's about 1% higher (1.570 and 1.885 GHz), because the schematic carries the drawn core's input wiring as estimated loads (see Blocks). Power is 13.19 mW on the schematic at tt, inside the 14 mW limit but 0.69 mW over the plan's 12.5 mW. The M1 and M3 mirror rows on the capacitance view are figures of the loop bench, judged only on the rc view.
 
-The drawn core passes DRC with no error in the kit's KLayout deck and its LVS matches, in both configurations. It measures 128,250 um2, inside the area budget of 0.13 mm2. `make em-check` reads the GDS and finds every path of the current-density table within 75% of the tech LEF's limits and within its resistance budget (Layout). The five planted faults are caught in the same runs: `tap_swap` (the tap selection swapped in lna_control and its drawing) fails s11_second (-2.52 dB at ff_hot_low, pin low), `dead_pin` (the band input tied to vss inside the core) fails function_typical (-3.00 dB at tt), `c1_model` (C1's side mistyped as 54.5 um for 34.5 um) makes `make check-model` fail on the model's S21 at 0.9 GHz (5.93 and 7.23 dB with the pin low and high), `layout_slip` (the via stack from the drain wire to C_c's plate left out) makes `make extract` refuse the layout, whose match with the schematic fails, and `via_starve` (M1's source strap given one Via3 and one Via4 cut in the size table) fails nf_second_rc on the rc view (6.83 dB at ff_hot_low, pin high).
+The drawn core passes DRC with no error in the kit's KLayout deck and its LVS matches, in both configurations. It measures 126,000 um2, inside the area budget of 0.13 mm2. `make em-check` reads the GDS and finds every path of the current-density table within 75% of the tech LEF's limits and within its resistance budget (Layout). The five planted faults are caught in the same runs: `tap_swap` (the tap selection swapped in lna_control and its drawing) fails s11_second (-2.64 dB at ff_hot_low, pin low), `dead_pin` (the band input tied to vss inside the core) fails function_typical (-3.00 dB at tt), `c1_model` (C1's side mistyped as 54.5 um for 34.5 um) makes `make check-model` fail on the model's S21 at 0.9 GHz, `layout_slip` (the via stack from the drain wire to C_c's plate left out) makes `make extract` refuse the layout, whose match with the schematic fails, and `via_starve` (M1's source strap given one Via3 and one Via4 cut in the size table) fails nf_second_rc on the rc view (6.47 dB at ff_hot_low, pin low).
 
-The figures of the faults, function_corners and mismatch_second come from `make test` in a fresh-clone run of `bash .ci/run` with an empty HOME on commit 5861f89, where `signoff/homing_band.toml` ended `SIGNOFF PASS`. That run took 22.7 minutes of wall time and 82 minutes of CPU on 8 cores, and its lna_core configuration failed, because the layout_slip fault was then given as a build that fails, which signoff counts as no catch. The fault is now given as the command `make extract`, which must print the match's refusal. lna_core.wiring_fF is 3433 fF. A 2-core machine would need roughly half the CPU time in wall time, about 41 minutes, inside CI's 120-minute limit. That figure is an estimate, and no 2-core run was made.
+That `make test` run took 15.6 minutes of wall time and 60 minutes of CPU on 8 cores. A 2-core machine would need roughly half the CPU time in wall time, about 30 minutes, inside CI's 120-minute limit. That figure is an estimate, and no 2-core run was made.
 
 | Bench, one run | View | CPU time |
 |---|---|---|
@@ -86,6 +87,8 @@ Each command installs the Python packages in `requirements.txt` first.
 | `make sim` | The concurrent three-tone bench at tt (`BENCH=` and `CORNER=` pick another) |
 | `make crossings` | sp, nf and loop at the thirteen crossings in `crossings/crossings.toml`, outside CI |
 | `make crossings-rc` | The same benches at the same crossings on the rc view of lna_core, from `crossings/crossings_rc.toml`, outside CI |
+| `make wiring-cost` | nf on the rc view at ff_hot_low and ss_hot with one net's wiring resistance near zero at a time (`rfmeasure/wiring_cost.py`, `crossings/wiring_cost.toml`), outside CI |
+| `make varactor` | The kit's sg13_lv_pmos varactor cells and the bias schemes for C1's place at the five corners (`benches/varactor.sp`, `feasibility/varactor.toml`), outside CI |
 | `make model` | OpenVAF compiles `model/homing_band.va` into `build/model/homing_band.osdi` |
 | `make check-model` | The model bench at tt, then a check that the model's S21 at 0.9 GHz is at least 10 dB in both pin settings |
 | `make touchstone` | The sp bench at the five corners, one Touchstone file for every corner and pin setting in `build/touchstone/` |
@@ -111,10 +114,10 @@ lna_core, the drawn cell, has the ports p1 and p2 (the primary, with C1 between 
 
 | File | Contents |
 |---|---|
-| `circuit/lna_stage.spice` | C_in (9.95 pF), M1 (28 fingers of 25/0.13 um, 5.5 mA), C_ex (0.16 pF), cascode M2 (28 fingers of 12.5 um), load R_L (51 ohm) |
+| `circuit/lna_stage.spice` | C_in (9.95 pF), M1 (28 fingers of 25/0.13 um, 5.5 mA), C_ex (0.16 pF), cascode M2 (28 fingers of 12.5 um), its gate bypass C_ccas (4.2 pF, drawn over M2), load R_L (51 ohm) |
 | `circuit/lna_tank.spice` | C1 (1.79 pF), the varactor (18 sg13_lv_pmos fingers of 16/0.28 um, 1.2 pF to 0.52 pF at tt on the schematic model), C_byp (12.2 pF, top plate on vss) |
 | `circuit/lna_control.spice` | rppd string with taps at 0.1 and 0.9 vdd, two transmission gates, inverter |
-| `circuit/lna_bias.spice` | Long-channel copies of iref, a PMOS mirror into the M1 reference (four 25 um fingers, 1:7 of M1, source on src) through R_b (3.3 kohm), the reference's cascode (seven 12.5 um fingers), the cascode replica for M2's gate, and the M3 replica loop (three 10 um fingers, 1:7 of M3, held at M3's Vds by a PMOS pair on copies of R_O) |
+| `circuit/lna_bias.spice` | Long-channel copies of iref, a PMOS mirror into the M1 reference (four 25 um fingers, 1:7 of M1, source on src) through R_b (3.3 kohm), the reference's cascode (seven 12.5 um fingers), the cascode replica that biases M2's gate, and the M3 replica loop (three 10 um fingers, 1:7 of M3, held at M3's Vds by a PMOS pair on copies of R_O) |
 | `circuit/lna_buffer.spice` | C_c, M3 (21 fingers of 10/0.13 um, 3.5 mA), R_O (100 ohm), C_out |
 | `circuit/lna_core.spice` | The five blocks, the drawn cell, and `lna_core_wiring`, the estimated wire loads of its input nets |
 | `circuit/coils.spice` | Lossy coil and transformer models |
@@ -122,11 +125,11 @@ lna_core, the drawn cell, has the ports p1 and p2 (the primary, with C1 between 
 
 M1, M2, M3 and the varactor run on the kit's RF model (`rfmode=1`), written as one ng=1 instance for each drawn finger, because the model adds its gate resistance offset once per instance and the extracted device is simulated finger by finger. M2 and M3 have shorter fingers than their gate resistance would allow, so that each source or drain strip carries 0.4 mA or less through its 0.3 um riser (Layout). Junction areas are left at zero in the circuit files, so the model computes them from w and ng, and the extracted netlist carries the drawn ones.
 
-The coils are fitted on the capacitance view. The schematic uses the same device model (`pre_layout=1`), and `lna_core_wiring` adds the drawn core's wiring capacitance on p1, p2, sec and gate as kit parasitic capacitors (40, 25 and 11 fF on the primary, 90 fF on sec, 64 fF on gate, from the capacitance extraction), so that the schematic predicts the drawn core. LVS refuses those loads inside lna_core, so they sit in a subcircuit beside it, and `make extract` defines that subcircuit empty in each sign-off view. ngspice keeps the first definition of a subcircuit and ignores a later one, and signoff places the view ahead of the deck's own includes, so the empty definition wins. `tests/test_wiring.py` runs the nf bench through signoff on each view and fails if the definition that ngspice keeps holds any load.
+The coils are fitted on the capacitance view. The schematic uses the same device model (`pre_layout=1`), and `lna_core_wiring` adds the drawn core's wiring capacitance on p1, p2, sec and gate as kit parasitic capacitors (47, 37 and 21 fF on the primary, 93 fF on sec, 68 fF on gate, from the capacitance extraction), so that the schematic predicts the drawn core. LVS refuses those loads inside lna_core, so they sit in a subcircuit beside it, and `make extract` defines that subcircuit empty in each sign-off view. ngspice keeps the first definition of a subcircuit and ignores a later one, and signoff places the view ahead of the deck's own includes, so the empty definition wins. `tests/test_wiring.py` runs the nf bench through signoff on each view and fails if the definition that ngspice keeps holds any load.
 
 ## Layout
 
-lna_core is drawn in Magic from the kit's device generators, with every wire painted as an explicit box. Each block is drawn by its own file (`layout/stage.tcl`, `layout/tank.tcl`, `layout/control.tcl`, `layout/bias.tcl` and `layout/buffer.tcl`), and the placement and wiring helpers that the blocks share are in `layout/geometry.tcl`. `layout/lna_core.tcl` keeps every device size in one table at its top, followed by the table of RF and supply paths, and places the blocks and wires them into the core. The amplifier runs along the core's bottom edge: M1 with its reference, M2 and R_L at the left, C_c, M3, R_O and C_out over C_c at the right, with src and pk leaving on straps straight down to pins on the bottom edge. The tank sits over the stage, its control over the buffer, and the bias across the top. The core measures 128,250 um2.
+lna_core is drawn in Magic from the kit's device generators, with every wire painted as an explicit box. Each block is drawn by its own file (`layout/stage.tcl`, `layout/tank.tcl`, `layout/control.tcl`, `layout/bias.tcl` and `layout/buffer.tcl`), and the placement and wiring helpers that the blocks share are in `layout/geometry.tcl`. `layout/lna_core.tcl` keeps every device size in one table at its top, followed by the table of RF and supply paths, and places the blocks and wires them into the core. The amplifier runs along the core's bottom edge: M1 with its reference, M2 and R_L at the left, C_c, M3, R_O and C_out over C_c at the right, with src and pk leaving on straps straight down to pins on the bottom edge. The tank sits over the stage, its control over the buffer, and the bias across the top, with the primary's lines in a 26 um lane between the tank and the bias. The core measures 272.0 by 463.2 um, 126,000 um2.
 
 | Path | DC current (mA) | Budget (ohm) | Narrowest track | Fewest cuts at a layer change |
 |---|---|---|---|---|
@@ -142,10 +145,14 @@ lna_core is drawn in Magic from the kit's device generators, with every wire pai
 | vdd: pin to R_O, and to the bias | 4.0, 2.2 | | 9.6 um Metal3, 5 um TopMetal1 | 152 Via4, 9 TopVia1 |
 | sec: pin to the farthest varactor gate | 0 | 1.0 | 2.8 um TopMetal1 | 155 Via4 |
 | tank return: C_byp's plate to the vss pin | 5.3 | 0.5 | 8 um TopMetal1 | none (the plate itself) |
+| vcas: C_ccas's plate down to M2's gate strip | 0 | 1.0 | C_ccas's Metal5 plate | 115 Via4 |
+| C_ccas's return to C_byp's plate | 0 | 0.5 | 20 um TopMetal2 | 100 TopVia2 |
+| p1: pin to C1's bottom plate | 0 | 0.5 | 10 um TopMetal1 | 42 TopVia1 |
+| p2: pin to C1's top plate | 0 | 0.5 | 10 um TopMetal1 | none (the plate itself) |
 
-The currents are the typical corner's with 10% margin, and `make em-check` reads every path from the GDS (tracks and cuts as measured, from `make em-check`). M1's gate is fed at both ends in parallel, so each end has twice the path's 1 ohm, and the 1 ohm from M3's drain to rf_out is shared between C_out's two plates. The check fails beyond 75% of the tech LEF's limits (0.3 mA a Via1 to Via4 cut, 1.05 mA a TopVia1 cut, 0.75 mA/um of Metal1, 1.5 mA/um of Metal2 to Metal5), over a budget at the LEF's 20 ohm a cut, on a missing net, and on a path that it cannot trace. Its test cases build small GDS files of their own (`tests/cases/em_strap.py`).
+The currents are the typical corner's with 10% margin, and `make em-check` reads every path from the GDS (tracks and cuts as measured, from `make em-check`). M1's gate is fed at both ends in parallel, so each end has twice the path's 1 ohm, and the 1 ohm from M3's drain to rf_out is shared between C_out's two plates. The check fails beyond 75% of the tech LEF's limits (0.3 mA a Via1 to Via4 cut, 1.05 mA a TopVia1 cut, 7.5 mA a TopVia2 cut, 0.75 mA/um of Metal1, 1.5 mA/um of Metal2 to Metal5), over a budget at the LEF's 20 ohm a cut, on a missing net, and on a path that it cannot trace. Its test cases build small GDS files of their own (`tests/cases/em_strap.py`).
 
-M1's gate is contacted at both ends of every finger and fed at both ends of the row. The M1 reference shares M1's row, finger width and source strap between shorted dummies, as M3's reference shares M3's row and source strap. The loop pair is drawn in A B B A order with dummies at both ends, and the rppd units of the string and of the M3 replica are alike with dummies at both ends. C_byp lies over the varactor row, so that sec, the varactor and C_byp form one tight loop whose return is C_byp's TopMetal1 plate, which is also the vss pin. Every port is a labelled pin on the core's edge.
+M1's gate is contacted at both ends of every finger and fed at both ends of the row. The M1 reference shares M1's row, finger width and source strap between shorted dummies, as M3's reference shares M3's row and source strap. The loop pair is drawn in A B B A order with dummies at both ends, and the rppd units of the string and of the M3 replica are alike with dummies at both ends. C_byp lies over the varactor row, so that sec, the varactor and C_byp form one tight loop whose return is C_byp's TopMetal1 plate, which is also the vss pin. M2's gate bypass C_ccas lies over M2 and R_L, takes both ends of M2's gate rows on Via2 to Via4 stacks and the vcas track under its plate, and returns to C_byp's plate on a TopMetal2 strap over C_in, which also ties the input rings' vss track beside M1. M3's gate is fed at both ends, and C_c's plate reaches the g3 track through a via array under the plate. The primary's lines, sec, and the buffer's return to C_byp's plate are doubled on TopMetal2. The path table measures one layer of each doubled line, so its resistance errs high. Every port is a labelled pin on the core's edge.
 
 ![lna_core layout](doc/lna_core_layout.png)
 
@@ -171,7 +178,11 @@ The loop bench breaks the loop at XMR3's gate node, found by its shape (an NMOS 
 
 ## Open items
 
-Whatever is not met or not built stands in `signoff/pending` with its reason, and CI prints that list. Every binding row is met on both sign-off views. The stretch row iip3_fixed is missed: the model gives -12.69 dBm at 0.9 GHz against the stretch goal of -10 dBm. A stretch row gates nothing, so signoff prints it as missed, and `signoff/pending` lists it under the project's own key `stretch:iip3_fixed`. The movable first band and the parts that come with it (findings 23 to 26 of the design review, except the port table) are not built yet and are listed there too. Design failures met so far are kept in `doc/design_notes.md` with their causes and fixes, the crossing record among them, and the design review table in `doc/design_review.rst`.
+Whatever is not met or not built stands in `signoff/pending` with its reason, and CI prints that list. Every binding row is met on both sign-off views. The stretch row iip3_fixed is missed: the model gives -12.47 dBm at 0.9 GHz against the stretch goal of -10 dBm. A stretch row gates nothing, so signoff prints it as missed, and `signoff/pending` lists it under the project's own key `stretch:iip3_fixed`.
+
+The wiring of the drawn core costs 0.23 to 0.34 dB of second-band NF on the rc view against the capacitance view, over the budget of 0.3 dB at ff_hot_low (0.34 dB) and ss_hot (0.33 dB) with the pin high after four recorded attempts. The remaining cost sits mostly in M1's guard ring and in the devices' own buses (`doc/design_notes.md`, "Wiring's NF cost on the rc view"). The rows themselves hold, with nf_second_rc at 5.01 dB at worst against 5.5 dB.
+
+The movable first band (the specification's later work, a varactor in C1's place selected by a band_first pin) is not built. The kit's varactor cells and the two ways of biasing one in C1's place were measured (`make varactor`), and a sweep on copies of both sign-off views with the coils refitted for the four settings (`feasibility/`) moved the first band to 0.8 GHz but left each band 2.1 to 3.3% off its centre at tt and missed NF at 0.8 GHz (5.43 dB at ss_hot against 4.5 dB). The record is in `doc/design_notes.md`, "Feasibility of a movable first band", and the mode's parts, rows, fault and benches stand in `signoff/pending`, with the linearity work (findings 23 and 30 of the design review). Design failures met so far are kept in `doc/design_notes.md` with their causes and fixes, the crossing record among them, and the design review table in `doc/design_review.rst`.
 
 ## Model
 

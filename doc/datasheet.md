@@ -53,35 +53,35 @@ Every figure is simulated on the capacitance view of lna_core, drawn in Magic an
 <!-- table begin: written by doc/datasheet.py, do not edit by hand -->
 | Parameter | Conditions | Min | Typ | Max | Unit | Run |
 |---|---|---|---|---|---|---|
-| S21, fixed band | 0.9 GHz, pin low | 17.66 | 19.69 | 21.74 | dB | signoff run |
-| S21, fixed band | 0.9 GHz, pin high | 18.19 | 20.14 | 22.13 | dB | signoff run |
-| S21, second band | 1.575 GHz, pin low | 13.27 | 14.66 | 16.46 | dB | signoff run |
-| S21, second band | 1.88 GHz, pin high | 13.50 | 14.78 | 16.44 | dB | signoff run |
-| S11, fixed band | 0.9 GHz, pin low | -17.91 | -17.15 | -13.74 | dB | signoff run |
-| S11, fixed band | 0.9 GHz, pin high | -17.23 | -16.09 | -13.91 | dB | signoff run |
-| S11, second band | 1.575 GHz, pin low | -30.98 | -24.04 | -19.45 | dB | signoff run |
-| S11, second band | 1.88 GHz, pin high | -25.25 | -23.30 | -18.55 | dB | signoff run |
-| NF, fixed band | 0.9 GHz, pin low | 1.80 | 2.40 | 3.00 | dB | signoff run |
-| NF, fixed band | 0.9 GHz, pin high | 1.57 | 2.09 | 2.61 | dB | signoff run |
-| NF, second band | 1.575 GHz, pin low | 3.10 | 3.97 | 4.64 | dB | signoff run |
-| NF, second band | 1.88 GHz, pin high | 2.60 | 3.44 | 4.22 | dB | signoff run |
-| S22, fixed band | 0.9 GHz, pin low | -11.20 | -10.22 | -9.33 | dB | make touchstone |
-| S22, second band | 1.575 GHz, pin low | -10.35 | -9.54 | -8.80 | dB | make touchstone |
-| S22, fixed band | 0.9 GHz, pin high | -11.19 | -10.22 | -9.33 | dB | make touchstone |
-| S22, second band | 1.88 GHz, pin high | -9.83 | -9.12 | -8.47 | dB | make touchstone |
-| S12, second band | 1.575 GHz, pin low | -66.51 | -66.19 | -63.82 | dB | make touchstone |
-| S12, second band | 1.88 GHz, pin high | -62.92 | -62.47 | -60.47 | dB | make touchstone |
-| Least Rollett K | 0.1 to 10 GHz, pin low | 70.2 | 72.2 |  |  | signoff run |
-| Least Rollett K | 0.1 to 10 GHz, pin high | 75.1 | 76.5 |  |  | signoff run |
-| Least mu | 0.1 to 10 GHz, pin low | 1.440 | 1.506 |  |  | make touchstone |
-| Least mu | 0.1 to 10 GHz, pin high | 1.440 | 1.506 |  |  | make touchstone |
-| Phase margin of the M3 bias loop |  | 73.3 | 77.4 | 80.9 | degrees | signoff run |
-| Least margin of three concurrent tones | tt |  | 7.54 |  | dB | signoff run |
-| Least margin of three concurrent tones | five corners | 6.16 | 7.54 | 8.87 | dB | signoff run |
+| S21, fixed band | 0.9 GHz, pin low | 17.24 | 19.23 | 21.22 | dB | signoff run |
+| S21, fixed band | 0.9 GHz, pin high | 17.84 | 19.75 | 21.68 | dB | signoff run |
+| S21, second band | 1.575 GHz, pin low | 12.93 | 14.25 | 16.06 | dB | signoff run |
+| S21, second band | 1.88 GHz, pin high | 13.14 | 14.36 | 16.00 | dB | signoff run |
+| S11, fixed band | 0.9 GHz, pin low | -16.25 | -14.83 | -12.09 | dB | signoff run |
+| S11, fixed band | 0.9 GHz, pin high | -16.18 | -15.69 | -14.30 | dB | signoff run |
+| S11, second band | 1.575 GHz, pin low | -30.68 | -22.64 | -18.30 | dB | signoff run |
+| S11, second band | 1.88 GHz, pin high | -33.81 | -23.03 | -17.40 | dB | signoff run |
+| NF, fixed band | 0.9 GHz, pin low | 1.83 | 2.44 | 3.04 | dB | signoff run |
+| NF, fixed band | 0.9 GHz, pin high | 1.59 | 2.12 | 2.64 | dB | signoff run |
+| NF, second band | 1.575 GHz, pin low | 3.15 | 4.04 | 4.71 | dB | signoff run |
+| NF, second band | 1.88 GHz, pin high | 2.66 | 3.52 | 4.30 | dB | signoff run |
+| S22, fixed band | 0.9 GHz, pin low | -11.21 | -10.25 | -9.37 | dB | make touchstone |
+| S22, second band | 1.575 GHz, pin low | -10.39 | -9.59 | -8.86 | dB | make touchstone |
+| S22, fixed band | 0.9 GHz, pin high | -11.21 | -10.25 | -9.37 | dB | make touchstone |
+| S22, second band | 1.88 GHz, pin high | -9.89 | -9.19 | -8.56 | dB | make touchstone |
+| S12, second band | 1.575 GHz, pin low | -64.64 | -64.16 | -62.03 | dB | make touchstone |
+| S12, second band | 1.88 GHz, pin high | -60.96 | -60.53 | -58.72 | dB | make touchstone |
+| Least Rollett K | 0.1 to 10 GHz, pin low | 62.9 | 66.9 |  |  | signoff run |
+| Least Rollett K | 0.1 to 10 GHz, pin high | 67.4 | 71.0 |  |  | signoff run |
+| Least mu | 0.1 to 10 GHz, pin low | 1.439 | 1.505 |  |  | make touchstone |
+| Least mu | 0.1 to 10 GHz, pin high | 1.439 | 1.505 |  |  | make touchstone |
+| Phase margin of the M3 bias loop |  | 72.0 | 74.7 | 92.9 | degrees | signoff run |
+| Least margin of three concurrent tones | tt |  | 7.12 |  | dB | signoff run |
+| Least margin of three concurrent tones | five corners | 5.80 | 7.12 | 8.39 | dB | signoff run |
 | Supply power, reference included | tt, pin low, schematic |  | 13.19 |  | mW | signoff sim power --schematic |
 | Supply power, reference included | tt, pin high, schematic |  | 13.19 |  | mW | signoff sim power --schematic |
-| Model S21 against the transistors | second band, both pin settings, tt |  | 0.48 |  | dB | signoff run, model |
-| IIP3 at 0.9 GHz | tones 10 MHz apart, pin low, tt |  | -12.69 |  | dBm | signoff run, model |
+| Model S21 against the transistors | second band, both pin settings, tt |  | 0.57 |  | dB | signoff run, model |
+| IIP3 at 0.9 GHz | tones 10 MHz apart, pin low, tt |  | -12.47 |  | dBm | signoff run, model |
 <!-- table end -->
 
 A two-tone run of the transistor LNA at tt (`make two-tone`, tones at 0.895 and 0.905 GHz at -40 and -30 dBm) gives an IIP3 of -15.9 dBm, 2.8 dB below the model's figure. The model's linearity holds only the third-order terms of M1 and M3, taken from DC sweeps, so use its IIP3 as an optimistic estimate.

@@ -276,3 +276,107 @@ On the rc view the IR drops stay at 2.51 (src), 6.53 (vss) and 7.52 mV (vdd) or 
 | rc | tt | high | 19.88 | 13.30 | -14.57 | -22.39 | 2.41 | 4.41 | 1.855 |
 | rc | ss_hot | low | 17.38 | 12.52 | -16.17 | -28.86 | 3.43 | 5.14 | 1.560 |
 | rc | ss_hot | high | 17.99 | 12.18 | -15.78 | -17.60 | 2.98 | 4.94 | 1.830 |
+
+## Wiring's NF cost on the rc view
+
+**The wiring cost 0.66 to 1.03 dB of second-band NF on the rc view.** With every wiring resistance of the rc view set to 1e-4 ohm, the second-band NF at ff_hot_low and ss_hot fell by that much, against a budget of 0.3 dB between the rc and capacitance views. `make wiring-cost` (`rfmeasure/wiring_cost.py` with `crossings/wiring_cost.toml`) runs nf on the rc view as extracted, with every wiring resistor near zero, and with one net's resistors near zero at a time, at ff_hot_low and ss_hot in both pin settings. The table gives the NF as extracted and each net's change, before any change (the landed core) and after the four attempts below. Nets that moved the NF by under 0.02 dB are left out.
+
+| Net | Before: ff_hot_low low / high | Before: ss_hot low / high | After: ff_hot_low low / high | After: ss_hot low / high |
+|---|---|---|---|---|
+| as extracted (dB) | 5.31 / 5.22 | 5.13 / 4.93 | 5.01 / 4.64 | 4.82 / 4.30 |
+| all | -0.66 / -0.99 | -0.65 / -1.03 | -0.29 / -0.33 | -0.27 / -0.32 |
+| vcas | -0.23 / -0.29 | -0.22 / -0.29 | -0.01 / -0.01 | -0.01 / -0.01 |
+| vss | -0.17 / -0.20 | -0.16 / -0.21 | -0.05 / -0.06 | -0.05 / -0.05 |
+| p1 | +0.01 / -0.18 | -0.01 / -0.21 | see below | see below |
+| p2 | +0.00 / -0.09 | -0.01 / -0.10 | see below | see below |
+| sec | -0.08 / -0.04 | -0.07 / -0.02 | -0.08 / -0.04 | -0.07 / -0.02 |
+| g3 | -0.07 / -0.07 | -0.07 / -0.08 | -0.03 / -0.04 | -0.04 / -0.04 |
+| m1d | -0.06 / -0.07 | -0.06 / -0.07 | -0.06 / -0.07 | -0.07 / -0.08 |
+| src | -0.04 / -0.05 | -0.04 / -0.04 | -0.04 / -0.05 | -0.04 / -0.04 |
+| g1 | -0.04 / -0.04 | -0.04 / -0.04 | -0.03 / -0.04 | -0.03 / -0.04 |
+| vctl | -0.04 / -0.02 | -0.03 / -0.01 | -0.04 / -0.02 | -0.03 / -0.01 |
+| gate | -0.02 / -0.02 | -0.02 / -0.02 | -0.02 / -0.02 | -0.02 / -0.02 |
+
+The before columns are `python3 -m rfmeasure.wiring_cost --dir build/wiring-cost/before` on commit 324100c's views, with p1, p2 and gate from a second run with `--nets p1,p2,gate,rf_out`, and the after columns `make wiring-cost` on the views of the final layout. The after run's p1 and p2 rows sit under the 0.02 dB cut in the pin-low setting and read -0.03 to -0.04 dB with the pin high (`--corners ff_hot_low` alone, attempt 2).
+
+The attempts, with the difference between the rc and capacitance views' second-band NF at ff_hot_low and ss_hot (pin low / pin high), each from `signoff sim signoff/lna_core.toml nf` and `signoff sim signoff/homing_band.toml nf --at band=0,1` on the views of that attempt:
+
+| Attempt | Change | ff_hot_low (dB) | ss_hot (dB) |
+|---|---|---|---|
+| start | the landed core, against its rc view with every wiring resistance near zero, which sat within 0.01 dB of the capacitance view | 0.66 / 0.99 | 0.65 / 1.03 |
+| 1 | the cascode's bypass moved from the bias to a 4.2 pF MIM over M2, strapped to both ends of its gate rows and returned to C_byp's plate on a 20 um TopMetal2 strap. C1's plates leave on 12 um tabs, the bottom plate up to TopMetal1 just clear of C1, and the primary runs on 10 um TopMetal1 lines in a lane widened from 12.5 to 26 um | 0.37 / 0.45 | 0.36 / 0.45 |
+| 2 | M3's gate fed at both ends, C_c's plate dropped onto a 2.2 um g3 track through a via array under the plate, the buffer's return and the primary's lines doubled on TopMetal2 | 0.32 / 0.37 | 0.31 / 0.35 |
+| 3 | the input rings' vss track tied to the bypass's TopMetal2 return beside M1 | 0.30 / 0.34 | 0.29 / 0.33 |
+| 4 | sec doubled on TopMetal2 from its pin to the last varactor gate | 0.30 / 0.34 | 0.29 / 0.33 |
+
+After attempt 4, `make test` on commit 022d78b gives the second-band NF of both views at the five corners (pin low / pin high):
+
+| Corner | Capacitance view (dB) | rc view (dB) | Difference (dB) |
+|---|---|---|---|
+| tt | 4.04 / 3.52 | 4.31 / 3.82 | 0.27 / 0.30 |
+| ss_hot | 4.54 / 3.97 | 4.82 / 4.30 | 0.29 / 0.33 |
+| ss_cold | 3.15 / 2.66 | 3.38 / 2.92 | 0.23 / 0.26 |
+| ff_cold | 3.40 / 3.01 | 3.64 / 3.28 | 0.25 / 0.27 |
+| ff_hot_low | 4.71 / 4.30 | 5.01 / 4.64 | 0.30 / 0.34 |
+
+The budget of 0.3 dB is missed by 0.04 dB at ff_hot_low and 0.03 dB at ss_hot with the pin high, and stands in `signoff/pending`.
+
+Two more changes were tried in attempt 4 and dropped: an 8 um m1d track in place of 4.4 um gained 0.004 dB for 3.6 um of core height, and TopVia2 along the whole of the primary's doubled lines read 0.015 dB worse than vias at their ends. Removing XCCAS from the bias narrowed the core by 14 um, which paid for the wider lane.
+
+**Where the remaining cost sits.** The effective resistance from M1's body pieces to the vss pin, solved from the rc netlist, fell from 19 to 11 ohm with attempt 3, and setting the rest of that path to near zero still gains 0.04 dB. It lies in M1's guard ring, whose Metal1 is 0.16 um wide and is tied to Metal3 only along its right side, because the gate feed stacks and gate rows take the other sides. m1d's cost sits in the devices' own buses rather than the track. Both would need M1 and M2 redrawn, which was not tried.
+
+The crossings after the change, from `make -j 3 crossings` (capacitance view) and `make -j 3 crossings-rc` (rc view), give the worse of the two pin settings as capacitance / rc. Every row holds at every crossing. The worst second-band NF on the rc view is 5.18 dB at ff_hot_low_rbcs, where it was 5.49 dB before, and at every crossing the rc view's second-band NF lies within 0.30 dB of the capacitance view's.
+
+| Crossing | S21 0.9 GHz (dB) | S21 second (dB) | S11 0.9 GHz (dB) | S11 second (dB) | NF 0.9 GHz (dB) | NF second (dB) | Least K | Phase margin (deg) | Match offset (%) | Least headroom (V) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ss_cold_rbcs | 19.13 / 18.85 | 14.88 / 14.27 | -12.30 / -12.62 | -17.28 / -17.43 | 2.15 / 2.27 | 3.25 / 3.49 | 66.2 / 79.0 | 84.8 / 81.5 | -2.66 / -2.93 | 0.166 / 0.167 |
+| ss_cold_cbcs | 21.16 / 20.77 | 15.43 / 14.59 | -15.34 / -15.64 | -21.20 / -18.98 | 1.79 / 1.90 | 3.39 / 3.63 | 66.8 / 73.8 | 64.8 / 80.8 | +1.33 / +1.06 | 0.182 / 0.180 |
+| ss_cold_high | 21.31 / 20.92 | 16.60 / 15.78 | -12.20 / -12.50 | -17.79 / -17.80 | 2.03 / 2.15 | 3.10 / 3.32 | 62.9 / 70.1 | 83.6 / 79.1 | -2.66 / -2.93 | 0.224 / 0.234 |
+| ss_hot_rwcs | 18.87 / 18.55 | 14.10 / 13.35 | -14.03 / -14.46 | -18.00 / -18.64 | 2.90 / 3.05 | 4.38 / 4.67 | 71.8 / 77.9 | 79.8 / 83.6 | -2.13 / -2.39 | 0.173 / 0.170 |
+| ss_hot_cbcs | 17.61 / 17.44 | 12.38 / 11.87 | -13.57 / -13.99 | -20.16 / -19.98 | 2.72 / 2.87 | 4.86 / 5.16 | 75.4 / 91.4 | 80.8 / 82.2 | +1.86 / +1.60 | 0.157 / 0.157 |
+| ff_hot_low_rbcs | 17.40 / 17.22 | 12.20 / 11.68 | -14.10 / -14.64 | -21.89 / -19.42 | 2.77 / 2.92 | 4.88 / 5.18 | 71.2 / 85.3 | 85.0 / 81.6 | -0.95 / -1.27 | 0.156 / 0.162 |
+| ff_hot_low_cwcs | 18.59 / 18.27 | 13.85 / 13.12 | -12.27 / -12.61 | -16.04 / -16.26 | 2.97 / 3.13 | 4.46 / 4.75 | 66.6 / 72.0 | 86.1 / 81.5 | -3.19 / -3.72 | 0.179 / 0.173 |
+| ff_cold_cwcs | 20.70 / 20.31 | 16.08 / 15.26 | -10.70 / -10.98 | -15.57 / -15.50 | 2.11 / 2.24 | 3.22 / 3.45 | 61.3 / 68.3 | 74.8 / 78.8 | -3.81 / -4.13 | 0.221 / 0.231 |
+| ff_cold_low | 20.68 / 20.28 | 15.00 / 14.17 | -14.54 / -14.92 | -18.12 / -16.59 | 1.85 / 1.96 | 3.45 / 3.70 | 64.1 / 70.4 | 73.8 / 77.5 | -2.54 / -2.86 | 0.194 / 0.199 |
+| sf_hot | 17.05 / 16.87 | 12.76 / 12.25 | -13.63 / -14.08 | -16.90 / -17.35 | 3.10 / 3.26 | 4.60 / 4.88 | 72.6 / 86.8 | 80.6 / 83.2 | -2.66 / -2.93 | 0.158 / 0.161 |
+| fs_hot | 16.90 / 16.72 | 12.61 / 12.11 | -13.23 / -13.65 | -16.74 / -17.32 | 3.08 / 3.24 | 4.60 / 4.89 | 71.8 / 85.4 | 90.0 / 83.4 | -2.66 / -2.93 | 0.155 / 0.161 |
+| sf_cold | 20.95 / 20.57 | 15.25 / 14.43 | -15.36 / -15.67 | -19.47 / -17.61 | 1.83 / 1.94 | 3.41 / 3.65 | 65.9 / 73.4 | 74.5 / 78.7 | -1.59 / -1.90 | 0.186 / 0.186 |
+| fs_cold | 20.65 / 20.26 | 14.94 / 14.11 | -15.12 / -15.49 | -20.64 / -18.45 | 1.82 / 1.94 | 3.45 / 3.70 | 65.9 / 71.6 | 74.4 / 78.1 | -1.27 / -1.59 | 0.190 / 0.195 |
+
+## Feasibility of a movable first band
+
+**The kit's varactor cells.** `make varactor` runs `benches/varactor.sp` (`feasibility/varactor.toml`) at the five corners: an array of one-finger sg13_lv_pmos instances on the RF model, gate on the RF node and source, drain and well on a control node fed through about 2 kohm of rppd, swept across the string's taps. An array of n fingers is exactly n times one finger's C and 1/n of its series resistance.
+
+| W / L (um) | C at 0.9 vdd, a finger (fF) | C at 0.1 vdd (fF) | Ratio | ESR at 1.88 GHz, 0.1 vdd, a finger (ohm) | Q at 0.9 GHz, 0.9 vdd |
+|---|---|---|---|---|---|
+| 16 / 0.28 | 64 to 69 | 28 to 30 | 2.25 to 2.33 | 114 to 125 | 23.6 to 24.4 |
+| 16 / 0.5 | 107 to 116 | 36 to 39 | 2.90 to 3.08 | 106 to 130 | 15.5 to 17.2 |
+| 16 / 1.0 | 203 to 220 | 54 to 58 | 3.65 to 3.98 | 119 to 135 | 6.5 to 8.5 |
+| 8 / 1.0 | 104 to 113 | 28 to 30 | 3.67 to 4.00 | 178 to 210 | 8.2 to 12.2 |
+
+The ranges are over the five corners. Between the taps the loss peaks near 0.3 vdd, where Q falls to 2.5 to 8 at 0.9 GHz for L 0.5 and 1.0 um, so a band_first edge passes through a lossy region.
+
+**Bias in C1's place.** p1 and p2 both sit at 0 V through the primary and the DC returns, so the varactor needs a biased node of its own. Behind a series MIM block (scheme a), 14 fingers of 16/1.0 um behind an 8.4 pF block, with 1.09 pF of fixed MIM beside, give 1.81 pF at 0.1 vdd and 3.29 pF at 0.9 vdd at tt (1.69 to 1.93 and 3.15 to 3.43 pF over the corners), with 1.38 ohm at 1.88 GHz in the low setting. An anti-series pair around a biased centre (scheme b) needs four times the varactor for the same swing: 20 plus 20 fingers of 16/1.0 um for 1.72 and 3.27 pF, and more loss. The kit has no plain n-well junction to the substrate, so the sweep stands in the isolation box's `ddnwpsub` diode, sized from the cells' outline (0.09 to 0.12 pF for scheme a), which is an estimate.
+
+**The sweep.** `feasibility/first_band_view.py` writes copies of both sign-off views with C1 replaced by scheme a, the 10 kohm DC returns on p1 and p2 and the junction element, and `feasibility/first_band_fit.py` refits L1, L2, k and Lg on the core's port admittances at the five corners. lna_control is not built for the first band, so a bench source drives the new tap through the on-chip rppd. Every figure below comes from `signoff sim feasibility/first_band.toml sp nf --corner tt,ss_hot,ff_hot_low --samples 0 --at band=0,1 --at band_first=0,1 -D attempt=... -D view=c|rc`, whose exact lines `feasibility/first_band_runs.sh` holds.
+
+| Attempt | First-band element | C2 | C2's tap | L1 / L2 (nH), k, Lg (nH) | Worst offset at tt | Worst at a corner (fit) |
+|---|---|---|---|---|---|---|
+| 0 | scheme a | 18 of 16/0.28 | by band | 6 / 11.1, 0.57, 10 (today's) | second band -11.2% with both pins high | |
+| 1 | scheme a | 18 of 16/0.28 | by band | 6.29 / 13.13, 0.531, 7.86 | -3.33% (first band) | -4.59% |
+| 2 | scheme a | 11 of 16/0.5 | by band | 6.06 / 13.82, 0.584, 8.35 | +4.52% (second band) | -5.80%, over 5% |
+| 3 | scheme a | 18 of 16/0.28 | follows both pins | 6.37 / 13.31, 0.513, 7.76 | -2.78% (first band) | -4.75% |
+| 4 | 18 of 16/1.0, 24 um MIM beside | 18 of 16/0.28 | by band | 6.12 / 13.84, 0.558, 7.62 | ±2.78% (first band) | -4.08% |
+
+Refitting the coils alone brings the band_first-high, band-high setting from 11% low to 2.1 to 2.7% low, so the drag of finding 35 is taken back in the tank. A C2 of longer channel overshoots, and a tap that follows both pins gains 0.5% at tt and loses at ff_cold. No attempt centres every band within 2% at tt. What is left is not in the second band: the band pin moves the first band by 3.8 to 5.5% through C2 and the coupling, which a fixed gate-loop capacitance would not remove, so the gate-loop split was not run. C1's tap following both pins is the next step, and was not run.
+
+Attempt 4 at tt, capacitance / rc view (bXfY is band X, band_first Y):
+
+| Setting | First-band minimum (GHz) | Second-band minimum (GHz) | S11 at the first centre (dB) | NF at the first centre (dB) | NF at the second centre (dB) |
+|---|---|---|---|---|---|
+| b0f0 | 0.875 / 0.875 | 1.535 / 1.530 | -15.66 / -16.49 | 3.11 / 3.30 | 4.43 / 4.72 |
+| b1f0 | 0.925 / 0.925 | 1.930 / 1.925 | -14.63 / -15.11 | 2.40 / 2.56 | 4.02 / 4.37 |
+| b0f1 | 0.780 / 0.785 | 1.600 / 1.590 | -16.23 / -15.98 | 4.37 / 4.55 | 4.06 / 4.28 |
+| b1f1 | 0.820 / 0.820 | 1.830 / 1.820 | -18.73 / -18.09 | 3.36 / 3.54 | 3.35 / 3.68 |
+
+With band_first high the match at 0.8 GHz is -14.8 to -18.7 dB, against -7.2 to -9.3 dB with band_first low, so the first band does move. Two rows miss: NF at 0.8 GHz with band low and band_first high is 5.43 dB at ss_hot on the rc view (4.5 dB limit), and the second-band NF on the rc view is 5.44 dB at ss_hot in band_first low, against 5.5 dB with 0.06 dB to spare. Against the budget lines, the well junction costs -0.01 to +0.02 dB and the bias and DC returns 0.10 to 0.13 dB at 1.575 GHz (over their 0.05 dB), and removing the varactor's RF model did not separate its series resistance. Most of the rise in second-band NF, 0.25 to 0.56 dB over today's core, comes from the refitted match, whose Lg falls from 10 to 7.6 nH. These figures were taken on the views of attempt 1 above, so attempts 2 to 4 would take the rc view's second-band NF about 0.05 to 0.1 dB lower, which still leaves the centring and the NF at 0.8 GHz short. The circuit was therefore not changed, and the movable first band stays in `signoff/pending`.
