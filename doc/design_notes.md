@@ -323,6 +323,12 @@ The budget of 0.3 dB is missed by 0.04 dB at ff_hot_low and 0.03 dB at ss_hot wi
 
 Two more changes were tried in attempt 4 and dropped: an 8 um m1d track in place of 4.4 um gained 0.004 dB for 3.6 um of core height, and TopVia2 along the whole of the primary's doubled lines read 0.015 dB worse than vias at their ends. Removing XCCAS from the bias narrowed the core by 14 um, which paid for the wider lane.
 
+**M3's second gate riser broke M3.b.** Fed at both ends, M3's right gate strip first took a riser centred on the strip, as the left one does, and it came 0.16 um from the ring's tie along M3's right side. The right riser is now set off outwards by 0.1 um beyond the strip (KLayout DRC through `signoff run layout/extract_c.toml --only drc`).
+
+**The first tie of the rings' vss track left a TopMetal1 notch and tied nothing.** A TopMetal1 tab from a stack on the vss track to C_ccas's top plate ended short of the plate's own TopMetal1, so DRC found a 1.2 um notch (TM1.b) and the effective resistance from M1's body to the pin stayed at 19 ohm. The tie now goes from the track up to TopMetal2 beside C_ccas and joins the bypass's return strap there, which took that resistance to 11 ohm.
+
+**The band setting that signoff sim sweeps was refused.** `signoff sim ... --at band=0,1` passes the band to the scripts as "0.0" and "1.0", and the sp and nf scripts accepted only "0" and "1", so a configuration without a row that sets band could not run them. The scripts now accept any number equal to 0 or 1 and still refuse 0.5, 2 and words (`tests/test_inputs.py`).
+
 **Where the remaining cost sits.** The effective resistance from M1's body pieces to the vss pin, solved from the rc netlist, fell from 19 to 11 ohm with attempt 3, and setting the rest of that path to near zero still gains 0.04 dB. It lies in M1's guard ring, whose Metal1 is 0.16 um wide and is tied to Metal3 only along its right side, because the gate feed stacks and gate rows take the other sides. m1d's cost sits in the devices' own buses rather than the track. Both would need M1 and M2 redrawn, which was not tried.
 
 The crossings after the change, from `make -j 3 crossings` (capacitance view) and `make -j 3 crossings-rc` (rc view), give the worse of the two pin settings as capacitance / rc. Every row holds at every crossing. The worst second-band NF on the rc view is 5.18 dB at ff_hot_low_rbcs, where it was 5.49 dB before, and at every crossing the rc view's second-band NF lies within 0.30 dB of the capacitance view's.
