@@ -2,7 +2,6 @@
 
 import re
 import subprocess
-import sys
 from pathlib import Path
 
 from rfmeasure import MeasureError, parser, run
@@ -13,54 +12,48 @@ NEAR_ZERO_OHM = 1e-4
 FIGURE_LINE = re.compile(r"^nf (\S+) band=([01])(?:\.0)?: (.*)$")
 
 
-def wiring_nets(text, cell="lna_core"):
+def wiring_nets(netlist, cell="lna_core"):
     # Count the resistors of the cell whose two ends are pieces of one net
     counts = {}
-    for number, words in _resistors(text, cell):
-        net = _own_net(words)
+    for element in _resistors(netlist, cell):
+        net = _own_net(element)
         if net:
             counts[net] = counts.get(net, 0) + 1
     return counts
 
 
-def short_net(text, net, cell="lna_core"):
+def short_net(netlist, net, cell="lna_core"):
     # Set every resistor that joins two pieces of the net to near zero and keep the rest
-    lines = text.splitlines()
+    lines = list(netlist.lines)
     changed = 0
-    for number, words in _resistors(text, cell):
-        own = _own_net(words)
+    for element in _resistors(netlist, cell):
+        own = _own_net(element)
         if own and (net == "*" or own == net):
+            words = lines[element.line - 1].split()
+            if len(words) < 4 or words[0].lower() != element.name:
+                raise MeasureError(f"{netlist.path}: line {element.line} does not hold "
+                                   f"{element.name} with its nodes and value")
             words[3] = f"{NEAR_ZERO_OHM:g}"
-            lines[number - 1] = " ".join(words)
+            lines[element.line - 1] = " ".join(words)
             changed += 1
     if not changed:
         raise MeasureError(f"no wiring resistor of net {net} in {cell}")
     return "\n".join(lines) + "\n", changed
 
 
-def _resistors(text, cell):
-    inside = False
-    found = False
-    for number, line in enumerate(text.splitlines(), start=1):
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            inside = len(words) > 1 and words[1].lower() == cell
-            found = found or inside
-        elif keyword == ".ends":
-            inside = False
-        elif inside and keyword.startswith("r"):
-            if len(words) < 4:
-                raise MeasureError(f"line {number}: resistor {words[0]} has no value")
-            yield number, words
-    if not found:
-        raise MeasureError(f"no subcircuit {cell} in the view")
+def _resistors(netlist, cell):
+    if cell not in netlist.subcircuits:
+        raise MeasureError(f"no subcircuit {cell} in {netlist.path}")
+    for element in netlist.subcircuits[cell].elements:
+        if element.name.startswith("r"):
+            if not element.model:
+                raise MeasureError(f"{netlist.path}: line {element.line}: resistor "
+                                   f"{element.name} has no value")
+            yield element
 
 
-def _own_net(words):
-    first, second = (spice.base_net(node.lower()) for node in words[1:3])
+def _own_net(element):
+    first, second = (spice.base_net(node) for node in element.nodes)
     return first if first == second and first != "0" else None
 
 
@@ -108,8 +101,8 @@ def measure():
     if not view.is_file():
         raise MeasureError(f"{view} is missing; run make extract first")
     out = Path(args.dir or "build/wiring-cost")
-    text = view.read_text()
-    counts = wiring_nets(text)
+    netlist = spice.parse(view)
+    counts = wiring_nets(netlist)
     nets = args.nets.split(",") if args.nets else sorted(
         (net for net, count in counts.items() if count >= args.least),
         key=lambda net: -counts[net])
@@ -119,7 +112,7 @@ def measure():
     rows = {"as extracted": simulate(view, args.corners, out / "runs" / "extracted", args.jobs)}
     for net in ["*"] + nets:
         name = "all" if net == "*" else net
-        shorted, changed = short_net(text, net)
+        shorted, changed = short_net(netlist, net)
         copy = out / "views" / f"{name}.spice"
         copy.parent.mkdir(parents=True, exist_ok=True)
         copy.write_text(shorted)

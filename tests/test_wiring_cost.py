@@ -5,6 +5,7 @@ from pathlib import Path
 import pytest
 
 from rfmeasure import MeasureError
+from rfmeasure import netlist as spice
 from rfmeasure import wiring_cost
 
 CASE = Path(__file__).parent / "cases" / "wiring_pieces.spice"
@@ -23,7 +24,7 @@ def values(text):
 
 
 def test_counts_each_net(progress):
-    counts = wiring_cost.wiring_nets(CASE.read_text())
+    counts = wiring_cost.wiring_nets(spice.parse(CASE))
     progress(f"nets with wiring: {counts}")
     assert counts == {"vcas": 2, "vss": 3, "vcas2": 1}
 
@@ -35,9 +36,8 @@ def test_counts_each_net(progress):
     ("*", {"Rw0", "Rw1", "Rw2", "Rw3", "Rw4", "Rw5"}),
 ])
 def test_shorts_one_net(net, changed, progress):
-    text = CASE.read_text()
-    before = values(text)
-    shorted, count = wiring_cost.short_net(text, net)
+    before = values(CASE.read_text())
+    shorted, count = wiring_cost.short_net(spice.parse(CASE), net)
     after = values(shorted)
     moved = {name for (cell, name), value in after.items()
              if value != before[(cell, name)]}
@@ -51,14 +51,16 @@ def test_shorts_one_net(net, changed, progress):
 
 def test_unknown_net_fails(progress):
     with pytest.raises(MeasureError) as error:
-        wiring_cost.short_net(CASE.read_text(), "p1")
+        wiring_cost.short_net(spice.parse(CASE), "p1")
     progress(f"p1: {error.value}")
     assert "no wiring resistor of net p1" in str(error.value)
 
 
-def test_missing_cell_fails(progress):
+def test_missing_cell_fails(tmp_path, progress):
+    case = tmp_path / "no_core.spice"
+    case.write_text(CASE.read_text().replace("lna_core vcas", "lna_top vcas"))
     with pytest.raises(MeasureError) as error:
-        wiring_cost.short_net(CASE.read_text().replace("lna_core vcas", "lna_top vcas"), "vss")
+        wiring_cost.short_net(spice.parse(case), "vss")
     progress(f"no lna_core: {error.value}")
     assert "no subcircuit lna_core" in str(error.value)
 
