@@ -195,7 +195,8 @@ transistors before they were recorded.
        (``pin_contrast_low_db``, ``pin_contrast_high_db``). A dead pin gives
        0 dB, and the mismatch spread of S11 is about 0.2 dB.
      - ``function_typical`` and ``function_corners``. The planted fault
-       ``dead_pin`` must fail ``function_typical``. The tone tests use off-
+       ``dead_pin`` failed ``function_typical``; it now fails the shorter
+       ``offset_second`` (finding 34). The tone tests use off-
        setting values like the transistors' and include a dead pin and a weak
        contrast in both settings.
    * - 14
@@ -443,9 +444,11 @@ the feasibility sweep of the movable first band are built so far.
      - high
      - The concurrent run starts from its operating point and ends at
        0.57 us, 5.5 minutes of CPU at tt against 8.8. The power bench keeps
-       the supply ramp. dead_pin moves to an offset row with the movable
+       the supply ramp. dead_pin now fails ``offset_second``, the second
+       band's S11 minimum within 5% of its selected centre, an sp row.
+     - Now: the CPU times in the README, and ``dead_pin`` caught by
+       ``offset_second``. The first band's offset rows come with the movable
        first band.
-     - Now: the CPU times in the README. Not yet: dead_pin's new aim.
    * - 35
      - No C2 tap re-centres the band_first-high, band-high setting.
      - high
