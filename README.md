@@ -50,9 +50,9 @@ The capacitance and rc views' columns and the faults come from one `make test` r
 
 The rc view's second-band NF lies 0.23 to 0.34 dB above the capacitance view's over the five corners, over the wiring budget of 0.3 dB at ff_hot_low and ss_hot with the pin high (Open items). The capacitance view's second-band S11 minimum sits at 1.555 and 1.865 GHz at tt (-1.27% and -0.80%), and within 2.7% of its centre at every corner. The rc view's sits 0.3% lower (within 3.2% at every corner), and the schematic's about 1% higher (1.570 and 1.885 GHz), because the schematic carries the drawn core's input wiring as estimated loads (see Blocks). Power is 13.19 mW on the schematic at tt, inside the 14 mW limit but 0.69 mW over the plan's 12.5 mW. The M1 and M3 mirror rows on the capacitance view are figures of the loop bench, judged only on the rc view.
 
-The drawn core passes DRC with no error in the kit's KLayout deck and its LVS matches, in both configurations. It measures 126,000 um2, inside the area budget of 0.13 mm2. `make em-check` reads the GDS and finds every path of the current-density table within 75% of the tech LEF's limits and within its resistance budget (Layout). The five planted faults are caught in the same runs: `tap_swap` (the tap selection swapped in lna_control and its drawing) fails s11_second (-2.64 dB at ff_hot_low, pin low), `dead_pin` (the band input tied to vss inside the core) fails offset_second, a short sp row, in place of the concurrent run's function_typical, `c1_model` (C1's side mistyped as 54.5 um for 34.5 um) makes `make check-model` fail on the model's S21 at 0.9 GHz, `layout_slip` (the via stack from the drain wire to C_c's plate left out) makes `make extract` refuse the layout, whose match with the schematic fails, and `via_starve` (M1's source strap given one Via3 and one Via4 cut in the size table) fails nf_second_rc on the rc view (6.47 dB at ff_hot_low, pin low).
+The drawn core passes DRC with no error in the kit's KLayout deck and its LVS matches, in both configurations. It measures 126,000 um2, inside the area budget of 0.13 mm2. `make em-check` reads the GDS and finds every path of the current-density table within 75% of the tech LEF's limits and within its resistance budget (Layout). The five planted faults are caught in the same runs: `tap_swap` (the tap selection swapped in lna_control and its drawing) fails s11_second (-2.64 dB at ff_hot_low, pin low), `dead_pin` (the band input tied to vss inside the core) fails offset_second, a short sp row, in place of the concurrent run's function_typical (-18.09% at ff_cold, pin high), `c1_model` (C1's side mistyped as 54.5 um for 34.5 um) makes `make check-model` fail on the model's S21 at 0.9 GHz, `layout_slip` (the via stack from the drain wire to C_c's plate left out) makes `make extract` refuse the layout, whose match with the schematic fails, and `via_starve` (M1's source strap given one Via3 and one Via4 cut in the size table) fails nf_second_rc on the rc view (6.50 dB at ff_hot_low, pin low). The fault figures are those of the fresh-clone run below.
 
-That `make test` run took 15.6 minutes of wall time and 60 minutes of CPU on 8 cores. A fresh-clone run of `bash .ci/run` with shared/ beside it and an empty HOME, on commit a97f2b8 with the same design, exited 0 in 13.1 minutes of wall time and 51 minutes of CPU, with 246 pytest cases passed, 19 paths within their limits in `make em-check`, and both configurations ending `SIGNOFF PASS`. A 2-core machine would need roughly half the CPU time in wall time, about 26 minutes, inside CI's 120-minute limit. That figure is an estimate, and no 2-core run was made.
+That `make test` run took 15.6 minutes of wall time and 60 minutes of CPU on 8 cores. A fresh-clone run of `bash .ci/run` with shared/ beside it and an empty HOME, on commit 3ca4ea3 (the same design with the offset rows and dead_pin's new aim), exited 0 in 14.2 minutes of wall time and 53 minutes of CPU, with 246 pytest cases passed, 19 paths within their limits in `make em-check`, and both configurations ending `SIGNOFF PASS`. A 2-core machine would need roughly half the CPU time in wall time, about 26 minutes, inside CI's 120-minute limit. That figure is an estimate, and no 2-core run was made.
 
 | Bench, one run | View | CPU time |
 |---|---|---|
