@@ -84,6 +84,16 @@ proc draw_stage {} {
     gate_riser vcas@top XMB2
     gate_riser vcas@top XM2
 
+    # Double the m1d track on Metal2 beneath it, joined under both wide risers
+    set tm [dict get $tracks(m1d@top) y]
+    set hm [expr {[dict get $tracks(m1d@top) w] / 2.0}]
+    set da $term(XM1,D)
+    set db $term(XM2,S)
+    rect m2 [lindex $da 0] [expr {$tm - $hm}] [lindex $db 2] [expr {$tm + $hm}]
+    foreach r [list $da $db] {
+        rect via2 [expr {[lindex $r 0] + 0.1}] [expr {$tm - $hm + 0.1}] [expr {[lindex $r 2] - 0.1}] [expr {$tm + $hm - 0.1}]
+    }
+
     # Stack both ends of M2's gate rows up to Metal5, where the bypass plate takes them
     lassign [bb XM2] mx1 my1 mx2 my2
     lassign $term(XM2,G) qx1 qy1 qx2 qy2
