@@ -42,6 +42,13 @@ proc draw_stage {} {
         stack $r 2 6
     }
 
+    # Widen M1's Metal2 gate rows outwards, more below, where the source bus lies over
+    # them, than above, where the drain risers do
+    set gx1 [lindex $term(XM1,G) 0]
+    set gx2 [expr {$bx2 + 0.6}]
+    rect m2 $gx1 [expr {$gy2 - 0.29}] $gx2 [expr {$gy2 + 0.29}]
+    rect m2 $gx1 [expr {$gy1 - 0.4}] $gx2 [expr {$gy1 + 0.29}]
+
     # Share one source plate between M1 and its reference, and drop it on Metal5
     set s1 $term(XM1,S)
     set s2 $term(XMB1,S)
@@ -104,12 +111,15 @@ proc draw_stage {} {
     wide_riser ref1@bottom XMB2 D
     bus_riser g1@top XRB 1
     bus_riser ref1@bottom XRB 2
-    riser g1@top [xmid $right_stack] [lindex $right_stack 3]
+    # Take g1's bias from the outer edge of the right gate stack, to leave room for M1's
+    # ring riser
+    riser g1@top [expr {[lindex $right_stack 2] - 0.2}] [lindex $right_stack 3]
     foreach name {XMBDUMMY0 XMBDUMMY1} {
         bus_riser vss@top $name D
         gate_riser vss@top $name
     }
     foreach name $names {bulk_riser vss@top $name}
+    strap_ring XM1 vss@top $right_stack
     join_tracks ref1@bottom ref1@top [expr {[lindex [bb XRB] 2] + 1.0}]
 
     # Feed the reference current into ref1 just left of XMB2's drain, so that no current
@@ -181,4 +191,30 @@ proc draw_stage {} {
         cin [expr {$cinbottom + 1.5}] ccas $term(XCCAS,top) \
         vcas_stack [list [expr {$mx1 - 2.6}] [expr {$qy1 + 1.0}] [expr {$mx1 - 0.2}] [expr {$qy2 - 1.0}]] \
         tracks [array get tracks]]
+}
+
+# Strap M1's guard ring to the vss track
+# Above the ring, its right-side riser is as wide as the drain bus and the g1 riser allow,
+# because Magic's resistance extraction reads the 0.5 um riser at about 15 ohm. The ring's
+# top right corner is tied into it too, and the track is doubled on Metal5 up to the
+# TopMetal2 tie. Straps over the device or along the gate stacks were not used, because
+# their capacitance to g1 cost more NF than their resistance saved.
+proc strap_ring {name net stack} {
+    global term tracks
+    lassign [ring $name] rx1 ry1 rx2 ry2
+    set ty [dict get $tracks($net) y]
+
+    # Widen the riser above the ring, clear of the drain bus and the g1 riser's via
+    set xl [expr {[lindex $term($name,D) 2] + 0.22}]
+    set xr [expr {[lindex $stack 2] - 0.4 - 0.06 - 0.22}]
+    rect m3 $xl [expr {[lindex $stack 3] + 0.27}] $xr [expr {$ty + 0.75}]
+    stack [list $xl [expr {$ty - 0.65}] $xr [expr {$ty + 0.65}]] 3 4
+
+    # Tie the ring's top right corner up into the riser
+    rect m1 [expr {$rx2 - 0.15}] [expr {$ry2 - 0.08}] [expr {$rx2 + 0.6}] [expr {$ry2 + 0.6}]
+    stack [list [expr {$rx2 - 0.08}] [expr {$ry2 + 0.34}] [expr {$rx2 + 0.5}] [expr {$ry2 + 0.54}]] 1 3
+
+    # Double the track on Metal5 from the riser to the tie
+    stack [list $xl [expr {$ty - 0.65}] [expr {$xl + 2.0}] [expr {$ty + 0.65}]] 4 5
+    rect m5 $xl [expr {$ty - 0.71}] [expr {[lindex $stack 2] + 6.0}] [expr {$ty + 0.71}]
 }
