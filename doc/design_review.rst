@@ -382,12 +382,13 @@ the feasibility sweep of the movable first band are built so far.
        rows, and returns to C_byp's plate on TopMetal2. C1's plates leave on
        12 um tabs and 10 um TopMetal1 and TopMetal2 lines. M3's gate is fed
        at both ends, and the buffer's return, the input rings' vss track and
-       sec are doubled on TopMetal2. The wiring's cost is now 0.27 to
-       0.34 dB, over the 0.3 dB budget by 0.04 dB at the hot corners with
-       the pin high after four recorded attempts.
-     - Now: ``nf_second_rc`` at the five corners, and the new paths in
-       ``make em-check``. Not yet: the 0.3 dB budget, listed in
-       ``signoff/pending``. The per-net record is ``make wiring-cost``, in the
+       sec are doubled on TopMetal2. The m1d track is doubled on Metal2 and
+       M1's ring riser widened. The rc view now lies 0.21 to 0.29 dB above
+       the capacitance view over the five corners, inside the 0.3 dB budget,
+       after five recorded attempts.
+     - ``nf_second_rc`` at the five corners, the new paths in
+       ``make em-check``, and the five-corner nf runs of both views in the
+       design notes. The per-net record is ``make wiring-cost``, in the
        design notes.
    * - 28
      - A capacitance in the gate loop moves the first band but lowers M1's

@@ -48,7 +48,7 @@ The capacitance and rc views' columns and the faults come from one `make test` r
 | IIP3 at 0.9 GHz on the model (stretch) | at least -10 dBm | -12.47 dBm (model) | | | | missed (stretch) |
 | NF at 0.9 GHz at tt (stretch) | at most 3.5 dB | 2.44 / 2.12 dB | | 2.57 / 2.24 dB (rc view, tt) | | met (stretch) |
 
-The rc view's second-band NF lies 0.23 to 0.34 dB above the capacitance view's over the five corners, over the wiring budget of 0.3 dB at ff_hot_low and ss_hot with the pin high (Open items). The capacitance view's second-band S11 minimum sits at 1.555 and 1.865 GHz at tt (-1.27% and -0.80%), and within 2.7% of its centre at every corner. The rc view's sits 0.3% lower (within 3.2% at every corner), and the schematic's about 1% higher (1.570 and 1.885 GHz), because the schematic carries the drawn core's input wiring as estimated loads (see Blocks). Power is 13.19 mW on the schematic at tt, inside the 14 mW limit but 0.69 mW over the plan's 12.5 mW. The M1 and M3 mirror rows on the capacitance view are figures of the loop bench, judged only on the rc view.
+The rc view's second-band NF lies 0.21 to 0.29 dB above the capacitance view's over the five corners, inside the wiring budget of 0.3 dB (`signoff sim signoff/lna_core.toml nf` and `signoff sim signoff/homing_band.toml nf --at band=0,1` at the five corners on the final layout). The capacitance view's second-band S11 minimum sits at 1.555 and 1.865 GHz at tt (-1.27% and -0.80%), and within 2.7% of its centre at every corner. The rc view's sits 0.3% lower (within 3.2% at every corner), and the schematic's about 1% higher (1.570 and 1.885 GHz), because the schematic carries the drawn core's input wiring as estimated loads (see Blocks). Power is 13.19 mW on the schematic at tt, inside the 14 mW limit but 0.69 mW over the plan's 12.5 mW. The M1 and M3 mirror rows on the capacitance view are figures of the loop bench, judged only on the rc view.
 
 The drawn core passes DRC with no error in the kit's KLayout deck and its LVS matches, in both configurations. It measures 126,000 um2, inside the area budget of 0.13 mm2. `make em-check` reads the GDS and finds every path of the current-density table within 75% of the tech LEF's limits and within its resistance budget (Layout). The five planted faults are caught in the same runs: `tap_swap` (the tap selection swapped in lna_control and its drawing) fails s11_second (-2.64 dB at ff_hot_low, pin low), `dead_pin` (the band input tied to vss inside the core) fails offset_second, a short sp row, in place of the concurrent run's function_typical (-18.09% at ff_cold, pin high), `c1_model` (C1's side mistyped as 54.5 um for 34.5 um) makes `make check-model` fail on the model's S21 at 0.9 GHz, `layout_slip` (the via stack from the drain wire to C_c's plate left out) makes `make extract` refuse the layout, whose match with the schematic fails, and `via_starve` (M1's source strap given one Via3 and one Via4 cut in the size table) fails nf_second_rc on the rc view (6.50 dB at ff_hot_low, pin low). The fault figures are those of the fresh-clone run below.
 
@@ -180,8 +180,6 @@ The loop bench breaks the loop at XMR3's gate node, found by its shape (an NMOS 
 ## Open items
 
 Whatever is not met or not built stands in `signoff/pending` with its reason, and CI prints that list. Every binding row is met on both sign-off views. The stretch row iip3_fixed is missed: the model gives -12.47 dBm at 0.9 GHz against the stretch goal of -10 dBm. A stretch row gates nothing, so signoff prints it as missed, and `signoff/pending` lists it under the project's own key `stretch:iip3_fixed`.
-
-The wiring of the drawn core costs 0.23 to 0.34 dB of second-band NF on the rc view against the capacitance view, over the budget of 0.3 dB at ff_hot_low (0.34 dB) and ss_hot (0.33 dB) with the pin high after four recorded attempts. The remaining cost sits mostly in M1's guard ring and in the devices' own buses (`doc/design_notes.md`, "Wiring's NF cost on the rc view"). The rows themselves hold, with nf_second_rc at 5.01 dB at worst against 5.5 dB.
 
 The movable first band (the specification's later work, a varactor in C1's place selected by a band_first pin) is not built. The kit's varactor cells and the two ways of biasing one in C1's place were measured (`make varactor`), and a sweep on copies of both sign-off views with the coils refitted for the four settings (`feasibility/`) moved the first band to 0.8 GHz but left each band 2.1 to 3.3% off its centre at tt and missed NF at 0.8 GHz (5.43 dB at ss_hot against 4.5 dB). The record is in `doc/design_notes.md`, "Feasibility of a movable first band", and the mode's parts, rows, fault and benches stand in `signoff/pending`, with the linearity work (findings 23 and 30 of the design review). Design failures met so far are kept in `doc/design_notes.md` with their causes and fixes, the crossing record among them, and the design review table in `doc/design_review.rst`.
 

@@ -279,7 +279,7 @@ On the rc view the IR drops stay at 2.51 (src), 6.53 (vss) and 7.52 mV (vdd) or 
 
 ## Wiring's NF cost on the rc view
 
-**The wiring cost 0.66 to 1.03 dB of second-band NF on the rc view.** With every wiring resistance of the rc view set to 1e-4 ohm, the second-band NF at ff_hot_low and ss_hot fell by that much, against a budget of 0.3 dB between the rc and capacitance views. `make wiring-cost` (`rfmeasure/wiring_cost.py` with `crossings/wiring_cost.toml`) runs nf on the rc view as extracted, with every wiring resistor near zero, and with one net's resistors near zero at a time, at ff_hot_low and ss_hot in both pin settings. The table gives the NF as extracted and each net's change, before any change (the landed core) and after the four attempts below. Nets that moved the NF by under 0.02 dB are left out.
+**The wiring cost 0.66 to 1.03 dB of second-band NF on the rc view.** With every wiring resistance of the rc view set to 1e-4 ohm, the second-band NF at ff_hot_low and ss_hot fell by that much, against a budget of 0.3 dB between the rc and capacitance views. `make wiring-cost` (`rfmeasure/wiring_cost.py` with `crossings/wiring_cost.toml`) runs nf on the rc view as extracted, with every wiring resistor near zero, and with one net's resistors near zero at a time, at ff_hot_low and ss_hot in both pin settings. The table gives the NF as extracted and each net's change, before any change (the landed core) and after attempt 4 below. Nets that moved the NF by under 0.02 dB are left out.
 
 | Net | Before: ff_hot_low low / high | Before: ss_hot low / high | After: ff_hot_low low / high | After: ss_hot low / high |
 |---|---|---|---|---|
@@ -308,18 +308,19 @@ The attempts, with the difference between the rc and capacitance views' second-b
 | 2 | M3's gate fed at both ends, C_c's plate dropped onto a 2.2 um g3 track through a via array under the plate, the buffer's return and the primary's lines doubled on TopMetal2 | 0.32 / 0.37 | 0.31 / 0.35 |
 | 3 | the input rings' vss track tied to the bypass's TopMetal2 return beside M1 | 0.30 / 0.34 | 0.29 / 0.33 |
 | 4 | sec doubled on TopMetal2 from its pin to the last varactor gate | 0.30 / 0.34 | 0.29 / 0.33 |
+| 5 | the m1d track doubled on Metal2 between M1's drain riser and M2's source riser, with Via2 arrays under both risers, M1's ring riser widened above the ring and tied at the ring's top right corner, and the vss track doubled on Metal5 | 0.26 / 0.29 | 0.25 / 0.29 |
 
-After attempt 4, `make test` on commit 022d78b gives the second-band NF of both views at the five corners (pin low / pin high):
+After attempt 5, `signoff sim signoff/homing_band.toml nf --corner tt,ss_hot,ss_cold,ff_cold,ff_hot_low --at band=0,1 --samples 0` and `signoff sim signoff/lna_core.toml nf` at the same corners give the second-band NF of both views (pin low / pin high):
 
 | Corner | Capacitance view (dB) | rc view (dB) | Difference (dB) |
 |---|---|---|---|
-| tt | 4.04 / 3.52 | 4.31 / 3.82 | 0.27 / 0.30 |
-| ss_hot | 4.54 / 3.97 | 4.82 / 4.30 | 0.29 / 0.33 |
-| ss_cold | 3.15 / 2.66 | 3.38 / 2.92 | 0.23 / 0.26 |
-| ff_cold | 3.40 / 3.01 | 3.64 / 3.28 | 0.25 / 0.27 |
-| ff_hot_low | 4.71 / 4.30 | 5.01 / 4.64 | 0.30 / 0.34 |
+| tt | 4.05 / 3.53 | 4.28 / 3.79 | 0.24 / 0.26 |
+| ss_hot | 4.55 / 3.98 | 4.80 / 4.27 | 0.25 / 0.29 |
+| ss_cold | 3.16 / 2.67 | 3.36 / 2.90 | 0.21 / 0.23 |
+| ff_cold | 3.41 / 3.02 | 3.62 / 3.26 | 0.22 / 0.24 |
+| ff_hot_low | 4.72 / 4.31 | 4.99 / 4.60 | 0.26 / 0.29 |
 
-The budget of 0.3 dB is missed by 0.04 dB at ff_hot_low and 0.03 dB at ss_hot with the pin high, and stands in `signoff/pending`.
+The rc view now lies within the budget of 0.3 dB at every corner, with 0.006 dB to spare at ff_hot_low with the pin high. Attempt 5 raised the capacitance view's second-band NF by 0.01 dB, because the doubled m1d track adds 12.5 fF to vss.
 
 Two more changes were tried in attempt 4 and dropped: an 8 um m1d track in place of 4.4 um gained 0.004 dB for 3.6 um of core height, and TopVia2 along the whole of the primary's doubled lines read 0.015 dB worse than vias at their ends. Removing XCCAS from the bias narrowed the core by 14 um, which paid for the wider lane.
 
@@ -327,27 +328,35 @@ Two more changes were tried in attempt 4 and dropped: an 8 um m1d track in place
 
 **The first tie of the rings' vss track left a TopMetal1 notch and tied nothing.** A TopMetal1 tab from a stack on the vss track to C_ccas's top plate ended short of the plate's own TopMetal1, so DRC found a 1.2 um notch (TM1.b) and the effective resistance from M1's body to the pin stayed at 19 ohm. The tie now goes from the track up to TopMetal2 beside C_ccas and joins the bypass's return strap there, which took that resistance to 11 ohm.
 
+**Widening M1's ring Metal1 broke M1.e.** Metal1 wider than 0.3 um needs 0.22 um beside it, and the gaps to the gate pad bars are about 0.185 um. The widening gained nothing on the rc view and added 42 fF from g1 to vss, so it was dropped in favour of the wider riser above the ring.
+
+**The widened ring riser broke M3.b.** Its edges came 0.2 um from M1's drain bus and from the g1 riser's via. Both edges are now set 0.22 um away (KLayout DRC through `signoff run layout/extract_c.toml --only drc`).
+
+**A Metal2 double of the m1d track left its middle piece floating, and LVS still matched.** The strip had been cut under the two g1 risers, and a floating piece holds no device, so no check failed. The strip is now continuous, and each g1 crossing adds about 0.1 fF.
+
+**The via stack helper refused the ring's corner tie.** A Via1 box of 0.19 um is under the helper's 0.2 um minimum. The box is now 0.2 um, and the upper gate row is widened by 0.29 um rather than 0.3 um to keep 0.21 um to the tie's Metal2.
+
 **The band setting that signoff sim sweeps was refused.** `signoff sim ... --at band=0,1` passes the band to the scripts as "0.0" and "1.0", and the sp and nf scripts accepted only "0" and "1", so a configuration without a row that sets band could not run them. The scripts now accept any number equal to 0 or 1 and still refuse 0.5, 2 and words (`tests/test_inputs.py`).
 
-**Where the remaining cost sits.** The effective resistance from M1's body pieces to the vss pin, solved from the rc netlist, fell from 19 to 11 ohm with attempt 3, and setting the rest of that path to near zero still gains 0.04 dB. It lies in M1's guard ring, whose Metal1 is 0.16 um wide and is tied to Metal3 only along its right side, because the gate feed stacks and gate rows take the other sides. m1d's cost sits in the devices' own buses rather than the track. Both would need M1 and M2 redrawn, which was not tried.
+**Where the remaining cost sits.** Setting groups of resistors near zero in copies of attempt 4's rc view (`signoff sim crossings/wiring_cost.toml nf -D view=...`) placed m1d's cost of -0.06 to -0.08 dB mostly in the 36 um track between M1 and M2, which is that long because the reference devices sit between them, and only -0.01 dB in each device's own bus. Around M1, vss cost -0.02 dB in the riser from the ring to the track, which Magic read at about 15 ohm, and nothing in the ring or the track alone. Attempt 5 doubled the track and widened the riser, which took M1's body-to-pin resistance in Magic's unreduced network from 15 to 5.6 ohm. What is left inside M1's and M2's own wiring is under about 0.02 dB. src's remaining cost sits in the resistance at the device terminals (about 5 ohm a strip on M1), which the wiring does not set. Moving M2 beside M1 would shorten the m1d track further, but it breaks M1's shared source plate with its reference device, and was not tried.
 
-The crossings after the change, from `make -j 3 crossings` (capacitance view) and `make -j 3 crossings-rc` (rc view), give the worse of the two pin settings as capacitance / rc. Every row holds at every crossing. The worst second-band NF on the rc view is 5.18 dB at ff_hot_low_rbcs, where it was 5.49 dB before, and at every crossing the rc view's second-band NF lies within 0.30 dB of the capacitance view's.
+The crossings on the final layout, from `make -j 2 crossings` (capacitance view) and `make -j 2 crossings-rc` (rc view), give the worse of the two pin settings as capacitance / rc. Every row holds at every crossing. The worst second-band NF on the rc view is 5.16 dB at ff_hot_low_rbcs, where it was 5.49 dB before the four attempts, and at every crossing the rc view's second-band NF lies within 0.27 dB of the capacitance view's.
 
 | Crossing | S21 0.9 GHz (dB) | S21 second (dB) | S11 0.9 GHz (dB) | S11 second (dB) | NF 0.9 GHz (dB) | NF second (dB) | Least K | Phase margin (deg) | Match offset (%) | Least headroom (V) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| ss_cold_rbcs | 19.13 / 18.85 | 14.88 / 14.27 | -12.30 / -12.62 | -17.28 / -17.43 | 2.15 / 2.27 | 3.25 / 3.49 | 66.2 / 79.0 | 84.8 / 81.5 | -2.66 / -2.93 | 0.166 / 0.167 |
-| ss_cold_cbcs | 21.16 / 20.77 | 15.43 / 14.59 | -15.34 / -15.64 | -21.20 / -18.98 | 1.79 / 1.90 | 3.39 / 3.63 | 66.8 / 73.8 | 64.8 / 80.8 | +1.33 / +1.06 | 0.182 / 0.180 |
-| ss_cold_high | 21.31 / 20.92 | 16.60 / 15.78 | -12.20 / -12.50 | -17.79 / -17.80 | 2.03 / 2.15 | 3.10 / 3.32 | 62.9 / 70.1 | 83.6 / 79.1 | -2.66 / -2.93 | 0.224 / 0.234 |
-| ss_hot_rwcs | 18.87 / 18.55 | 14.10 / 13.35 | -14.03 / -14.46 | -18.00 / -18.64 | 2.90 / 3.05 | 4.38 / 4.67 | 71.8 / 77.9 | 79.8 / 83.6 | -2.13 / -2.39 | 0.173 / 0.170 |
-| ss_hot_cbcs | 17.61 / 17.44 | 12.38 / 11.87 | -13.57 / -13.99 | -20.16 / -19.98 | 2.72 / 2.87 | 4.86 / 5.16 | 75.4 / 91.4 | 80.8 / 82.2 | +1.86 / +1.60 | 0.157 / 0.157 |
-| ff_hot_low_rbcs | 17.40 / 17.22 | 12.20 / 11.68 | -14.10 / -14.64 | -21.89 / -19.42 | 2.77 / 2.92 | 4.88 / 5.18 | 71.2 / 85.3 | 85.0 / 81.6 | -0.95 / -1.27 | 0.156 / 0.162 |
-| ff_hot_low_cwcs | 18.59 / 18.27 | 13.85 / 13.12 | -12.27 / -12.61 | -16.04 / -16.26 | 2.97 / 3.13 | 4.46 / 4.75 | 66.6 / 72.0 | 86.1 / 81.5 | -3.19 / -3.72 | 0.179 / 0.173 |
-| ff_cold_cwcs | 20.70 / 20.31 | 16.08 / 15.26 | -10.70 / -10.98 | -15.57 / -15.50 | 2.11 / 2.24 | 3.22 / 3.45 | 61.3 / 68.3 | 74.8 / 78.8 | -3.81 / -4.13 | 0.221 / 0.231 |
-| ff_cold_low | 20.68 / 20.28 | 15.00 / 14.17 | -14.54 / -14.92 | -18.12 / -16.59 | 1.85 / 1.96 | 3.45 / 3.70 | 64.1 / 70.4 | 73.8 / 77.5 | -2.54 / -2.86 | 0.194 / 0.199 |
-| sf_hot | 17.05 / 16.87 | 12.76 / 12.25 | -13.63 / -14.08 | -16.90 / -17.35 | 3.10 / 3.26 | 4.60 / 4.88 | 72.6 / 86.8 | 80.6 / 83.2 | -2.66 / -2.93 | 0.158 / 0.161 |
-| fs_hot | 16.90 / 16.72 | 12.61 / 12.11 | -13.23 / -13.65 | -16.74 / -17.32 | 3.08 / 3.24 | 4.60 / 4.89 | 71.8 / 85.4 | 90.0 / 83.4 | -2.66 / -2.93 | 0.155 / 0.161 |
-| sf_cold | 20.95 / 20.57 | 15.25 / 14.43 | -15.36 / -15.67 | -19.47 / -17.61 | 1.83 / 1.94 | 3.41 / 3.65 | 65.9 / 73.4 | 74.5 / 78.7 | -1.59 / -1.90 | 0.186 / 0.186 |
-| fs_cold | 20.65 / 20.26 | 14.94 / 14.11 | -15.12 / -15.49 | -20.64 / -18.45 | 1.82 / 1.94 | 3.45 / 3.70 | 65.9 / 71.6 | 74.4 / 78.1 | -1.27 / -1.59 | 0.190 / 0.195 |
+| ss_cold_rbcs | 19.09 / 18.91 | 14.85 / 14.33 | -12.17 / -12.66 | -17.15 / -17.45 | 2.15 / 2.26 | 3.26 / 3.47 | 66.4 / 77.0 | 81.9 / 81.5 | -2.66 / -2.93 | 0.166 / 0.169 |
+| ss_cold_cbcs | 21.13 / 20.83 | 15.40 / 14.65 | -15.34 / -15.57 | -21.21 / -19.04 | 1.79 / 1.89 | 3.39 / 3.62 | 67.1 / 72.5 | 87.0 / 80.8 | +1.33 / +1.06 | 0.182 / 0.182 |
+| ss_cold_high | 21.28 / 20.98 | 16.57 / 15.85 | -12.07 / -12.55 | -17.66 / -17.84 | 2.03 / 2.14 | 3.10 / 3.30 | 63.1 / 68.8 | 74.5 / 79.1 | -2.66 / -2.93 | 0.224 / 0.236 |
+| ss_hot_rwcs | 18.83 / 18.60 | 14.06 / 13.41 | -13.86 / -14.47 | -17.88 / -18.63 | 2.90 / 3.04 | 4.39 / 4.65 | 72.2 / 76.5 | 64.6 / 83.6 | -2.13 / -2.39 | 0.173 / 0.172 |
+| ss_hot_cbcs | 17.58 / 17.49 | 12.35 / 11.92 | -13.63 / -13.93 | -20.33 / -20.01 | 2.73 / 2.85 | 4.87 / 5.14 | 75.7 / 89.0 | 79.1 / 82.2 | +1.86 / +1.60 | 0.157 / 0.160 |
+| ff_hot_low_rbcs | 17.37 / 17.28 | 12.17 / 11.75 | -14.13 / -14.58 | -21.81 / -19.47 | 2.78 / 2.90 | 4.89 / 5.16 | 71.6 / 83.2 | 72.7 / 81.6 | -0.95 / -1.27 | 0.156 / 0.164 |
+| ff_hot_low_cwcs | 18.55 / 18.33 | 13.81 / 13.18 | -12.14 / -12.62 | -15.93 / -16.28 | 2.98 / 3.12 | 4.47 / 4.72 | 66.9 / 70.7 | 98.7 / 81.5 | -3.19 / -3.72 | 0.179 / 0.172 |
+| ff_cold_cwcs | 20.66 / 20.37 | 16.05 / 15.33 | -10.61 / -11.03 | -15.47 / -15.54 | 2.11 / 2.23 | 3.22 / 3.43 | 61.5 / 67.1 | 74.8 / 78.8 | -3.81 / -4.13 | 0.221 / 0.233 |
+| ff_cold_low | 20.64 / 20.34 | 14.97 / 14.23 | -14.40 / -14.95 | -18.04 / -16.64 | 1.85 / 1.95 | 3.45 / 3.68 | 64.3 / 69.1 | 73.8 / 77.5 | -2.54 / -2.86 | 0.194 / 0.202 |
+| sf_hot | 17.02 / 16.93 | 12.73 / 12.31 | -13.47 / -14.09 | -16.79 / -17.35 | 3.11 / 3.24 | 4.61 / 4.86 | 72.9 / 84.6 | 80.6 / 83.2 | -2.66 / -2.93 | 0.158 / 0.163 |
+| fs_hot | 16.86 / 16.77 | 12.58 / 12.17 | -13.08 / -13.66 | -16.63 / -17.32 | 3.09 / 3.22 | 4.61 / 4.86 | 72.1 / 83.3 | 73.4 / 83.4 | -2.66 / -2.93 | 0.155 / 0.163 |
+| sf_cold | 20.92 / 20.62 | 15.23 / 14.49 | -15.34 / -15.61 | -19.40 / -17.66 | 1.83 / 1.93 | 3.41 / 3.63 | 66.2 / 72.1 | 74.5 / 78.7 | -1.59 / -1.90 | 0.186 / 0.188 |
+| fs_cold | 20.62 / 20.32 | 14.91 / 14.18 | -14.99 / -15.44 | -20.58 / -18.51 | 1.83 / 1.93 | 3.45 / 3.68 | 66.2 / 70.3 | 74.4 / 78.1 | -1.27 / -1.59 | 0.190 / 0.197 |
 
 ## Feasibility of a movable first band
 
