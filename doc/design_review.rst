@@ -362,7 +362,8 @@ Review after the sign-off views landed
 A reviewer read the redrawn core, both sign-off views and the concurrent run,
 with runs of the landed design (findings 27 to 31). A last reading of the plan
 for the movable first band gave findings 32 to 36. Only the margin step and
-the feasibility sweep of the movable first band are built so far.
+the feasibility sweep of the movable first band are built so far, and the
+sweep found no tank that meets every row in the four settings.
 
 .. list-table::
    :header-rows: 1
@@ -396,8 +397,9 @@ the feasibility sweep of the movable first band are built so far.
      - high
      - The first band's varactor goes in C1's place. The gate loop is tried
        only if C1's place misses a row after three recorded attempts.
-     - The feasibility record in the design notes (four attempts in C1's
-       place, none in the gate loop).
+     - The feasibility record in the design notes: eight attempts, the gate
+       loop split among them (attempt 7), which centres the first band but
+       raises the band_first-high second-band NF by 0.7 to 0.8 dB.
    * - 29
      - The fixed band's skirt already gives -6.1 to -8.2 dB of S11 at
        0.8 GHz, so a -6 dB row there cannot see the first band move.
@@ -454,8 +456,11 @@ the feasibility sweep of the movable first band are built so far.
      - No C2 tap re-centres the band_first-high, band-high setting.
      - high
      - Refitting L1, L2, k and Lg for the four settings brings that setting
-       from 11% to 2.1 to 2.7% low. What is left at tt is the band pin
-       moving the first band by 3.8 to 5.5%.
+       from 11% to 2.1 to 2.7% low, but only with Lg at 7.6 nH, which costs
+       about 1.5 dB of NF at 0.8 GHz. With Lg at 10 nH and the first band's
+       fingers at 16/0.5 um, the NF at 0.8 GHz is back to 3.7 dB at ss_hot,
+       and that setting sits 8 to 11% low, because sec would need a range of
+       about 3 to 1 against C2's 2.3 to 1.
      - The feasibility record. Not yet: the function row of the
        band_first-high pair.
    * - 36

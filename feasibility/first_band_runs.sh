@@ -97,3 +97,29 @@ signoff sim signoff/lna_core.toml nf --corner "$CORNERS" --samples 0 -j 2 --at b
 echo "first_band_runs: signoff sim signoff/homing_band.toml sp nf at $CORNERS"
 signoff sim signoff/homing_band.toml sp nf --corner "$CORNERS" --samples 0 -j 2 --at band=0,1 \
     --out "$OUT/today_c"
+
+# Solve each tank of the search on the capacitance view of attempt 4, then judge it at the five corners
+# The base is one nf run a corner, whose decks first_band_search.py rewrites with the searched tank.
+echo "first_band_runs: signoff sim $CONFIG nf for the search's base decks"
+signoff sim $CONFIG nf --corner tt,ss_hot,ss_cold,ff_cold,ff_hot_low --samples 0 -j 2 --at band=0 --at band_first=1 \
+    $(coils 6.119e-9 13.84e-9 0.5582 7.621e-9) $TWO_TAPS -D attempt=build/feasibility/a1_f18 -D view=c \
+    --out "$OUT/search_base"
+search() {
+    local name=$1
+    shift
+    echo "first_band_runs: first_band_search $name"
+    python3 -m feasibility.first_band_search --base "$OUT/search_base/spec/nf" --out "$OUT/search_$name" "$@"
+}
+
+# Attempt 5: Lg kept at 10 nH, C1's varactor as 36 fingers of 16/0.5, today's C2
+search a5
+search a5_rails --start '{"first_high": 1.0}' --free l1,l2,k,beside,first_low
+
+# Attempt 6: C2 as 9 fingers of 16/0.5 and a bank of 2 that is low only with both pins high
+search a6 --second-fingers 9 --second-length 0.5 --bank-fingers 2 --bank-length 0.5
+
+# Attempt 7: the first band split with 0.4 pF in the gate loop, present with band_first high
+search a7 --first-fingers 24 --gate-loop-pf 0.4
+
+# Attempt 8: C1's tap following both pins
+search a8 --first-four --free l1,l2,k,beside,first_b0f0,first_b1f0,first_b0f1,first_b1f1

@@ -394,4 +394,22 @@ Attempt 4 at tt, capacitance / rc view (bXfY is band X, band_first Y):
 | b0f1 | 0.780 / 0.785 | 1.600 / 1.590 | -16.23 / -15.98 | 4.37 / 4.55 | 4.06 / 4.28 |
 | b1f1 | 0.820 / 0.820 | 1.830 / 1.820 | -18.73 / -18.09 | 3.36 / 3.54 | 3.35 / 3.68 |
 
-With band_first high the match at 0.8 GHz is -14.8 to -18.7 dB, against -7.2 to -9.3 dB with band_first low, so the first band does move. Two rows miss: NF at 0.8 GHz with band low and band_first high is 5.43 dB at ss_hot on the rc view (4.5 dB limit), and the second-band NF on the rc view is 5.44 dB at ss_hot in band_first low, against 5.5 dB with 0.06 dB to spare. Against the budget lines, the well junction costs -0.01 to +0.02 dB and the bias and DC returns 0.10 to 0.13 dB at 1.575 GHz (over their 0.05 dB), and removing the varactor's RF model did not separate its series resistance. Most of the rise in second-band NF, 0.25 to 0.56 dB over today's core, comes from the refitted match, whose Lg falls from 10 to 7.6 nH. These figures were taken on the views of attempt 1 above, so attempts 2 to 4 would take the rc view's second-band NF about 0.05 to 0.1 dB lower, which still leaves the centring and the NF at 0.8 GHz short. The circuit was therefore not changed, and the movable first band stays in `signoff/pending`.
+With band_first high the match at 0.8 GHz is -14.8 to -18.7 dB, against -7.2 to -9.3 dB with band_first low, so the first band does move. Two rows miss: NF at 0.8 GHz with band low and band_first high is 5.43 dB at ss_hot on the rc view (4.5 dB limit), and the second-band NF on the rc view is 5.44 dB at ss_hot in band_first low, against 5.5 dB with 0.06 dB to spare. Against the budget lines, the well junction costs -0.01 to +0.02 dB and the bias and DC returns 0.10 to 0.13 dB at 1.575 GHz (over their 0.05 dB), and removing the varactor's RF model did not separate its series resistance. Most of the rise in second-band NF, 0.25 to 0.56 dB over today's core, comes from the refitted match, whose Lg falls from 10 to 7.6 nH. These figures were taken on the views of attempt 1 above, so attempts 2 to 4 would take the rc view's second-band NF about 0.05 to 0.1 dB lower, which still leaves the centring and the NF at 0.8 GHz short.
+
+**Where the NF at 0.8 GHz went.** Attempt 4's refit lowered Lg from 10 to 7.6 nH, which lowers the match's voltage gain ahead of M1, so every noise source after the match counts for more. Its NF at 0.9 GHz with both pins low is 3.80 dB at ss_hot on the capacitance view, against 3.03 dB on today's core (`signoff sim feasibility/first_band.toml sp nf` on attempt 4 and `signoff sim signoff/homing_band.toml nf` at ss_hot). Taking the RF model off the first band's varactor gained only 0.30 dB at 0.8 GHz (5.42 to 5.12 dB on the rc view at ss_hot, band low, `-D attempt=build/feasibility/a1_f18_lossless`), so the loss of the 16/1.0 um fingers (Q 6.5 to 8.5) is only part of it. The kit's RF model adds its gate, well and bulk resistance once per instance whatever its size, so a finger's Q falls as its capacitance grows, and shorter fingers in greater number lose less for the same swing.
+
+**The search.** `feasibility/first_band_search.py` keeps one ngspice shared library a corner and setting, rewrites the decks of one signoff nf run of attempt 4 with the searched tank, solves the coils, C1's fixed MIM and its taps for the offsets at tt by least squares, with soft terms for the second-band NF (4.4 dB at tt) and both matches, and then judges the solution at the five corners on the capacitance view. Lg stays at 10 nH, and C2's tap stays at 0.9 and 0.1 vdd by band. The runs are the `search` lines of `feasibility/first_band_runs.sh`. Figures are the worst over the five corners, capacitance view (bXfY is band X, band_first Y).
+
+| Attempt | Tank | Worst first-band offset | Second-band offset, b1f1 | NF at 0.8 GHz | Second-band NF with band_first low |
+|---|---|---|---|---|---|
+| 5 | C1's varactor as 36 fingers of 16/0.5 um, its high tap solved | +8.13% (ss_cold, b1f1) | -7.93% (ff_cold) | 3.59 dB | 5.66 dB (ss_hot) |
+| 5, rails | the same with C1's taps held at the rails | -3.75% (ss_cold, b0f0) | -10.20% (ss_cold) | 3.74 dB | 5.67 dB (ss_hot) |
+| 6 | 5 with C2 as 9 fingers of 16/0.5 um and a bank of 2 that is low only with both pins high | +4.24% (ff_hot_low, b1f1) | -9.09% (ss_cold) | 3.82 dB | 5.89 dB (ss_hot) |
+| 7 | 24 fingers of 16/0.5 um, with 0.4 pF of Q 30 in the gate loop with band_first high | +2.61% (ff_hot_low, b1f0) | -10.78% (ss_cold) | 3.34 dB | 5.78 dB (ss_hot) |
+| 8 | 5 with C1's tap following both pins | -3.70% (ss_cold, b0f0) | -10.21% (ss_cold) | 3.75 dB | 5.71 dB (ss_hot) |
+
+Lg at 10 nH and the shorter fingers take back the NF at 0.8 GHz: 3.74 dB at ss_hot with the taps at the rails, against 5.29 dB in attempt 4 on the same view. The first band then sits within 2.4% of its centre at tt and 3.8% at every corner. Two figures still miss in every attempt. With both pins high, the second band sits 8 to 11% below 1.88 GHz, because C1's larger capacitance pulls the upper pole down and C2 is already at its lowest. And the refit coils (L2 10.4 to 10.5 nH, k 0.51 to 0.56) that pull the other settings onto their centres raise the locked second-band NF at ss_hot to 5.13 to 5.89 dB on the capacitance view, which the rc view's 0.25 dB takes over the 5.5 dB row.
+
+Taking the second band back needs the capacitance on sec to span about 3 to 1 over the four settings, against 2.3 to 1 for C2's 16/0.28 um fingers. A wider range on sec, from longer fingers (attempt 6) or a bank at its high level in the other three settings, costs the Q that the locked second-band NF needs. The gate-loop split moves the first band with a smaller pull on the second (attempt 7 centres the first band within 1.5% at tt), but with C2 unchanged it still leaves the second band 9.7% low at tt, and it raises the second-band NF with band_first high by 0.7 to 0.8 dB at tt. A solved tap between the rails (attempt 5) lands in the varactor's lossy and steep region, which spreads the first band from -1.3 to +8.1% over the corners. The solver's own result for C1's tap following both pins (attempt 8) sits within 0.1 dB and 0.1% of the taps at the rails.
+
+No attempt meets every row in the four settings, so the circuit was not changed, and the movable first band stays in `signoff/pending`. What was not tried is a tuning element outside the plan's two places, such as a shunt capacitance at p2 or a second varactor on sec that moves with band_first alone.
