@@ -397,7 +397,7 @@ sweep found no tank that meets every row in the four settings.
      - high
      - The first band's varactor goes in C1's place. The gate loop is tried
        only if C1's place misses a row after three recorded attempts.
-     - The feasibility record in the design notes: eight attempts, the gate
+     - The feasibility record in the design notes: ten attempts, the gate
        loop split among them (attempt 7), which centres the first band but
        raises the band_first-high second-band NF by 0.7 to 0.8 dB.
    * - 29

@@ -123,3 +123,19 @@ search a7 --first-fingers 24 --gate-loop-pf 0.4
 
 # Attempt 8: C1's tap following both pins
 search a8 --first-four --free l1,l2,k,beside,first_b0f0,first_b1f0,first_b0f1,first_b1f1
+
+# Attempt 9: a bank on sec that is low with band_first high
+search a9 --second-fingers 14 --bank-fingers 6 --bank-mode first_high --start '{"first_high": 1.0}' \
+    --free l1,l2,k,beside,first_low
+
+# Attempt 10: the varactor and its block as a shunt from p2 to vss, outside the plan
+search a10 --first-place shunt_p2 --start '{"first_high": 1.0}' --free l1,l2,k,beside,first_low
+
+# Attempt 5's tank at the rails, judged on the rc view
+echo "first_band_runs: signoff sim $CONFIG nf for the rc view's base decks"
+signoff sim $CONFIG nf --corner tt,ss_hot,ss_cold,ff_cold,ff_hot_low --samples 0 -j 2 --at band=0 --at band_first=1 \
+    $(coils 6.119e-9 13.84e-9 0.5582 7.621e-9) $TWO_TAPS -D attempt=build/feasibility/a1_f18 -D view=rc \
+    --out "$OUT/search_base_rc"
+python3 -m feasibility.first_band_search --base "$OUT/search_base_rc/spec/nf" --out "$OUT/search_a5_rails_rc" --free "" \
+    --start '{"l1": 6.42141, "l2": 10.49204, "k": 0.51761, "beside": 14.0707, "first_low": 0.00227, "first_high": 1.0}'
+

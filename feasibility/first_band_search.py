@@ -124,7 +124,12 @@ def write_cells(source, tank):
         if line.startswith("XFIRST_BESIDE"):
             line = "XFIRST_BESIDE p2 p1 cap_cmim w={beside*1e-6} l={beside*1e-6}"
         if line.startswith("XFIRST_BLOCK1"):
-            lines += [varactor(f"XFIRST_VAR{index:02d}", "first_ctl", "p1", tank["first_length"])
+            # Move the varactor and its block from across the primary to a shunt at p2
+            gate = "p1"
+            if tank["first_place"] == "shunt_p2":
+                gate = "p2"
+                line = line.replace(" p2 cap_cmim", " vss cap_cmim")
+            lines += [varactor(f"XFIRST_VAR{index:02d}", "first_ctl", gate, tank["first_length"])
                       for index in range(1, tank["first_fingers"] + 1)]
         if line.startswith("XSECOND_BIAS"):
             lines += [varactor(f"XSECOND_VAR{index:02d}", "vctl", "sec", tank["second_length"])
@@ -264,7 +269,8 @@ def figures_of(result, band, first):
 def setting_params(values, tank):
     params = {}
     for band, first in SETTINGS:
-        bank = 0.1 if (tank["bank_mode"] == "both_high" and (band, first) == (1, 1)) else 0.9
+        low = (band, first) == (1, 1) if tank["bank_mode"] == "both_high" else first == 1
+        bank = 0.1 if low else 0.9
         params[(band, first)] = {
             "band": band, "band_first": first, "coil_l1": values["l1"] * 1e-9, "coil_l2": values["l2"] * 1e-9,
             "coil_k": values["k"], "coil_lg": values["lg"] * 1e-9, "beside": values["beside"],
@@ -301,9 +307,9 @@ def print_table(table):
 def search(args):
     from scipy.optimize import least_squares
 
-    tank = {"first_fingers": args.first_fingers, "first_length": args.first_length,
+    tank = {"first_fingers": args.first_fingers, "first_length": args.first_length, "first_place": args.first_place,
             "second_fingers": args.second_fingers, "second_length": args.second_length,
-            "bank_fingers": args.bank_fingers, "bank_length": args.bank_length, "bank_mode": "both_high",
+            "bank_fingers": args.bank_fingers, "bank_length": args.bank_length, "bank_mode": args.bank_mode,
             "gate_loop": "gate_loop_pf" in args.free or args.gate_loop_pf > 0}
     values = dict(START, gate_loop_pf=args.gate_loop_pf)
     values.update(json.loads(args.start))
@@ -355,10 +361,14 @@ def main():
     options.add_argument("--out", required=True)
     options.add_argument("--first-fingers", type=int, default=36)
     options.add_argument("--first-length", type=float, default=0.5)
+    options.add_argument("--first-place", choices=["primary", "shunt_p2"], default="primary",
+                         help="C1's place across the primary, or a shunt from p2 to vss outside the plan")
     options.add_argument("--second-fingers", type=int, default=18)
     options.add_argument("--second-length", type=float, default=0.28)
-    options.add_argument("--bank-fingers", type=int, default=0, help="second bank on sec, low only with both pins high")
+    options.add_argument("--bank-fingers", type=int, default=0, help="second bank on sec")
     options.add_argument("--bank-length", type=float, default=0.28)
+    options.add_argument("--bank-mode", choices=["both_high", "first_high"], default="both_high",
+                         help="the bank is low with both pins high, or with band_first high")
     options.add_argument("--gate-loop-pf", type=float, default=0.0, help="gate-loop capacitance with band_first high")
     options.add_argument("--first-four", action="store_true", help="give C1's tap a level for each setting")
     options.add_argument("--free", default="l1,l2,k,beside,first_low,first_high")

@@ -71,7 +71,7 @@ def test_figures_of_offsets(progress):
 def test_write_cells_resizes_both_varactors(tmp_path, progress):
     source = tmp_path / "cells.spice"
     source.write_text(VIEW)
-    tank = {"first_fingers": 3, "first_length": 0.5, "second_fingers": 4, "second_length": 0.5,
+    tank = {"first_fingers": 3, "first_length": 0.5, "first_place": "primary", "second_fingers": 4, "second_length": 0.5,
             "bank_fingers": 2, "bank_length": 0.28, "bank_mode": "both_high", "gate_loop": True}
     text = search.write_cells(source, tank)
     progress(text)

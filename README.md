@@ -90,7 +90,7 @@ Each command installs the Python packages in `requirements.txt` first.
 | `make crossings-rc` | The same benches at the same crossings on the rc view of lna_core, from `crossings/crossings_rc.toml`, outside CI |
 | `make wiring-cost` | nf on the rc view at ff_hot_low and ss_hot with one net's wiring resistance near zero at a time (`rfmeasure/wiring_cost.py`, `crossings/wiring_cost.toml`), outside CI |
 | `make varactor` | The kit's sg13_lv_pmos varactor cells and the bias schemes for C1's place at the five corners (`benches/varactor.sp`, `feasibility/varactor.toml`), outside CI |
-| `bash feasibility/first_band_runs.sh` | The movable first band's feasibility sweep on copies of both views, the coil fits and the search of `feasibility/first_band_search.py`, outside CI (about an hour on 8 cores) |
+| `bash feasibility/first_band_runs.sh` | The movable first band's feasibility sweep on copies of both views, the coil fits and the search of `feasibility/first_band_search.py`, outside CI, whose lines were run one at a time |
 | `make model` | OpenVAF compiles `model/homing_band.va` into `build/model/homing_band.osdi` |
 | `make check-model` | The model bench at tt, then a check that the model's S21 at 0.9 GHz is at least 10 dB in both pin settings |
 | `make touchstone` | The sp bench at the five corners, one Touchstone file for every corner and pin setting in `build/touchstone/` |
@@ -182,7 +182,7 @@ The loop bench breaks the loop at XMR3's gate node, found by its shape (an NMOS 
 
 Whatever is not met or not built stands in `signoff/pending` with its reason, and CI prints that list. Every binding row is met on both sign-off views. The stretch row iip3_fixed is missed: the model gives -12.47 dBm at 0.9 GHz against the stretch goal of -10 dBm. A stretch row gates nothing, so signoff prints it as missed, and `signoff/pending` lists it under the project's own key `stretch:iip3_fixed`.
 
-The movable first band (the specification's later work, a varactor in C1's place selected by a band_first pin) is not built. The kit's varactor cells and the two ways of biasing one in C1's place were measured (`make varactor`), and a sweep on copies of both sign-off views (`feasibility/`) moved the first band to 0.8 GHz. With Lg kept at 10 nH and the varactor as 36 fingers of 16/0.5 um, the NF at 0.8 GHz is 3.74 dB at ss_hot on the capacitance view, inside its 4.5 dB row, but no tank of the eight recorded attempts (the gate-loop split and C1's tap following both pins among them) also holds the second band: with both pins high it sits 8 to 11% below 1.88 GHz, and the coils that centre the other settings raise the locked second-band NF to 5.13 to 5.89 dB at ss_hot. The record is in `doc/design_notes.md`, "Feasibility of a movable first band", and the mode's parts, rows, fault and benches stand in `signoff/pending`, with the linearity work (findings 23 and 30 of the design review). Design failures met so far are kept in `doc/design_notes.md` with their causes and fixes, the crossing record among them, and the design review table in `doc/design_review.rst`.
+The movable first band (the specification's later work, a varactor in C1's place selected by a band_first pin) is not built. The kit's varactor cells and the two ways of biasing one in C1's place were measured (`make varactor`), and a sweep on copies of both sign-off views (`feasibility/`) moved the first band to 0.8 GHz. With Lg kept at 10 nH and the varactor as 36 fingers of 16/0.5 um, the NF at 0.8 GHz is 3.74 dB at ss_hot on the capacitance view, inside its 4.5 dB row, but no tank of the ten recorded attempts (the gate-loop split, C1's tap following both pins and a bank on sec among them) also holds the second band: with both pins high it sits 8 to 11% below 1.88 GHz, and the coils that centre the other settings raise the locked second-band NF to 5.13 to 5.89 dB at ss_hot. The record is in `doc/design_notes.md`, "Feasibility of a movable first band", and the mode's parts, rows, fault and benches stand in `signoff/pending`, with the linearity work (findings 23 and 30 of the design review). Design failures met so far are kept in `doc/design_notes.md` with their causes and fixes, the crossing record among them, and the design review table in `doc/design_review.rst`.
 
 ## Model
 

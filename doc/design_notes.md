@@ -407,9 +407,13 @@ With band_first high the match at 0.8 GHz is -14.8 to -18.7 dB, against -7.2 to 
 | 6 | 5 with C2 as 9 fingers of 16/0.5 um and a bank of 2 that is low only with both pins high | +4.24% (ff_hot_low, b1f1) | -9.09% (ss_cold) | 3.82 dB | 5.89 dB (ss_hot) |
 | 7 | 24 fingers of 16/0.5 um, with 0.4 pF of Q 30 in the gate loop with band_first high | +2.61% (ff_hot_low, b1f0) | -10.78% (ss_cold) | 3.34 dB | 5.78 dB (ss_hot) |
 | 8 | 5 with C1's tap following both pins | -3.70% (ss_cold, b0f0) | -10.21% (ss_cold) | 3.75 dB | 5.71 dB (ss_hot) |
+| 9 | 5 with the taps at the rails, C2 as 14 fingers and a bank of 6 of 16/0.28 um that is low with band_first high | -3.54% (ff_hot_low, b1f1) | -8.58% (ss_cold) | 3.54 dB | 6.06 dB (ss_hot) |
+| 10 | 5 with the taps at the rails, the varactor and its block moved to a shunt from p2 to vss, outside the plan | -8.86% (ss_cold, b0f0) | no minimum | 3.54 dB | 6.74 dB (ff_hot_low) |
 
 Lg at 10 nH and the shorter fingers take back the NF at 0.8 GHz: 3.74 dB at ss_hot with the taps at the rails, against 5.29 dB in attempt 4 on the same view. The first band then sits within 2.4% of its centre at tt and 3.8% at every corner. Two figures still miss in every attempt. With both pins high, the second band sits 8 to 11% below 1.88 GHz, because C1's larger capacitance pulls the upper pole down and C2 is already at its lowest. And the refit coils (L2 10.4 to 10.5 nH, k 0.51 to 0.56) that pull the other settings onto their centres raise the locked second-band NF at ss_hot to 5.13 to 5.89 dB on the capacitance view, which the rc view's 0.25 dB takes over the 5.5 dB row.
 
 Taking the second band back needs the capacitance on sec to span about 3 to 1 over the four settings, against 2.3 to 1 for C2's 16/0.28 um fingers. A wider range on sec, from longer fingers (attempt 6) or a bank at its high level in the other three settings, costs the Q that the locked second-band NF needs. The gate-loop split moves the first band with a smaller pull on the second (attempt 7 centres the first band within 1.5% at tt), but with C2 unchanged it still leaves the second band 9.7% low at tt, and it raises the second-band NF with band_first high by 0.7 to 0.8 dB at tt. A solved tap between the rails (attempt 5) lands in the varactor's lossy and steep region, which spreads the first band from -1.3 to +8.1% over the corners. The solver's own result for C1's tap following both pins (attempt 8) sits within 0.1 dB and 0.1% of the taps at the rails.
 
-No attempt meets every row in the four settings, so the circuit was not changed, and the movable first band stays in `signoff/pending`. What was not tried is a tuning element outside the plan's two places, such as a shunt capacitance at p2 or a second varactor on sec that moves with band_first alone.
+A bank on sec that follows band_first alone (attempt 9) leaves the both-pins-high second band 7 to 9% low and takes the locked second-band NF to 6.06 dB. A shunt at p2 (attempt 10) moves the first band less for the same capacitance and loses the second band's minimum with both pins high. Judged on the rc view with the same tank (`first_band_search.py --free ''` on an nf base of the rc view), attempt 5 with its taps at the rails gives 3.90 dB at 0.8 GHz and a locked second-band NF of 6.43 dB at ss_hot. The search ran on the views of commit aa887b6, before the fifth wiring attempt, which moves the capacitance view by 0.01 dB.
+
+No attempt meets every row in the four settings, so the circuit was not changed, and the movable first band stays in `signoff/pending`. The binding figure is the second band with both pins high. It needs either a wider range on sec at a Q that the locked second-band NF can spare, or a first-band element that pulls the upper pole less than C1's place does, which neither place of the plan provides.
