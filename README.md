@@ -22,37 +22,37 @@ homing-band is a concurrent dual-band receive LNA for IHP SG13G2, built from sg1
 
 Every row is judged on two sign-off views of lna_core, each extracted from its drawn GDS by `make extract` with `pre_layout=1` on every MOS, with the coils lumped outside. The capacitance view (Magic's wiring capacitance) carries every row of `signoff/homing_band.toml`. The rc view (Magic's wiring resistance as well) carries S21, S11, NF, Rollett K, the IR drops and the mirror ratios again in `signoff/lna_core.toml`. A worst value is taken over the five corners of the locked configuration and both pin settings.
 
-The capacitance and rc views' columns and the faults come from one `make test` run in the working tree on commit 022d78b, whose circuits, layout and benches are those of this page (`build/signoff/homing_band/spec/values.csv` and `build/signoff/lna_core/spec/values.csv`). The schematic's column comes from `signoff sim signoff/homing_band.toml sp nf loop power --schematic --samples 0` at the five corners and `signoff sim signoff/homing_band.toml concurrent --schematic --corner tt` on the same commit. The offset row, added after that run, comes from `signoff sim signoff/homing_band.toml sp --samples 0` and `signoff sim signoff/lna_core.toml sp --samples 0` at the five corners on views that `make extract` built from the same GDS, and the schematic's from the schematic sp run above.
+The capacitance and rc views' columns and the faults come from the fresh-clone run of `bash .ci/run` on commit 06d3d04, whose circuits, layout and benches are those of this page (`build/signoff/homing_band/spec/values.csv` and `build/signoff/lna_core/spec/values.csv` of that clone). The schematic's column comes from `signoff sim signoff/homing_band.toml sp nf loop power --schematic --samples 0` at the five corners and `signoff sim signoff/homing_band.toml concurrent --schematic --corner tt` on commit 022d78b, whose circuits are those of this page, and the schematic's offset from the schematic sp run.
 
 | Row | Limit | Capacitance view, tt, pin low / high | Capacitance view, worst (where) | rc view, worst (where) | Schematic, worst (where) | Status |
 |---|---|---|---|---|---|---|
-| S21 at 0.9 GHz | at least 10 dB | 19.23 / 19.75 dB | 17.24 dB (ss_hot, pin low) | 17.05 dB (ss_hot, pin low) | 18.08 dB (ss_hot, pin low) | met |
-| S21 in the second band (1.575 / 1.88 GHz) | at least 7 dB | 14.25 / 14.36 dB | 12.93 dB (ss_hot, pin low) | 12.42 dB (ss_hot, pin low) | 13.70 dB (ss_hot, pin low) | met |
-| S11 at 0.9 GHz | at most -6 dB | -14.83 / -15.69 dB | -12.09 dB (ss_cold, pin low) | -12.38 dB (ss_cold, pin low) | -13.26 dB (ff_hot_low, pin high) | met |
-| S11 at the second band centre | at most -6 dB | -22.64 / -23.03 dB | -17.40 dB (ss_cold, pin high) | -16.69 dB (ff_cold, pin low) | -18.23 dB (ff_cold, pin low) | met |
+| S21 at 0.9 GHz | at least 10 dB | 19.19 / 19.72 dB | 17.20 dB (ss_hot, pin low) | 17.11 dB (ss_hot, pin low) | 18.08 dB (ss_hot, pin low) | met |
+| S21 in the second band (1.575 / 1.88 GHz) | at least 7 dB | 14.22 / 14.33 dB | 12.90 dB (ss_hot, pin low) | 12.48 dB (ss_hot, pin low) | 13.70 dB (ss_hot, pin low) | met |
+| S11 at 0.9 GHz | at most -6 dB | -14.66 / -15.64 dB | -11.97 dB (ss_cold, pin low) | -12.42 dB (ss_cold, pin low) | -13.26 dB (ff_hot_low, pin high) | met |
+| S11 at the second band centre | at most -6 dB | -22.52 / -22.85 dB | -17.28 dB (ss_cold, pin high) | -16.74 dB (ff_cold, pin low) | -18.23 dB (ff_cold, pin low) | met |
 | Second-band S11 minimum, offset from its centre | within 5% | -1.27 / -0.80% | -2.66% (ss_cold, pin high) | -3.19% (ss_cold, pin high) | +1.86% (ff_hot_low, pin high) | met |
-| NF at 0.9 GHz | at most 4.5 dB | 2.44 / 2.12 dB | 3.04 dB (ss_hot, pin low) | 3.19 dB (ss_hot, pin low) | 3.01 dB (ss_hot, pin low) | met |
-| NF in the second band | at most 5.5 dB | 4.04 / 3.52 dB | 4.71 dB (ff_hot_low, pin low) | 5.01 dB (ff_hot_low, pin low) | 4.52 dB (ff_hot_low, pin low) | met |
-| Least Rollett K, 0.1 to 10 GHz | above 1 | 66.9 / 71.0 | 62.9 (ff_cold, pin low) | 71.0 (ss_cold, pin high) | 62.9 (ff_cold, pin low) | met |
-| Phase margin of the M3 replica loop | at least 60 degrees | 74.7 degrees | 72.0 degrees (ss_hot) | | 72.3 degrees (ff_cold) | met |
+| NF at 0.9 GHz | at most 4.5 dB | 2.44 / 2.12 dB | 3.05 dB (ss_hot, pin low) | 3.18 dB (ss_hot, pin low) | 3.01 dB (ss_hot, pin low) | met |
+| NF in the second band | at most 5.5 dB | 4.05 / 3.53 dB | 4.72 dB (ff_hot_low, pin low) | 4.99 dB (ff_hot_low, pin low) | 4.52 dB (ff_hot_low, pin low) | met |
+| Least Rollett K, 0.1 to 10 GHz | above 1 | 67.2 / 71.4 | 63.1 (ff_cold, pin low) | 69.7 (ss_cold, pin high) | 62.9 (ff_cold, pin low) | met |
+| Phase margin of the M3 replica loop | at least 60 degrees | 64.9 degrees | 64.9 degrees (tt) | | 72.3 degrees (ff_cold) | met |
 | Power, reference included, at tt | at most 14 mW | 13.12 mW | | | 13.19 mW | met on the schematic |
-| Three concurrent tones, least margin, at tt | at least 0 dB | 7.12 dB | | | 8.00 dB | met |
-| The same at every corner | at least 0 dB | | 5.80 dB (ss_cold) | | | met |
-| S21 in the second band over mismatch (10 samples) | at least 7 dB | | 13.85 dB (tt, pin low, sample 6) | | | met |
+| Three concurrent tones, least margin, at tt | at least 0 dB | 7.09 dB | | | 8.00 dB | met |
+| The same at every corner | at least 0 dB | | 5.69 dB (ss_cold) | | | met |
+| S21 in the second band over mismatch (10 samples) | at least 7 dB | | 13.82 dB (tt, pin low, sample 6) | | | met |
 | IR drop, src pin to M1's sources | at most 10 mV | | | 2.50 mV (ff_cold) | | met |
 | IR drop, vss pin to M3's and the references' sources | at most 10 mV | | | 4.51 mV (ff_cold) | | met |
 | IR drop, vdd pin to R_O and the PMOS mirror | at most 10 mV | | | 7.23 mV (ff_cold) | | met |
-| M1 mirror against its ratio of 7 | within 3% | 0.52% | 2.25% (ff_hot_low) | 2.47% (ff_hot_low) | | met |
+| M1 mirror against its ratio of 7 | within 3% | 0.52% | 2.25% (ff_hot_low) | 2.71% (ff_hot_low) | | met |
 | M3 mirror against its ratio of 7 | within 3% | 0.10% | 0.10% (ss_hot) | 1.73% (ff_hot_low) | | met |
 | Model S21 against the transistors, second band | within 1 dB at tt | 0.57 dB (model) | | | | met |
-| IIP3 at 0.9 GHz on the model (stretch) | at least -10 dBm | -12.47 dBm (model) | | | | missed (stretch) |
-| NF at 0.9 GHz at tt (stretch) | at most 3.5 dB | 2.44 / 2.12 dB | | 2.57 / 2.24 dB (rc view, tt) | | met (stretch) |
+| IIP3 at 0.9 GHz on the model (stretch) | at least -10 dBm | -12.45 dBm (model) | | | | missed (stretch) |
+| NF at 0.9 GHz at tt (stretch) | at most 3.5 dB | 2.44 / 2.12 dB | | 2.56 / 2.22 dB (rc view, tt) | | met (stretch) |
 
 The rc view's second-band NF lies 0.21 to 0.29 dB above the capacitance view's over the five corners, inside the wiring budget of 0.3 dB (`signoff sim signoff/lna_core.toml nf` and `signoff sim signoff/homing_band.toml nf --at band=0,1` at the five corners on the final layout). The capacitance view's second-band S11 minimum sits at 1.555 and 1.865 GHz at tt (-1.27% and -0.80%), and within 2.7% of its centre at every corner. The rc view's sits 0.3% lower (within 3.2% at every corner), and the schematic's about 1% higher (1.570 and 1.885 GHz), because the schematic carries the drawn core's input wiring as estimated loads (see Blocks). Power is 13.19 mW on the schematic at tt, inside the 14 mW limit but 0.69 mW over the plan's 12.5 mW. The M1 and M3 mirror rows on the capacitance view are figures of the loop bench, judged only on the rc view.
 
-The drawn core passes DRC with no error in the kit's KLayout deck and its LVS matches, in both configurations. It measures 126,000 um2, inside the area budget of 0.13 mm2. `make em-check` reads the GDS and finds every path of the current-density table within 75% of the tech LEF's limits and within its resistance budget (Layout). The five planted faults are caught in the same runs: `tap_swap` (the tap selection swapped in lna_control and its drawing) fails s11_second (-2.64 dB at ff_hot_low, pin low), `dead_pin` (the band input tied to vss inside the core) fails offset_second, a short sp row, in place of the concurrent run's function_typical (-18.09% at ff_cold, pin high), `c1_model` (C1's side mistyped as 54.5 um for 34.5 um) makes `make check-model` fail on the model's S21 at 0.9 GHz, `layout_slip` (the via stack from the drain wire to C_c's plate left out) makes `make extract` refuse the layout, whose match with the schematic fails, and `via_starve` (M1's source strap given one Via3 and one Via4 cut in the size table) fails nf_second_rc on the rc view (6.50 dB at ff_hot_low, pin low). The fault figures are those of the fresh-clone run below.
+The drawn core passes DRC with no error in the kit's KLayout deck and its LVS matches, in both configurations. It measures 126,000 um2, inside the area budget of 0.13 mm2. `make em-check` reads the GDS and finds every path of the current-density table within 75% of the tech LEF's limits and within its resistance budget (Layout). The five planted faults are caught in the same runs: `tap_swap` (the tap selection swapped in lna_control and its drawing) fails s11_second (-2.65 dB at ff_hot_low, pin low), `dead_pin` (the band input tied to vss inside the core) fails offset_second, a short sp row, in place of the concurrent run's function_typical (-18.35% at ff_cold, pin high), `c1_model` (C1's side mistyped as 54.5 um for 34.5 um) makes `make check-model` fail on the model's S21 at 0.9 GHz, `layout_slip` (the via stack from the drain wire to C_c's plate left out) makes `make extract` refuse the layout, whose match with the schematic fails, and `via_starve` (M1's source strap given one Via3 and one Via4 cut in the size table) fails nf_second_rc on the rc view (6.48 dB at ff_hot_low, pin low). The fault figures are those of the fresh-clone run below.
 
-That `make test` run took 15.6 minutes of wall time and 60 minutes of CPU on 8 cores. A fresh-clone run of `bash .ci/run` with shared/ beside it and an empty HOME, on commit 3ca4ea3 (the same design with the offset rows and dead_pin's new aim), exited 0 in 14.2 minutes of wall time and 53 minutes of CPU, with 246 pytest cases passed, 19 paths within their limits in `make em-check`, and both configurations ending `SIGNOFF PASS`. A 2-core machine would need roughly half the CPU time in wall time, about 26 minutes, inside CI's 120-minute limit. That figure is an estimate, and no 2-core run was made.
+A fresh-clone run of `bash .ci/run` with shared/ beside it and an empty HOME, on commit 06d3d04, exited 0 in 16.4 minutes of wall time and 58 minutes of CPU on 8 cores, with 255 pytest cases passed, 19 paths within their limits in `make em-check`, and both configurations ending `SIGNOFF PASS`. A 2-core machine would need roughly half the CPU time in wall time, about 29 minutes, inside CI's 120-minute limit. That figure is an estimate, and no 2-core run was made.
 
 | Bench, one run | View | CPU time |
 |---|---|---|
@@ -180,7 +180,7 @@ The loop bench breaks the loop at XMR3's gate node, found by its shape (an NMOS 
 
 ## Open items
 
-Whatever is not met or not built stands in `signoff/pending` with its reason, and CI prints that list. Every binding row is met on both sign-off views. The stretch row iip3_fixed is missed: the model gives -12.47 dBm at 0.9 GHz against the stretch goal of -10 dBm. A stretch row gates nothing, so signoff prints it as missed, and `signoff/pending` lists it under the project's own key `stretch:iip3_fixed`.
+Whatever is not met or not built stands in `signoff/pending` with its reason, and CI prints that list. Every binding row is met on both sign-off views. The stretch row iip3_fixed is missed: the model gives -12.45 dBm at 0.9 GHz against the stretch goal of -10 dBm. A stretch row gates nothing, so signoff prints it as missed, and `signoff/pending` lists it under the project's own key `stretch:iip3_fixed`.
 
 The movable first band (the specification's later work, a varactor in C1's place selected by a band_first pin) is not built. The kit's varactor cells and the two ways of biasing one in C1's place were measured (`make varactor`), and a sweep on copies of both sign-off views (`feasibility/`) moved the first band to 0.8 GHz. With Lg kept at 10 nH and the varactor as 36 fingers of 16/0.5 um, the NF at 0.8 GHz is 3.74 dB at ss_hot on the capacitance view, inside its 4.5 dB row, but no tank of the ten recorded attempts (the gate-loop split, C1's tap following both pins and a bank on sec among them) also holds the second band: with both pins high it sits 8 to 11% below 1.88 GHz, and the coils that centre the other settings raise the locked second-band NF to 5.13 to 5.89 dB at ss_hot. The record is in `doc/design_notes.md`, "Feasibility of a movable first band", and the mode's parts, rows, fault and benches stand in `signoff/pending`, with the linearity work (findings 23 and 30 of the design review). Design failures met so far are kept in `doc/design_notes.md` with their causes and fixes, the crossing record among them, and the design review table in `doc/design_review.rst`.
 
@@ -201,7 +201,7 @@ The model bench (`rfmeasure.model`, a command bench on lna_core) fits it at the 
 
 Each fit is a least-squares fit (numpy or scipy) of the block's own equations to its AC response from 0.5 to 2.5 GHz, and fails on a value that cannot be physical. The bench then runs the compiled model between 50 ohm ports in both pin settings and prints s21_second_error_db, the largest absolute difference between the model's and the transistors' S21 over each second band (the centre and 2% either side), in both pin settings. The model's own figures carry the prefix `model_`. A test in `tests/test_model.py` compiles the model and compares it with the same equations written as ideal SPICE elements (`tests/cases/model_twin.cir`), because OpenVAF once dropped a capacitance without a message.
 
-At tt the model is within 0.48 dB of the transistors in the second band, and its S21 at 0.9 GHz is 19.36 and 19.79 dB against the transistors' 19.70 and 20.15 dB (`make plot-model`, which runs `signoff sim signoff/homing_band.toml model --corner tt`). The bench takes about 150 s of CPU.
+At tt the model is within 0.57 dB of the transistors in the second band, and its S21 at 0.9 GHz is 18.80 and 19.29 dB against the transistors' 19.19 and 19.72 dB (`make plot-model` on commit 06d3d04's layout, which runs `signoff sim signoff/homing_band.toml model --corner tt`). The bench takes about 150 s of CPU.
 
 iip3_fixed_dbm comes from a transient of the model with two tones 10 MHz apart around 0.9 GHz, at -40 and -30 dBm a tone, each read from one DFT bin of a 400 ns Hann-windowed record. The script fails unless the fundamental rises 1 dB/dB within 0.1 and the third-order products 3 dB/dB within 0.3. The model gives -12.69 dBm, set mostly by the buffer's third-order term. A two-tone run of the transistor LNA (`make two-tone`) gave -15.9 dBm on the core drawn before this one and was not rerun on the redrawn core, so the model's linearity is taken to be optimistic by about 3 dB until finding 23 is built.
 

@@ -4,7 +4,7 @@ homing-band is a concurrent dual-band low-noise amplifier for IHP SG13G2, built 
 
 The input network is a double-tuned transformer in series with the gate of an inductively degenerated cascode. C1 across the primary places a trap between the two bands, and a MOS varactor across the secondary moves the second pole and its matching zero when the pin changes the varactor's bias. A resistively loaded common-source buffer with shunt peaking drives the 50 ohm output.
 
-The IP is delivered as lna_core, a drawn cell of 283.7 by 452.1 um, and homing_band, the level above it with the five coils as lumped models. A Verilog-A model of the whole amplifier, fitted on the extracted core, is included for system simulation.
+The IP is delivered as lna_core, a drawn cell of 272.0 by 463.2 um, and homing_band, the level above it with the five coils as lumped models. A Verilog-A model of the whole amplifier, fitted on the extracted core, is included for system simulation.
 
 ## Block diagram
 
@@ -48,40 +48,40 @@ The figures below hold with the coils of `circuit/homing_band.spice`: L1 6 nH an
 
 ## Electrical characteristics
 
-Every figure is simulated on the capacitance view of lna_core, drawn in Magic and extracted with the kit's own estimate of each transistor's gate-to-contact capacitance (`pre_layout=1`), with the coils outside, unless its conditions say otherwise. The same AC and noise figures hold on the rc view, which adds the wiring's resistance, with the margins given in the README. Min and max are taken over the five corners of the sign-off: tt (27 C, 1.2 V), ss_hot (85 C, 1.08 V), ss_cold (-40 C, 1.08 V), ff_cold (-40 C, 1.32 V) and ff_hot_low (85 C, 1.08 V), each with the rppd and MIM corners paired the harsh way for this amplifier. Typ is the tt corner. The run column names the command that made each figure: `signoff run` is `signoff run signoff/homing_band.toml` in the fresh-clone CI run of commit 5861f89 that the README names, `make touchstone` is the sp bench at the five corners, and a row marked model comes from the Verilog-A model fitted at tt, not from the transistors. The table is written by `make datasheet` (generator `doc/datasheet.py`).
+Every figure is simulated on the capacitance view of lna_core, drawn in Magic and extracted with the kit's own estimate of each transistor's gate-to-contact capacitance (`pre_layout=1`), with the coils outside, unless its conditions say otherwise. The same AC and noise figures hold on the rc view, which adds the wiring's resistance, with the margins given in the README. Min and max are taken over the five corners of the sign-off: tt (27 C, 1.2 V), ss_hot (85 C, 1.08 V), ss_cold (-40 C, 1.08 V), ff_cold (-40 C, 1.32 V) and ff_hot_low (85 C, 1.08 V), each with the rppd and MIM corners paired the harsh way for this amplifier. Typ is the tt corner. The run column names the command that made each figure: `signoff run` is `signoff run signoff/homing_band.toml` in the fresh-clone CI run of commit 06d3d04 that the README names, `make touchstone` is the sp bench at the five corners, and a row marked model comes from the Verilog-A model fitted at tt, not from the transistors. The table is written by `make datasheet` (generator `doc/datasheet.py`).
 
 <!-- table begin: written by doc/datasheet.py, do not edit by hand -->
 | Parameter | Conditions | Min | Typ | Max | Unit | Run |
 |---|---|---|---|---|---|---|
-| S21, fixed band | 0.9 GHz, pin low | 17.24 | 19.23 | 21.22 | dB | signoff run |
-| S21, fixed band | 0.9 GHz, pin high | 17.84 | 19.75 | 21.68 | dB | signoff run |
-| S21, second band | 1.575 GHz, pin low | 12.93 | 14.25 | 16.06 | dB | signoff run |
-| S21, second band | 1.88 GHz, pin high | 13.14 | 14.36 | 16.00 | dB | signoff run |
-| S11, fixed band | 0.9 GHz, pin low | -16.25 | -14.83 | -12.09 | dB | signoff run |
-| S11, fixed band | 0.9 GHz, pin high | -16.18 | -15.69 | -14.30 | dB | signoff run |
-| S11, second band | 1.575 GHz, pin low | -30.68 | -22.64 | -18.30 | dB | signoff run |
-| S11, second band | 1.88 GHz, pin high | -33.81 | -23.03 | -17.40 | dB | signoff run |
-| NF, fixed band | 0.9 GHz, pin low | 1.83 | 2.44 | 3.04 | dB | signoff run |
-| NF, fixed band | 0.9 GHz, pin high | 1.59 | 2.12 | 2.64 | dB | signoff run |
-| NF, second band | 1.575 GHz, pin low | 3.15 | 4.04 | 4.71 | dB | signoff run |
-| NF, second band | 1.88 GHz, pin high | 2.66 | 3.52 | 4.30 | dB | signoff run |
-| S22, fixed band | 0.9 GHz, pin low | -11.21 | -10.25 | -9.37 | dB | make touchstone |
+| S21, fixed band | 0.9 GHz, pin low | 17.20 | 19.19 | 21.18 | dB | signoff run |
+| S21, fixed band | 0.9 GHz, pin high | 17.82 | 19.72 | 21.65 | dB | signoff run |
+| S21, second band | 1.575 GHz, pin low | 12.90 | 14.22 | 16.03 | dB | signoff run |
+| S21, second band | 1.88 GHz, pin high | 13.10 | 14.33 | 15.97 | dB | signoff run |
+| S11, fixed band | 0.9 GHz, pin low | -16.11 | -14.66 | -11.97 | dB | signoff run |
+| S11, fixed band | 0.9 GHz, pin high | -16.11 | -15.64 | -14.32 | dB | signoff run |
+| S11, second band | 1.575 GHz, pin low | -30.45 | -22.52 | -18.22 | dB | signoff run |
+| S11, second band | 1.88 GHz, pin high | -34.13 | -22.85 | -17.28 | dB | signoff run |
+| NF, fixed band | 0.9 GHz, pin low | 1.83 | 2.44 | 3.05 | dB | signoff run |
+| NF, fixed band | 0.9 GHz, pin high | 1.60 | 2.12 | 2.64 | dB | signoff run |
+| NF, second band | 1.575 GHz, pin low | 3.16 | 4.05 | 4.72 | dB | signoff run |
+| NF, second band | 1.88 GHz, pin high | 2.67 | 3.53 | 4.31 | dB | signoff run |
+| S22, fixed band | 0.9 GHz, pin low | -11.22 | -10.25 | -9.37 | dB | make touchstone |
 | S22, second band | 1.575 GHz, pin low | -10.39 | -9.59 | -8.86 | dB | make touchstone |
 | S22, fixed band | 0.9 GHz, pin high | -11.21 | -10.25 | -9.37 | dB | make touchstone |
-| S22, second band | 1.88 GHz, pin high | -9.89 | -9.19 | -8.56 | dB | make touchstone |
-| S12, second band | 1.575 GHz, pin low | -64.64 | -64.16 | -62.03 | dB | make touchstone |
-| S12, second band | 1.88 GHz, pin high | -60.96 | -60.53 | -58.72 | dB | make touchstone |
-| Least Rollett K | 0.1 to 10 GHz, pin low | 62.9 | 66.9 |  |  | signoff run |
-| Least Rollett K | 0.1 to 10 GHz, pin high | 67.4 | 71.0 |  |  | signoff run |
+| S22, second band | 1.88 GHz, pin high | -9.89 | -9.20 | -8.56 | dB | make touchstone |
+| S12, second band | 1.575 GHz, pin low | -64.63 | -64.15 | -62.03 | dB | make touchstone |
+| S12, second band | 1.88 GHz, pin high | -60.96 | -60.52 | -58.71 | dB | make touchstone |
+| Least Rollett K | 0.1 to 10 GHz, pin low | 63.1 | 67.2 |  |  | signoff run |
+| Least Rollett K | 0.1 to 10 GHz, pin high | 67.7 | 71.3 |  |  | signoff run |
 | Least mu | 0.1 to 10 GHz, pin low | 1.439 | 1.505 |  |  | make touchstone |
 | Least mu | 0.1 to 10 GHz, pin high | 1.439 | 1.505 |  |  | make touchstone |
-| Phase margin of the M3 bias loop |  | 72.0 | 74.7 | 92.9 | degrees | signoff run |
-| Least margin of three concurrent tones | tt |  | 7.12 |  | dB | signoff run |
-| Least margin of three concurrent tones | five corners | 5.80 | 7.12 | 8.39 | dB | signoff run |
+| Phase margin of the M3 bias loop |  | 64.9 | 64.9 | 89.3 | degrees | signoff run |
+| Least margin of three concurrent tones | tt |  | 7.09 |  | dB | signoff run |
+| Least margin of three concurrent tones | five corners | 5.69 | 7.09 | 8.34 | dB | signoff run |
 | Supply power, reference included | tt, pin low, schematic |  | 13.19 |  | mW | signoff sim power --schematic |
 | Supply power, reference included | tt, pin high, schematic |  | 13.19 |  | mW | signoff sim power --schematic |
 | Model S21 against the transistors | second band, both pin settings, tt |  | 0.57 |  | dB | signoff run, model |
-| IIP3 at 0.9 GHz | tones 10 MHz apart, pin low, tt |  | -12.47 |  | dBm | signoff run, model |
+| IIP3 at 0.9 GHz | tones 10 MHz apart, pin low, tt |  | -12.45 |  | dBm | signoff run, model |
 <!-- table end -->
 
 A two-tone run of the transistor LNA at tt (`make two-tone`, tones at 0.895 and 0.905 GHz at -40 and -30 dBm) gives an IIP3 of -15.9 dBm, 2.8 dB below the model's figure. The model's linearity holds only the third-order terms of M1 and M3, taken from DC sweeps, so use its IIP3 as an optimistic estimate.
@@ -114,4 +114,4 @@ The parameters come from block simulations of the extracted core at one corner, 
 
 ![lna_core layout](lna_core_layout.png)
 
-lna_core measures 283.7 by 452.1 um (128,250 um2 of drawn area, from `signoff run signoff/lna_core.toml`), and is clean in the kit's DRC and LVS decks. Every port is a labelled metal pin on the cell's edge: src and pk on the bottom edge under M1 and R_L, rf_out and vdd on the right, and p1, p2, sec, gate, vss and iref on the left. The DC paths are sized for their current at 75% of the tech LEF's limits (`make em-check`).
+lna_core measures 272.0 by 463.2 um (126,000 um2 of drawn area, from `signoff run signoff/lna_core.toml`), and is clean in the kit's DRC and LVS decks. Every port is a labelled metal pin on the cell's edge: src and pk on the bottom edge under M1 and R_L, rf_out and vdd on the right, and p1, p2, sec, gate, vss and iref on the left. The DC paths are sized for their current at 75% of the tech LEF's limits (`make em-check`).

@@ -338,6 +338,8 @@ Two more changes were tried in attempt 4 and dropped: an 8 um m1d track in place
 
 **The band setting that signoff sim sweeps was refused.** `signoff sim ... --at band=0,1` passes the band to the scripts as "0.0" and "1.0", and the sp and nf scripts accepted only "0" and "1", so a configuration without a row that sets band could not run them. The scripts now accept any number equal to 0 or 1 and still refuse 0.5, 2 and words (`tests/test_inputs.py`).
 
+**The bias loop's phase margin on the capacitance view moved with attempt 5.** In the fresh-clone CI run after attempt 5, the M3 replica loop reads 64.9 degrees at tt on the capacitance view, against 74.7 degrees before, and 73.2 to 89.3 degrees at the other corners, while the rc view reads 77.0 to 83.6 degrees. The loop gain crosses unity near 30 MHz, where its phase is ragged, with a notch near 100 MHz in the loop gain at tt (`loop_gain.txt` of that run), so a small change of the layout can move the margin by several degrees. The notch's cause was not traced. The crossings show the same spread (64.6 to 98.7 degrees on the capacitance view). The row holds with 4.9 degrees to spare, and the loop was not changed.
+
 **Where the remaining cost sits.** Setting groups of resistors near zero in copies of attempt 4's rc view (`signoff sim crossings/wiring_cost.toml nf -D view=...`) placed m1d's cost of -0.06 to -0.08 dB mostly in the 36 um track between M1 and M2, which is that long because the reference devices sit between them, and only -0.01 dB in each device's own bus. Around M1, vss cost -0.02 dB in the riser from the ring to the track, which Magic read at about 15 ohm, and nothing in the ring or the track alone. Attempt 5 doubled the track and widened the riser, which took M1's body-to-pin resistance in Magic's unreduced network from 15 to 5.6 ohm. What is left inside M1's and M2's own wiring is under about 0.02 dB. src's remaining cost sits in the resistance at the device terminals (about 5 ohm a strip on M1), which the wiring does not set. Moving M2 beside M1 would shorten the m1d track further, but it breaks M1's shared source plate with its reference device, and was not tried.
 
 The crossings on the final layout, from `make -j 2 crossings` (capacitance view) and `make -j 2 crossings-rc` (rc view), give the worse of the two pin settings as capacitance / rc. Every row holds at every crossing. The worst second-band NF on the rc view is 5.16 dB at ff_hot_low_rbcs, where it was 5.49 dB before the four attempts, and at every crossing the rc view's second-band NF lies within 0.27 dB of the capacitance view's.
