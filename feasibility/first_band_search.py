@@ -12,6 +12,9 @@ from pathlib import Path
 
 import numpy as np
 
+from rfmeasure import MeasureError, decibels
+from feasibility.first_band_common import least_point
+
 SETTINGS = [(0, 0), (1, 0), (0, 1), (1, 1)]
 FIRST_HZ = {0: 0.9e9, 1: 0.8e9}
 SECOND_HZ = {0: 1.575e9, 1: 1.88e9}
@@ -238,17 +241,12 @@ class Pool:
 
 
 def least(values, grid):
-    index = int(np.argmin(values))
-    if index in (0, len(values) - 1):
-        return math.nan, float(values[index])
-    left, middle, right = values[index - 1:index + 2]
-    bend = left - 2 * middle + right
-    shift = 0.5 * (left - right) / bend if bend > 0 else 0.0
-    return float(grid[index] + shift * (grid[1] - grid[0])), float(middle)
-
-
-def decibels(value):
-    return 20 * math.log10(max(abs(value), 1e-15))
+    # Take the refined grid minimum, or no frequency where it sits at the window's edge
+    try:
+        depth, hertz = least_point(values, grid, "S11")
+    except MeasureError:
+        return math.nan, float(values[int(np.argmin(values))])
+    return hertz, depth
 
 
 def figures_of(result, band, first):
@@ -259,8 +257,8 @@ def figures_of(result, band, first):
         hertz, _ = least(np.abs(s11), grid)
         index = int(np.argmin(np.abs(grid - centre)))
         figures[f"{name}_offset_pct"] = 100 * (hertz - centre) / centre
-        figures[f"{name}_s11_db"] = decibels(s11[index])
-        figures[f"{name}_s21_db"] = decibels(s21[index])
+        figures[f"{name}_s11_db"] = decibels(abs(s11[index]))
+        figures[f"{name}_s21_db"] = decibels(abs(s21[index]))
     figures["first_nf_db"] = noise["nf_0p9"] if first == 0 else noise["nf_0p8"]
     figures["second_nf_db"] = noise["nf_1p575"] if band == 0 else noise["nf_1p88"]
     return figures
