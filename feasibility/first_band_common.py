@@ -7,6 +7,11 @@ from rfmeasure import MeasureError, pin_setting
 FIRST_HZ = {0: 0.9e9, 1: 0.8e9}
 
 
+def first_centre(band, first):
+    # With band high the pins decode to 0.9 GHz whatever band_first is
+    return FIRST_HZ[first if band == 0 else 0]
+
+
 def first_setting(value):
     return pin_setting(value, "SIGNOFF_BAND_FIRST", "--band-first", "first band setting")
 

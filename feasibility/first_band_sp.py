@@ -4,7 +4,7 @@ import numpy as np
 
 from rfmeasure import (SECOND_HZ, band_setting, decibels, grid_index, parser,
                        read_sweeps, report, run, run_folder)
-from feasibility.first_band_common import FIRST_HZ, first_setting, least_point
+from feasibility.first_band_common import first_centre, first_setting, least_point
 
 FIRST_SEARCH_HZ = (0.6e9, 1.2e9)
 SECOND_SEARCH_HZ = (1.2e9, 2.4e9)
@@ -29,7 +29,7 @@ def measure():
     # Find each band's S11 minimum on the grid, in its own window
     # rfmeasure.sparams prints the second band's frequency and offset, so only its depth is added.
     figures = {}
-    for name, window, centre in (("first", FIRST_SEARCH_HZ, FIRST_HZ[first]),
+    for name, window, centre in (("first", FIRST_SEARCH_HZ, first_centre(band, first)),
                                  ("second", SECOND_SEARCH_HZ, SECOND_HZ[band])):
         low = grid_index(frequency, window[0], forward.path)
         high = grid_index(frequency, window[1], forward.path)
@@ -41,7 +41,7 @@ def measure():
         figures[f"s11_{name}_min_db"] = decibels(depth)
 
     # Read the figures at the selected first-band centre and at 0.8 GHz
-    centre = grid_index(frequency, FIRST_HZ[first], forward.path)
+    centre = grid_index(frequency, first_centre(band, first), forward.path)
     low = grid_index(frequency, LOW_HZ, forward.path)
     figures["s21_first_db"] = decibels(abs(s21[centre]))
     figures["s11_first_db"] = decibels(abs(s11[centre]))

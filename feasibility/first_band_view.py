@@ -9,9 +9,11 @@ from pathlib import Path
 CANDIDATES = {
     "a1": {"fingers": 14, "length": 1.0, "blocks": 1, "beside": 27.0},
     "a3": {"fingers": 25, "length": 0.5, "blocks": 2, "beside": 24.5},
+    "t24": {"fingers": 24, "length": 0.5, "blocks": 1, "beside": 26.2},
 }
 FINGER_WIDTH_UM = 16.0
 BLOCK_UM = 75.0
+BLOCK_TYPICAL_PF = 8.4
 CELL_FINGERS = 6
 RPPD_OHM_PER_SQUARE = 260.0
 C1_GEOMETRY = ("l=34.5u", "w=34.5u")
@@ -121,11 +123,19 @@ def candidate_lines(args, p1, p2, vss):
     lines = [f"* First band's varactor in C1's place, candidate {args.candidate}\n"]
 
     # Varactor array behind its MIM blocks
+    # With the well on p1 the array's junction hangs on the 50 ohm node, and its gate on the biased node
     for finger in range(1, fingers + 1):
-        lines.append(f"XFIRST_VAR{finger:02d} first_ctl {p1} first_ctl first_ctl sg13_lv_pmos "
+        if args.well_on == "p1":
+            terminals = f"{p1} first_ctl {p1} {p1}"
+        else:
+            terminals = f"first_ctl {p1} first_ctl first_ctl"
+        lines.append(f"XFIRST_VAR{finger:02d} {terminals} sg13_lv_pmos "
                      f"w={FINGER_WIDTH_UM:g}u l={length:g}u ng=1 pre_layout=1 rfmode={args.first_rfmode}\n")
     for block in range(1, candidate["blocks"] + 1):
-        lines.append(f"XFIRST_BLOCK{block} first_ctl {p2} cap_cmim w={BLOCK_UM:g}u l={BLOCK_UM:g}u\n")
+        if args.block_ideal:
+            lines.append(f"CFIRST_BLOCK{block} first_ctl {p2} {BLOCK_TYPICAL_PF:g}p\n")
+        else:
+            lines.append(f"XFIRST_BLOCK{block} first_ctl {p2} cap_cmim w={BLOCK_UM:g}u l={BLOCK_UM:g}u\n")
     if candidate["beside"] > 0:
         side = candidate["beside"]
         lines.append(f"XFIRST_BESIDE {p2} {p1} cap_cmim w={side:g}u l={side:g}u\n")
@@ -141,7 +151,8 @@ def well_subcircuit(args):
     # Neither the PSP model nor the extraction holds the n-well's junction to the substrate,
     # so it is a subcircuit beside lna_core, joined to first_ctl by the testbench's homing_first.
     lines = ["\n* Well junction of the first band's varactor, beside lna_core\n",
-             ".subckt first_band_well ctl vss\n"]
+             ".subckt first_band_well ctl p1 vss\n"]
+    well = "p1" if args.well_on == "p1" else "ctl"
     if args.candidate != "none" and args.junction:
         candidate = dict(CANDIDATES[args.candidate])
         fingers = args.first_fingers or candidate["fingers"]
@@ -151,10 +162,10 @@ def well_subcircuit(args):
         height = FINGER_WIDTH_UM + 2.1
         if full:
             width = 1.94 + CELL_FINGERS * (length + 0.38)
-            lines.append(f"XWELL ctl vss ddnwpsub w={height:g}u l={width:.4g}u mf={full}\n")
+            lines.append(f"XWELL {well} vss ddnwpsub w={height:g}u l={width:.4g}u mf={full}\n")
         if rest:
             width = 1.94 + rest * (length + 0.38)
-            lines.append(f"XWELLREST ctl vss ddnwpsub w={height:g}u l={width:.4g}u\n")
+            lines.append(f"XWELLREST {well} vss ddnwpsub w={height:g}u l={width:.4g}u\n")
     lines.append(".ends first_band_well\n")
     return lines
 
@@ -163,9 +174,11 @@ def return_lines(args, p1, p2, vss):
     if args.return_ohm <= 0:
         return []
     length = squares(args.return_ohm)
-    return ["* DC returns of the primary\n",
-            f"XRETURN_P1 {p1} {vss} {vss} rppd w=1u l={length:.3g}u b=0\n",
-            f"XRETURN_P2 {p2} {vss} {vss} rppd w=1u l={length:.3g}u b=0\n"]
+    lines = ["* DC returns of the primary\n",
+             f"XRETURN_P1 {p1} {vss} {vss} rppd w=1u l={length:.3g}u b=0\n"]
+    if args.return_at == "both":
+        lines.append(f"XRETURN_P2 {p2} {vss} {vss} rppd w=1u l={length:.3g}u b=0\n")
+    return lines
 
 
 def widen_c_ex(lines, start, end, side, source):
@@ -295,7 +308,10 @@ def main():
     options.add_argument("--first-rfmode", type=int, choices=[0, 1], default=1)
     options.add_argument("--bias-ohm", type=float, default=2000.0)
     options.add_argument("--no-junction", dest="junction", action="store_false")
-    options.add_argument("--return-ohm", type=float, default=10000.0, help="each of p1 and p2, 0: none")
+    options.add_argument("--return-ohm", type=float, default=10000.0, help="each DC return, 0: none")
+    options.add_argument("--return-at", choices=["p1", "both"], default="both", help="DC returns on p1 alone or on p1 and p2")
+    options.add_argument("--block-ideal", action="store_true", help="a lossless block of its typical value")
+    options.add_argument("--well-on", choices=["ctl", "p1"], default="ctl", help="the array's well side")
     options.add_argument("--c2-fingers", type=int, default=C2_FINGERS_DRAWN)
     options.add_argument("--c2-length", type=float, default=0.28, help="um")
     options.add_argument("--second-ohm", type=float, default=1700.0, help="C2's tap resistance")

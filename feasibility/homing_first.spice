@@ -10,5 +10,5 @@ xls src vss coil l=0.5n
 xlpk vdd pk coil l=2.4n
 xcore rf_in p2 sec gate src pk rf_out band iref vdd vss lna_core
 xwiring rf_in p2 sec gate vss lna_core_wiring
-xwell xcore.first_ctl vss first_band_well
+xwell xcore.first_ctl rf_in vss first_band_well
 .ends homing_first

@@ -12,9 +12,9 @@ rband band_drive band 1k
 * Varactor taps
 * lna_control does not drive these yet. Ideal bench sources take the place of the rppd
 * string taps, and each reaches its varactor through the on-chip rppd of the view.
-* The first band's tap follows band_first. C2's tap is one of four levels, a fraction of
+* The first band's tap is high only with band low and band_first high, as lna_control decodes it. C2's tap is one of four levels, a fraction of
 * vdd for each setting of band and band_first (today's control is 0.9 and 0.1 for band).
-vfirst_tap xdut.xcore.first_tap 0 {(0.1 + 0.8*band_first)*vdd}
+vfirst_tap xdut.xcore.first_tap 0 {(first_low + (first_high - first_low)*(1 - band)*band_first)*vdd}
 vsecond_tap xdut.xcore.second_tap 0 {((1 - band)*(1 - band_first)*tap_b0f0 + band*(1 - band_first)*tap_b1f0
 + + (1 - band)*band_first*tap_b0f1 + band*band_first*tap_b1f1)*vdd}
 * The ideal tap sources make no noise, while each rppd behind them does.
