@@ -1,7 +1,7 @@
 * homing-band concurrent tones
 .include ../circuit/homing_band.spice
 
-xdut rf_in rf_out band iref vdd 0 homing_band
+xdut rf_in rf_out band band_first iref vdd 0 homing_band
 
 * Supply and reference at their final values
 * The run starts from the operating point, so the bias is settled at 0 s. The power bench
@@ -13,6 +13,9 @@ iref vdd iref dc 100u
 * The pin rises as the first window ends, and nothing moves ahead of the edge.
 vband band_drive 0 pwl(0 0 0.22u 0 0.2201u {vdd})
 rband band_drive band 1k
+
+* First-band pin held low, so that every locked row keeps its meaning
+vband_first band_first 0 0
 
 * Three -40 dBm tones into 50 ohm
 * Each EMF is 6.325 mV peak, so that each tone's available power is 0.1 uW.

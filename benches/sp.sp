@@ -1,13 +1,16 @@
 * homing-band S-parameters
 .include ../circuit/homing_band.spice
 
-xdut rf_in rf_out band iref vdd 0 homing_band
+xdut rf_in rf_out band band_first iref vdd 0 homing_band
 vdd vdd 0 {vdd}
 iref vdd iref 100u
 
 * Band pin through its 1 kohm source
 vband band_drive 0 {band*vdd}
 rband band_drive band 1k
+
+* First-band pin held low, so that every locked row keeps its meaning
+vband_first band_first 0 0
 
 * Ports
 vport1 port1 0 dc 0 ac 1

@@ -1,6 +1,6 @@
 * Varactor bias selector
 
-.subckt lna_control band vctl vdd vss
+.subckt lna_control band band_first vctl first_drive vdd vss
 
 * Divide the supply
 XRTOP vdd tap_high vss rppd w=1u l=7.14u b=0         ; 0.1 of 71 squares, 80 uA at 1.32 V with rppd bcs at -40 C
@@ -20,5 +20,14 @@ XMHIGHP tap_high band vctl vdd sg13_lv_pmos w=40u l=0.13u ng=16     ; carries th
 * leaves its depletion floor at 0.15 vdd. The lower tap also settles faster.
 XMLOWN tap_low band vctl vss sg13_lv_nmos w=20u l=0.13u ng=8        ; carries the 0.1 vdd tap, sets the 1% settling
 XMLOWP tap_low band_n vctl vdd sg13_lv_pmos w=40u l=0.13u ng=16     ; mirrors XMHIGHP
+
+* Decode the first band's state
+* first_drive is high only with band low and band_first high, so band high keeps 0.9 GHz.
+XMFINVN first_n band_first vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMFINVP first_n band_first vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XMNORNA first_drive band vss vss sg13_lv_nmos w=1u l=0.13u ng=1       ; drives only the 16 kohm bias of the array
+XMNORNB first_drive first_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMNORPA norp band vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1            ; two in series, twice the inverter's PMOS
+XMNORPB first_drive first_n norp vdd sg13_lv_pmos w=4u l=0.13u ng=1
 
 .ends lna_control

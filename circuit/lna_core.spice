@@ -5,11 +5,11 @@
 .include lna_bias.spice
 .include lna_buffer.spice
 
-.subckt lna_core p1 p2 sec gate src pk rf_out band iref vdd vss
+.subckt lna_core p1 p2 sec gate src pk rf_out band band_first iref vdd vss
 
 * Transformer tank and its tuning voltage
-xtank p1 p2 sec vctl vss lna_tank
-xcontrol band vctl vdd vss lna_control
+xtank p1 p2 sec vctl vfirst first_drive vss lna_tank
+xcontrol band band_first vctl first_drive vdd vss lna_control
 
 * Amplifier path
 xstage gate g1 src m1d drain vcas pk vss lna_stage
@@ -28,3 +28,14 @@ xwire_primary p1 p2 cparasitic c=21f
 xwire_sec sec vss cparasitic c=93f
 xwire_gate gate vss cparasitic c=68f
 .ends lna_core_wiring
+
+* Well junction of the first band's varactor array
+* Neither the PSP model nor Magic's extraction holds the n-well's junction to the substrate, and
+* LVS would refuse a diode that the layout does not draw, so it sits beside lna_core and every
+* view keeps it. Each area is one drawn cell's well, 18.1 by 7.22 um for six fingers of 16/0.5 um.
+.subckt lna_core_well vfirst vss
+XWELL1 vfirst vss ddnwpsub w=18.1u l=7.22u
+XWELL2 vfirst vss ddnwpsub w=18.1u l=7.22u
+XWELL3 vfirst vss ddnwpsub w=18.1u l=7.22u
+XWELL4 vfirst vss ddnwpsub w=18.1u l=7.22u
+.ends lna_core_well

@@ -1,9 +1,45 @@
 * Dual-band transformer tank
 
-.subckt lna_tank p1 p2 sec vctl vss
+.subckt lna_tank p1 p2 sec vctl vfirst first_drive vss
 
 * Trap the primary between the bands
-XC1 p2 p1 cap_cmim w=34.5u l=34.5u        ; 1.79 pF, bottom plate on p1, where the 50 ohm port swamps it
+* C1 is a fixed MIM beside a varactor array behind a block. The array sits at its floor
+* unless the first band is moved to 0.8 GHz, so that the locked states keep the old trap.
+XC1 p2 p1 cap_cmim w=26.2u l=26.2u        ; 0.99 pF, with the array at its floor gives the old 1.79 pF, bottom plate on p1
+XCBLOCK vfirst p2 cap_cmim w=75u l=75u    ; 8.4 pF, about 3 times the array's top value so that the array keeps most of its swing
+XFVAR01 vfirst p1 vfirst vfirst sg13_lv_pmos w=16u l=0.5u ng=1 rfmode=1  ; 24 of 16/0.5 um give 1.5 pF of swing at Q 15 or more, gate on p1 so that the well sits on the biased node
+XFVAR02 vfirst p1 vfirst vfirst sg13_lv_pmos w=16u l=0.5u ng=1 rfmode=1
+XFVAR03 vfirst p1 vfirst vfirst sg13_lv_pmos w=16u l=0.5u ng=1 rfmode=1
+XFVAR04 vfirst p1 vfirst vfirst sg13_lv_pmos w=16u l=0.5u ng=1 rfmode=1
+XFVAR05 vfirst p1 vfirst vfirst sg13_lv_pmos w=16u l=0.5u ng=1 rfmode=1
+XFVAR06 vfirst p1 vfirst vfirst sg13_lv_pmos w=16u l=0.5u ng=1 rfmode=1
+XFVAR07 vfirst p1 vfirst vfirst sg13_lv_pmos w=16u l=0.5u ng=1 rfmode=1
+XFVAR08 vfirst p1 vfirst vfirst sg13_lv_pmos w=16u l=0.5u ng=1 rfmode=1
+XFVAR09 vfirst p1 vfirst vfirst sg13_lv_pmos w=16u l=0.5u ng=1 rfmode=1
+XFVAR10 vfirst p1 vfirst vfirst sg13_lv_pmos w=16u l=0.5u ng=1 rfmode=1
+XFVAR11 vfirst p1 vfirst vfirst sg13_lv_pmos w=16u l=0.5u ng=1 rfmode=1
+XFVAR12 vfirst p1 vfirst vfirst sg13_lv_pmos w=16u l=0.5u ng=1 rfmode=1
+XFVAR13 vfirst p1 vfirst vfirst sg13_lv_pmos w=16u l=0.5u ng=1 rfmode=1
+XFVAR14 vfirst p1 vfirst vfirst sg13_lv_pmos w=16u l=0.5u ng=1 rfmode=1
+XFVAR15 vfirst p1 vfirst vfirst sg13_lv_pmos w=16u l=0.5u ng=1 rfmode=1
+XFVAR16 vfirst p1 vfirst vfirst sg13_lv_pmos w=16u l=0.5u ng=1 rfmode=1
+XFVAR17 vfirst p1 vfirst vfirst sg13_lv_pmos w=16u l=0.5u ng=1 rfmode=1
+XFVAR18 vfirst p1 vfirst vfirst sg13_lv_pmos w=16u l=0.5u ng=1 rfmode=1
+XFVAR19 vfirst p1 vfirst vfirst sg13_lv_pmos w=16u l=0.5u ng=1 rfmode=1
+XFVAR20 vfirst p1 vfirst vfirst sg13_lv_pmos w=16u l=0.5u ng=1 rfmode=1
+XFVAR21 vfirst p1 vfirst vfirst sg13_lv_pmos w=16u l=0.5u ng=1 rfmode=1
+XFVAR22 vfirst p1 vfirst vfirst sg13_lv_pmos w=16u l=0.5u ng=1 rfmode=1
+XFVAR23 vfirst p1 vfirst vfirst sg13_lv_pmos w=16u l=0.5u ng=1 rfmode=1
+XFVAR24 vfirst p1 vfirst vfirst sg13_lv_pmos w=16u l=0.5u ng=1 rfmode=1
+
+* Bias the array from the decode
+* The node's own 16 kohm sets a time constant near 170 ns with the block, so that an edge
+* reaches M1's gate only slowly through C_in, and keeps the drive's noise off the tank.
+XRFIRST first_drive vfirst vss rppd w=1u l=62u b=0     ; 16 kohm
+
+* Return the primary to DC ground
+* One return at p1 only, because the 50 ohm port swamps it there, and L1 joins p2 to p1.
+XRRETURN p1 vss vss rppd w=1u l=38.65u b=0     ; 10 kohm
 
 * Tune the second band
 * The varactor carries all of C2, so that the pin moves the second match by the

@@ -20,7 +20,7 @@ FAILURE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too 
 CORE = "xdut.xcore"
 
 TESTBENCH = """
-xdut rf_in rf_out band iref vdd 0 homing_band
+xdut rf_in rf_out band 0 iref vdd 0 homing_band
 vdd vdd 0 {vdd}
 iref vdd iref 100u
 

@@ -44,7 +44,7 @@ SLOPE_TOLERANCE = {"fundamental": (1.0, 0.1), "third": (3.0, 0.3)}
 def core_instance(name, nodes):
     ports = [nodes.get(port, "0") for port in ("p1", "p2", "sec", "gate", "src")]
     ports += [nodes.get("pk", "vdd"), nodes.get("rf_out", f"{name}_out")]
-    text = (f"x{name} {' '.join(ports)} band {name}_iref vdd 0 lna_core\n"
+    text = (f"x{name} {' '.join(ports)} band 0 {name}_iref vdd 0 lna_core\n"
             f"i{name}_iref vdd {name}_iref {REFERENCE_AMPS:g}\n")
 
     # Load the output with 50 ohm unless the bench drives it
@@ -91,7 +91,7 @@ def block_bench(vdd):
     vectors += ["v(o_out)", inner("o", "out"), inner("o", "drain")]
 
     # Transistor LNA with its coils between 50 ohm ports, on a supply of its own
-    lines += ["vdd_lna lna_vdd 0 {vdd}", "xlna lna_in lna_out band lna_iref lna_vdd 0 homing_band",
+    lines += ["vdd_lna lna_vdd 0 {vdd}", "xlna lna_in lna_out band 0 lna_iref lna_vdd 0 homing_band",
               f"ilna_iref lna_vdd lna_iref {REFERENCE_AMPS:g}",
               "vlna_port lna_port 0 dc 0 ac 1", f"rlna_port lna_port lna_in {PORT_OHMS:g}",
               f"rlna_out lna_out 0 {PORT_OHMS:g}"]
