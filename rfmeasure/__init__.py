@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 FIXED_HZ = 0.9e9
+FIRST_HZ = {0: 0.9e9, 1: 0.8e9}
 SECOND_HZ = {0: 1.575e9, 1: 1.88e9}
 GRID_TOLERANCE_HZ = 1e3
 
