@@ -10,9 +10,10 @@ from rfmeasure import bias_point, corebench, drops, wrdata
 from rfmeasure import netlist as spice
 
 BREAK_NODE = "loop_break"
-FEED_HENRY = 1e3
-INJECT_FARAD = 1.0
+DRIVE = "vloop_drive"
+INJECT = "iloop_inject"
 SWEEP = "ac dec 50 1e3 1e11"
+TABLE = "loop_gain.csv"
 
 
 @dataclass
@@ -89,14 +90,15 @@ def write_broken(netlist, loop):
         words[ends[0]] = BREAK_NODE
         lines[index] = " ".join(words)
 
-    # Feed the break from the first finger's gate piece, which measure() reads as the return.
+    # Join the break to the first finger's gate piece, which measure() reads as the return, through
+    # a voltage source of zero DC volts, and inject current at the break with a second source.
+    # The break side's load then stays on the return, and the DC point is the closed loop's own.
     # The other fingers' gate pieces stay on the net through the extracted resistors.
     local_gate = gates[0]
     end = _subcircuit_end(lines, loop.subcircuit, netlist.path)
     lines[end:end] = [
-        f"lloop_feed {local_gate} {BREAK_NODE} {FEED_HENRY:g}",
-        f"cloop_inject {BREAK_NODE} loop_drive {INJECT_FARAD:g}",
-        "vloop_drive loop_drive 0 dc 0 ac 1",
+        f"{DRIVE} {BREAK_NODE} {local_gate} dc 0 ac 1",
+        f"{INJECT} 0 {BREAK_NODE} dc 0 ac 0",
     ]
     return "\n".join(lines) + "\n"
 
@@ -113,6 +115,16 @@ def _subcircuit_end(lines, name, source):
         elif keyword == ".ends" and inside:
             return index
     raise spice.NetlistError(f"{source}: no .ends for subcircuit {name}")
+
+
+def double_injection(return_voltage, break_voltage, drive_current):
+    # Combine the voltage and current loop gains (Middlebrook's double injection), which is exact
+    # whatever the impedances on the two sides of the break. The drive current is the current
+    # into the source's positive end, the break, during the current injection.
+    voltage_gain = -np.asarray(return_voltage) / np.asarray(break_voltage)
+    current = np.asarray(drive_current)
+    current_gain = current / (1 - current)
+    return (voltage_gain * current_gain - 1) / (voltage_gain + current_gain + 2)
 
 
 def margins(frequency, gain):
@@ -168,6 +180,15 @@ def _crossing(frequency, curve, other, index, level):
             float(other[index - 1] + share * (other[index] - other[index - 1])))
 
 
+def write_table(path, frequency, gain):
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    phase -= 360 * round(phase[0] / 360)
+    rows = ["frequency_hz,gain_db,phase_deg"]
+    rows += [f"{hertz:.6e},{20 * math.log10(abs(value)):.4f},{degrees:.3f}"
+             for hertz, value, degrees in zip(frequency, gain, phase)]
+    path.write_text("\n".join(rows) + "\n")
+
+
 def measure():
     header, netlist_path, folder = corebench.inputs()
     netlist = spice.parse(netlist_path)
@@ -178,22 +199,40 @@ def measure():
     checks = drops.plan(netlist, spice.core_devices(netlist), loop.devices)
     operating = bias_point.operating(header, netlist_path, folder, checks)
 
-    # Write the broken copy and sweep its loop gain
+    # Write the broken copy and sweep it once with each injection
     broken = folder / "cells_loop_broken.spice"
     broken.write_text(write_broken(netlist, loop))
     path = loop.devices[0].path
     gate = corebench.node_name(loop.devices[0].piece("g"), corebench.port_nodes(netlist))
     drive = ".".join([corebench.CORE] + path + [BREAK_NODE])
-    control = (f"set wr_singlescale\nset wr_vecnames\nsave v({gate}) v({drive})\n{SWEEP}\n"
-               f"wrdata loop_gain.txt v({gate}) v({drive})")
+    source = ".".join([corebench.CORE] + path + [DRIVE])
+    inject = ".".join([corebench.CORE] + path + [INJECT])
+    branch = f"i(v.{source})"
+    control = (f"set wr_singlescale\nset wr_vecnames\nsave v({gate}) v({drive}) {branch}\n"
+               f"{SWEEP}\nwrdata loop_voltage.txt v({gate}) v({drive})\n"
+               f"alter @v.{source}[acmag]=0\nalter @i.{inject}[acmag]=1\n"
+               f"{SWEEP}\nwrdata loop_current.txt v({gate}) v({drive}) {branch}")
     corebench.simulate(folder, "loop", corebench.deck(
         "open loop of the M3 replica loop", header, broken, corebench.TESTBENCH, control))
 
+    # Check that each sweep had its own injection, because a lost alter repeats the first
+    voltage = wrdata.read(folder / "loop_voltage.txt")
+    current = wrdata.read(folder / "loop_current.txt")
+    frequency = voltage.real("frequency")
+    if not np.array_equal(frequency, current.real("frequency")):
+        raise MeasureError("the two injection sweeps do not share their frequencies")
+    for table, step, name in ((voltage, 1, "voltage"), (current, 0, "current")):
+        across = table.complex(f"v({drive})") - table.complex(f"v({gate})")
+        if not np.allclose(across, step, atol=1e-6):
+            raise MeasureError(f"the {name} injection's sweep has {abs(across).max():.3g} V "
+                               f"across the break, not {step} V")
+
     # Loop gain, with the sign of negative feedback
-    table = wrdata.read(folder / "loop_gain.txt")
-    gain = -table.complex(f"v({gate})") / table.complex(f"v({drive})")
+    gain = double_injection(voltage.complex(f"v({gate})"), voltage.complex(f"v({drive})"),
+                            current.complex(branch))
+    write_table(folder / TABLE, frequency, gain)
     try:
-        result = margins(table.real("frequency"), gain)
+        result = margins(frequency, gain)
     except MeasureError as error:
         shown = ", ".join(f"{name} {operating[name]:.4g}" for name in drops.FIGURES)
         raise MeasureError(f"{error} (at the bias point: {shown})") from None

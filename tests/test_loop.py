@@ -32,13 +32,21 @@ def test_finds_break_point(case, fingers, subcircuit, tmp_path, progress):
     devices = spice.parse(path).flatten("lna_core")
     moved = spice.mos(devices, "sg13_lv_nmos", gate=found.gate, drain=found.drain)
     references = spice.mos(devices, "sg13_lv_nmos", drain=found.drain, source="vss")
-    feed = [device for device in devices if device.name == "lloop_feed"]
+    drive = [device for device in devices if device.name == loop.DRIVE]
+    inject = [device for device in devices if device.name == loop.INJECT]
     assert not moved
     assert len(references) == fingers
     assert {device.terminal("g") for device in references} == {
         spice.flat_net(references[0].path, loop.BREAK_NODE)}
-    assert len(feed) == 1 and feed[0].nets[0] == found.gate
-    assert len(devices) == len(netlist.flatten("lna_core")) + 3
+    assert len(drive) == 1 and drive[0].nets[:2] == [
+        spice.flat_net(references[0].path, loop.BREAK_NODE), found.gate]
+    assert len(inject) == 1 and inject[0].nets[1] == drive[0].nets[0]
+    assert len(devices) == len(netlist.flatten("lna_core")) + 2
+
+    # Keep the closed loop's DC point: both sources carry no DC
+    text = path.read_text().lower()
+    assert f"{loop.DRIVE} {loop.BREAK_NODE} " in text and " dc 0 ac 1" in text
+    assert " dc 0 ac 0" in text and "lloop_feed" not in text and "cloop_inject" not in text
 
 
 @pytest.mark.parametrize("case, name", [
@@ -101,6 +109,46 @@ def test_missing_break_point_fails(progress):
         loop.find_break(spice.parse(CASES / "core_no_loop.spice"))
     progress(f"no loop: {error.value}")
     assert "no replica loop" in str(error.value)
+
+
+def injections(frequency, transconductance, return_load, break_load):
+    # Solve a one-loop circuit by nodal analysis: the break drives a transconductor into the
+    # return node, which carries its own load, and the break node carries the other side's load
+    admittance_return, admittance_break = 1 / return_load, 1 / break_load
+    runs = []
+    for drive, inject in ((1.0, 0.0), (0.0, 1.0)):
+        # Unknowns: return voltage, break voltage, current into the source's break end
+        rows, sources = [], []
+        for hertz, y_return, y_break, gm in zip(frequency, admittance_return,
+                                                admittance_break, transconductance):
+            matrix = np.array([[y_return, gm, -1], [0, y_break, 1], [-1, 1, 0]], dtype=complex)
+            rows.append(np.linalg.solve(matrix, np.array([0, inject, drive], dtype=complex)))
+        rows = np.array(rows)
+        runs.append(rows)
+    voltage, current = runs
+    return voltage[:, 0], voltage[:, 1], current[:, 2]
+
+
+def test_double_injection_keeps_break_load(progress):
+    # A mirror node of 5 pF and 200 kohm driven at 1 mS, with R_G3 and g3's 5 pF on the break side
+    frequency = np.logspace(3, 10, 701)
+    s = 2j * np.pi * frequency
+    transconductance = np.full(len(frequency), 1e-3)
+    return_load = 1 / (1 / 200e3 + s * 5e-12)
+    break_load = 5e3 + 1 / (s * 5e-12)
+    exact = transconductance * (return_load * break_load / (return_load + break_load))
+    gain = loop.double_injection(*injections(frequency, transconductance, return_load,
+                                             break_load))
+    unloaded = transconductance * return_load
+    both = loop.margins(frequency, gain)
+    expected = loop.margins(frequency, exact)
+    without = loop.margins(frequency, unloaded)
+    progress(f"double injection {both['phase_margin_deg']:.2f} deg, loaded return "
+             f"{expected['phase_margin_deg']:.2f} deg, unloaded return "
+             f"{without['phase_margin_deg']:.2f} deg")
+    assert np.allclose(gain, exact, rtol=1e-9)
+    assert both["phase_margin_deg"] == pytest.approx(expected["phase_margin_deg"], abs=1e-6)
+    assert abs(without["phase_margin_deg"] - expected["phase_margin_deg"]) > 1
 
 
 def two_pole(frequency, dc_gain, first_hz, second_hz):
