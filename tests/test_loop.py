@@ -49,6 +49,24 @@ def test_finds_break_point(case, fingers, subcircuit, tmp_path, progress):
     assert " dc 0 ac 0" in text and "lloop_feed" not in text and "cloop_inject" not in text
 
 
+@pytest.mark.parametrize("case", ["core_rc_src.spice", "core_rc_vss.spice"])
+def test_drive_joins_first_gate_piece(case, tmp_path, progress):
+    netlist = spice.parse(CASES / case)
+    found = loop.find_break(netlist)
+    gates = [device.piece("g") for device in found.devices]
+
+    # Read the broken copy back: the return is the first finger's piece, not the net's hub
+    path = tmp_path / "broken.spice"
+    path.write_text(loop.write_broken(netlist, found))
+    devices = spice.parse(path).flatten("lna_core")
+    drive = [device for device in devices if device.name == loop.DRIVE]
+    inject = [device for device in devices if device.name == loop.INJECT]
+    progress(f"{case}: {loop.DRIVE} from {drive[0].nodes[0]} to {drive[0].nodes[1]}, "
+             f"gate pieces {gates}")
+    assert len(drive) == 1 and drive[0].nodes[:2] == [loop.BREAK_NODE, gates[0]]
+    assert len(inject) == 1 and inject[0].nodes[:2] == ["0", loop.BREAK_NODE]
+
+
 @pytest.mark.parametrize("case, name", [
     ("core_hierarchy.spice", "xbias.xrg3"),
     ("core_extracted.spice", "x20"),

@@ -419,3 +419,45 @@ Taking the second band back needs the capacitance on sec to span about 3 to 1 ov
 A bank on sec that follows band_first alone (attempt 9) leaves the both-pins-high second band 7 to 9% low and takes the locked second-band NF to 6.06 dB. A shunt at p2 (attempt 10) moves the first band less for the same capacitance and loses the second band's minimum with both pins high. Judged on the rc view with the same tank (`first_band_search.py --free ''` on an nf base of the rc view), attempt 5 with its taps at the rails gives 3.90 dB at 0.8 GHz and a locked second-band NF of 6.43 dB at ss_hot. The search ran on the views of commit aa887b6, before the fifth wiring attempt, which moves the capacitance view by 0.01 dB.
 
 No attempt meets every row in the four settings, so the circuit was not changed, and the movable first band stays in `signoff/pending`. The binding figure is the second band with both pins high. It needs either a wider range on sec at a Q that the locked second-band NF can spare, or a first-band element that pulls the upper pole less than C1's place does, which neither place of the plan provides.
+
+## Bias loop's phase margin
+
+The loop bench breaks the M3 replica loop at the gates of XMR3's fingers and at R_G3's end on mirror3, because the loop closes through both (see "The vss drop to M3's sources kept the replica loop from measuring" above). The break node is joined to the first finger's gate piece by a voltage source of zero DC volts, so the bias point is the closed loop's own. The bench sweeps twice, once with 1 V in that source and once with 1 A injected into the break node, and combines the voltage and current loop gains by Middlebrook's double injection, T = (Tv Ti - 1) / (Tv + Ti + 2). The result does not depend on the impedances on the two sides of the break. Each run writes `loop_gain.csv` (frequency, gain in dB and unwrapped phase) beside its ngspice files, and the bench fails if either sweep lacks its own injection.
+
+![Loop gain and phase of the M3 replica loop at tt](loop_gain.png)
+
+**The phase margin on the capacitance view fell from 74.7 to 64.9 degrees at tt with attempt 5.** This is the untraced notch recorded under "Sign-off view and RF layout", and the loop did not change. Attempt 5 redrew only M1's ring riser, the m1d track and the vss track beside M1 (layout/stage.tcl), and every capacitor on mirror3, zrep and pcomp in the capacitance view is the same in commits aa887b6 and 6072f9c. Only couplings on g1, m1d, vcas, src and the M1 reference moved, by up to 12 fF. The old bench fed the break through a 1 kH inductor and drove it through a 1 F capacitor, and on the capacitance view the AC solution then carried round-off in the imaginary part of the return of up to 0.23 V against a real part of 0.01 to 0.06 V. At some frequencies the imaginary part fell to the drive's own 2.5e-13 V, which produced the ragged phase near crossover, the flat stretch from 48 to 63 MHz and the dip to -29.8 dB at 144 MHz with the phase at exactly -180 degrees. A few fF anywhere in the core reshuffles that round-off, so the printed margin moved by 9.8 degrees at tt between the two layouts. On the final layout it read from 27.1 degrees below (ss_hot_rwcs) to 8.4 degrees above (ff_hot_low_cwcs) the figure of the corrected bench. The schematic and the rc view were smooth. In the run folder of the old bench, replacing the inductor and capacitor with a series source gave a smooth curve on the same netlist.
+
+**The old bench also left R_G3's load off the return.** Moving R_G3's end to an ideal drive took R_G3 and g3's capacitance (C_c and M3's gate) off mirror3, where they sit in parallel with XCM3 in the closed loop. Above a few MHz that branch looks like 5 kohm and lowers both the loop gain and its phase lag. Without it, the smooth views read about 12 degrees low (77.1 against 89.5 degrees on the schematic and 80.5 against 91.9 on the rc view at tt). A series voltage injection alone reads 80.4 to 85.6 degrees at tt on the three netlists (the voltage sweep of the runs below, `loop_voltage.txt`), because it keeps R_G3 on the return but is exact only where the break side's impedance is much higher than the return's, which XCM3 against 5 kohm is not near crossover. The double injection needs no such ratio, and `tests/test_loop.py` checks it against the exact loop gain of a one-loop circuit with these impedances.
+
+The fix is in the bench (rfmeasure/loop.py). The circuit and the layout were not changed, because every corner and crossing now holds 70 degrees with at least 11 degrees to spare. With the new bench the layout of commit aa887b6 reads 89.0 degrees on the capacitance view and 91.9 on the rc view at tt, the same as the final layout to 0.01 degree.
+
+You can rerun the figures below with `signoff sim signoff/homing_band.toml loop --corner tt,ss_hot,ss_cold,ff_cold,ff_hot_low` (capacitance view), `signoff sim signoff/lna_core.toml loop --corner ...` (rc view) and `signoff sim crossings/crossings.toml loop --corner ... --samples 0` or `crossings/crossings_rc.toml` at the thirteen crossings. The "before" columns are the same commands on commit cd4e81e, with the old bench. The plot comes from `python3 doc/plot_loop.py --schematic RUN --capacitance RUN --rc RUN doc/loop_gain.png` on three loop runs at tt, whose commands its footer names.
+
+| Corner | Capacitance view, before (deg) | Capacitance view, after (deg) | rc view, before (deg) | rc view, after (deg) | Unity gain after, capacitance / rc (MHz) |
+|---|---|---|---|---|---|
+| tt | 64.9 | 89.0 | 80.5 | 91.9 | 26.9 / 25.4 |
+| ss_hot | 78.2 | 96.2 | 83.6 | 98.5 | 18.8 / 17.6 |
+| ss_cold | 89.3 | 85.6 | 82.2 | 90.3 | 32.0 / 30.4 |
+| ff_cold | 73.2 | 81.7 | 77.0 | 85.3 | 38.8 / 36.8 |
+| ff_hot_low | 78.4 | 89.1 | 80.0 | 91.8 | 25.7 / 24.2 |
+
+On the schematic at tt the margin is 89.5 degrees at 26.8 MHz, against 77.1 degrees with the old bench (`signoff sim signoff/homing_band.toml loop --schematic --corner tt`). The phase never reaches -180 degrees below 100 GHz on any netlist, so the printed gain margin (52 to 65 dB) is a lower bound.
+
+| Crossing | Capacitance view, before (deg) | Capacitance view, after (deg) | rc view, before (deg) | rc view, after (deg) |
+|---|---|---|---|---|
+| ss_cold_rbcs | 81.9 | 89.2 | 81.5 | 92.5 |
+| ss_cold_cbcs | 87.0 | 84.5 | 80.8 | 89.2 |
+| ss_cold_high | 74.5 | 83.3 | 79.1 | 87.1 |
+| ss_hot_rwcs | 64.6 | 91.8 | 83.6 | 94.9 |
+| ss_hot_cbcs | 79.1 | 95.2 | 82.2 | 97.4 |
+| ff_hot_low_rbcs | 72.7 | 94.6 | 81.6 | 96.8 |
+| ff_hot_low_cwcs | 98.7 | 90.3 | 81.5 | 93.1 |
+| ff_cold_cwcs | 74.8 | 83.1 | 78.8 | 86.8 |
+| ff_cold_low | 73.8 | 82.7 | 77.5 | 86.2 |
+| sf_hot | 80.6 | 96.0 | 83.2 | 98.2 |
+| fs_hot | 73.4 | 96.1 | 83.4 | 98.4 |
+| sf_cold | 74.5 | 83.5 | 78.7 | 87.3 |
+| fs_cold | 74.4 | 83.3 | 78.1 | 86.8 |
+
+The least margin is now 81.7 degrees at ff_cold on the capacitance view, where the loop is fastest (unity gain at 38.8 MHz). The sp, nf, loop and power rows all hold at tt on the capacitance view after the change (`signoff sim signoff/homing_band.toml sp nf loop power --corner tt`), and none of their figures moved, because only the loop bench changed.
