@@ -63,16 +63,21 @@ def wrapper():
 
 
 def wiring(netlist):
-    # The sign-off views define lna_core_wiring empty; a schematic netlist may lack it, so
-    # take the schematic's estimated wire loads from circuit/lna_core.spice
-    if re.search(r"^\s*\.subckt\s+lna_core_wiring\b", Path(netlist).read_text(), re.I | re.M):
-        return ""
-    text = (CIRCUIT / "lna_core.spice").read_text()
-    match = re.search(r"^\s*\.subckt\s+lna_core_wiring\b.*?^\s*\.ends\b[^\n]*\n", text,
-                      re.I | re.M | re.S)
-    if match is None:
-        raise MeasureError(f"{CIRCUIT / 'lna_core.spice'} has no subcircuit lna_core_wiring")
-    return match[0]
+    # The sign-off views define lna_core_wiring empty and carry no well junction, so take
+    # what the netlist lacks from circuit/lna_core.spice: the schematic's estimated wire loads,
+    # and the array's well junction, which every view keeps beside the core
+    text = Path(netlist).read_text()
+    source = (CIRCUIT / "lna_core.spice").read_text()
+    parts = []
+    for name in ("lna_core_wiring", "lna_core_well"):
+        if re.search(rf"^\s*\.subckt\s+{name}\b", text, re.I | re.M):
+            continue
+        match = re.search(rf"^\s*\.subckt\s+{name}\b.*?^\s*\.ends\b[^\n]*\n", source,
+                          re.I | re.M | re.S)
+        if match is None:
+            raise MeasureError(f"{CIRCUIT / 'lna_core.spice'} has no subcircuit {name}")
+        parts.append(match[0])
+    return "".join(parts)
 
 
 def deck(title, header, netlist, body, control):

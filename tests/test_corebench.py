@@ -26,3 +26,12 @@ def test_missing_netlist_fails(tmp_path, progress):
     progress("a missing netlist fails")
     with pytest.raises(OSError):
         corebench.deck("t", "h.spice", tmp_path / "none.spice", "", "op")
+
+
+def test_every_netlist_takes_the_well_junction(tmp_path, progress):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt lna_core a b\n.ends\n.subckt lna_core_wiring p1 p2 sec gate vss\n.ends\n")
+    deck = corebench.deck("t", "h.spice", netlist, "", "op")
+    progress("a view without lna_core_well gets the schematic's junction")
+    assert deck.count(".subckt lna_core_well") == 1
+    assert "ddnwpsub" in deck

@@ -64,10 +64,10 @@ def test_break_cuts_every_reference_gate(case, tmp_path, progress):
     path.write_text(loop.write_broken(netlist, found))
     devices = spice.parse(path).flatten("lna_core")
     references = spice.mos(devices, "sg13_lv_nmos", drain=found.drain, source="vss")
-    feed = [device for device in devices if device.name == "lloop_feed"]
+    feed = [device for device in devices if device.name == loop.DRIVE]
     assert not spice.mos(devices, "sg13_lv_nmos", gate=found.gate, drain=found.drain)
     assert {device.terminal("g") for device in references} == {loop.BREAK_NODE}
-    assert len(feed) == 1 and feed[0].nodes[0] == gates[0]
+    assert len(feed) == 1 and feed[0].nodes[1] == gates[0]
 
 
 @pytest.mark.parametrize("case, source", [("core_rc_vss.spice", "vss"),
@@ -186,7 +186,7 @@ def test_mirror_ratio_must_be_whole(line, message, tmp_path, progress):
     ({"X10": None}, "no M1 reference"),
     ({"X8": None}, "no R_O"),
     ({"X13": None}, "no PMOS mirror"),
-    ({".subckt": ".subckt lna_core p1 p2 sec gate src pk rf_out band iref vdd_a vss"},
+    ({".subckt": ".subckt lna_core p1 p2 sec gate src pk rf_out band band_first iref vdd_a vss"},
      "no port vdd"),
 ])
 def test_missing_part_fails(removed, message, tmp_path, progress):

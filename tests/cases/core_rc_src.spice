@@ -3,7 +3,7 @@
 * NET. The M1 reference has its source on src (a Kelvin connection to M1's source strap), and
 * the M3 reference has two fingers whose gates sit on different pieces.
 
-.subckt lna_core p1 p2 sec gate src pk rf_out band iref vdd vss
+.subckt lna_core p1 p2 sec gate src pk rf_out band band_first iref vdd vss
 X1 m1d__a0t0 g1__a1t0 src__a2t0 vss__a3t0 sg13_lv_nmos w=35u l=0.13u ng=1 rfmode=1 pre_layout=1
 X2 src__a2t1 g1__a1t1 m1d__a0t1 vss__a3t1 sg13_lv_nmos w=35u l=0.13u ng=1 rfmode=1 pre_layout=1
 X3 drain__a4t0 vcas__a5t0 m1d__a0t2 vss__a3t1 sg13_lv_nmos w=35u l=0.13u ng=1 rfmode=1 pre_layout=1
