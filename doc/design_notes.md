@@ -420,6 +420,39 @@ A bank on sec that follows band_first alone (attempt 9) leaves the both-pins-hig
 
 No attempt meets every row in the four settings, so the circuit was not changed, and the movable first band stays in `signoff/pending`. The binding figure is the second band with both pins high. It needs either a wider range on sec at a Q that the locked second-band NF can spare, or a first-band element that pulls the upper pole less than C1's place does, which neither place of the plan provides.
 
+## Three-state tank in copies of the views
+
+The first band moves only while band is low, so the tank has three states to hold, not four. The tank was first built in copies of the sign-off views of commit cd4e81e, before anything was drawn, and judged on the second-band NF of the locked states, which the new cells must not raise by more than 0.3 dB. `feasibility/first_band_view.py` writes the copies, with every new element on the pieces of C1 that it replaces, so that the rc copy keeps each element's own wiring and none of it hangs behind the hub node of Magic's resistance network. The bench drives the first band's node through its bias resistor to the rails, high only with band low and band_first high, as lna_control decodes it, and C2's tap at 0.9 and 0.1 vdd by band. Every figure below is from `signoff sim feasibility/first_band.toml sp nf --corner tt,ss_hot,ss_cold,ff_cold,ff_hot_low --samples 0 --at band=0,1 --at band_first=0,1` with `--at coil_l1=6.04e-9 --at coil_l2=10.18e-9 --at coil_k=0.537 --at coil_lg=10e-9`, the two taps above and `-D attempt=... -D view=c|rc`, run on commit 78ce0c6, and the views' own figures from `signoff sim signoff/homing_band.toml nf` and `signoff sim signoff/lna_core.toml nf` at the same corners on commit cd4e81e.
+
+The tank that was built (attempt `s2`, `--candidate t24 --bias-ohm 16000 --return-at p1`) is 24 fingers of 16/0.5 um behind a 75 um (8.4 pF) block, with the gate on p1 and the well on the biased node, 26.2 um of MIM beside it as C1, the node biased through 16 kohm, one 10 kohm return at p1, and L1 6.04 nH, L2 10.18 nH, k 0.537 with Lg held at 10 nH. It met the budget at the first attempt.
+
+| Corner | Pin-low second-band NF, capacitance view, today / copy (dB) | Pin-low second-band NF, rc view, today / copy (dB) | Pin-high second-band NF, capacitance view, today / copy (dB) |
+|---|---|---|---|
+| tt | 4.05 / 4.21 | 4.28 / 4.47 | 3.53 / 3.71 |
+| ss_hot | 4.55 / 4.77 | 4.80 / 5.05 | 3.98 / 4.23 |
+| ss_cold | 3.16 / 3.33 | 3.36 / 3.56 | 2.67 / 2.87 |
+| ff_cold | 3.41 / 3.52 | 3.62 / 3.75 | 3.02 / 3.10 |
+| ff_hot_low | 4.72 / 4.86 | 4.99 / 5.14 | 4.31 / 4.40 |
+
+The cost is 0.11 to 0.22 dB on the capacitance copy and 0.13 to 0.25 dB on the rc copy, and the rc copy's worst is 5.14 dB at ff_hot_low, inside 5.29 dB (today's 4.99 dB plus 0.3 dB). At the two crossings of ff_hot_low the capacitance copy gives 5.05 dB (rbcs, against 4.89 dB today) and 4.64 dB (cwcs, against 4.47 dB), from the same command at `--corner ff_hot_low_rbcs,ff_hot_low_cwcs` on attempt `s1` (the same tank with a 10 kohm bias, which reads 0.01 to 0.03 dB higher than `s2`) and `signoff sim crossings/crossings.toml nf` for today's core.
+
+In the new state the capacitance copy puts the first band's S11 minimum at 0.800 to 0.825 GHz (within 3.1% of 0.8 GHz) and the second's at 1.545 to 1.570 GHz (within 1.9% of 1.575 GHz) at the five corners, with NF of 3.21 dB or less at 0.8 GHz and 3.91 dB or less at 1.575 GHz, S21 of 17.7 dB or more at 0.8 GHz and S11 of -15.8 dB or lower there. The rc copy gives 3.35 and 4.15 dB. In the locked states the first band sits where it sat before (0.860 to 0.910 GHz) and the second band within 1.6% of its centre.
+
+**Each element's share.** One element at a time was idealised in copies of attempt `s1`, and nf was run at ss_hot and ff_hot_low with both pins low on the capacitance view (`--corner ss_hot,ff_hot_low --at band=0 --at band_first=0`).
+
+| Element | How it was taken out | Share at ss_hot / ff_hot_low (dB) |
+|---|---|---|
+| Well junction | `--no-junction` | 0.03 / 0.03 |
+| DC return at p1 | `--return-ohm 0` | 0.04 / 0.03 |
+| Bias resistor, 10 kohm against 100 kohm | `--bias-ohm 1e5` | 0.03 / 0.02 |
+| Block | `--block-ideal`, a lossless 8.4 pF | 0.00 / 0.01 |
+| Array's capacitance and the coil refit | the rest | 0.15 / 0.06 |
+| Whole tank | attempt `s1` against today | 0.25 / 0.15 |
+
+A bias resistor left open (1 Mohm or more) lets the array's node float and reads 0.1 to 7 dB worse, so the node needs its drive. Taking the array's RF model off (`--first-rfmode 0`) changes its capacitance as well as its loss, and reads 0.12 dB higher, so the array's loss cannot be separated from its capacitance that way. The coils alone, fitted for the three states, cost 0.11 / 0.24 dB on today's tank with C1 fixed (`--candidate none` with the new and the old coils), so most of the rest is the refit that the added capacitance needs. The well on p1 (`--well-on p1`) gave the same NF within 0.02 dB but 1.2% less swing, with the new state's first band at +5.0% at ff_hot_low, so the well stays on the biased node.
+
+**Choice of the finger.** 24 fingers of 16/0.5 um give the swing with Q 15 to 17 each. The 36 fingers of the earlier search, or fingers of L 1 um, add RF instances or lose Q. On the schematic, the first 0.15 us of the concurrent run at tt took 68 s of CPU with the array against 50 s without it (a copy of `benches/concurrent.sp` stopped at 0.15 us, on commits 86e9488 and 78ce0c6), so the whole run is expected to grow from 5.5 to about 7.5 minutes, inside its 10-minute budget. The array's cells take about 2,700 um2 and the block 5,625 um2.
+
 ## Bias loop's phase margin
 
 The loop bench breaks the M3 replica loop at the gates of XMR3's fingers and at R_G3's end on mirror3, because the loop closes through both (see "The vss drop to M3's sources kept the replica loop from measuring" above). The break node is joined to the first finger's gate piece by a voltage source of zero DC volts, so the bias point is the closed loop's own. The bench sweeps twice, once with 1 V in that source and once with 1 A injected into the break node, and combines the voltage and current loop gains by Middlebrook's double injection, T = (Tv Ti - 1) / (Tv + Ti + 2). The result does not depend on the impedances on the two sides of the break. Each run writes `loop_gain.csv` (frequency, gain in dB and unwrapped phase) beside its ngspice files, and the bench fails if either sweep lacks its own injection.
