@@ -160,10 +160,10 @@ layout-plot: build/gds/lna_core.gds
 
 # Short benches at the crossings of the specification's ranges, outside CI
 CROSSINGS := $(shell sed -n 's/^name = "\(.*_.*\)"$$/\1/p' crossings/crossings.toml)
-CROSSING_BENCHES ?= sp nf loop
+CROSSING_BENCHES ?= sp nf sp_first nf_first loop
 
 crossings: $(CROSSINGS:%=build/crossings/%.log)
-	@grep -H -E '^(row |[a-z_]+ [a-z0-9_]+( band=[01])?: )' $^ > build/crossings/summary.txt
+	@grep -H -E '^(row |[a-z_]+ [a-z0-9_]+( band=[01])?( band_first=[01])?: )' $^ > build/crossings/summary.txt
 	@echo "summary in build/crossings/summary.txt"
 
 build/crossings/%.log: | deps
@@ -175,7 +175,7 @@ build/crossings/%.log: | deps
 CROSSINGS_RC := $(shell sed -n '/^\[\[corner\]\]/{n;s/^name = "\(.*\)"$$/\1/p}' crossings/crossings_rc.toml)
 
 crossings-rc: $(CROSSINGS_RC:%=build/crossings-rc/%.log)
-	@grep -H -E '^(row |[a-z_]+ [a-z0-9_]+( band=[01])?: )' $^ > build/crossings-rc/summary.txt
+	@grep -H -E '^(row |[a-z_]+ [a-z0-9_]+( band=[01])?( band_first=[01])?: )' $^ > build/crossings-rc/summary.txt
 	@echo "summary in build/crossings-rc/summary.txt"
 	@! grep -h '^row [a-z0-9_]*, missed:' $^
 

@@ -430,8 +430,8 @@ sweep found no tank that meets every row in the four settings.
      - The feasibility sweep chose an array behind a MIM block with its own
        biased node (14 fingers of 16/1.0 um behind 8.4 pF), which needs the
        fewest fingers.
-     - The feasibility record and the kit's varactor cells measured at the
-       five corners (``make varactor``). Not yet: the circuit.
+     - Now: the built tank, 24 fingers of 16/0.5 um behind an 8.4 pF block
+       biased through 16 kohm from the decode, and the new state's rows.
    * - 33
      - The varactor's loss and well junction sit in the branch that carries
        the second band's input current in band_first low.
@@ -439,8 +439,8 @@ sweep found no tank that meets every row in the four settings.
      - Measured in the feasibility sweep: the well junction costs at most
        0.02 dB and the bias and DC returns 0.10 to 0.13 dB at 1.575 GHz, but
        the refitted match raises the second band's NF by 0.25 to 0.56 dB.
-     - Not yet: ``nf_second_rc`` in all four settings comes with the
-       circuit.
+     - Now: ``nf_second_rc`` in the locked states and ``nf_second_moved_rc``
+       in the new one.
    * - 34
      - The new cells would take the concurrent run and CI past their CPU
        budgets, and dead_pin reruns a whole transient.
@@ -449,9 +449,8 @@ sweep found no tank that meets every row in the four settings.
        0.57 us, 5.5 minutes of CPU at tt against 8.8. The power bench keeps
        the supply ramp. dead_pin now fails ``offset_second``, the second
        band's S11 minimum within 5% of its selected centre, an sp row.
-     - Now: the CPU times in the README, and ``dead_pin`` caught by
-       ``offset_second``. The first band's offset rows come with the movable
-       first band.
+     - Now: the CPU times in the README, ``dead_pin`` caught by
+       ``offset_second`` and ``band_first_dead`` by ``offset_first_moved``.
    * - 35
      - No C2 tap re-centres the band_first-high, band-high setting.
      - high
@@ -461,13 +460,128 @@ sweep found no tank that meets every row in the four settings.
        fingers at 16/0.5 um, the NF at 0.8 GHz is back to 3.7 dB at ss_hot,
        and that setting sits 8 to 11% low, because sec would need a range of
        about 3 to 1 against C2's 2.3 to 1.
-     - The feasibility record. Not yet: the function row of the
-       band_first-high pair.
+     - The feasibility record, and finding 37, which drops that pairing.
    * - 36
      - A band_first edge kicks M1's gate when the source is AC-coupled.
      - medium
      - A short transient that toggles band_first with an AC-coupled source.
-     - Not yet: listed in ``signoff/pending``.
+     - Now: the edge bench's rows (finding 41).
+
+Review after the first band's feasibility study
+-----------------------------------------------
+
+A reviewer read the feasibility record of the movable first band, the redrawn
+wiring and the loop bench's output, and ran held-out checks on the landed
+design: a fresh-clone CI run and first-band what-ifs on both views at the five
+corners (findings 37 to 40). Two more readings of the plan for three pin states
+gave findings 41 to 44, runs of real cells in the three-state tank gave
+findings 45 and 46, and checking the planned rows against the landed first
+band gave finding 47.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 37
+     - With both pins high, no tank holds the second band at 1.88 GHz once
+       the first band moves to 0.8 GHz: C1's place drags the upper pole about
+       one to one and C2 is at its floor, so ten attempts left that band 8 to
+       11% low.
+     - high
+     - The first band moves only while band is low. With band high the pins
+       decode to 0.9 and 1.88 GHz whatever band_first is, by an inverter and
+       a NOR gate in lna_control.
+     - Now: ``offset_first_band_high`` (both pins high must find 0.9 GHz),
+       ``decode`` in all four pin states, on both views.
+   * - 38
+     - In the 0.8 and 1.575 GHz state, C1's extra capacitance pulls the
+       second band 3 to 4% low.
+     - medium
+     - No bank on sec. L1, L2 and k were refitted for the three states (6.04
+       nH, 10.18 nH, 0.537 with Lg at 10 nH), which puts that state's second
+       band within 2.3% of 1.575 GHz at every corner.
+     - Now: ``offset_second_moved`` and ``offset_second_moved_typical``
+       (2% at tt) on both views.
+   * - 39
+     - A DC return on p2 costs second-band NF, and L1 makes it redundant.
+     - medium
+     - One 10 kohm return at p1 only, where the 50 ohm port swamps it. It
+       costs 0.03 to 0.04 dB at ss_hot and ff_hot_low.
+     - Now: ``nf_second`` and ``nf_second_rc`` with the return in place, and
+       the per-element record in the design notes.
+   * - 40
+     - The M3 replica loop's phase margin fell from 74.7 to 64.9 degrees
+       after the wiring redraw, with a ragged loop gain near crossover.
+     - medium
+     - Nothing in the loop changed. The loop bench's 1 kH and 1 F break left
+       round-off in the return on the capacitance view and dropped R_G3's
+       load, so it now breaks with a series source and combines a voltage
+       and a current injection (Middlebrook's double injection). Every
+       corner and crossing reads 81.7 degrees or more on both views.
+     - Now: ``bias_loop_stability``, ``tests/test_loop.py`` against an exact
+       one-loop circuit, and the loop-gain plot in the design notes.
+   * - 41
+     - Band edges now step the first band's node as a band_first edge does,
+       and no run made them.
+     - medium
+     - The edge bench steps every transition that moves the node, both
+       ways, behind a DC block in the source, at tt and ff_cold.
+     - Now: the edge bench's rows.
+   * - 42
+     - The node cannot settle in 150 ns and keep M1's kick small, and behind
+       a DC block its bias settles through the DC return.
+     - medium
+     - The node has its own drive from the decode, through 16 kohm, for a
+       time constant of about 170 ns, and its own settling row of 1% in
+       1 us. The port table states that behind a DC block the first band
+       settles with the return's time constant.
+     - Now: the edge bench's rows and the sp case with rf_in held at the
+       tail's DC level.
+   * - 43
+     - A dead bank passes every planned row.
+     - medium
+     - No bank is built (finding 38). The sp benches print vctl and vfirst
+       at the operating point, and a row holds both at their decoded levels.
+     - Now: ``decode`` and ``decode_rc`` in all four pin states.
+   * - 44
+     - The array takes each concurrent run near its CPU budget.
+     - low
+     - 24 fingers of 16/0.5 um. The first 0.15 us of the concurrent run on
+       the schematic took 68 s of CPU with the array against 50 s without.
+     - Now: the CPU times in the README and CI's time.
+   * - 45
+     - Real cells in C1's place cost the locked pin-low second-band NF 0.45
+       to 0.8 dB.
+     - high
+     - One return at p1, the node biased through 16 kohm, 24 fingers of
+       16/0.5 um behind an 8.4 pF block with the well on the node, and the
+       coils refitted with Lg held. The copies of the views gave 0.11 to
+       0.22 dB on the capacitance view and 0.13 to 0.25 dB on the rc view.
+     - Now: ``nf_second`` and ``nf_second_rc`` on the drawn tank, and the
+       per-element record in the design notes.
+   * - 46
+     - The feasibility search's rc copies put rewritten varactor fingers on
+       the hub node of Magic's resistance network, so their rc figures read
+       about 0.4 dB high.
+     - medium
+     - The view writer puts every new element on the pieces of the C1 that
+       it replaces. The search is no longer used, and the rc figures are
+       judged on the drawn tank.
+     - Now: the rc view's rows on the drawn tank.
+   * - 47
+     - A 5% first-band offset row in the states whose first band is 0.9 GHz
+       fails the landed design (-5.0% at ss_cold with band low).
+     - medium
+     - The first-band offset row holds 5% of 0.8 GHz in the new state and
+       7% of 0.9 GHz in the other three.
+     - Now: ``offset_first_moved``, ``offset_first`` and
+       ``offset_first_band_high`` on both views, and ``band_first_dead``
+       caught by ``offset_first_moved``.
 
 Changes since the plan
 ----------------------

@@ -1,6 +1,6 @@
 # homing-band
 
-homing-band is a concurrent dual-band receive LNA for IHP SG13G2, built from sg13_lv transistors at 1.2 V. One 50 ohm input receives a fixed band at 0.9 GHz and, at the same time, a second band at 1.575 GHz (band pin low) or 1.88 GHz (band pin high). No switch sits in the signal path. A double-tuned transformer is placed in series with the gate of an inductively degenerated cascode. A fixed capacitor C1 across the primary places a trap between the bands, and a MOS varactor C2 across the secondary moves the second pole and its matching zero, after the technique of "A Pseudo-Concurrent Multiband LNA Using Double Tuned Transformers" (Sections II and III). A Verilog-A model of the whole amplifier, fitted on the extracted core, and a datasheet (`doc/datasheet.md`) come with it.
+homing-band is a concurrent dual-band receive LNA for IHP SG13G2, built from sg13_lv transistors at 1.2 V. One 50 ohm input receives a first band and, at the same time, a second band, with no switch in the signal path. Two pins choose the pair: 0.9 and 1.575 GHz with both pins low, 0.9 and 1.88 GHz with band high, and 0.8 and 1.575 GHz (LTE band 20's downlink with GNSS L1) with band low and band_first high. A double-tuned transformer is placed in series with the gate of an inductively degenerated cascode. The capacitance across its primary places a trap between the bands and, with Lg and M1's gate capacitance, sets the first band, and a MOS varactor C2 across the secondary moves the second pole and its matching zero, after the technique of "A Pseudo-Concurrent Multiband LNA Using Double Tuned Transformers" (Sections II and III). Across the primary, a fixed MIM C1 sits beside a varactor array behind a MIM block, whose own bias node moves the first band. A Verilog-A model of the whole amplifier, fitted on the extracted core, and a datasheet (`doc/datasheet.md`) come with it.
 
 ## Block diagram
 
@@ -8,7 +8,9 @@ homing-band is a concurrent dual-band receive LNA for IHP SG13G2, built from sg1
                  off-core coils                         lna_core (drawn)
  rf_in ==p1==+=== primary L1 ===+==p2== Lg ==gate==[C_in]==g1== M1 gate, C_ex to src
              +------[ C1 ]------+                              |   M1 src ==src== Ls == vss
-                k (L1 : L2)                                    |   g1 <- R_b <- M1 reference <- iref
+             +--[array]-vfirst-[block]--+                      |   g1 <- R_b <- M1 reference <- iref
+             +--[R_return]-- vss    vfirst <- R_first <- first_drive <- NOR(band, not band_first)
+                k (L1 : L2)
  vss == secondary L2 ==sec==+--[varactor C2]--vctl--[C_byp]--vss
                                                   vctl <- TG <- rppd taps <- band
                                                   M2 cascode on m1d, gate vcas from the replica bias,
@@ -16,7 +18,16 @@ homing-band is a concurrent dual-band receive LNA for IHP SG13G2, built from sg1
  vdd == Lpk ==pk==[R_L]== drain ==[C_c]== g3, M3 (out), R_O to vdd ==[C_out]== rf_out
 ```
 
-`==` marks a net that leaves the core. The coils (L1 and L2 with their coupling, Lg, Ls and Lpk) are lumped models outside the core, each with a series and a shunt loss for a Q of 10 at 0.9 and 1.88 GHz.
+`==` marks a net that leaves the core. The coils (L1 and L2 with their coupling, Lg, Ls and Lpk) are lumped models outside the core, each with a series and a shunt loss for a Q of 10 at 0.9 and 1.88 GHz. The array's n-well junction to the substrate is neither in the transistor model nor in the extraction, so it is a kit diode in `lna_core_well`, a subcircuit beside lna_core that homing_band hangs on vfirst in the schematic and in both sign-off views.
+
+| band | band_first | First band | Second band |
+|---|---|---|---|
+| low | low | 0.9 GHz | 1.575 GHz |
+| high | low | 0.9 GHz | 1.88 GHz |
+| low | high | 0.8 GHz | 1.575 GHz |
+| high | high | 0.9 GHz | 1.88 GHz |
+
+The fourth pairing, 0.8 and 1.88 GHz, is not offered. The capacitance in C1's place pulls the upper pole down about one to one, and with band high C2 is already at its floor. Ten recorded attempts on copies of the sign-off views (refitted coils, C2 of longer channel, banks on sec, taps that follow both pins, a split into the gate loop, a shunt at p2) left that band 8 to 11% below 1.88 GHz, and every way to widen sec's range raised the locked second-band NF at ss_hot to 5.13 to 6.06 dB (`doc/design_notes.md`, "Feasibility of a movable first band"). With band high the pins therefore decode to 0.9 and 1.88 GHz whatever band_first is.
 
 ## Results
 
@@ -104,26 +115,29 @@ Each command installs the Python packages in `requirements.txt` first.
 
 | Port | Direction | Function |
 |---|---|---|
-| rf_in | input | 50 ohm RF input. It has no DC path inside the IP, so the source sets its DC level |
+| rf_in | input | 50 ohm RF input, returned to vss inside by 10 kohm |
 | rf_out | output | 50 ohm RF output, DC-blocked inside |
-| band | input | band select, CMOS level: low 1.575 GHz, high 1.88 GHz |
+| band | input | second band select, CMOS level: low 1.575 GHz, high 1.88 GHz |
+| band_first | input | first band select, CMOS level: high moves the first band to 0.8 GHz while band is low, and does nothing while band is high (truth table above) |
 | iref | input | 100 uA reference current into the bias, drawn from vdd |
 | vdd, vss | supply | 1.2 V nominal, 1.08 to 1.32 V |
 
-lna_core, the drawn cell, has the ports p1 and p2 (the primary, with C1 between them), sec (the secondary's hot end), gate (the end of Lg, ahead of C_in), src (the source of M1, to Ls), pk (the top of R_L, to Lpk), rf_out, band, iref, vdd and vss, in that order. Its inner nets g1, m1d, drain, vctl, vcas and out are labelled in the layout, so that benches and the model can probe them on the extracted netlist by the same names as on the schematic.
+After a band_first edge, or a band edge with band_first high, the first band settles within 1 us with a DC-coupled source. The array's bias node is coupled to p1 and p2, so behind a DC block ahead of rf_in each such edge also steps rf_in's DC level, and the first band settles with the time constant of the block and the 10 kohm return (1 us for 100 pF).
+
+lna_core, the drawn cell, has the ports p1 and p2 (the primary, with C1 between them), sec (the secondary's hot end), gate (the end of Lg, ahead of C_in), src (the source of M1, to Ls), pk (the top of R_L, to Lpk), rf_out, band, band_first, iref, vdd and vss, in that order. Its inner nets g1, m1d, drain, vctl, vfirst, vcas and out are labelled in the layout, so that benches and the model can probe them on the extracted netlist by the same names as on the schematic.
 
 ## Blocks
 
 | File | Contents |
 |---|---|
 | `circuit/lna_stage.spice` | C_in (9.95 pF), M1 (28 fingers of 25/0.13 um, 5.5 mA), C_ex (0.16 pF), cascode M2 (28 fingers of 12.5 um), its gate bypass C_ccas (4.2 pF, drawn over M2), load R_L (51 ohm) |
-| `circuit/lna_tank.spice` | C1 (1.79 pF), the varactor (18 sg13_lv_pmos fingers of 16/0.28 um, 1.2 pF to 0.52 pF at tt on the schematic model), C_byp (12.2 pF, top plate on vss) |
-| `circuit/lna_control.spice` | rppd string with taps at 0.1 and 0.9 vdd, two transmission gates, inverter |
+| `circuit/lna_tank.spice` | C1 (0.99 pF), the first band's array (24 sg13_lv_pmos fingers of 16/0.5 um, gate on p1, well on vfirst) behind an 8.4 pF block, its 16 kohm bias from first_drive, the 10 kohm return at p1, the varactor C2 (18 fingers of 16/0.28 um, 1.2 pF to 0.52 pF at tt on the schematic model), C_byp (12.2 pF, top plate on vss) |
+| `circuit/lna_control.spice` | rppd string with taps at 0.1 and 0.9 vdd, two transmission gates and an inverter for vctl, and an inverter and a NOR gate that drive first_drive high only with band low and band_first high |
 | `circuit/lna_bias.spice` | Long-channel copies of iref, a PMOS mirror into the M1 reference (four 25 um fingers, 1:7 of M1, source on src) through R_b (3.3 kohm), the reference's cascode (seven 12.5 um fingers), the cascode replica that biases M2's gate, and the M3 replica loop (three 10 um fingers, 1:7 of M3, held at M3's Vds by a PMOS pair on copies of R_O) |
 | `circuit/lna_buffer.spice` | C_c, M3 (21 fingers of 10/0.13 um, 3.5 mA), R_O (100 ohm), C_out |
-| `circuit/lna_core.spice` | The five blocks, the drawn cell, and `lna_core_wiring`, the estimated wire loads of its input nets |
+| `circuit/lna_core.spice` | The five blocks, the drawn cell, `lna_core_wiring`, the estimated wire loads of its input nets, and `lna_core_well`, the array's well junction |
 | `circuit/coils.spice` | Lossy coil and transformer models |
-| `circuit/homing_band.spice` | lna_core with its coils (L1 6 nH, L2 11.1 nH, k 0.57, Lg 10 nH, Ls 0.5 nH, Lpk 2.4 nH) and its wire loads, the level that every bench includes |
+| `circuit/homing_band.spice` | lna_core with its coils (L1 6.04 nH, L2 10.18 nH, k 0.537, Lg 10 nH, Ls 0.5 nH, Lpk 2.4 nH), its wire loads and the well junction, the level that every bench includes |
 
 M1, M2, M3 and the varactor run on the kit's RF model (`rfmode=1`), written as one ng=1 instance for each drawn finger, because the model adds its gate resistance offset once per instance and the extracted device is simulated finger by finger. M2 and M3 have shorter fingers than their gate resistance would allow, so that each source or drain strip carries 0.4 mA or less through its 0.3 um riser (Layout). Junction areas are left at zero in the circuit files, so the model computes them from w and ng, and the extracted netlist carries the drawn ones.
 
