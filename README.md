@@ -174,11 +174,13 @@ M1's gate is contacted at both ends of every finger and fed at both ends of the 
 
 ## Benches and measurement
 
-The benches in `benches/` are plain ngspice decks that `signoff` runs at each corner on the simulated view, with the deck parameter `band` driving the band pin through 1 kohm. The scripts in `rfmeasure/` turn what a deck writes into figures.
+The benches in `benches/` are plain ngspice decks that `signoff` runs at each corner on the simulated view, with the deck parameter `band` driving the band pin through 1 kohm. The scripts in `rfmeasure/` turn what a deck writes into figures. signoff passes a deck parameter only to the runs of rows that set it, and the locked rows set band alone, so sp and nf tie band_first low and every locked row keeps its meaning. sp_first and nf_first are the same analyses (`benches/sp_analysis.inc` and `benches/nf_analysis.inc`) with the deck parameter `band_first` driving that pin through 1 kohm, and carry the rows of every pin state.
 
 | Bench | Analysis | Script | Figures |
 |---|---|---|---|
 | sp | operating point, then two AC runs, 0.1 to 10 GHz on a 5 MHz grid, each port driven in turn through 50 ohm | `rfmeasure.sparams` | S11, S21, S12, S22 at each band centre, least Rollett K (scikit-rf's `Network.stability`) and mu (computed in the script, because scikit-rf 2.3 has no mu), the frequency of the least S11 between 1.2 and 2.4 GHz and its offset from the band centre, the branch currents, a Touchstone file |
+| sp_first | as sp, with band_first driven | `rfmeasure.sparams`, `rfmeasure.first_band sp` | as sp, and S21 and S11 at the selected first band's centre, the frequency of the least S11 between 0.6 and 1.2 GHz and its offset from that centre, vctl and vfirst at the operating point and their largest error against the decoded levels (0.9 or 0.1 vdd for vctl by band, vdd for vfirst only with band low and band_first high), in % of vdd |
+| nf_first | as nf, with band_first driven | `rfmeasure.noise`, `rfmeasure.first_band nf` | as nf, and NF at the selected first band's centre |
 | nf | `.noise` with both 50 ohm terminations noiseless, and an AC run | `rfmeasure.noise` | NF at each band centre, referred to a 290 K source |
 | power | operating point, then a transient from a supply ramp at 0 V, averaged from 1.5 to 2 us | `rfmeasure.power` | power, and a check that the averaged current equals the operating point within 1% |
 | concurrent | transient from the operating point to 0.57 us with -40 dBm tones at 0.9, 1.575 and 1.88 GHz, pin low then high at 0.22 us, 200 ns windows at 0.02 and 0.37 us, step cap 15 ps | `rfmeasure.tones` | each tone's gain and S11 in its own pin setting, the pin contrast, the least margin, and the gate bias in the first window against its final value |
