@@ -32,17 +32,17 @@ def uniform_grid(path, time, start, length):
     return start + np.arange(count) * (length / count)
 
 
-def window(path, time, signals, start, length):
+def window(path, time, signals, start, length, tones=TONES, pin="v(band)"):
     uniform = uniform_grid(path, time, start, length)
     samples = {name: np.interp(uniform, time, values) for name, values in signals.items()}
 
     # Take one DFT bin at each tone
     amplitudes = {}
-    for tone, hertz in TONES:
+    for tone, hertz in tones:
         phasor = np.exp(-2j * np.pi * hertz * uniform) * (2 / len(uniform))
         amplitudes[tone] = {name: complex(np.dot(samples[name], phasor))
                             for name in SIGNALS[:3]}
-    return amplitudes, float(np.mean(samples["v(band)"]))
+    return amplitudes, float(np.mean(samples[pin]))
 
 
 def spectrum(path, time, values, start, length):
@@ -62,10 +62,10 @@ def spectrum(path, time, values, start, length):
     return np.fft.rfftfreq(len(uniform), length / len(uniform)), amplitude
 
 
-def check_tones(path, start, amplitudes):
-    source = {tone: abs(amplitudes[tone]["v(source)"]) for tone, _ in TONES}
+def check_tones(path, start, amplitudes, tones=TONES):
+    source = {tone: abs(amplitudes[tone]["v(source)"]) for tone, _ in tones}
     largest = max(source.values())
-    for tone, hertz in TONES:
+    for tone, hertz in tones:
         if largest == 0 or source[tone] < MISSING_FRACTION * largest:
             raise MeasureError(
                 f"{path}: the {hertz / 1e9:g} GHz tone is missing from v(source) in the "
