@@ -43,7 +43,8 @@ save v(source) v(rf_in) v(rf_out) v(band) v(band_first) v(vfirst)
 * The windows hold a whole number of cycles of both tones (25 MHz apart). Each starts 20 ns
 * after its tones, as in the three-tone run, the second 1.08 us after the pin edge.
 * The step is left to the truncation error, because a cap would hold it short while the
-* tones are off. In the windows it stays near 18 ps, 35 points a cycle at 1.575 GHz.
+* tones are off. In the windows it stays near 18 ps, 35 points a cycle at 1.575 GHz, and
+* against a 15 ps cap the first window's gains and S11 moved by 0.1 dB or less.
 tran 10p 1.26u 0 1n
 wrdata tones_first.txt v(source) v(rf_in) v(rf_out) v(band) v(band_first) v(vfirst)
 .endc
