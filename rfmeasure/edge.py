@@ -118,7 +118,8 @@ def judge_edge(path, time, signals, edge, name, stop, vdd):
 
     # Time vfirst to 1% and read its error 1 us after the edge
     vfirst = signals["v(vfirst)"]
-    figures[f"vfirst_settle_{name}_ns"] = 1e9 * settling(time, vfirst, edge, stop - COINCIDENT, after, step)
+    figures[f"vfirst_settle_{name}_ns"] = 1e9 * settling(time, vfirst, edge, stop - COINCIDENT,
+                                                         after, step)
     late = float(np.interp(edge + CHECK_AFTER, time, vfirst))
     figures[f"vfirst_error_1us_{name}_pct"] = 100 * abs(late - after) / abs(step)
 
@@ -140,10 +141,11 @@ def judge_edge(path, time, signals, edge, name, stop, vdd):
     # Time vctl to 1% where the band pin moves it
     if name.startswith(("band", "both")):
         before, after = levels["v(vctl)"]
-        if abs(after - before) < LEAST_STEP * vdd:
+        if abs(after - before) < LEAST_STEP * vdd or (after > before) != rises:
             raise MeasureError(
-                f"{path}: vctl moves by only {after - before:+.3g} V on the {name} edge at "
-                f"{edge:g} s, where the band pin switches its tap")
+                f"{path}: vctl moves by {after - before:+.3g} V on the {name} edge at "
+                f"{edge:g} s, where the band pin switches it to its "
+                f"{'upper' if rises else 'lower'} tap")
         figures[f"vctl_settle_{name}_ns"] = 1e9 * settling(
             time, signals["v(vctl)"], edge, stop - COINCIDENT, after, after - before)
     return figures

@@ -44,13 +44,14 @@ def approach(time, start, before, after, tau):
 
 
 def write_edges(path, wrdata_file, sequence=SEQUENCE, vfirst_tau=VFIRST_TAU,
-                g1_peak=G1_PEAK, inverted=False, dead=False, spacing=SPACING, drop=None):
+                g1_peak=G1_PEAK, inverted=False, dead=False, spacing=SPACING, drop=None,
+                taps_swapped=False):
     end = FIRST_EDGE + spacing * len(sequence)
     time = time_grid(end)
     band = np.zeros_like(time)
     band_first = np.zeros_like(time)
     vfirst = np.full_like(time, VDD if inverted else 0.0)
-    vctl = np.full_like(time, 0.9 * VDD)
+    vctl = np.full_like(time, (0.1 if taps_swapped else 0.9) * VDD)
     rf_in = np.zeros_like(time)
     g1 = np.full_like(time, G1_BIAS)
     state = (0, 0)
@@ -75,7 +76,7 @@ def write_edges(path, wrdata_file, sequence=SEQUENCE, vfirst_tau=VFIRST_TAU,
 
         # Move vctl to its tap where the band pin changes
         if name in VCTL_TAU:
-            tap = 0.1 * VDD if state[0] else 0.9 * VDD
+            tap = 0.1 * VDD if bool(state[0]) != taps_swapped else 0.9 * VDD
             current = np.interp(edge, time, vctl)
             vctl = np.where(later, approach(time, edge, current, tap, VCTL_TAU[name]), vctl)
 
@@ -194,6 +195,14 @@ def test_swapped_pins(tmp_path, wrdata_file, measure, progress):
     progress(f"swapped pins: exit {result.returncode}, {result.stderr.strip()}")
     assert result.returncode != 0
     assert "does not move vfirst" in result.stderr
+
+
+def test_swapped_taps(tmp_path, wrdata_file, measure, progress):
+    write_edges(tmp_path / "edge.txt", wrdata_file, taps_swapped=True)
+    result = run_edge(measure, tmp_path)
+    progress(f"swapped taps: exit {result.returncode}, {result.stderr.strip()}")
+    assert result.returncode != 0
+    assert "vctl moves by +0.96 V on the band_rise edge" in result.stderr
 
 
 def test_dead_node(tmp_path, wrdata_file, measure, progress):
