@@ -33,9 +33,10 @@ XFVAR23 vfirst p1 vfirst vfirst sg13_lv_pmos w=16u l=0.5u ng=1 rfmode=1
 XFVAR24 vfirst p1 vfirst vfirst sg13_lv_pmos w=16u l=0.5u ng=1 rfmode=1
 
 * Bias the array from the decode
-* The node's own 16 kohm sets a time constant near 170 ns with the block, so that an edge
-* reaches M1's gate only slowly through C_in, and keeps the drive's noise off the tank.
-XRFIRST first_drive vfirst vss rppd w=1u l=62u b=0     ; 16 kohm
+* The node's own 13 kohm sets a time constant near 155 ns with the block, so that an edge
+* reaches M1's gate only slowly through C_in, and the node still settles to 1% within 1 us
+* at every corner behind an off-chip DC block, whose tail through the return drags it.
+XRFIRST first_drive vfirst vss rppd w=1u l=50.33u b=0     ; 13 kohm
 
 * Return the primary to DC ground
 * One return at p1 only, because the 50 ohm port swamps it there, and L1 joins p2 to p1.
