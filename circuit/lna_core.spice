@@ -32,7 +32,8 @@ xwire_gate gate vss cparasitic c=68f
 * Well junction of the first band's varactor array
 * Neither the PSP model nor Magic's extraction holds the n-well's junction to the substrate, and
 * LVS would refuse a diode that the layout does not draw, so it sits beside lna_core and every
-* view keeps it. Each area is one drawn cell's well, 18.1 by 7.22 um for six fingers of 16/0.5 um.
+* view keeps it. Each is one drawn cell's n-well, 18.1 by 7.22 um for six fingers of 16/0.5 um, as
+* measured on the NWell layer of the drawn core, which holds four such wells.
 .subckt lna_core_well vfirst vss
 XWELL1 vfirst vss ddnwpsub w=18.1u l=7.22u
 XWELL2 vfirst vss ddnwpsub w=18.1u l=7.22u

@@ -11,11 +11,14 @@ proc draw_control {} {
     set tap_high [dict get $string top]
     set tap_low [expr {$tap_high + [dict get $string mid]}]
 
-    # Place the inverter and the switches
+    # Place the inverter and the switches, then the first band's decode
     set devices {
         XMINVN sg13_lv_nmos XMINVN XMINVP sg13_lv_pmos XMINVP
         XMHIGHN sg13_lv_nmos XMHIGHN XMHIGHP sg13_lv_pmos XMHIGHP
         XMLOWN sg13_lv_nmos XMLOWN XMLOWP sg13_lv_pmos XMLOWP
+        XMFINVN sg13_lv_nmos XMFINVN XMFINVP sg13_lv_pmos XMFINVP
+        XMNORNA sg13_lv_nmos XMNORNA XMNORNB sg13_lv_nmos XMNORNB
+        XMNORPA sg13_lv_pmos XMNORPA XMNORPB sg13_lv_pmos XMNORPB
     }
     set items {}
     set names {}
@@ -27,12 +30,12 @@ proc draw_control {} {
 
     # Open the channels above and below the switches
     set ytop [expr {[top_of $names] + 1.5}]
-    channel top $ytop 1.0 {vss vdd band band_n tap_high tap_low}
-    channel bottom [expr {[bottom_of $names] - 2.5}] -1.0 {vss vdd vctl}
+    set ylast [channel top $ytop 1.0 {vss vdd band band_n tap_high tap_low band_first first_n first_drive norp}]
+    channel bottom [expr {[bottom_of $names] - 2.5}] -1.0 {vss vdd vctl norp}
 
     # Place the string above them, with a dummy unit at each end, and its own channel
     set x 6.0
-    set ystring [expr {$ytop + 9.0}]
+    set ystring [expr {$ylast + 4.0}]
     set units {}
     for {set k 0} {$k <= $count + 1} {incr k} {
         set box [rppd XRU$k $x $ystring $rw $unit]
@@ -88,6 +91,12 @@ proc draw_control {} {
         XMHIGHP tap_high vctl band vdd
         XMLOWN tap_low vctl band vss
         XMLOWP tap_low vctl band_n vdd
+        XMFINVN first_n vss band_first vss
+        XMFINVP first_n vdd band_first vdd
+        XMNORNA first_drive vss band vss
+        XMNORNB first_drive vss first_n vss
+        XMNORPA norp vdd band vdd
+        XMNORPB first_drive norp first_n vdd
     }
     foreach {name drain source gate bulk} $wiring {
         riser $drain@top [xmid $term($name,D)] [lindex $term($name,D) 1]
@@ -99,6 +108,7 @@ proc draw_control {} {
     # Join the supply tracks beyond the last device, and the string's tracks on the left
     join_tracks vss@bottom vss@top [expr {$right + 0.5}]
     join_tracks vdd@bottom vdd@top [expr {$right + 1.5}]
+    join_tracks norp@bottom norp@top [expr {$right + 2.5}]
     set x 0.5
     foreach net {vss vdd tap_high tap_low} {
         join_tracks $net@top $net@string $x
@@ -106,6 +116,8 @@ proc draw_control {} {
     }
     reach vctl@bottom [expr {$right + 1.5}]
     reach band@top -2
+    reach band_first@top -2
+    reach first_drive@top -2
     reach vctl@bottom -2
     reach vdd@top -2
     reach vss@top -2
@@ -113,7 +125,9 @@ proc draw_control {} {
 
     # Label the ports in the order of the schematic
     block_port band band@top 1
-    block_port vctl vctl@bottom 2
-    block_port vdd vdd@top 3
-    block_port vss vss@top 4
+    block_port band_first band_first@top 2
+    block_port vctl vctl@bottom 3
+    block_port first_drive first_drive@top 4
+    block_port vdd vdd@top 5
+    block_port vss vss@top 6
 }

@@ -132,6 +132,8 @@ proc ring {name} {
 
 # Draw a MOS device and its own wiring
 # Drains rise on Metal3 to a bus above the device and sources fall to a bus below it.
+# A device listed in one_bus, a varactor whose drain and source share a net, takes every
+# strip down to the bus below.
 # The gate is contacted at both ends, and both gate rows are joined on Metal2 outside the
 # guard ring on the left. At L 0.13 um the generator's gate pads break M1.b and M2.d,
 # so Metal1 and Metal2 bars join every pad of a row.
@@ -139,6 +141,7 @@ proc mos {name device x y sizes {busw 0.6} {flip 0}} {
     global term
     set rf [info exists ::rf_device($name)]
     set dummy [string match *DUMMY* $name]
+    set low [info exists ::one_bus($name)]
     set w [dict get $sizes w]
     set l [dict get $sizes l]
     set nf [dict get $sizes nf]
@@ -217,6 +220,9 @@ proc mos {name device x y sizes {busw 0.6} {flip 0}} {
     if {$dummy} {
         set even [list [expr {$xd - 0.1}] [expr {$xd + $nf * $pitch + 0.1}]]
     }
+    if {$low} {
+        set odd [list [expr {$xd - 0.1}] [expr {$xd + $nf * $pitch + 0.1}]]
+    }
     set top [list [expr {[lindex $even 0] - $hr + 0.1}] $by2 [expr {[lindex $even 1] + $hr - 0.1}] [expr {$by2 + $busw}]]
     set bottom [list [expr {[lindex $odd 0] - $hr + 0.1}] [expr {$by1 - $busw}] [expr {[lindex $odd 1] + $hr - 0.1}] $by1]
     set hin $hr
@@ -225,7 +231,7 @@ proc mos {name device x y sizes {busw 0.6} {flip 0}} {
 
         # The end strips carry one finger's current and sit next to the gate stacks
         set hr [expr {$k == 0 || $k == $nf ? 0.1 : $hin}]
-        if {($k + $flip) % 2 == 0} {
+        if {($k + $flip) % 2 == 0 && !$low} {
             lassign $rise v1 v2
             rect via2 [expr {$xk - 0.1}] [expr {$cy + $v1}] [expr {$xk + 0.1}] [expr {$cy + $v2}]
             rect m3 [expr {$xk - $hr}] [expr {$cy + $v1 - 0.05}] [expr {$xk + $hr}] $by2
@@ -239,7 +245,7 @@ proc mos {name device x y sizes {busw 0.6} {flip 0}} {
             rect m3 [expr {$xk - $hr}] $by1 [expr {$xk + $hr}] [expr {$cy + $v2 + 0.05}]
         }
     }
-    rect m3 {*}$top
+    if {!$low} {rect m3 {*}$top}
     if {!$dummy} {rect m3 {*}$bottom}
 
     # Widen the outer source and drain strips of a narrow device for the Metal2 area (M2.d)
@@ -249,7 +255,7 @@ proc mos {name device x y sizes {busw 0.6} {flip 0}} {
         rect m2 [expr {$xn - 0.1}] [expr {$cy - $hm2}] [expr {$xn + 0.45}] [expr {$cy + $hm2}]
     }
 
-    set term($name,D) [expr {$flip ? $bottom : $top}]
+    set term($name,D) [expr {$flip || $low ? $bottom : $top}]
     set term($name,S) [expr {$flip || $dummy ? $top : $bottom}]
     set term($name,G) $gate
     set ring [ring $name]

@@ -20,9 +20,13 @@ array set size {
     XRB       {w 1 l 12.575}
     SRCSTRAP  {via_w 25 via_h 4}
 
-    XC1       {w 34.5 l 34.5}
+    XC1       {w 26.2 l 26.2}
     XVAR      {w 16 l 0.28 nf 6 cells 3}
     XCBYP     {w 90 l 90}
+    XCBLOCK   {w 75 l 75}
+    XFVAR     {w 16 l 0.5 nf 6 cells 4}
+    XRFIRST   {w 1 l 62}
+    XRRETURN  {w 1 l 38.65}
 
     XRSTRING  {w 1 l_unit 7.14 top 1 mid 8 bottom 1}
     XMINVN    {w 1 l 0.13 nf 1}
@@ -31,6 +35,12 @@ array set size {
     XMHIGHP   {w 2.5 l 0.13 nf 16}
     XMLOWN    {w 2.5 l 0.13 nf 8}
     XMLOWP    {w 2.5 l 0.13 nf 16}
+    XMFINVN   {w 1 l 0.13 nf 1}
+    XMFINVP   {w 2 l 0.13 nf 1}
+    XMNORNA   {w 1 l 0.13 nf 1}
+    XMNORNB   {w 1 l 0.13 nf 1}
+    XMNORPA   {w 4 l 0.13 nf 1}
+    XMNORPB   {w 4 l 0.13 nf 1}
 
     XMI       {w 20 l 8 nf 2}
     XMS       {w 20 l 8 nf 2}
@@ -65,8 +75,10 @@ array set size {
 # its whole DC current (mA, the typical corner's with 10% margin) passes every track and via
 # array on it. The budget is the series resistance (ohm) at the tech LEF's sheet and cut
 # values. M1's gate is fed at both ends in parallel, so each end has twice the path's 1 ohm,
-# and the 1 ohm from M3's drain to rf_out is shared between C_out's two plates. make em-check
-# measures the narrowest track and the fewest cuts at each layer change from the GDS.
+# and the 1 ohm from M3's drain to rf_out is shared between C_out's two plates. The array's
+# gate path takes sec's 1 ohm, because it climbs the same four via layers, and the return's
+# 10 ohm is a thousandth of its resistor. make em-check measures the narrowest track and the
+# fewest cuts at each layer change from the GDS.
 #
 # path         current  budget  narrowest track           fewest cuts at a layer change
 # src            6.9     0.5    Metal5 strap 16 um          Via3 and Via4 arrays under M1
@@ -86,13 +98,18 @@ array set size {
 # tank_return    5.3     0.5    TopMetal1 tab 8 um          none, C_byp's top plate itself
 # vcas_bypass    0       1.0    Metal5 plate                Via2 to Via4 stacks 2.4 um at M2's gate
 # bypass_return  0       0.5    TopMetal2 strap 20 um       TopVia2 arrays 20 um at both plates
-# c1_p1          0       0.5    TopMetal1 line 10 um        TopVia1 array 12 by 3 um at C1's tab
-# c1_p2          0       0.5    TopMetal1 line 10 um        none, C1's top plate itself
+# c1_p1          0       0.5    TopMetal1 line 10 um        TopVia1 array 10 by 3 um at C1's tab
+# c1_p2          0       0.5    TopMetal1 line 14 um        none, C1's top plate itself
+# first_p1       0       1.0    TopMetal1 gate stack 3.2 um Via2 to TopVia1 stacks 2.4 um wide
+# first_plate    0       0.5    Metal4 plate 4 um           Via4 and TopVia1 along the shared width
+# first_p2       0       0.5    Metal5 strap 7 um           TopVia1 along the strap
+# first_return   0      10.0    Metal3 riser 1 um           Via3 to TopVia1 stack 2 by 2 um
 set path_table {
     src {6.9 0.5} g1_left {0 2.0} g1_right {0 2.0} pk {6.1 -} m1d {6.1 -} drain {6.1 -}
     drain_to_cc {0 1.0} out {4.0 -} out_to_cout {0 0.5} rf_out {0 0.5} vss_buffer {4.5 -}
     vdd_buffer {4.0 -} vdd_bias {2.2 -} sec {0 1.0} tank_return {5.3 0.5}
     vcas_bypass {0 1.0} bypass_return {0 0.5} c1_p1 {0 0.5} c1_p2 {0 0.5}
+    first_p1 {0 1.0} first_plate {0 0.5} first_p2 {0 0.5} first_return {0 10.0}
 }
 
 # Load the helpers and the blocks
@@ -199,9 +216,11 @@ proc write_paths {file} {
 }
 
 proc draw_core {} {
-    global blockat lane term
-    draw_tank
+    global blockat lane term size
     draw_control
+    lassign [block_box lna_control] cx1 cy1 cx2 cy2
+    set ::first_floor [expr {$cy2 - $cy1 + [dict get $lane first]}]
+    draw_tank
     draw_stage
     draw_bias
     draw_buffer
@@ -209,8 +228,8 @@ proc draw_core {} {
     box values 0 0 0 0
 
     # Place the amplifier along the bottom edge, the stage at the left and the buffer in
-    # line with its drain, the tank over the stage, the control over the buffer and the
-    # bias across the top
+    # line with its drain, the tank over the stage, the control over the buffer under the
+    # tank's first band, and the bias across the top
     set stage [place_block lna_stage 0 0]
     lassign [port_of lna_stage drain] layer r
     set yd [ymid $r]
@@ -222,8 +241,13 @@ proc draw_core {} {
     set buffer [place_block lna_buffer [expr {[lindex $stage 2] + [dict get $lane middle]}] $yb]
     set y_corridor [expr {max([lindex $stage 3], [lindex $buffer 3]) + 2.0}]
     set tank [place_block lna_tank 0 [expr {$y_corridor + [dict get $lane corridor]}]]
-    set x_mid [expr {[lindex $tank 2] + 2.0}]
+    lassign $blockat(lna_tank) tdx tdy
+    set x_mid [expr {[dict get $::geometry(lna_tank) east] + $tdx + 2.0}]
     set control [place_block lna_control [expr {$x_mid + [dict get $lane control]}] [lindex $tank 1]]
+    set y_floor [expr {[dict get $::geometry(lna_tank) floor] + $tdy}]
+    if {$y_floor < [lindex $control 3] + [dict get $lane first] - 2.0} {
+        error "the first band's floor at $y_floor sits on the control, whose top is at [lindex $control 3]"
+    }
     set y_tank_top [expr {max([lindex $tank 3], [lindex $control 3])}]
     set bias [place_block lna_bias 0 [expr {$y_tank_top + [dict get $lane bias]}]]
     set left -21.0
@@ -366,20 +390,39 @@ proc draw_core {} {
     vwire m5 $x [expr {$yc + 1.0}] [expr {$y0 + 0.5}] 1.0
     via56 $x [expr {$yc + 2.0}] 1.0
 
+    # band_first over the control to its pin, and first_drive up to the array's bias
+    set x [expr {$x_mid + 9.0}]
+    set y_first [expr {$y_over + 4.0}]
+    set y0 [stub lna_control band_first $x]
+    vwire m5 $x [expr {$y0 - 0.5}] [expr {$y_first + 0.5}] 1.0
+    via45 $x $y_first 1.0
+    hwire m4 $y_first [expr {$x - 0.5}] $right 1.0
+    set x [expr {$x_mid + 11.0}]
+    set y0 [stub lna_control first_drive $x]
+    lassign [port_of lna_tank first_drive] layer r
+    set yf [ymid $r]
+    vwire m5 $x [expr {$y0 - 0.5}] [expr {$yf + 0.5}] 1.0
+    via45 $x $yf 1.0
+    hwire m4 $yf [lindex $r 0] [expr {$x + 0.5}] [height $r]
+
     # Inner nets of the blocks
     lassign [port_of lna_stage g1] layer r
     net_label g1 m6 $r
+    lassign [port_of lna_tank vfirst] layer r
+    net_label vfirst m4 $r
     foreach {cell net text} {lna_stage m1d m1d lna_buffer out out lna_buffer g3 g3} {
         lassign [port_of $cell $net] layer r
         net_label $text m4 [list [expr {[lindex $r 0] + 1.0}] [lindex $r 1] [expr {[lindex $r 0] + 2.0}] [lindex $r 3]]
     }
 
     # Pins on the core's edge, in the order of the schematic
-    # C1's plates leave on 12 um tabs and the primary runs on 10 um TopMetal1 and TopMetal2
-    # lines, because above the L1-C1 resonance C1 carries most of the input current. The
-    # bottom plate's tab goes up to TopMetal1 just clear of C1's top plate.
+    # C1's plates leave on 10 um tabs and the primary runs on 10 um (p1) and 14 um (p2)
+    # TopMetal1 and TopMetal2 lines, because above the L1-C1 resonance C1 and the first
+    # band's block carry most of the input current. The bottom plate's tab goes up to
+    # TopMetal1 just clear of C1's top plate.
     set y_p [expr {$y_tank_top + 6.5}]
-    foreach {net index y} [list p1 1 $y_p p2 2 [expr {$y_p + 12.0}]] {
+    foreach {net index y w} [list p1 1 $y_p 10.0 p2 2 [expr {$y_p + 14.0}] 14.0] {
+        set h [expr {$w / 2.0}]
         lassign [port_of lna_tank $net] layer r
         set ytab [lindex $r 1]
         if {$layer eq "m5"} {
@@ -388,21 +431,44 @@ proc draw_core {} {
             stack $via 5 6
             set ytab [lindex $via 1]
         }
-        rect m6 [lindex $r 0] $ytab [lindex $r 2] [expr {$y + 5.0}]
-        hwire m6 $y $left [lindex $r 2] 10.0
+        rect m6 [lindex $r 0] $ytab [lindex $r 2] [expr {$y + $h}]
+        hwire m6 $y $left [lindex $r 2] $w
         set primary($net) [list [xmid $r] $y [lindex $r 1]]
 
         # Double the tab and the line on TopMetal2
         set xa [expr {$left + 0.5}]
         set xt1 [expr {[lindex $r 0] + 0.5}]
         set xt2 [expr {[lindex $r 2] - 0.5}]
-        stack [list $xa [expr {$y - 4.5}] [expr {$xa + 6.0}] [expr {$y + 4.5}]] 6 7
+        stack [list $xa [expr {$y - $h + 0.5}] [expr {$xa + 6.0}] [expr {$y + $h - 0.5}]] 6 7
         stack [list $xt1 $ytab $xt2 [expr {$ytab + 6.0}]] 6 7
-        stack [list $xt1 [expr {$y - 4.5}] $xt2 [expr {$y + 4.5}]] 6 7
-        rect m7 [expr {$xa - 0.1}] [expr {$y - 4.6}] [expr {$xt2 + 0.1}] [expr {$y + 4.6}]
-        rect m7 [expr {$xt1 - 0.1}] [expr {$ytab - 0.1}] [expr {$xt2 + 0.1}] [expr {$y + 4.6}]
+        stack [list $xt1 [expr {$y - $h + 0.5}] $xt2 [expr {$y + $h - 0.5}]] 6 7
+        rect m7 [expr {$xa - 0.1}] [expr {$y - $h + 0.4}] [expr {$xt2 + 0.1}] [expr {$y + $h - 0.4}]
+        rect m7 [expr {$xt1 - 0.1}] [expr {$ytab - 0.1}] [expr {$xt2 + 0.1}] [expr {$y + $h - 0.4}]
         port_label $net m6 [list $left [expr {$y - 2.0}] [expr {$left + 2.0}] [expr {$y + 2.0}]] $index
     }
+
+    # Hang the array's gate bar from the p1 line
+    lassign [dict get $::geometry(lna_tank) bar] bx1 by1 bx2 by2
+    rect m6 [expr {$bx1 + $tdx}] [expr {$by1 + $tdy}] [expr {$bx2 + $tdx}] [expr {$y_p - 4.0}]
+
+    # Return p1 to vss by the p1 pin, the head up into the p1 line and the foot and ring
+    # down to the vss line
+    lassign [port_of lna_tank vss] layer r
+    set yvss [ymid $r]
+    set rr $size(XRRETURN)
+    set yr [expr {$y_p - 6.0 - [dict get $rr l] - 2.34}]
+    rppd XRRETURN [expr {$left + 0.5}] $yr [dict get $rr w] [dict get $rr l]
+    set xr [xmid $term(XRRETURN,1)]
+    rect m3 [expr {$xr - 0.5}] [lindex $term(XRRETURN,1) 1] [expr {$xr + 0.5}] [expr {$y_p - 2.6}]
+    stack [list [expr {$xr - 1.0}] [expr {$y_p - 4.6}] [expr {$xr + 1.0}] [expr {$y_p - 2.6}]] 3 6
+    set tie [tie_ring XRRETURN]
+    set yt [expr {[lindex [bb XRRETURN] 1] - 1.0}]
+    rect m3 [expr {$xr - 0.3}] [expr {$yvss - 0.5}] [expr {$xr + 0.3}] [lindex $term(XRRETURN,2) 3]
+    rect m3 [expr {$xr - 0.3}] $yt [expr {[lindex $tie 2] + 0.06}] [expr {$yt + 0.6}]
+    rect m3 [expr {[lindex $tie 0] - 0.06}] $yt [expr {[lindex $tie 2] + 0.06}] [expr {[lindex $tie 1] + 0.5}]
+    stack [list [expr {$xr - 0.5}] [expr {$yvss - 0.5}] [expr {$xr + 0.5}] [expr {$yvss + 0.5}]] 3 6
+    set return_head [list $xr [lindex $term(XRRETURN,1) 1] [expr {$y_p - 3.6}]]
+
     lassign [port_of lna_tank sec] layer r
     hwire m6 [ymid $r] $left [expr {[lindex $r 0] + 0.5}] [height $r]
 
@@ -423,13 +489,14 @@ proc draw_core {} {
     hwire m4 [ymid $r] [lindex $r 0] $right [height $r]
     port_label rf_out m4 [list [expr {$right - 2.0}] [lindex $r 1] $right [lindex $r 3]] 7
     port_label band m4 [list [expr {$right - 2.0}] [expr {$y_over - 0.5}] $right [expr {$y_over + 0.5}]] 8
+    port_label band_first m4 [list [expr {$right - 2.0}] [expr {$y_first - 0.5}] $right [expr {$y_first + 0.5}]] 9
     lassign [port_of lna_bias iref] layer r
     hwire m4 [ymid $r] $left [expr {[lindex $r 0] + 0.5}] [height $r]
-    port_label iref m4 [list $left [lindex $r 1] [expr {$left + 2.0}] [lindex $r 3]] 9
-    port_label vdd m6 $vdd_pin 10
+    port_label iref m4 [list $left [lindex $r 1] [expr {$left + 2.0}] [lindex $r 3]] 10
+    port_label vdd m6 $vdd_pin 11
     lassign [port_of lna_tank vss] layer r
     hwire m6 [ymid $r] $left [expr {[lindex $r 0] + 0.5}] [height $r]
-    port_label vss m6 [list $left [lindex $r 1] [expr {$left + 2.0}] [lindex $r 3]] 11
+    port_label vss m6 [list $left [lindex $r 1] [expr {$left + 2.0}] [lindex $r 3]] 12
     # Record the RF and supply paths for the current-density check
     set paths {}
     lassign $blockat(lna_stage) sdx sdy
@@ -545,11 +612,38 @@ proc draw_core {} {
     lassign $primary(p2) x y ytab
     path c1_p2 p2 [dict get $::path_table c1_p2] [list topmetal1 [expr {$left + 1.0}] $y \
         topmetal1 $x $y topmetal1 $x [expr {$ytab - 3.0}]]
+
+    # First band: p1 to the array's last gate stack, the array's plate from its first cell
+    # up into the block, the block's plate to p2, and p1 to the return's head
+    lassign [dict get $tg gates] gx1 gx2
+    set xg [expr {($gx1 + $gx2) / 2.0 + $tdx}]
+    set yg [expr {[dict get $tg gate_y] + $tdy}]
+    set y [lindex $primary(p1) 1]
+    path first_p1 p1 [dict get $::path_table first_p1] [list topmetal1 [expr {$left + 1.0}] $y \
+        topmetal1 $xg $y topmetal1 $xg $yg metal5 $xg $yg metal4 $xg $yg metal3 $xg $yg metal2 $xg $yg]
+    lassign [dict get $tg plate] vx1 vy1 vx2 vy2
+    set yp [expr {$vy2 + $tdy}]
+    set xp [expr {$vx1 + $tdx + 1.0}]
+    set xc [expr {[xmid $term([lindex [dict get $tg cells] 0],S)] + $tdx}]
+    path first_plate vfirst [dict get $::path_table first_plate] [list metal4 $xc $yp metal4 $xp $yp \
+        metal5 $xp $yp topmetal1 $xp $yp topmetal1 $xp [expr {$vy1 + $tdy - 2.0}]]
+    lassign [dict get $tg strap] px1 px2 py
+    set xs2 [expr {($px1 + $px2) / 2.0 + $tdx}]
+    set ys1 [expr {$py + $tdy - 3.0}]
+    set ys2 [expr {$py + $tdy + 4.5}]
+    set y [lindex $primary(p2) 1]
+    path first_p2 p2 [dict get $::path_table first_p2] [list metal5 $xs2 $ys1 metal5 $xs2 $ys2 \
+        topmetal1 $xs2 $ys2 topmetal1 $xs2 $y topmetal1 [expr {$left + 1.0}] $y]
+    lassign $return_head xr yh ys
+    set y [lindex $primary(p1) 1]
+    path first_return p1 [dict get $::path_table first_return] [list topmetal1 [expr {$left + 1.0}] $y \
+        topmetal1 $xr $y topmetal1 $xr $ys metal5 $xr $ys metal4 $xr $ys metal3 $xr $ys metal3 $xr $yh]
 }
 
 # Lane widths between the blocks (um): between the stage and the buffer, the corridor under
-# the tank, between the middle lane and the control, and under the bias
-set lane {middle 6.0 corridor 7.0 control 10.0 bias 26.0}
+# the tank, between the middle lane and the control, under the bias, and from the control's
+# bottom to the first band's floor beyond the control's own height
+set lane {middle 6.0 corridor 7.0 control 14.0 bias 30.0 first 11.0}
 
 # Draw the cell named by LAYOUT_CELL (lna_core by default) and write its GDS here
 # The GDS still lacks EXTBlock over the rppd; layout/extblock.py adds it.
