@@ -104,7 +104,10 @@ proc draw_first {x0 floor} {
     set cells [dict get $var cells]
 
     # Place the block on the floor and join its parts along their whole width
-    set block [mim XCBLOCK [expr {$x0 + 8.5}] $floor [dict get $size(XCBLOCK) w] [dict get $size(XCBLOCK) l]]
+    # The block sits 8.5 um right of the array so that C1's strap lands on its east end, for
+    # a C1 of 26.2 um. A wider C1 moves the block right by the excess.
+    set xk [expr {$x0 + 8.5 + max(0.0, [dict get $size(XC1) w] - 26.2)}]
+    set block [mim XCBLOCK $xk $floor [dict get $size(XCBLOCK) w] [dict get $size(XCBLOCK) l]]
     lassign $block kx1 ky1 kx2 ky2
     set lower [bb XCBLOCK_0]
     set upper [bb XCBLOCK_1]
