@@ -131,7 +131,7 @@ The coils are fitted on the capacitance view. The schematic uses the same device
 
 ## Layout
 
-lna_core is drawn in Magic from the kit's device generators, with every wire painted as an explicit box. Each block is drawn by its own file (`layout/stage.tcl`, `layout/tank.tcl`, `layout/control.tcl`, `layout/bias.tcl` and `layout/buffer.tcl`), and the placement and wiring helpers that the blocks share are in `layout/geometry.tcl`. `layout/lna_core.tcl` keeps every device size in one table at its top, followed by the table of RF and supply paths, and places the blocks and wires them into the core. The amplifier runs along the core's bottom edge: M1 with its reference, M2 and R_L at the left, C_c, M3, R_O and C_out over C_c at the right, with src and pk leaving on straps straight down to pins on the bottom edge. The tank sits over the stage, its control over the buffer, and the bias across the top, with the primary's lines in a 26 um lane between the tank and the bias. The core measures 272.0 by 463.2 um, 126,000 um2.
+lna_core is drawn in Magic from the kit's device generators, with every wire painted as an explicit box. Each block is drawn by its own file (`layout/stage.tcl`, `layout/tank.tcl`, `layout/control.tcl`, `layout/bias.tcl` and `layout/buffer.tcl`), and the placement and wiring helpers that the blocks share are in `layout/geometry.tcl`. `layout/lna_core.tcl` keeps every device size in one table at its top, followed by the table of RF and supply paths, and places the blocks and wires them into the core. The amplifier runs along the core's bottom edge: M1 with its reference, M2 and R_L at the left, C_c, M3, R_O and C_out over C_c at the right, with src and pk leaving on straps straight down to pins on the bottom edge. The tank sits over the stage and its control over the buffer, under the first band's column, and the bias spans the top, with the primary's lines (10 um for p1, 14 um for p2) in a 30 um lane between the tank and the bias. The core measures 272.0 by 506.6 um, 137,800 um2, inside the 0.15 mm2 allowed with the first band's array and block.
 
 | Path | DC current (mA) | Budget (ohm) | Narrowest track | Fewest cuts at a layer change |
 |---|---|---|---|---|
@@ -149,12 +149,18 @@ lna_core is drawn in Magic from the kit's device generators, with every wire pai
 | tank return: C_byp's plate to the vss pin | 5.3 | 0.5 | 8 um TopMetal1 | none (the plate itself) |
 | vcas: C_ccas's plate down to M2's gate strip | 0 | 1.0 | C_ccas's Metal5 plate | 115 Via4 |
 | C_ccas's return to C_byp's plate | 0 | 0.5 | 20 um TopMetal2 | 100 TopVia2 |
-| p1: pin to C1's bottom plate | 0 | 0.5 | 10 um TopMetal1 | 42 TopVia1 |
+| p1: pin to C1's bottom plate | 0 | 0.5 | 10 um TopMetal1 | 36 TopVia1 |
 | p2: pin to C1's top plate | 0 | 0.5 | 10 um TopMetal1 | none (the plate itself) |
+| p1: pin to the first band's farthest gate stack | 0 | 1.0 | 3.2 um TopMetal1 | 155 Via4 |
+| vfirst: the array's plate up into the block's top plate | 0 | 0.5 | 4 um Metal4 | 152 TopVia1 |
+| p2: the block's bottom plate to the pin | 0 | 0.5 | 7 um Metal5 | 245 TopVia1 |
+| p1: pin to the return's head | 0 | 10 | 1 um Metal3 | 4 TopVia1 |
 
-The currents are the typical corner's with 10% margin, and `make em-check` reads every path from the GDS (tracks and cuts as measured, from `make em-check`). M1's gate is fed at both ends in parallel, so each end has twice the path's 1 ohm, and the 1 ohm from M3's drain to rf_out is shared between C_out's two plates. The check fails beyond 75% of the tech LEF's limits (0.3 mA a Via1 to Via4 cut, 1.05 mA a TopVia1 cut, 7.5 mA a TopVia2 cut, 0.75 mA/um of Metal1, 1.5 mA/um of Metal2 to Metal5), over a budget at the LEF's 20 ohm a cut, on a missing net, and on a path that it cannot trace. Its test cases build small GDS files of their own (`tests/cases/em_strap.py`).
+The currents are the typical corner's with 10% margin, and `make em-check` reads every path from the GDS (tracks and cuts as measured, from `make em-check`). M1's gate is fed at both ends in parallel, so each end has twice the path's 1 ohm, and the 1 ohm from M3's drain to rf_out is shared between C_out's two plates. The first band's gate path has sec's 1 ohm, because it climbs the same four via layers, and the return's 10 ohm is a thousandth of its resistor. The check fails beyond 75% of the tech LEF's limits (0.3 mA a Via1 to Via4 cut, 1.05 mA a TopVia1 cut, 7.5 mA a TopVia2 cut, 0.75 mA/um of Metal1, 1.5 mA/um of Metal2 to Metal5), over a budget at the LEF's 20 ohm a cut, on a missing net, and on a path that it cannot trace. Its test cases build small GDS files of their own (`tests/cases/em_strap.py`).
 
-M1's gate is contacted at both ends of every finger and fed at both ends of the row. The M1 reference shares M1's row, finger width and source strap between shorted dummies, as M3's reference shares M3's row and source strap. The loop pair is drawn in A B B A order with dummies at both ends, and the rppd units of the string and of the M3 replica are alike with dummies at both ends. C_byp lies over the varactor row, so that sec, the varactor and C_byp form one tight loop whose return is C_byp's TopMetal1 plate, which is also the vss pin. M2's gate bypass C_ccas lies over M2 and R_L, takes both ends of M2's gate rows on Via2 to Via4 stacks and the vcas track under its plate, and returns to C_byp's plate on a TopMetal2 strap over C_in, which also ties the input rings' vss track beside M1. M3's gate is fed at both ends, and C_c's plate reaches the g3 track through a via array under the plate. The primary's lines, sec, and the buffer's return to C_byp's plate are doubled on TopMetal2. The path table measures one layer of each doubled line, so its resistance errs high. Every port is a labelled pin on the core's edge.
+On the layout with the first band's column, `make layout extract` matches the schematic, `signoff run signoff/lna_core.toml --only drc -j 1` finds no error in the kit's KLayout deck, and `make em-check` finds all 23 paths within their limits, the first band's four at 0.75, 0.27, 0.47 and 3.8 ohm. At tt with the band pin low, `signoff sim signoff/homing_band.toml sp nf --corner tt` gives a second-band NF of 4.14 dB on the capacitance view (4.22 dB on the feasibility copy), and `signoff sim signoff/lna_core.toml sp nf --corner tt` gives 4.40 dB on the rc view. Only these tt runs were made on this layout, with band_first low.
+
+M1's gate is contacted at both ends of every finger and fed at both ends of the row. The M1 reference shares M1's row, finger width and source strap between shorted dummies, as M3's reference shares M3's row and source strap. The loop pair is drawn in A B B A order with dummies at both ends, and the rppd units of the string and of the M3 replica are alike with dummies at both ends. C_byp lies over the varactor row, so that sec, the varactor and C_byp form one tight loop whose return is C_byp's TopMetal1 plate, which is also the vss pin. M2's gate bypass C_ccas lies over M2 and R_L, takes both ends of M2's gate rows on Via2 to Via4 stacks and the vcas track under its plate, and returns to C_byp's plate on a TopMetal2 strap over C_in, which also ties the input rings' vss track beside M1. M3's gate is fed at both ends, and C_c's plate reaches the g3 track through a via array under the plate. The first band's column stands right of C_byp, above the control. Its array (four cells of six 16/0.5 um fingers, each gate contacted at both ends) hangs from a p1 bar under the p1 line, and every cell takes its drains, sources and well down to one vfirst plate. The MIM block lies under the array and C1, its top plate raised onto the vfirst plate along their shared width, and its bottom plate reaches C1's top plate and the p2 line on a strap down C1's east side, so that the first band's current runs p1, array, vfirst, block and p2 on short plates. The 16 kohm bias stands beside the block, with its head on the vfirst plate and its ring tied to C_byp's plate, and first_drive runs from its foot to the control. The 10 kohm return stands at the left edge under the p1 pin. Each cell of the array sits in its own n-well of 7.22 by 18.1 um, four in all, which are the junctions of `lna_core_well`. The primary's lines, sec, and the buffer's return to C_byp's plate are doubled on TopMetal2. The path table measures one layer of each doubled line, so its resistance errs high. Every port is a labelled pin on the core's edge.
 
 ![lna_core layout](doc/lna_core_layout.png)
 
