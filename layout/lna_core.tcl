@@ -25,7 +25,7 @@ array set size {
     XCBYP     {w 90 l 90}
     XCBLOCK   {w 75 l 75}
     XFVAR     {w 16 l 0.5 nf 6 cells 4}
-    XRFIRST   {w 1 l 62}
+    XRFIRST   {w 1 l 50.33}
     XRRETURN  {w 1 l 38.65}
 
     XRSTRING  {w 1 l_unit 7.14 top 1 mid 8 bottom 1}
