@@ -138,8 +138,8 @@ lna_core is drawn in Magic from the kit's device generators, with every wire pai
 | src: pin to M1's source bus | 6.9 | 0.5 | 25.8 um Metal5 | 416 Via4 |
 | g1, each end of the gate row, C_in to the gates | 0 | 2.0 | 22 um TopMetal1 | 84 TopVia1 |
 | pk: pin to R_L | 6.1 | | 4 um Metal4 | 64 Via4 |
-| m1d: M1 to M2 | 6.1 | | 4.4 um Metal4 | 224 Via3 |
-| drain: R_L to M2 | 6.1 | | 8 um Metal4 | 160 Via3 |
+| m1d: M1 to M2 | 6.1 | | 4.4 um Metal4 | 252 Via3 |
+| drain: R_L to M2 | 6.1 | | 8 um Metal4 | 320 Via3 |
 | drain to C_c's plate | 0 | 1.0 | 8 um Metal4 | TopVia1 stack 3 by 7.6 um |
 | out: R_O to M3 | 4.0 | | 4 um Metal4 | 160 Via3 |
 | out to C_out's plate, and C_out to rf_out | 0 | 0.5 each | 8.8 um TopMetal1, 18 um Metal4 | 36 TopVia1, Via4 3 by 17.8 um |
@@ -158,7 +158,7 @@ lna_core is drawn in Magic from the kit's device generators, with every wire pai
 
 The currents are the typical corner's with 10% margin, and `make em-check` reads every path from the GDS (tracks and cuts as measured, from `make em-check`). M1's gate is fed at both ends in parallel, so each end has twice the path's 1 ohm, and the 1 ohm from M3's drain to rf_out is shared between C_out's two plates. The first band's gate path has sec's 1 ohm, because it climbs the same four via layers, and the return's 10 ohm is a thousandth of its resistor. The check fails beyond 75% of the tech LEF's limits (0.3 mA a Via1 to Via4 cut, 1.05 mA a TopVia1 cut, 7.5 mA a TopVia2 cut, 0.75 mA/um of Metal1, 1.5 mA/um of Metal2 to Metal5), over a budget at the LEF's 20 ohm a cut, on a missing net, and on a path that it cannot trace. Its test cases build small GDS files of their own (`tests/cases/em_strap.py`).
 
-On the layout with the first band's column, `make layout extract` matches the schematic, `signoff run signoff/lna_core.toml --only drc -j 1` finds no error in the kit's KLayout deck, and `make em-check` finds all 23 paths within their limits, the first band's four at 0.75, 0.27, 0.47 and 3.8 ohm. At tt with the band pin low, `signoff sim signoff/homing_band.toml sp nf --corner tt` gives a second-band NF of 4.14 dB on the capacitance view (4.22 dB on the feasibility copy), and `signoff sim signoff/lna_core.toml sp nf --corner tt` gives 4.40 dB on the rc view. Only these tt runs were made on this layout, with band_first low.
+On the layout with the first band's column, `make layout extract` matches the schematic, `signoff run signoff/lna_core.toml --only drc -j 1` finds no error in the kit's KLayout deck, and `make em-check` finds all 23 paths within their limits, the first band's four at 0.75, 0.27, 0.47 and 3.8 ohm. At tt with the band pin low, `signoff sim signoff/homing_band.toml sp nf --corner tt` gives a second-band NF of 4.14 dB on the capacitance view (4.22 dB on the feasibility copy), and `signoff sim signoff/lna_core.toml sp nf --corner tt` gives 4.40 dB on the rc view. The project's benches hold band_first low, so these tt runs see the locked states only, and no other corner was run on this layout.
 
 M1's gate is contacted at both ends of every finger and fed at both ends of the row. The M1 reference shares M1's row, finger width and source strap between shorted dummies, as M3's reference shares M3's row and source strap. The loop pair is drawn in A B B A order with dummies at both ends, and the rppd units of the string and of the M3 replica are alike with dummies at both ends. C_byp lies over the varactor row, so that sec, the varactor and C_byp form one tight loop whose return is C_byp's TopMetal1 plate, which is also the vss pin. M2's gate bypass C_ccas lies over M2 and R_L, takes both ends of M2's gate rows on Via2 to Via4 stacks and the vcas track under its plate, and returns to C_byp's plate on a TopMetal2 strap over C_in, which also ties the input rings' vss track beside M1. M3's gate is fed at both ends, and C_c's plate reaches the g3 track through a via array under the plate. The first band's column stands right of C_byp, above the control. Its array (four cells of six 16/0.5 um fingers, each gate contacted at both ends) hangs from a p1 bar under the p1 line, and every cell takes its drains, sources and well down to one vfirst plate. The MIM block lies under the array and C1, its top plate raised onto the vfirst plate along their shared width, and its bottom plate reaches C1's top plate and the p2 line on a strap down C1's east side, so that the first band's current runs p1, array, vfirst, block and p2 on short plates. The 16 kohm bias stands beside the block, with its head on the vfirst plate and its ring tied to C_byp's plate, and first_drive runs from its foot to the control. The 10 kohm return stands at the left edge under the p1 pin. Each cell of the array sits in its own n-well of 7.22 by 18.1 um, four in all, which are the junctions of `lna_core_well`. The primary's lines, sec, and the buffer's return to C_byp's plate are doubled on TopMetal2. The path table measures one layer of each doubled line, so its resistance errs high. Every port is a labelled pin on the core's edge.
 
