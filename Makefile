@@ -141,7 +141,7 @@ build/views/$(LAYOUT_CELL)_%.spice: build/gds/$(LAYOUT_CELL).gds layout/extract_
 	if [ "$$count" -eq 0 ]; then \
 		echo "error: no pre_layout=0 in the $* extraction, so the view cannot be set" >&2; exit 1; fi; \
 	sed 's/pre_layout=0/pre_layout=1/' build/extracted/$(LAYOUT_CELL).spice > $@; \
-	printf '\n* No estimated wire loads: this view carries its own wiring\n.subckt $(LAYOUT_CELL)_wiring p1 p2 sec gate vss\n.ends $(LAYOUT_CELL)_wiring\n' >> $@; \
+	printf '\n* No estimated wire loads: this view carries its own wiring\n.subckt $(LAYOUT_CELL)_wiring p1 p2 sec gate vfirst vss\n.ends $(LAYOUT_CELL)_wiring\n' >> $@; \
 	echo "extract: $@ with pre_layout=1 on $$count devices"
 
 # NF cost of each net's wiring on the rc view, one net at a time near zero, outside CI

@@ -13,7 +13,7 @@ xls src vss coil l=0.5n
 xlpk vdd pk coil l=2.4n
 
 xcore rf_in p2 sec gate src pk rf_out band band_first iref vdd vss lna_core
-xwiring rf_in p2 sec gate vss lna_core_wiring
+xwiring rf_in p2 sec gate xcore.vfirst vss lna_core_wiring
 
 * Hang the array's well junction on the core's inner node by its flattened name
 xwell xcore.vfirst vss lna_core_well

@@ -21,12 +21,15 @@ xbias iref g1 vcas g3 src vdd vss lna_bias
 * Wire loads of the drawn core's input nets
 * The values come from the capacitance extraction of the drawn core, so that the schematic
 * predicts it. The sign-off views carry Magic's own wiring and define this subcircuit empty.
-.subckt lna_core_wiring p1 p2 sec gate vss
-xwire_p1 p1 vss cparasitic c=47f
-xwire_p2 p2 vss cparasitic c=37f
-xwire_primary p1 p2 cparasitic c=21f
-xwire_sec sec vss cparasitic c=93f
-xwire_gate gate vss cparasitic c=68f
+* vfirst is an inner net of the core, so homing_band reaches it by its flattened name.
+.subckt lna_core_wiring p1 p2 sec gate vfirst vss
+xwire_p1 p1 vss cparasitic c=59f
+xwire_p2 p2 vss cparasitic c=102f
+xwire_primary p1 p2 cparasitic c=29f
+xwire_array p1 vfirst cparasitic c=88f
+xwire_block p2 vfirst cparasitic c=23f
+xwire_sec sec vss cparasitic c=95f
+xwire_gate gate vss cparasitic c=67f
 .ends lna_core_wiring
 
 * Well junction of the first band's varactor array
