@@ -86,7 +86,7 @@ In the locked states the array costs little: the second-band NF with the band pi
 
 The drawn core passes DRC with no error in the kit's KLayout deck and its LVS matches, in both configurations. It measures 137,800 um2, inside the area budget of 0.15 mm2 that the first band's array and block allow. `make em-check` reads the GDS and finds every path of the current-density table within 75% of the tech LEF's limits and within its resistance budget (Layout). The five planted faults are caught in the same runs: `tap_swap` (the tap selection swapped in lna_control and its drawing) fails s11_second (-2.65 dB at ff_hot_low, pin low), `dead_pin` (the band input tied to vss inside the core) fails offset_second, a short sp row, in place of the concurrent run's function_typical (-18.35% at ff_cold, pin high), `c1_model` (C1's side mistyped as 54.5 um for 34.5 um) makes `make check-model` fail on the model's S21 at 0.9 GHz, `layout_slip` (the via stack from the drain wire to C_c's plate left out) makes `make extract` refuse the layout, whose match with the schematic fails, and `via_starve` (M1's source strap given one Via3 and one Via4 cut in the size table) fails nf_second_rc on the rc view (6.48 dB at ff_hot_low, pin low). The fault figures are those of the fresh-clone run below.
 
-A fresh-clone run of `bash .ci/run` with shared/ beside it and an empty HOME, on commit 06d3d04, exited 0 in 16.4 minutes of wall time and 58 minutes of CPU on 8 cores, with 255 pytest cases passed, 19 paths within their limits in `make em-check`, and both configurations ending `SIGNOFF PASS`. A 2-core machine would need roughly half the CPU time in wall time, about 29 minutes, inside CI's 120-minute limit. That figure is an estimate, and no 2-core run was made.
+A fresh-clone run of `bash .ci/run` with shared/ beside it and an empty HOME, on commit 9664338, exited 0 in 17.3 minutes of wall time and 79 minutes of CPU on 8 cores, with 317 pytest cases passed and both configurations ending `SIGNOFF PASS`, every planted fault caught (`band_first_dead` among them). The Results table above the first band's rows still gives the figures of the earlier run on commit 06d3d04, before the array was added, and was not refreshed from this run. A 2-core machine would need roughly 40 minutes, an estimate, since no 2-core run was made.
 
 | Bench, one run | View | CPU time |
 |---|---|---|
