@@ -494,3 +494,9 @@ On the schematic at tt the margin is 89.5 degrees at 26.8 MHz, against 77.1 degr
 | fs_cold | 74.4 | 83.3 | 78.1 | 86.8 |
 
 The least margin is now 81.7 degrees at ff_cold on the capacitance view, where the loop is fastest (unity gain at 38.8 MHz). The sp, nf, loop and power rows all hold at tt on the capacitance view after the change (`signoff sim signoff/homing_band.toml sp nf loop power --corner tt`), and none of their figures moved, because only the loop bench changed.
+
+## Design failures met with the first band's mode
+
+**The first band's node missed its 1 us settling behind a DC block.** With the node biased through 16 kohm, the edge bench put vfirst's 1% settling at 1010 ns at tt, 1045 ns at ss_hot and 1201 ns at ss_cold, against 865 ns at tt with a DC-coupled source. Each edge steps p1 by about 75 mV through the array and block, and behind the 100 pF block p1 recovers only through the 10 kohm return (about 1.2 us), which drags vfirst. The bias resistor is now 13 kohm, a time constant near 155 ns at tt, and the node settles within 978 ns at every corner (`signoff sim signoff/homing_band.toml edge --corner tt,ss_hot,ss_cold,ff_cold,ff_hot_low` on the schematic, then on the capacitance view).
+
+**The model bench lost the well junction.** The model and loop benches build their own decks without `circuit/lna_core.spice`, so `lna_core_well` was undefined and both stopped on the new core. `rfmeasure/corebench.py` now takes every subcircuit that the simulated netlist lacks (the wire loads and the well junction) from the circuit file.
