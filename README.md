@@ -72,14 +72,14 @@ The first band's state and the pin decode are judged by their own rows on both v
 | S11 at 1.575 GHz | at most -6 dB | | -22.65 dB (ss_cold) | -22.67 dB (ss_cold) |
 | NF at 1.575 GHz | at most 5.5 dB | | 3.89 dB (ff_hot_low) | 4.13 dB (ff_hot_low) |
 | Least Rollett K | above 1 | | 56.4 (ff_cold) | 62.5 (ff_cold) |
-| Second-band S11 minimum, offset from 1.575 GHz | within 5%, 2% at tt | -0.32 to -0.63% | -1.90% (ss_cold) | -2.22% (ss_cold) |
+| Second-band S11 minimum, offset from 1.575 GHz | within 5%, 2% at tt | -0.95% | -1.90% (ss_cold) | -2.22% (ss_cold) |
 | First-band S11 minimum, offset from 0.8 GHz | within 5% | | +2.50% (ff_hot_low) | +3.13% (ff_hot_low) |
 | First-band offset from 0.9 GHz, both pins low | within 7% | | -5.0% (ss_cold) | -5.0% (ss_cold) |
 | First-band offset from 0.9 GHz, band high | within 7% | | -2.22% (ss_cold) | -2.22% (ss_cold) |
 | vctl and vfirst against their decoded levels, four states | within 5% of vdd | | 0.07% | 0.42% |
-| g1's excursion on an edge, behind a 100 pF block | at most 40 mV | 15.1 mV | 16.5 mV (ff_cold) | |
+| g1's excursion on an edge, behind a 100 pF block | at most 40 mV | 16.4 mV | 16.5 mV (ff_cold) | |
 | vfirst within 1% of its step after an edge | within 1000 ns | 820 ns | 978 ns (ss_cold) | |
-| vctl within 1% of its step after a band edge | within 150 ns | 110 ns | 143 ns (ss_cold) | |
+| vctl within 1% of its step after a band edge | within 150 ns | 113 ns | 143 ns (ss_cold) | |
 | Two tones at 0.8 and 1.575 GHz, least margin | at least 0 dB | 7.17 dB | | |
 
 In the locked states the array costs little: the second-band NF with the band pin low is at worst 4.79 dB on the capacitance view and 5.07 dB on the rc view (ff_hot_low), 0.07 and 0.08 dB above the core before the array was added, inside the 0.3 dB budget. The 0.8 GHz tone is matched 12.2 dB better with band_first high than low in the concurrent_first run, and the locked three-tone run keeps a least margin of 6.83 dB at tt. The M3 replica loop holds 81.8 degrees or more at the five corners (`signoff sim signoff/homing_band.toml loop`). The model still agrees with the transistors within 0.59 dB in the second band with band_first low (`make check-model`), though its fixed C1 fits the tank's admittance within 17% only, because it does not hold the array.
