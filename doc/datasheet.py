@@ -103,7 +103,7 @@ def table(rows, networks, power):
         lines.append(line("S12, second band", f"{SECOND_GHZ[band]} GHz, {PIN[band]}",
                           *spread(s12, "S12"), "dB", sheet))
 
-    # Stability and bias
+    # Stability
     for band in PIN:
         low, typical, high = row_values(rows, "rollett_k", band)
         lines.append(line("Least Rollett K", f"0.1 to 10 GHz, {PIN[band]}", low, typical,
@@ -113,9 +113,6 @@ def table(rows, networks, power):
         low, typical, _ = spread(mu, "mu")
         lines.append(line("Least mu", f"0.1 to 10 GHz, {PIN[band]}", low, typical, None, "",
                           sheet, 3))
-    low, typical, high = row_values(rows, "bias_loop_stability", None)
-    lines.append(line("Phase margin of the M3 bias loop", "", low, typical, high, "degrees",
-                      run, 1))
 
     # Function, power, drawn core and the model, each at the corners that its row names
     lines.append(line("Least margin of three concurrent tones", "tt", None,

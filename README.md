@@ -33,7 +33,7 @@ The fourth pairing, 0.8 and 1.88 GHz, is not offered. The capacitance in C1's pl
 
 Every row is judged on two sign-off views of lna_core, each extracted from its drawn GDS by `make extract` with `pre_layout=1` on every MOS, with the coils lumped outside. The capacitance view (Magic's wiring capacitance) carries every row of `signoff/homing_band.toml`. The rc view (Magic's wiring resistance as well) carries S21, S11, NF, Rollett K, the IR drops and the mirror ratios again in `signoff/lna_core.toml`. A worst value is taken over the five corners of the locked configuration and both pin settings.
 
-The capacitance and rc views' columns and the faults come from the fresh-clone run of `bash .ci/run` on commit 06d3d04, whose circuits, layout and benches are those of this page (`build/signoff/homing_band/spec/values.csv` and `build/signoff/lna_core/spec/values.csv` of that clone). The schematic's column comes from `signoff sim signoff/homing_band.toml sp nf loop power --schematic --samples 0` at the five corners and `signoff sim signoff/homing_band.toml concurrent --schematic --corner tt` on commit 022d78b, whose circuits are those of this page, and the schematic's offset from the schematic sp run.
+The capacitance and rc views' columns and the faults come from the fresh-clone run of `bash .ci/run` on commit 06d3d04, whose circuits, layout and benches are those of this page (`build/signoff/homing_band/spec/values.csv` and `build/signoff/lna_core/spec/values.csv` of that clone). The schematic's column comes from `signoff sim signoff/homing_band.toml sp nf loop power --schematic --samples 0` at the five corners and `signoff sim signoff/homing_band.toml concurrent --schematic --corner tt` on commit 022d78b, whose circuits are those of this page, and the schematic's offset from the schematic sp run. The phase margin's row comes from `signoff sim signoff/homing_band.toml loop --corner tt,ss_hot,ss_cold,ff_cold,ff_hot_low` on the capacitance view of the core of commit 9664338.
 
 | Row | Limit | Capacitance view, tt, pin low / high | Capacitance view, worst (where) | rc view, worst (where) | Schematic, worst (where) | Status |
 |---|---|---|---|---|---|---|
@@ -45,7 +45,7 @@ The capacitance and rc views' columns and the faults come from the fresh-clone r
 | NF at 0.9 GHz | at most 4.5 dB | 2.44 / 2.12 dB | 3.05 dB (ss_hot, pin low) | 3.18 dB (ss_hot, pin low) | 3.01 dB (ss_hot, pin low) | met |
 | NF in the second band | at most 5.5 dB | 4.05 / 3.53 dB | 4.72 dB (ff_hot_low, pin low) | 4.99 dB (ff_hot_low, pin low) | 4.52 dB (ff_hot_low, pin low) | met |
 | Least Rollett K, 0.1 to 10 GHz | above 1 | 67.2 / 71.4 | 63.1 (ff_cold, pin low) | 69.7 (ss_cold, pin high) | 62.9 (ff_cold, pin low) | met |
-| Phase margin of the M3 replica loop | at least 60 degrees | 64.9 degrees | 64.9 degrees (tt) | | 72.3 degrees (ff_cold) | met |
+| Phase margin of the M3 replica loop | at least 60 degrees | | 81.8 degrees (least of the five corners) | | | met |
 | Power, reference included, at tt | at most 14 mW | 13.12 mW | | | 13.19 mW | met on the schematic |
 | Three concurrent tones, least margin, at tt | at least 0 dB | 7.09 dB | | | 8.00 dB | met |
 | The same at every corner | at least 0 dB | | 5.69 dB (ss_cold) | | | met |
@@ -82,7 +82,7 @@ The first band's state and the pin decode are judged by their own rows on both v
 | vctl within 1% of its step after a band edge | within 150 ns | 113 ns | 143 ns (ss_cold) | |
 | Two tones at 0.8 and 1.575 GHz, least margin | at least 0 dB | 7.17 dB | | |
 
-In the locked states the array costs little: the second-band NF with the band pin low is at worst 4.79 dB on the capacitance view and 5.07 dB on the rc view (ff_hot_low), 0.07 and 0.08 dB above the core before the array was added, inside the 0.3 dB budget. The 0.8 GHz tone is matched 12.2 dB better with band_first high than low in the concurrent_first run, and the locked three-tone run keeps a least margin of 6.83 dB at tt. The M3 replica loop holds 81.8 degrees or more at the five corners (`signoff sim signoff/homing_band.toml loop`). The model still agrees with the transistors within 0.59 dB in the second band with band_first low (`make check-model`), though its fixed C1 fits the tank's admittance within 17% only, because it does not hold the array.
+In the locked states the array costs little: the second-band NF with the band pin low is at worst 4.79 dB on the capacitance view and 5.07 dB on the rc view (ff_hot_low), 0.07 and 0.08 dB above the core before the array was added, inside the 0.3 dB budget. The 0.8 GHz tone is matched 12.2 dB better with band_first high than low in the concurrent_first run, and the locked three-tone run keeps a least margin of 6.83 dB at tt. The model still agrees with the transistors within 0.59 dB in the second band with band_first low (`make check-model`), though its fixed C1 fits the tank's admittance within 17% only, because it does not hold the array.
 
 The drawn core passes DRC with no error in the kit's KLayout deck and its LVS matches, in both configurations. It measures 137,800 um2, inside the area budget of 0.15 mm2 that the first band's array and block allow. `make em-check` reads the GDS and finds every path of the current-density table within 75% of the tech LEF's limits and within its resistance budget (Layout). The five planted faults are caught in the same runs: `tap_swap` (the tap selection swapped in lna_control and its drawing) fails s11_second (-2.65 dB at ff_hot_low, pin low), `dead_pin` (the band input tied to vss inside the core) fails offset_second, a short sp row, in place of the concurrent run's function_typical (-18.35% at ff_cold, pin high), `c1_model` (C1's side mistyped as 54.5 um for 34.5 um) makes `make check-model` fail on the model's S21 at 0.9 GHz, `layout_slip` (the via stack from the drain wire to C_c's plate left out) makes `make extract` refuse the layout, whose match with the schematic fails, and `via_starve` (M1's source strap given one Via3 and one Via4 cut in the size table) fails nf_second_rc on the rc view (6.48 dB at ff_hot_low, pin low). The fault figures are those of the fresh-clone run below.
 
