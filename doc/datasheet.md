@@ -31,7 +31,7 @@ The IP is delivered as lna_core, a drawn cell of 272.0 by 463.2 um, and homing_b
 | low | high | 0.8 GHz | 1.575 GHz |
 | high | high | 0.9 GHz | 1.88 GHz |
 
-The pair of 0.8 and 1.88 GHz is not offered, so with band high the pins decode to 0.9 and 1.88 GHz whatever band_first is.
+The pair of 0.8 and 1.88 GHz is not offered.
 
 ## Ports
 
@@ -120,7 +120,7 @@ Each figure's footer names the run that drew it. They are redrawn by `make plots
 
 The band pin moves the varactor's bias between two taps of an rppd string, at 0.9 and 0.1 of vdd, through transmission gates. The fixed band is not interrupted. In the three-tone run the pin rises at 0.22 us and every tone meets its gain and match limits in the window that starts 150 ns later.
 
-The first band's array is biased from a NOR decode of the two pins through 13 kohm. Its node vfirst steps on a band_first edge, and on a band edge while band_first is high. rf_in is p1, which a 10 kohm rppd inside lna_core returns to vss. The array couples each step of vfirst to p1 and p2, so behind a DC block ahead of rf_in the edge also steps rf_in's DC level, and the first band settles with the time constant of the block and that return (1 us for 100 pF). Behind a 100 pF block, vfirst settles within 1% of its step in 978 ns at worst (ss_cold), from `signoff sim signoff/homing_band.toml edge --corner tt,ss_hot,ss_cold,ff_cold,ff_hot_low` on the capacitance view of the core of commit 9664338.
+The first band's array is biased from a NOR decode of the two pins through 13 kohm. Its node vfirst steps on a band_first edge, and on a band edge while band_first is high. The array couples each step of vfirst to p1, which is rf_in, and to p2, so behind a DC block ahead of rf_in the edge also steps rf_in's DC level, and the first band settles with the time constant of the block and rf_in's 10 kohm return (1 us for 100 pF). Behind a 100 pF block, vfirst settles within 1% of its step in 978 ns at worst (ss_cold), from `signoff sim signoff/homing_band.toml edge --corner tt,ss_hot,ss_cold,ff_cold,ff_hot_low` on the capacitance view of the core of commit 9664338.
 
 ## Verilog-A model
 
