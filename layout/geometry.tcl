@@ -8,6 +8,13 @@ set supply_track 0.6
 array set wide_net {}
 set mim_area_max 5600.0
 
+# Keep a wide line's space where the deck cannot see it
+# Mn.e asks 0.24 um on Metal1 to Metal5 beside a line over 0.39 um wide along more than
+# 1 um, and TM2.bR 5 um on TopMetal2 beside a line over 5 um wide along more than 50 um.
+# The kit's deck passes such a space when the wide line is part of a larger shape.
+set wide_space 0.24
+set tm2_wide_space 5.0
+
 # Drawing options of the stage's and the buffer's devices
 array set bus_width {XM1 1.5 XM2 1.5 XM3 1.5 XMB1 1.0 XMB2 1.0 XMR3 1.0}
 array set rf_device {XM1 1 XM2 1 XM3 1 XMB1 1 XMB2 1 XMR3 1}

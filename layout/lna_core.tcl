@@ -421,6 +421,8 @@ proc draw_core {} {
     # band's block carry most of the input current. The bottom plate's tab goes up to
     # TopMetal1 just clear of C1's top plate.
     set y_p [expr {$y_tank_top + 6.5}]
+    # Find the middle of the 2 um gap between p1's TopMetal1 line and p2's
+    set y_mid [expr {$y_p + 6.0}]
     foreach {net index y w} [list p1 1 $y_p 10.0 p2 2 [expr {$y_p + 14.0}] 14.0] {
         set h [expr {$w / 2.0}]
         lassign [port_of lna_tank $net] layer r
@@ -435,15 +437,20 @@ proc draw_core {} {
         hwire m6 $y $left [lindex $r 2] $w
         set primary($net) [list [xmid $r] $y [lindex $r 1]]
 
-        # Double the tab and the line on TopMetal2
+        # Double the tab and the line on TopMetal2, with the two lines a wide line's space
+        # apart about that middle (TM2.bR)
+        set y7 [expr {$y - $h + 0.4}]
+        set y8 [expr {$y + $h - 0.4}]
+        if {$net eq "p1"} {set y8 [expr {min($y8, $y_mid - $::tm2_wide_space / 2.0)}]}
+        if {$net eq "p2"} {set y7 [expr {max($y7, $y_mid + $::tm2_wide_space / 2.0)}]}
         set xa [expr {$left + 0.5}]
         set xt1 [expr {[lindex $r 0] + 0.5}]
         set xt2 [expr {[lindex $r 2] - 0.5}]
-        stack [list $xa [expr {$y - $h + 0.5}] [expr {$xa + 6.0}] [expr {$y + $h - 0.5}]] 6 7
+        stack [list $xa [expr {$y7 + 0.1}] [expr {$xa + 6.0}] [expr {$y8 - 0.1}]] 6 7
         stack [list $xt1 $ytab $xt2 [expr {$ytab + 6.0}]] 6 7
-        stack [list $xt1 [expr {$y - $h + 0.5}] $xt2 [expr {$y + $h - 0.5}]] 6 7
-        rect m7 [expr {$xa - 0.1}] [expr {$y - $h + 0.4}] [expr {$xt2 + 0.1}] [expr {$y + $h - 0.4}]
-        rect m7 [expr {$xt1 - 0.1}] [expr {$ytab - 0.1}] [expr {$xt2 + 0.1}] [expr {$y + $h - 0.4}]
+        stack [list $xt1 [expr {$y7 + 0.1}] $xt2 [expr {$y8 - 0.1}]] 6 7
+        rect m7 [expr {$xa - 0.1}] $y7 [expr {$xt2 + 0.1}] $y8
+        rect m7 [expr {$xt1 - 0.1}] [expr {$ytab - 0.1}] [expr {$xt2 + 0.1}] $y8
         port_label $net m6 [list $left [expr {$y - 2.0}] [expr {$left + 2.0}] [expr {$y + 2.0}]] $index
     }
 

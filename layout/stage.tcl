@@ -204,10 +204,11 @@ proc strap_ring {name net stack} {
     lassign [ring $name] rx1 ry1 rx2 ry2
     set ty [dict get $tracks($net) y]
 
-    # Widen the riser above the ring, clear of the drain bus and the g1 riser's via
-    set xl [expr {[lindex $term($name,D) 2] + 0.22}]
+    # Widen the riser above the ring, clear of the g1 riser's via and a wide line's space
+    # (Mn.e) from the drain riser and the gate stack's Metal3
+    set xl [expr {[lindex $term($name,D) 2] + $::wide_space}]
     set xr [expr {[lindex $stack 2] - 0.4 - 0.06 - 0.22}]
-    rect m3 $xl [expr {[lindex $stack 3] + 0.27}] $xr [expr {$ty + 0.75}]
+    rect m3 $xl [expr {[lindex $stack 3] + 0.06 + $::wide_space}] $xr [expr {$ty + 0.75}]
     stack [list $xl [expr {$ty - 0.65}] $xr [expr {$ty + 0.65}]] 3 4
 
     # Tie the ring's top right corner up into the riser

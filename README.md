@@ -195,9 +195,9 @@ lna_core is drawn in Magic from the kit's device generators, with every wire pai
 
 The currents are the typical corner's with 10% margin, and `make em-check` reads every path from the GDS (tracks and cuts as measured, from `make em-check`). M1's gate is fed at both ends in parallel, so each end has twice the path's 1 ohm, and the 1 ohm from M3's drain to rf_out is shared between C_out's two plates. The first band's gate path has sec's 1 ohm, because it climbs the same four via layers, and the return's 10 ohm is a thousandth of its resistor. The check fails beyond 75% of the tech LEF's limits (0.3 mA a Via1 to Via4 cut, 1.05 mA a TopVia1 cut, 7.5 mA a TopVia2 cut, 0.75 mA/um of Metal1, 1.5 mA/um of Metal2 to Metal5), over a budget at the LEF's 20 ohm a cut, on a missing net, and on a path that it cannot trace. Its test cases build small GDS files of their own (`tests/cases/em_strap.py`).
 
-On the layout with the first band's column, `make layout extract` matches the schematic, `signoff run signoff/lna_core.toml --only drc -j 1` finds no error in the kit's KLayout deck, and `make em-check` finds all 23 paths within their limits, the first band's four at 0.75, 0.27, 0.47 and 3.8 ohm. At tt with the band pin low, `signoff sim signoff/homing_band.toml sp nf --corner tt` gives a second-band NF of 4.14 dB on the capacitance view (4.22 dB on the feasibility copy), and `signoff sim signoff/lna_core.toml sp nf --corner tt` gives 4.40 dB on the rc view. The project's benches hold band_first low, so these tt runs see the locked states only, and no other corner was run on this layout.
+On the layout with the first band's column, `make layout extract` matches the schematic, `signoff run signoff/lna_core.toml --only drc -j 1` finds no error in the kit's KLayout deck, and `make em-check` finds all 23 paths within their limits, the first band's four at 0.75, 0.27, 0.47 and 3.8 ohm. The deck's checks of the space beside a wide line (Mn.e, Mn.f and TM2.bR) are shielded by the shapes' own edges, so they pass a space to the wide part of a larger shape, and signoff does not judge such a space. The spaces that those rules set beside M1's ring riser and between p1's and p2's TopMetal2 lines are drawn from `wide_space` (0.24 um) and `tm2_wide_space` (5.0 um) in `layout/geometry.tcl`. At tt with the band pin low, `signoff sim signoff/homing_band.toml sp nf --corner tt` gives a second-band NF of 4.15 dB on the capacitance view (4.22 dB on the feasibility copy), and `signoff sim signoff/lna_core.toml sp nf --corner tt` gives 4.40 dB on the rc view. The project's benches hold band_first low, so these tt runs see the locked states only, and no other corner was run on this layout.
 
-M1's gate is contacted at both ends of every finger and fed at both ends of the row. The M1 reference shares M1's row, finger width and source strap between shorted dummies, as M3's reference shares M3's row and source strap. The loop pair is drawn in A B B A order with dummies at both ends, and the rppd units of the string and of the M3 replica are alike with dummies at both ends. C_byp lies over the varactor row, so that sec, the varactor and C_byp form one tight loop whose return is C_byp's TopMetal1 plate, which is also the vss pin. M2's gate bypass C_ccas lies over M2 and R_L, takes both ends of M2's gate rows on Via2 to Via4 stacks and the vcas track under its plate, and returns to C_byp's plate on a TopMetal2 strap over C_in, which also ties the input rings' vss track beside M1. M3's gate is fed at both ends, and C_c's plate reaches the g3 track through a via array under the plate. The first band's column stands right of C_byp, above the control. Its array (four cells of six 16/0.5 um fingers, each gate contacted at both ends) hangs from a p1 bar under the p1 line, and every cell takes its drains, sources and well down to one vfirst plate. The MIM block lies under the array and C1, its top plate raised onto the vfirst plate along their shared width, and its bottom plate reaches C1's top plate and the p2 line on a strap down C1's east side, so that the first band's current runs p1, array, vfirst, block and p2 on short plates. The 16 kohm bias stands beside the block, with its head on the vfirst plate and its ring tied to C_byp's plate, and first_drive runs from its foot to the control. The 10 kohm return stands at the left edge under the p1 pin. Each cell of the array sits in its own n-well of 7.22 by 18.1 um, four in all, which are the junctions of `lna_core_well`. The primary's lines, sec, and the buffer's return to C_byp's plate are doubled on TopMetal2. The path table measures one layer of each doubled line, so its resistance errs high. Every port is a labelled pin on the core's edge.
+M1's gate is contacted at both ends of every finger and fed at both ends of the row. The M1 reference shares M1's row, finger width and source strap between shorted dummies, as M3's reference shares M3's row and source strap. The loop pair is drawn in A B B A order with dummies at both ends, and the rppd units of the string and of the M3 replica are alike with dummies at both ends. C_byp lies over the varactor row, so that sec, the varactor and C_byp form one tight loop whose return is C_byp's TopMetal1 plate, which is also the vss pin. M2's gate bypass C_ccas lies over M2 and R_L, takes both ends of M2's gate rows on Via2 to Via4 stacks and the vcas track under its plate, and returns to C_byp's plate on a TopMetal2 strap over C_in, which also ties the input rings' vss track beside M1. M3's gate is fed at both ends, and C_c's plate reaches the g3 track through a via array under the plate. The first band's column stands right of C_byp, above the control. Its array (four cells of six 16/0.5 um fingers, each gate contacted at both ends) hangs from a p1 bar under the p1 line, and every cell takes its drains, sources and well down to one vfirst plate. The MIM block lies under the array and C1, its top plate raised onto the vfirst plate along their shared width, and its bottom plate reaches C1's top plate and the p2 line on a strap down C1's east side, so that the first band's current runs p1, array, vfirst, block and p2 on short plates. The 16 kohm bias stands beside the block, with its head on the vfirst plate and its ring tied to C_byp's plate, and first_drive runs from its foot to the control. The 10 kohm return stands at the left edge under the p1 pin. Each cell of the array sits in its own n-well of 7.22 by 18.1 um, four in all, which are the junctions of `lna_core_well`. The primary's lines, sec, and the buffer's return to C_byp's plate are doubled on TopMetal2, where p1's and p2's lines are 8.1 and 12.1 um wide, so that they stand 5 um apart (TM2.bR). The path table measures one layer of each doubled line, so its resistance errs high. Every port is a labelled pin on the core's edge.
 
 ![lna_core layout](doc/lna_core_layout.png)
 

@@ -500,3 +500,7 @@ The least margin is now 81.7 degrees at ff_cold on the capacitance view, where t
 **The first band's node missed its 1 us settling behind a DC block.** With the node biased through 16 kohm, the edge bench put vfirst's 1% settling at 1010 ns at tt, 1045 ns at ss_hot and 1201 ns at ss_cold, against 865 ns at tt with a DC-coupled source. Each edge steps p1 by about 75 mV through the array and block, and behind the 100 pF block p1 recovers only through the 10 kohm return (about 1.2 us), which drags vfirst. The bias resistor is now 13 kohm, a time constant near 155 ns at tt, and the node settles within 978 ns at every corner (`signoff sim signoff/homing_band.toml edge --corner tt,ss_hot,ss_cold,ff_cold,ff_hot_low` on the schematic, then on the capacitance view).
 
 **The model bench lost the well junction.** The model and loop benches build their own decks without `circuit/lna_core.spice`, so `lna_core_well` was undefined and both stopped on the new core. `rfmeasure/corebench.py` now takes every subcircuit that the simulated netlist lacks (the wire loads and the well junction) from the circuit file.
+
+## Spaces beside wide lines
+
+**Two spaces beside wide lines were under the kit's rules, and the kit's deck passed them.** M1's ring riser, 2.52 um wide, stood 0.22 um from M1's drain riser and 0.21 um from the right gate stack's Metal3 (Mn.e asks 0.24 um beside a line over 0.39 um wide along more than 1 um), and p1's and p2's TopMetal2 lines stood 2.8 um apart along 182 um (TM2.bR asks 5 um beside a line over 5 um wide along more than 50 um). The deck finds the wide part by shrinking and regrowing each shape, so the wide part's edges lie on the shape's own, and those edges shield the space from the deck's separation check. A space to the wide part of a larger shape therefore goes unreported. The riser now keeps `wide_space` from both, and the two TopMetal2 lines are narrowed on their facing sides to 8.1 and 12.1 um, 5 um apart. The second-band NF at tt with the band pin low is 4.15 dB on the capacitance view and 4.40 dB on the rc view (`signoff sim signoff/homing_band.toml nf --corner tt` and `signoff sim signoff/lna_core.toml nf --corner tt`), and the sp rows hold at tt on both views.
