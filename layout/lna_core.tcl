@@ -421,9 +421,12 @@ proc draw_core {} {
     # band's block carry most of the input current. The bottom plate's tab goes up to
     # TopMetal1 just clear of C1's top plate.
     set y_p [expr {$y_tank_top + 6.5}]
-    # Find the middle of the 2 um gap between p1's TopMetal1 line and p2's
-    set y_mid [expr {$y_p + 6.0}]
-    foreach {net index y w} [list p1 1 $y_p 10.0 p2 2 [expr {$y_p + 14.0}] 14.0] {
+    set lines [list p1 1 $y_p 10.0 p2 2 [expr {$y_p + 14.0}] 14.0]
+
+    # Find the middle of the gap between p1's TopMetal1 line and p2's
+    lassign $lines - - y1 w1 - - y2 w2
+    set y_mid [expr {($y1 + $w1 / 2.0 + $y2 - $w2 / 2.0) / 2.0}]
+    foreach {net index y w} $lines {
         set h [expr {$w / 2.0}]
         lassign [port_of lna_tank $net] layer r
         set ytab [lindex $r 1]
@@ -441,8 +444,11 @@ proc draw_core {} {
         # apart about that middle (TM2.bR)
         set y7 [expr {$y - $h + 0.4}]
         set y8 [expr {$y + $h - 0.4}]
-        if {$net eq "p1"} {set y8 [expr {min($y8, $y_mid - $::tm2_wide_space / 2.0)}]}
-        if {$net eq "p2"} {set y7 [expr {max($y7, $y_mid + $::tm2_wide_space / 2.0)}]}
+        if {$y < $y_mid} {
+            set y8 [expr {min($y8, $y_mid - $::tm2_wide_space / 2.0)}]
+        } else {
+            set y7 [expr {max($y7, $y_mid + $::tm2_wide_space / 2.0)}]
+        }
         set xa [expr {$left + 0.5}]
         set xt1 [expr {[lindex $r 0] + 0.5}]
         set xt2 [expr {[lindex $r 2] - 0.5}]
